@@ -1,0 +1,1 @@
+"""Testbench post-processing and analytic models."""

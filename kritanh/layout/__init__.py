@@ -1,0 +1,1 @@
+"""Magic Tcl writer, layout primitives and cells."""
