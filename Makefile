@@ -1,0 +1,79 @@
+# kritanh build and sign-off
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
+
+CELLS := pair_15x4 pair_19x19 mirror_n guard_p gm_doublet gm_pair doublet refpair
+BENCHES := dc tb_mirror_n
+
+LAYOUTS := $(CELLS:%=build/layout/%.gds)
+SCHEMATICS := $(CELLS:%=build/xschem/%.spice)
+DECKS := $(BENCHES:%=build/benches/%.spice)
+LAYOUT_SOURCES := $(wildcard kritanh/layout/*.py)
+
+.PHONY: all build layouts netlists decks characterise test unit signoff lock clean views
+
+all: build characterise
+
+build: layouts netlists decks
+
+# Python environment
+$(VENV)/stamp: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -e '.[test]'
+	touch $@
+
+# Layouts drawn by Magic
+layouts: $(LAYOUTS)
+
+$(LAYOUTS) &: $(LAYOUT_SOURCES) $(VENV)/stamp
+	$(PY) -m kritanh.layout --out build/layout $(CELLS)
+
+# Schematic netlists for LVS
+netlists: $(SCHEMATICS)
+
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) | xschem-home
+	@mkdir -p build/xschem
+	$(XSCHEM) --tcl 'set top_subckt 1; set lvs_netlist 1; set undo_type memory' -o build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+
+# Testbench decks
+decks: $(DECKS)
+
+build/benches/%.spice: benches/%.sch $(wildcard xschem/*.sym) | xschem-home
+	@mkdir -p build/benches
+	$(XSCHEM) --tcl 'set undo_type memory' -o build/benches -N $*.spice $<
+	@grep -q '^\.control' $@ || { echo "deck $* has no control block"; rm -f $@; exit 1; }
+
+.PHONY: xschem-home
+xschem-home:
+	@mkdir -p $(HOME)/.xschem
+
+# Characterisation on the extracted cells, every corner
+characterise: build
+	signoff sim signoff/doublet.toml dc
+	signoff sim signoff/primitives.toml mirror_n
+
+# Tests and sign-off
+test: unit signoff
+
+unit: $(VENV)/stamp
+	$(PY) -m pytest -q
+
+signoff: build
+	signoff run signoff/primitives.toml; p=$$?; \
+	signoff run signoff/doublet.toml; d=$$?; \
+	test $$p -eq 0 -a $$d -eq 0
+
+# Locked files for developers; CI never runs this
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build
+
+# Hand-over views, rebuilt from the layout
+views: build/layout/doublet.gds
+	cp build/layout/doublet.lef views/doublet.lef

@@ -1,0 +1,263 @@
+Design review findings
+======================
+
+This table holds the findings of the design review ("Design review of the
+doublet plan") of the plan of record ("kritanh architecture") and two cases
+raised by a second review of the same plan, with the state of each in this
+repository. The ids L1, L2, R1 to R8 and B1 to B4 are the design review's own.
+The second review worked from the plan alone and simulated nothing, and its
+cases are numbered S1 and S2 here. The figures in the failing cases come from
+the plan of record ("Bias" and "Design-time estimates") and from the runs named
+in the design review, except those of S2, which describe an example and not a
+result. None of them was made by a run in this repository.
+
+A finding is covered when the test or run named for it exists in this
+repository. It is partly covered when only part of that exists, and open when
+the part that will cover it is not built yet. The tail reference of
+``doublet`` and ``refpair`` enters through ``itune`` until the PTAT source is
+built, so no run here tests the bias loop yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 7 25 24 16 14
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - State
+   * - L1. The mirrored ratio cannot fail row 3
+     - serious
+     - If pair B takes pair A's orientation, the odd part of the transfer is
+       unchanged while the outputs are held, so the fundamental and HD3 do not
+       move. Only HD2 (-29 dBc) and the input offset (70 mV) show the fault.
+     - Binding row ``offset_systematic`` (at most 1 mV without mismatch),
+       which the ``ratio_mirrored`` fault aims at. The row-3 expectation is a
+       pytest case that plants the fault, and its miss is listed as
+       ``misses:ratio_mirrored_row3`` with runs at three corners (the plan of
+       record, "Sign-off").
+     - Row ``offset_systematic`` in ``signoff run signoff/doublet.toml``, the
+       ``ratio_mirrored`` fault entry, and the row-3 pytest case with its
+       ``misses:ratio_mirrored_row3`` row.
+     - Partly covered. The dc testbench measures ``offset_systematic`` now.
+       The ``ratio_mirrored`` fault and the row-3 pytest case with its misses
+       row come with the planted faults.
+   * - L2. A standard PMOS diode in series with the pnp does not fit at 1.62 V
+     - serious
+     - At ss and -40 C a diode-connected pfet_01v8 of L of 1 um or more needs
+       1.10 to 1.26 V at 2.5 uA, and the pnp_05v5 needs another 0.82 V. The
+       stack wants 1.9 to 2.1 V from a 1.62 V supply.
+     - The plan states the constraint and leaves the topology to the
+       designers (a pfet_01v8_lvt diode or an amplifier-driven loop). The
+       corner ``ss_cold`` was added and holds every binding row (the plan of
+       record, "Bias" and "Corners").
+     - The startup testbench, and every binding row at ``ss_cold`` once the
+       PTAT source sets the tails.
+     - Open. Both configurations already carry ``ss_cold``, but the case
+       comes with the PTAT source and the startup testbench.
+   * - R1. The primitives configuration could never pass
+     - blocker
+     - ``signoff`` fails an analog configuration that has corners but no
+       binding row measured by a testbench. The locked pending list allowed no
+       row for this, so CI would fail even with every primitive clean.
+     - Binding rows ``mirror_n_ratio`` and ``mirror_p_ratio`` (at most 1%
+       ratio error at 10 uA over the output range) and ``pnp_dvbe`` (at most
+       1% against two kit devices at 8:1). The locked pending list allows
+       these rows until their cells are built.
+     - ``signoff run signoff/primitives.toml`` in CI.
+     - Partly covered. The configuration has its binding rows, and the
+       mirror_n ratio testbench measures ``mirror_n_ratio``.
+       ``mirror_p_ratio`` and ``pnp_dvbe`` are pending and come with issue
+       "PTAT source", which brings the pfet mirror and the pnp array.
+   * - R2. The unit check of ``signoff`` rejects a good offset and a fast
+       start-up
+     - serious
+     - ``signoff`` takes a one-sided figure between 1e-4 and 10^-1.5 of a
+       milli-prefixed limit for a wrong unit, so a good offset of 1 to 30 uV
+       against 1 mV, or a 20 ns start-up against 50 us, fails. The
+       ``ratio_mirrored`` fault would then fail without the fault too.
+     - The dc and startup testbenches list ``vos_mv`` and ``startup_us`` in
+       ``as_printed`` (the plan of record, "Testbenches").
+     - ``signoff run signoff/doublet.toml`` at four corners, and the
+       ``ratio_mirrored`` fault on a clean copy.
+     - Partly covered. For ``vos_mv`` the dc testbench lists it in
+       ``as_printed``. ``startup_us`` is open until the startup testbench,
+       and the clean-copy run comes with the planted faults.
+   * - R3. The distortion floor rule voided the harmonic signature
+     - serious
+     - HD2 of the symmetric doublet is numerical residue (-198.7 dBc at tt and
+       10 mV) only 8 dB above the floor of the method, so a floor 20 dB below
+       every printed figure cannot be met. The sig testbench then errors, and
+       rows 2 and 3 lose their values at all four corners.
+     - The floor must lie 20 dB below the limit of every row the testbench
+       serves (below -80 dBc). A figure under the floor prints as the floor,
+       as an upper bound, and ``hd2_dbc`` is printed only in mismatch runs
+       (the plan of record, "Testbenches").
+     - Post-processing tests of the sig testbench (a floor just above
+       -80 dBc, a figure under the floor), and the sig testbench at four
+       corners.
+     - Open. Comes with the sig testbench and its post-processing.
+   * - R4. The noise margin came from tails in triode
+     - serious
+     - The first feasibility deck biased the cascode so that a 2/8 um tail
+       sat in triode at 7.1 uA instead of 10 uA. With every tail in
+       saturation the excess is 2.25 to 2.65 dB at tt and 2.96 dB for 4/4 um
+       at ``ss_cold``, against 3 dB.
+     - The common mode was raised from 1.1 to 1.2 V and the estimates were
+       redone with saturated tails. Row 4 is named the first design risk, and
+       the noise testbench prints each device's share at 1 MHz and logs each
+       tail's vds and vdsat (the plan of record, "The doublet" and "Budgets").
+     - The noise testbench at four corners, with its breakdown in the log.
+     - Open. Comes with the noise testbench.
+   * - R5. The tails cannot reach twice nominal at ``ss_hot``, and the bias
+       testbench would hide it
+     - serious
+     - At ``ss_hot`` a 2/8 um cascoded tail reached only 5.64 to 14.32 uA, a
+       span of 2.54:1. A testbench that takes the reached currents as given
+       reports 1.27% and passes row 5.
+     - The bias testbench errors unless its end points lie within 2% of 0.5
+       and 2 times the measured nominal tail. The plan names ``ss_hot`` at
+       twice nominal as the tightest headroom of the tails (the plan of
+       record, "Bias" and "Testbenches").
+     - A post-processing test with a span just short of 4:1, and the bias
+       testbench at four corners.
+     - Open. Comes with the bias testbench.
+   * - R6. Row 5 has almost no margin at ``ff_cold``
+     - serious
+     - With a W = 20 um, L = 1 um unit and ideal tails, Gm per tail current
+       at 20 uA per tail is 4.9 to 5.0% below its value at 10 uA at ff and
+       -40 C. The limit is 5%.
+     - The unit needs W/L of at least 40 (4.5% in the same run), and row 5
+       is named the second design risk (the plan of record, "The doublet").
+     - The bias testbench at ``ff_cold``.
+     - Open. Comes with the bias testbench.
+   * - R7. ngspice drops the temperature coefficient of res_xhigh_po
+     - serious
+     - The resistor reads 23.65 kohm at -40, 27 and 125 C, although the model
+       card declares a tc1 of about -2.5e-3/K. The real PTAT current is then
+       1.28 times the simulated one at 125 C and 0.85 times at -40 C, a Gm
+       spread of about 43% against the 10% ``gm_drift`` row.
+     - The drift testbench replaces the resistor by a plain one carrying the
+       card's tc1 and tc2. Its result is the drift figure of the datasheet,
+       and the tail headroom is sized for the current it implies. A composite
+       resistor that cancels the drift is left to the designers (the plan of
+       record, "Bias").
+     - The drift testbench, and a headroom run at ``ss_hot`` with the
+       corrected current.
+     - Open. Comes with the drift testbench and the PTAT source.
+   * - R8. The release rule and the pending list
+     - minor
+     - The pending list names parts of later releases and a miss that can
+       never leave, so release 0.1 could never be cut alone under the rule.
+       A ``[[fault]]`` aimed at row 3 would never be caught, and the wide
+       ``doublet:faults`` row it keeps open would hide a regression of
+       another fault.
+     - None to the rule, which is the specification's. Releases 0.1 and 0.2
+       are the order of work, and a release is cut only when the list holds
+       nothing but rows shown out of reach. The row-3 expectation is a pytest
+       case and not a ``[[fault]]`` (the plan of record, "Releases").
+     - The lock check of every ``signoff run``, and keeping each pending row
+       as narrow as its failing items.
+     - Covered.
+   * - B1. A tail sized for row 4 cannot reach twice nominal at ``ss_hot``
+       by a fixed ``itune``
+     - serious
+     - At ``ss_hot`` the pair's sources sit at 0.644 V at 23.2 uA per tail,
+       while a cascoded 4/4 um tail needs 0.728 V. An ``itune`` set open
+       loop reached only 1.49 to 1.88 times nominal against the 1.96 the span
+       check needs, so ``gm_tracking`` has no value there.
+     - The bias testbench sets each point by the measured tail. It steps
+       ``itune`` in a fixed number of bisection steps until the tail is within
+       1% of its target, and errors at the bound of ``itune`` or when the
+       steps run out. A 4/6 um tail with a 4/1 um cascode reached twice
+       nominal this way with Gm per tail current 2.4% off (the plan of record,
+       "Bias" and "Testbenches").
+     - A post-processing test in which the bound is reached, and the bias
+       testbench at ``ss_hot``.
+     - Open. Comes with the bias testbench.
+   * - B2. The CI budget did not close on two cores
+     - serious
+     - ``hd2_mismatch`` runs the sig deck in each of 40 samples, and one
+       13-amplitude signature took 52 s on one core before extraction. The
+       sig testbench alone would cost 38 to 70 core-minutes, and a run of 40
+       minutes on 8 cores takes up to 160 minutes on 2.
+     - The budget is 50 minutes on two cores (``taskset -c 0,1 make test``),
+       about 22 on 8. Mismatch runs record only the -40 dBV point, found from
+       the kit's ``MC_MM_SWITCH``, and the CI signature has at most seven
+       amplitudes plus the 10 mV point (the plan of record, "Budgets").
+     - The CI time on two cores in each closing note.
+     - Partly covered. The CI time of each landing is in its closing note.
+       The sig testbench, whose cost the finding is about, is not built.
+   * - B3. Stale figures in the plan
+     - minor
+     - The plan still asked for a floor below every printed figure, named
+       ``ss_cold`` as the worst case of the tails, sized the core for a
+       20 um unit and used the typical coefficient for the ``ss_hot``
+       current.
+     - All four were corrected, and the floor rule now stands once, in the
+       testbench definitions (the plan of record, "Testbenches").
+     - The design review, finding B3. It is a change to the plan's text and
+       needs no test.
+     - Covered.
+   * - B4. The 10 mV HD3 residual was given a false cause
+     - minor
+     - An eight times wider unit moved the doublet's HD3 at 10 mV only from
+       -82.8 to -84.2 dBc, and ``ss_cold`` in weaker inversion was 6.7 dB
+       worse than tt. The residual is therefore not moderate inversion.
+     - The plan attributes it to the kit's slope factor changing with
+       current, shown by n fitted at two currents, or says the cause is not
+       established (the plan of record, "Independent checks").
+     - The model comparison in the characterisation tests, and the datasheet
+       caption.
+     - Open. Comes with the characterisation testbenches, the sum-of-tanh
+       model and the datasheet.
+   * - S1. Hot tail headroom is signed off at far less current than the
+       silicon will carry
+     - serious
+     - At ss, 1.62 V and 125 C the bias testbench stops at 23.2 uA, twice the
+       simulated 11.6 uA tail, while the plan's own estimate of the real tail
+       is 15.2 uA (30.3 uA at twice nominal) and about 17 uA (34 uA) with
+       typical resistors. Only the drift testbench carries the card's
+       coefficient, so row 5 can pass while the real 4:1 range fails (the
+       plan of record, "Bias", "Corners" and "Testbenches").
+     - At 125 C the bias and noise testbenches must run with a resistor that
+       carries the model card's tc1 and tc2. Both must also run at ss, 1.62 V
+       and 125 C with low passives.
+     - The bias and noise testbenches at 125 C with that resistor, and at ss,
+       1.62 V and 125 C with low passives.
+     - Open. The bias and noise testbenches and the PTAT source are not
+       built. The case is held in ``signoff/pending`` under the
+       ``gm_tracking`` and ``noise_excess`` rows.
+   * - S2. An oscillating bias loop passes the startup row
+     - serious
+     - An under-compensated amplifier-driven PTAT loop could cross 90% of its
+       final tail at 8 us and then swing by 30% without end. A start-up time
+       taken at the first crossing passes, although the row requires the
+       tails to hold 90% (the plan of record, "Testbenches" and "Bias").
+     - The startup testbench must time start-up to the last moment either
+       tail is below 90% of its final mean. It must fail if the ripple of
+       either tail exceeds 1% over the last 100 us.
+     - The startup testbench.
+     - Open. The startup testbench and the PTAT source are not built. The
+       case is held in ``signoff/pending`` under the ``startup`` row.
+
+Checking the table
+------------------
+
+You can see the state of every row yourself from a clean checkout. Run
+``make test``, which runs the pytest cases (among them ``tests/test_dc_post.py``
+and ``tests/test_mirror_post.py``) and ``signoff run`` on both configurations.
+CI does the same through ``.ci/run``.
+
+Then read ``signoff/pending``. Every row in it names an item that fails now.
+Rows that start with ``unbuilt:`` name parts not yet built, and rows under
+``misses:`` name known misses of the project's own tests. A finding listed as
+open or partly covered here should have its missing part named there.
+
+For the result of each run, read ``build/signoff/<name>/report.json``, where
+``<name>`` is ``primitives`` or ``doublet``. It is the report of the last
+``signoff run`` of that configuration.
+
+This table is written by hand and is not checked in CI. Update its rows in the
+same change that lands the part that covers them.

@@ -1,0 +1,148 @@
+# Layout primitives
+
+from . import centroid
+from .devices import Mos, Resistor
+from .magic import LayoutError
+from .rows import Finger, Group, Row, resistor, tap
+
+
+def dummy(unit, name, net):
+    return Finger(unit, name, gate=net, left=net, right=net)
+
+
+def end_dummies(count):
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise LayoutError(f"dummies must be a whole number of at least 1 at each row end, got {count!r}")
+    return count
+
+
+class RatioedPair:
+    """A source-coupled pair of m and n unit fingers about one centroid."""
+
+    def __init__(self, m, n, unit, gates=("inp", "inn"), drains=("outp", "outn"),
+                 source="s", dummies=1, dummy_net="vss", prefix="M"):
+        self.order = centroid.ratioed_pair(m, n)
+        if not isinstance(unit, Mos):
+            raise LayoutError("unit must be a MOS device")
+        self.m, self.n, self.unit = m, n, unit
+        self.gates, self.drains, self.source = gates, drains, source
+        self.dummies = end_dummies(dummies)
+        self.dummy_net = dummy_net
+        self.prefix = prefix
+
+    def row(self):
+        nets = {"a": (self.gates[0], self.drains[0]), "b": (self.gates[1], self.drains[1])}
+        return Row(fingers=unit_row(self.order, nets, self.unit, self.source, self.dummies,
+                                    self.dummy_net, self.prefix))
+
+
+class Doublet:
+    """Two ratioed pairs on one row, the second the mirror image of the first."""
+
+    def __init__(self, wide, narrow, unit, gates=("inp", "inn"), drains=("outp", "outn"),
+                 sources=("sa", "sb"), dummies=1, dummy_net="vss", prefix="M"):
+        if not isinstance(unit, Mos):
+            raise LayoutError("unit must be a MOS device")
+        self.order = centroid.doublet(wide, narrow)
+        self.unit = unit
+        self.gates, self.drains, self.sources = gates, drains, sources
+        self.dummies = end_dummies(dummies)
+        self.dummy_net = dummy_net
+        self.prefix = prefix
+
+    def row(self):
+        inp, inn = self.gates
+        outp, outn = self.drains
+        sa, sb = self.sources
+        nets = {
+            "a_wide": (inp, outp, sa), "a_narrow": (inn, outn, sa),
+            "b_narrow": (inp, outp, sb), "b_wide": (inn, outn, sb),
+        }
+        return Row(fingers=unit_row(self.order, nets, self.unit, None, self.dummies,
+                                    self.dummy_net, self.prefix))
+
+
+def unit_row(order, nets, unit, source, dummies, dummy_net, prefix):
+    fingers = []
+    count = {}
+    for index in range(dummies):
+        fingers.append(dummy(unit, f"{prefix}DL{index}", dummy_net))
+    for slot, name in enumerate(order):
+        if name is None:
+            fingers.append(dummy(unit, f"{prefix}DC{slot}", dummy_net))
+            continue
+        if name == centroid.TAP:
+            fingers.append(tap(f"{prefix}TAP{slot}", dummy_net))
+            continue
+        gate, drain, *own_source = nets[name]
+        count[name] = count.get(name, 0) + 1
+        fingers.append(Finger(unit, f"{prefix}_{name}_{count[name]}", gate=gate,
+                              left=own_source[0] if own_source else source, right=drain))
+    for index in range(dummies):
+        fingers.append(dummy(unit, f"{prefix}DR{index}", dummy_net))
+    return fingers
+
+
+class CascodeMirror:
+    """An nfet mirror with wide-swing cascodes, biased by a resistor in the input branch.
+
+    The reference current enters at the cascode gate node and drops across the
+    resistor to the mirror gate node, so the cascodes sit one IR above the mirror
+    gates and the outputs work down to about one saturation voltage above the
+    mirror devices' drains.
+    """
+
+    def __init__(self, unit, cascode, bias, ratios, input_net="iin", outputs=None,
+                 vss="vss", dummies=1, prefix="T"):
+        for name, device in (("unit", unit), ("cascode", cascode)):
+            if not isinstance(device, Mos) or not device.model.startswith("nfet"):
+                raise LayoutError(f"{name} must be an nfet device")
+        if not isinstance(bias, Resistor):
+            raise LayoutError("bias must be a resistor")
+        if not isinstance(ratios, (list, tuple)) or not ratios:
+            raise LayoutError("ratios must be a list of positive whole numbers")
+        for index, ratio in enumerate(ratios):
+            centroid.check_units(f"ratios[{index}]", ratio)
+        outputs = list(outputs or [f"out{i + 1}" for i in range(len(ratios))])
+        if len(outputs) != len(ratios):
+            raise LayoutError("outputs must name one net for each ratio")
+        self.unit, self.cascode, self.bias = unit, cascode, bias
+        self.ratios, self.outputs = list(ratios), outputs
+        self.input_net, self.vss = input_net, vss
+        self.dummies = end_dummies(dummies)
+        self.prefix = prefix
+
+    def nets(self):
+        p = self.prefix.lower()
+        return {"gate": f"{p}_gate", "input_source": f"{p}_y",
+                "drains": [f"{p}_z{i + 1}" for i in range(len(self.ratios))]}
+
+    def group(self):
+        nets = self.nets()
+        counts = {"in": 1}
+        counts.update({f"o{i}": r for i, r in enumerate(self.ratios)})
+        order = centroid.symmetric(counts)
+        bottom, top = [], []
+        for index in range(self.dummies):
+            bottom.append(dummy(self.unit, f"{self.prefix}DBL{index}", self.vss))
+            top.append(dummy(self.cascode, f"{self.prefix}DTL{index}", self.vss))
+        seen = {}
+        for name in order:
+            seen[name] = seen.get(name, 0) + 1
+            tag = f"{name}_{seen[name]}"
+            if name == "in":
+                bottom.append(Finger(self.unit, f"{self.prefix}M_{tag}", gate=nets["gate"],
+                                     left=self.vss, right=nets["input_source"]))
+                top.append(Finger(self.cascode, f"{self.prefix}C_{tag}", gate=self.input_net,
+                                  left=nets["input_source"], right=nets["gate"]))
+            else:
+                k = int(name[1:])
+                bottom.append(Finger(self.unit, f"{self.prefix}M_{tag}", gate=nets["gate"],
+                                     left=self.vss, right=nets["drains"][k]))
+                top.append(Finger(self.cascode, f"{self.prefix}C_{tag}", gate=self.input_net,
+                                  left=nets["drains"][k], right=self.outputs[k]))
+        for index in range(self.dummies):
+            bottom.append(dummy(self.unit, f"{self.prefix}DBR{index}", self.vss))
+            top.append(dummy(self.cascode, f"{self.prefix}DTR{index}", self.vss))
+        top.append(resistor(self.bias, f"{self.prefix}R", top=self.input_net, bottom=nets["gate"]))
+        return Group(rows=[Row(bottom), Row(top)], ring=True)
