@@ -63,7 +63,7 @@ C {devices/code_shown.sym} -420 20 0 0 {name=control only_toplevel=false value="
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-dc Vid -0.3 0.3 0.001
+dc Vid -0.3 0.3 0.002
 let idbl = i(Vdn) - i(Vdp)
 let iref = i(Vrn) - i(Vrp)
 wrdata dc.txt idbl iref
