@@ -13,7 +13,7 @@ SCHEMATICS := $(CELLS:%=build/xschem/%.spice)
 DECKS := $(BENCHES:%=build/benches/%.spice)
 LAYOUT_SOURCES := $(wildcard kritanh/layout/*.py)
 
-.PHONY: all build layouts netlists decks characterise test unit signoff lock clean views
+.PHONY: all build layouts netlists decks characterise test unit signoff lock clean views hot-tail
 
 all: build characterise
 
@@ -77,3 +77,15 @@ clean:
 # Hand-over views, rebuilt from the layout
 views: build/layout/doublet.gds
 	cp build/layout/doublet.lef views/doublet.lef
+
+# Hot tail headroom at ss, 1.62 V, 125 C, with typical and low passives
+hot-tail: build/xschem/gm_doublet.spice
+	@mkdir -p build/runs/hot_tail
+	@for passives in typical:nom:nom:res_typical__cap_typical low:low:low:res_low__cap_low; do \
+	  name=$${passives%%:*}; rest=$${passives#*:}; res=$${rest%%:*}; rest=$${rest#*:}; cap=$${rest%%:*}; rescap=$${rest#*:}; \
+	  sed -e "s#@PDK@#$(PDK_ROOT)/sky130A#g" -e "s#@RES@#$$res#" -e "s#@CAP@#$$cap#" -e "s#@RESCAP@#$$rescap#g" \
+	    -e "s#\.\./\.\./xschem#$(CURDIR)/build/xschem#" benches/hot_tail.sp > build/runs/hot_tail/$$name.sp; \
+	  echo "hot-tail: $$name passives"; \
+	  (cd build/runs/hot_tail && ngspice -b $$name.sp > $$name.log 2>&1) || { echo "hot-tail: ngspice failed, see build/runs/hot_tail/$$name.log"; exit 1; }; \
+	  grep '^itune' build/runs/hot_tail/$$name.log || { echo "hot-tail: no result in $$name.log"; exit 1; }; \
+	done

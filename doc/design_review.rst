@@ -224,11 +224,20 @@ built, so no run here tests the bias loop yet.
      - At 125 C the bias and noise testbenches must run with a resistor that
        carries the model card's tc1 and tc2. Both must also run at ss, 1.62 V
        and 125 C with low passives.
-     - The bias and noise testbenches at 125 C with that resistor, and at ss,
-       1.62 V and 125 C with low passives.
-     - Open. The bias and noise testbenches and the PTAT source are not
-       built. The case is held in ``signoff/pending`` under the
-       ``gm_tracking`` and ``noise_excess`` rows.
+     - ``make hot-tail`` (a schematic run outside ``signoff``) now. The bias
+       and noise testbenches at 125 C with that resistor, and at ss, 1.62 V
+       and 125 C with low passives, once they are built.
+     - Open, and the case holds. ``make hot-tail`` runs the schematic of
+       ``gm_doublet`` at ss, 1.62 V and 125 C with the reference stepped
+       past the simulated tail. With typical passives a reference of
+       23.2 uA gives tails of 21.8 uA, 30.3 uA gives 26.9 uA and 34 uA gives
+       29.3 uA, and the reference node climbs to 1.89, 2.20 and 2.36 V,
+       above the supply. Low passives give the same tails within 0.1 uA.
+       Both the bias resistor's drop and the 4/8 um mirror's gate voltage
+       grow with the current, so the cause lies in the tail sizing, which
+       is redone with the bias and noise testbenches. The case is held in
+       ``signoff/pending`` under the ``gm_tracking`` and ``noise_excess``
+       rows.
    * - S2. An oscillating bias loop passes the startup row
      - serious
      - An under-compensated amplifier-driven PTAT loop could cross 90% of its

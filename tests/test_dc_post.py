@@ -71,6 +71,15 @@ def write_sweep(path, v, idbl, iref):
     return path
 
 
+def expect(fails, message, v, idbl, iref):
+    # analyse, expecting the named error only where the case fails
+    if fails:
+        with pytest.raises(DcPostError, match=message):
+            analyse(v, idbl, iref)
+    else:
+        analyse(v, idbl, iref)
+
+
 # check the gain ratio at zero input
 @pytest.mark.parametrize("ratio", [RATIO, 2 + math.sqrt(3)])
 def test_gm_ratio_hand_value(ratio):
@@ -170,11 +179,7 @@ def test_step_uniformity(error, fails):
     v = grid()
     v[300] += error * STEP
     idbl, iref = doublet(v), reference(v)
-    if fails:
-        with pytest.raises(DcPostError, match="not uniform"):
-            analyse(v, idbl, iref)
-    else:
-        analyse(v, idbl, iref)
+    expect(fails, "not uniform", v, idbl, iref)
     print(f"dc: step error {error:+.3g} relative {'rejected' if fails else 'accepted'}")
 
 
@@ -193,11 +198,7 @@ def test_sweep_not_increasing():
 def test_zero_sample(shift, fails):
     v = grid(shift=shift * STEP)
     idbl, iref = doublet(v), reference(v)
-    if fails:
-        with pytest.raises(DcPostError, match="no sample at zero"):
-            analyse(v, idbl, iref)
-    else:
-        analyse(v, idbl, iref)
+    expect(fails, "no sample at zero", v, idbl, iref)
     print(f"dc: grid shifted by {shift:+.3g} step {'rejected' if fails else 'accepted'}")
 
 
@@ -209,11 +210,7 @@ def test_two_sign_changes(end, margin, fails):
     base = doublet(v)
     bend = (base[end] + margin * np.sign(base[end])) * (v / v[end]) ** 2
     idbl = base - bend
-    if fails:
-        with pytest.raises(DcPostError, match="2 sign changes"):
-            analyse(v, idbl, reference(v))
-    else:
-        analyse(v, idbl, reference(v))
+    expect(fails, "2 sign changes", v, idbl, reference(v))
     print(f"dc: bent end sample {idbl[end]:+.3g} A at {v[end]:+.3g} V {'rejected' if fails else 'accepted'}")
 
 
@@ -224,11 +221,7 @@ def test_no_sign_change(end, margin, fails):
     v = grid()
     base = doublet(v)
     idbl = base - base[end] - margin * np.sign(base[end])
-    if fails:
-        with pytest.raises(DcPostError, match="0 sign changes"):
-            analyse(v, idbl, reference(v))
-    else:
-        analyse(v, idbl, reference(v))
+    expect(fails, "0 sign changes", v, idbl, reference(v))
     print(f"dc: shifted end sample {idbl[end]:+.3g} A at {v[end]:+.3g} V {'rejected' if fails else 'accepted'}")
 
 
@@ -241,22 +234,14 @@ def test_gm_zero_sign(cell, scale, fails):
         idbl = scale * idbl
     else:
         iref = scale * iref
-    if fails:
-        with pytest.raises(DcPostError, match=f"Gm of {cell} at zero input .* must be positive"):
-            analyse(v, idbl, iref)
-    else:
-        analyse(v, idbl, iref)
+    expect(fails, f"Gm of {cell} at zero input .* must be positive", v, idbl, iref)
     print(f"dc: {cell} scaled by {scale:+.3g} {'rejected' if fails else 'accepted'}")
 
 
 @pytest.mark.parametrize("first, last, fails", [(-50, 49, True), (-50, 50, False)])
 def test_point_count(first, last, fails):
     v = grid(first, last, step=6e-3)
-    if fails:
-        with pytest.raises(DcPostError, match="100 points"):
-            analyse(v, doublet(v), reference(v))
-    else:
-        analyse(v, doublet(v), reference(v))
+    expect(fails, "100 points", v, doublet(v), reference(v))
     print(f"dc: {v.size} points {'rejected' if fails else 'accepted'}")
 
 

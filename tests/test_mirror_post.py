@@ -314,26 +314,24 @@ def test_main_bad_file(monkeypatch, capsys, name):
     print(f"mirror: main refuses {name} with exit 2")
 
 
-def test_module_entry_point(tmp_path):
-    environment = dict(os.environ, SIGNOFF_VDD="1.8", SIGNOFF_DIR=str(CASES))
-    result = subprocess.run(
+def run_module(environment):
+    return subprocess.run(
         [sys.executable, "-m", "kritanh.analysis.mirror", *mirror_n_args("linear_out1.txt")],
         cwd=ROOT,
         env=environment,
         capture_output=True,
         text=True,
     )
+
+
+def test_module_entry_point(tmp_path):
+    environment = dict(os.environ, SIGNOFF_VDD="1.8", SIGNOFF_DIR=str(CASES))
+    result = run_module(environment)
     assert result.returncode == 0, result.stderr
     assert result.stdout.startswith("ratio_error_pct = 0.32\n")
 
     environment["SIGNOFF_VDD"] = "garbled"
-    result = subprocess.run(
-        [sys.executable, "-m", "kritanh.analysis.mirror", *mirror_n_args("linear_out1.txt")],
-        cwd=ROOT,
-        env=environment,
-        capture_output=True,
-        text=True,
-    )
+    result = run_module(environment)
     assert result.returncode == 2
     assert result.stdout == ""
     assert "mirror: error: SIGNOFF_VDD" in result.stderr

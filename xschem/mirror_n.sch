@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Cascoded nfet mirror 1:1:2, test cell} 0 -300 0 0 0.4 0.4 {}
-T {The reference drops 200 mV across R1, which sets the cascode gates above the mirror gates} 0 -260 0 0 0.25 0.25 {}
+T {The reference drops about 0.25 V across R1, which sets the cascode gates above the mirror gates} 0 -260 0 0 0.25 0.25 {}
 C {ipin.sym} -300 -120 0 0 {name=p1 lab=iin}
 C {opin.sym} -300 -90 0 0 {name=p2 lab=out1}
 C {opin.sym} -300 -60 0 0 {name=p3 lab=out2}

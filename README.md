@@ -11,6 +11,8 @@ The layouts are drawn by Magic's own sky130 device generators (`magic::gencell`)
 | `make` | sets up the Python environment, draws every layout, netlists every schematic and testbench, and characterises the extracted cells at every corner |
 | `make test` | runs the unit tests, then `signoff run` on both configurations |
 
+`make hot-tail` is a schematic run outside sign-off that steps the tail reference of `gm_doublet` at ss, 1.62 V and 125 C.
+
 `make test` fails when either sign-off run fails. A run that ends in `SIGNOFF OPEN` has failed only on the items listed in `signoff/pending`, and CI prints that list. Only a last line of `SIGNOFF PASS` is signed off.
 
 ## What you need
@@ -40,7 +42,7 @@ Each unit finger is one nf=1 device from the kit's generator. Rows of fingers ar
 
 Units are ordered so that the centroid of every device falls on the middle slot of its row. The doublet's pair B is the mirror image of pair A. Substrate tap columns stand in the middle slot of an even row and every ten slots, so no diffusion is farther than about 10 um from a tap.
 
-The tail mirror is a wide-swing cascode. The reference current enters at the cascode gates and drops about 0.2 V across a res_xhigh_po_0p35 resistor to the mirror gates, so the cascodes hold the mirror drains near 0.35 V and an output works down to 0.5 V.
+The tail mirror is a wide-swing cascode. The reference current enters at the cascode gates and drops about a quarter volt across a res_xhigh_po_0p35 resistor to the mirror gates, so the cascodes hold the mirror drains near 0.35 V and an output works down to 0.5 V at 10 uA. Note that the drop and the mirror's gate voltage both grow with the current, so at ss and 125 C the tails cannot yet be driven to twice their real nominal current. `make hot-tail` shows this on the schematic, and `doc/design_review.rst` (case S1) gives the figures.
 
 ## Repository
 
