@@ -147,12 +147,18 @@ def footprint_from_shapes(device, shapes):
     return Footprint(bbox=bound(everything), body=body, terminals=terminals)
 
 
+def cache_key(device):
+    # Key on every generator parameter, so that a changed call is drawn afresh
+    params = " ".join(f"{k}={v}" for k, v in sorted(device.parameters().items()))
+    return f"{device.generator} {params}"
+
+
 def probe(devices, cache_path=None):
     """Draw each device once in a scratch cell and read back its footprint."""
     cache = {}
     if cache_path and Path(cache_path).is_file():
         cache = json.loads(Path(cache_path).read_text())
-    wanted = [d for d in devices if d.key not in cache]
+    wanted = [d for d in devices if cache_key(d) not in cache]
     if wanted:
         scratch = Path(tempfile.mkdtemp(prefix="kritanh-probe-"))
         lines = ["drc off", "snap internal", "load probe -silent"]
@@ -175,10 +181,13 @@ def probe(devices, cache_path=None):
             if not path.is_file():
                 raise MagicError(f"the probe of {device.key} wrote no layout (see {scratch})")
             fp = footprint_from_shapes(device, read_mag(path))
-            cache[device.key] = {"bbox": fp.bbox, "body": fp.body, "terminals": fp.terminals}
+            cache[cache_key(device)] = {"bbox": fp.bbox, "body": fp.body, "terminals": fp.terminals}
         if cache_path:
             Path(cache_path).parent.mkdir(parents=True, exist_ok=True)
             Path(cache_path).write_text(json.dumps(cache, indent=1, sort_keys=True))
-    return {d.key: Footprint(bbox=tuple(cache[d.key]["bbox"]), body=tuple(cache[d.key]["body"]),
-                             terminals={k: tuple(v) for k, v in cache[d.key]["terminals"].items()})
-            for d in devices}
+    prints = {}
+    for device in devices:
+        entry = cache[cache_key(device)]
+        prints[device.key] = Footprint(bbox=tuple(entry["bbox"]), body=tuple(entry["body"]),
+                                       terminals={k: tuple(v) for k, v in entry["terminals"].items()})
+    return prints
