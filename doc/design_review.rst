@@ -227,12 +227,14 @@ built, so no run here tests the bias loop yet.
      - ``make hot-tail`` (a schematic run outside ``signoff``) now. The bias
        and noise testbenches at 125 C with that resistor, and at ss, 1.62 V
        and 125 C with low passives, once they are built.
-     - Open, and the case holds. ``make hot-tail`` runs the schematic of
-       ``gm_doublet`` at ss, 1.62 V and 125 C with the reference stepped
-       past the simulated tail. With typical passives a reference of
+     - Open, and the case holds. ``make hot-tail`` (run at commit bd46d72)
+       runs the schematic of ``gm_doublet`` at ss, 1.62 V and 125 C with the
+       reference stepped past the simulated tail. With typical passives a reference of
        23.2 uA gives tails of 21.8 uA, 30.3 uA gives 26.9 uA and 34 uA gives
        29.3 uA, and the reference node climbs to 1.89, 2.20 and 2.36 V,
        above the supply. Low passives give the same tails within 0.1 uA.
+       As a check of the run itself, its 10 uA point gives tails of
+       9.98 uA, within 0.2% of the 1:1 mirror's hand value.
        Both the bias resistor's drop and the 4/8 um mirror's gate voltage
        grow with the current, so the cause lies in the tail sizing, which
        is redone with the bias and noise testbenches. The case is held in
