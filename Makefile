@@ -12,6 +12,8 @@ LAYOUTS := $(CELLS:%=build/layout/%.gds)
 SCHEMATICS := $(CELLS:%=build/xschem/%.spice)
 DECKS := $(BENCHES:%=build/benches/%.spice)
 LAYOUT_SOURCES := $(wildcard kritanh/layout/*.py)
+# A top netlist carries its blocks, so every schematic and symbol is a source of each
+CELL_SOURCES := $(wildcard xschem/*.sch xschem/*.sym)
 
 .PHONY: all build layouts netlists decks characterise test unit signoff lock clean views hot-tail
 
@@ -34,7 +36,7 @@ $(LAYOUTS) &: $(LAYOUT_SOURCES) $(VENV)/stamp
 # Schematic netlists for LVS
 netlists: $(SCHEMATICS)
 
-build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) | xschem-home
+build/xschem/%.spice: xschem/%.sch $(CELL_SOURCES) | xschem-home
 	@mkdir -p build/xschem
 	$(XSCHEM) --tcl 'set top_subckt 1; set lvs_netlist 1; set undo_type memory' -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
@@ -42,7 +44,7 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) | xschem-home
 # Testbench decks
 decks: $(DECKS)
 
-build/benches/%.spice: benches/%.sch $(wildcard xschem/*.sym) | xschem-home
+build/benches/%.spice: benches/%.sch $(CELL_SOURCES) | xschem-home
 	@mkdir -p build/benches
 	$(XSCHEM) --tcl 'set undo_type memory' -o build/benches -N $*.spice $<
 	@grep -q '^\.control' $@ || { echo "deck $* has no control block"; rm -f $@; exit 1; }

@@ -5,7 +5,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from .magic import LayoutError, MagicError, UNITS_PER_UM, run_magic
+from .magic import GRID_UM, LayoutError, MagicError, UNITS_PER_UM, run_magic
 
 # Kit minimum sizes in um
 MOS_MINIMA = {
@@ -27,8 +27,8 @@ def check_size(name, value, minimum):
         raise LayoutError(f"{name} must be a number in um, got {value!r}")
     if value < minimum - 1e-9:
         raise LayoutError(f"{name} = {value} um is under the kit's minimum of {minimum} um")
-    if abs(round(value / 0.005) * 0.005 - value) > 1e-9:
-        raise LayoutError(f"{name} = {value} um is off the 0.005 um grid")
+    if abs(round(value / GRID_UM) * GRID_UM - value) > 1e-9:
+        raise LayoutError(f"{name} = {value} um is off the {GRID_UM} um grid")
 
 
 @dataclass(frozen=True)
@@ -59,9 +59,6 @@ class Mos:
             "topc": 1, "botc": 0, "full_metal": 1,
             "viasrc": 100, "viadrn": 100, "viagate": 100,
         }
-
-    def spice_name(self):
-        return f"sky130_fd_pr__{self.model}"
 
 
 @dataclass(frozen=True)

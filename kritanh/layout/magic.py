@@ -77,8 +77,7 @@ class MagicScript:
     def place_device(self, key, name, x, y):
         var = self.device_defs[key]
         self.lines += [
-            f"box values {round(x * UNITS_PER_UM)} {round(y * UNITS_PER_UM)} "
-            f"{round(x * UNITS_PER_UM)} {round(y * UNITS_PER_UM)}",
+            f"box values {tcl_box((x, y, x, y))}",
             f"getcell ${var} child 0 0",
             f"identify {name}",
             "select clear",
@@ -106,7 +105,6 @@ class MagicScript:
             "select top cell",
             "box values 0 0 0 0",
             f"save {self.cell}",
-            "gds flatglob *_CDNS_*",
             f"gds write {self.cell}.gds",
         ]
         if write_lef:

@@ -74,7 +74,6 @@ class Plan:
     """A stack of groups with the nets routed on tracks and spines."""
     groups: list
     ports: list
-    spine_order: list = field(default_factory=list)
     ring_net: str = "vss"
     loose: list = field(default_factory=list)
 
@@ -208,7 +207,7 @@ def draw(plan, script, cache_path=None):
 
     # spines to the right of everything
     right = max([r[2] for r in rings] + [t.x1 for t in tracks]) + 1.5
-    nets = list(plan.spine_order)
+    nets = []
     for net in [t.net for t in tracks] + list(plan.ports) + ([plan.ring_net] if rings else []):
         if net not in nets and net not in plan.loose:
             nets.append(net)
