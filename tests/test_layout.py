@@ -8,7 +8,7 @@ import pytest
 from kritanh.layout import cells, centroid, rows
 from kritanh.layout.devices import Footprint, Mos, Resistor
 from kritanh.layout.magic import LayoutError, MagicError, MagicScript, build_cell, to_units
-from kritanh.layout.primitives import CascodeMirror, Doublet, RatioedPair
+from kritanh.layout.primitives import CascodeMirror, Doublet, RatioedPair, SimpleMirror
 from kritanh.layout.ring import GuardRing
 
 HAVE_MAGIC = shutil.which("magic") is not None
@@ -114,17 +114,37 @@ def test_doublet_ratio_checks():
 def test_mirror_ratio_checks():
     print("layout: mirror ratios [1, 0] refused")
     with pytest.raises(LayoutError, match=r"ratios\[1\]"):
-        CascodeMirror(cells.TAIL, cells.CASCODE, cells.BIAS, [1, 0])
+        CascodeMirror(cells.MIRROR, cells.CASCODE, cells.BIAS, [1, 0])
     with pytest.raises(LayoutError, match="ratios must be a list"):
-        CascodeMirror(cells.TAIL, cells.CASCODE, cells.BIAS, [])
+        CascodeMirror(cells.MIRROR, cells.CASCODE, cells.BIAS, [])
     with pytest.raises(LayoutError, match="outputs must name one net"):
-        CascodeMirror(cells.TAIL, cells.CASCODE, cells.BIAS, [1, 2], outputs=["a"])
+        CascodeMirror(cells.MIRROR, cells.CASCODE, cells.BIAS, [1, 2], outputs=["a"])
 
 
 def test_mirror_refuses_a_pfet():
     print("layout: nfet mirror with a pfet unit refused")
     with pytest.raises(LayoutError, match="unit must be an nfet"):
         CascodeMirror(Mos("pfet_01v8", 4, 8), cells.CASCODE, cells.BIAS, [1])
+
+
+def test_simple_mirror_checks():
+    print("layout: simple mirror ratios [2, 0], [], a pfet unit and one output for two ratios refused")
+    with pytest.raises(LayoutError, match=r"ratios\[1\]"):
+        SimpleMirror(cells.TAIL, [2, 0])
+    with pytest.raises(LayoutError, match="ratios must be a list"):
+        SimpleMirror(cells.TAIL, [])
+    with pytest.raises(LayoutError, match="unit must be an nfet"):
+        SimpleMirror(Mos("pfet_01v8", 6, 8), [1])
+    with pytest.raises(LayoutError, match="outputs must name one net"):
+        SimpleMirror(cells.TAIL, [1, 1], outputs=["sa"])
+
+
+def test_simple_mirror_diode_in_the_middle():
+    print("layout: simple mirror 1:1:1 puts the diode between the two outputs")
+    rows = SimpleMirror(cells.TAIL, [1, 1], input_net="iref", outputs=["sa", "sb"]).group().rows
+    drains = [finger.right for finger in rows[0].fingers]
+    assert drains == ["vss", "sa", "iref", "sb", "vss"] or drains == ["vss", "sb", "iref", "sa", "vss"]
+    assert all(finger.gate in ("iref", "vss") for finger in rows[0].fingers)
 
 
 def test_dummies_check():

@@ -11,36 +11,22 @@ C {ipin.sym} -300 -60 0 0 {name=p3 lab=inn}
 C {opin.sym} -300 -30 0 0 {name=p4 lab=outp}
 C {opin.sym} -300 0 0 0 {name=p5 lab=outn}
 C {ipin.sym} -300 30 0 0 {name=p6 lab=iref}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 -350 0 0 {name=RB L=3.5 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 -380 0 1 {name=l1 lab=iref}
-C {lab_pin.sym} 0 -320 0 1 {name=l2 lab=gate}
-C {lab_pin.sym} -20 -350 0 0 {name=l3 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MC0 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -230 0 1 {name=l4 lab=gate}
-C {lab_pin.sym} -20 -200 0 0 {name=l5 lab=iref}
-C {lab_pin.sym} 20 -170 0 1 {name=l6 lab=y}
-C {lab_pin.sym} 20 -200 0 1 {name=l7 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MM0 L=8 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -130 0 1 {name=l8 lab=y}
-C {lab_pin.sym} -20 -100 0 0 {name=l9 lab=gate}
-C {lab_pin.sym} 20 -70 0 1 {name=l10 lab=vss}
-C {lab_pin.sym} 20 -100 0 1 {name=l11 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=MCT[2:1] L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -230 0 1 {name=lcT[2:1]d lab=s}
-C {lab_pin.sym} 180 -200 0 0 {name=lcT[2:1]g lab=iref}
-C {lab_pin.sym} 220 -170 0 1 {name=lcT[2:1]s lab=z}
-C {lab_pin.sym} 220 -200 0 1 {name=lcT[2:1]b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=MMT[2:1] L=8 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -130 0 1 {name=lmT[2:1]d lab=z}
-C {lab_pin.sym} 180 -100 0 0 {name=lmT[2:1]g lab=gate}
-C {lab_pin.sym} 220 -70 0 1 {name=lmT[2:1]s lab=vss}
-C {lab_pin.sym} 220 -100 0 1 {name=lmT[2:1]b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MA[19:1] L=1 W=40 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MM0 L=8 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -230 0 1 {name=l1 lab=iref}
+C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=iref}
+C {lab_pin.sym} 20 -170 0 1 {name=l3 lab=vss}
+C {lab_pin.sym} 20 -200 0 1 {name=l4 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=MMT[2:1] L=8 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -230 0 1 {name=lTd[2:1] lab=s}
+C {lab_pin.sym} 180 -200 0 0 {name=lTg[2:1] lab=iref}
+C {lab_pin.sym} 220 -170 0 1 {name=lTs[2:1] lab=vss}
+C {lab_pin.sym} 220 -200 0 1 {name=lTb[2:1] lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MA[19:1] L=0.5 W=40 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=lkAd lab=outp}
 C {lab_pin.sym} -20 100 0 0 {name=lkAg lab=inp}
 C {lab_pin.sym} 20 130 0 1 {name=lkAs lab=s}
 C {lab_pin.sym} 20 100 0 1 {name=lkAb lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MB[19:1] L=1 W=40 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MB[19:1] L=0.5 W=40 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 70 0 1 {name=lkBd lab=outn}
 C {lab_pin.sym} 180 100 0 0 {name=lkBg lab=inn}
 C {lab_pin.sym} 220 130 0 1 {name=lkBs lab=s}

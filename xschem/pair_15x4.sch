@@ -11,12 +11,12 @@ C {iopin.sym} -300 -60 0 0 {name=p3 lab=outp}
 C {iopin.sym} -300 -30 0 0 {name=p4 lab=outn}
 C {iopin.sym} -300 0 0 0 {name=p5 lab=s}
 C {iopin.sym} -300 30 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MA[15:1] L=1 W=40 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MA[15:1] L=0.5 W=40 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=outp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=s}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MB[4:1] L=1 W=40 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MB[4:1] L=0.5 W=40 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l5 lab=outn}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} 220 30 0 1 {name=l7 lab=s}

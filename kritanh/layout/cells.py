@@ -4,20 +4,23 @@ from pathlib import Path
 
 from .devices import Mos, Resistor
 from .magic import MagicScript, build_cell
-from .primitives import CascodeMirror, Doublet, RatioedPair
+from .primitives import CascodeMirror, Doublet, RatioedPair, SimpleMirror
 from .rows import Finger, Group, Plan, Row, draw
 
-# Core unit finger: W/L of 40 keeps the pairs in weak inversion at twice the nominal tail
-UNIT = Mos("nfet_01v8", 40, 1)
+# Core unit finger: W/L of 80 keeps the pairs in weak inversion at twice the nominal tail
+UNIT = Mos("nfet_01v8", 40, 0.5)
 
-# Tail mirror: long mirror devices, short cascodes, 20 kohm bias resistor
-TAIL = Mos("nfet_01v8", 4, 8)
+# Cascoded mirror primitive: long mirror devices, short cascodes, 20 kohm bias resistor
+MIRROR = Mos("nfet_01v8", 4, 8)
 CASCODE = Mos("nfet_01v8", 4, 1)
 BIAS = Resistor("res_xhigh_po_0p35", 3.5)
 
+# Tails: one long device each, sized in doc/tails.md between noise and hot headroom
+TAIL = Mos("nfet_01v8", 6, 8)
+
 
 def tail_mirror(ratios, outputs, input_net):
-    return CascodeMirror(TAIL, CASCODE, BIAS, ratios, input_net=input_net, outputs=outputs)
+    return SimpleMirror(TAIL, ratios, input_net=input_net, outputs=outputs)
 
 
 def pair_15x4():
@@ -31,7 +34,7 @@ def pair_19x19():
 
 
 def mirror_n():
-    group = tail_mirror([1, 2], ["out1", "out2"], "iin").group()
+    group = CascodeMirror(MIRROR, CASCODE, BIAS, [1, 2], input_net="iin", outputs=["out1", "out2"]).group()
     return Plan(groups=[group], ports=["iin", "out1", "out2", "vss"])
 
 

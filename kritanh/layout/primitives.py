@@ -146,3 +146,40 @@ class CascodeMirror:
             top.append(dummy(self.cascode, f"{self.prefix}DTR{index}", self.vss))
         top.append(resistor(self.bias, f"{self.prefix}R", top=self.input_net, bottom=nets["gate"]))
         return Group(rows=[Row(bottom), Row(top)], ring=True)
+
+
+class SimpleMirror:
+    """An nfet mirror of long unit devices without cascodes, diode on the centre slot.
+
+    The tails of the transconductors use it because a cascode's own saturation
+    voltage does not fit under the pair sources at twice the hot tail current.
+    """
+
+    def __init__(self, unit, ratios, input_net="iin", outputs=None, vss="vss", dummies=1, prefix="T"):
+        if not isinstance(unit, Mos) or not unit.model.startswith("nfet"):
+            raise LayoutError("unit must be an nfet device")
+        if not isinstance(ratios, (list, tuple)) or not ratios:
+            raise LayoutError("ratios must be a list of positive whole numbers")
+        for index, ratio in enumerate(ratios):
+            centroid.check_units(f"ratios[{index}]", ratio)
+        outputs = list(outputs or [f"out{i + 1}" for i in range(len(ratios))])
+        if len(outputs) != len(ratios):
+            raise LayoutError("outputs must name one net for each ratio")
+        self.unit, self.ratios, self.outputs = unit, list(ratios), outputs
+        self.input_net, self.vss = input_net, vss
+        self.dummies = end_dummies(dummies)
+        self.prefix = prefix
+
+    def group(self):
+        counts = {"in": 1}
+        counts.update({f"o{i}": r for i, r in enumerate(self.ratios)})
+        order = centroid.symmetric(counts)
+        fingers = [dummy(self.unit, f"{self.prefix}DL{i}", self.vss) for i in range(self.dummies)]
+        seen = {}
+        for name in order:
+            seen[name] = seen.get(name, 0) + 1
+            drain = self.input_net if name == "in" else self.outputs[int(name[1:])]
+            fingers.append(Finger(self.unit, f"{self.prefix}M_{name}_{seen[name]}", gate=self.input_net,
+                                  left=self.vss, right=drain))
+        fingers += [dummy(self.unit, f"{self.prefix}DR{i}", self.vss) for i in range(self.dummies)]
+        return Group(rows=[Row(fingers)], ring=True)
