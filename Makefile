@@ -6,7 +6,8 @@ PY := $(VENV)/bin/python
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
 CELLS := pair_15x4 pair_19x19 mirror_n guard_p gm_doublet gm_pair doublet refpair
-BENCHES := dc tb_mirror_n
+BENCHES := dc sig noise bias tb_mirror_n
+DOUBLET_BENCHES := dc sig noise bias
 
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
 SCHEMATICS := $(CELLS:%=build/xschem/%.spice)
@@ -15,7 +16,7 @@ LAYOUT_SOURCES := $(wildcard kritanh/layout/*.py)
 # A top netlist carries its blocks, so every schematic and symbol is a source of each
 CELL_SOURCES := $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all build layouts netlists decks characterise test unit signoff lock clean views hot-tail
+.PHONY: all build layouts netlists decks characterise test unit signoff lock clean views tail-sweep
 
 all: build characterise
 
@@ -44,7 +45,7 @@ build/xschem/%.spice: xschem/%.sch $(CELL_SOURCES) | xschem-home
 # Testbench decks
 decks: $(DECKS)
 
-build/benches/%.spice: benches/%.sch $(CELL_SOURCES) | xschem-home
+build/benches/%.spice: benches/%.sch $(CELL_SOURCES) $(wildcard benches/*.sym benches/ptat_model.sch) | xschem-home
 	@mkdir -p build/benches
 	$(XSCHEM) --tcl 'set undo_type memory' -o build/benches -N $*.spice $<
 	@grep -q '^\.control' $@ || { echo "deck $* has no control block"; rm -f $@; exit 1; }
@@ -55,8 +56,9 @@ xschem-home:
 
 # Characterisation on the extracted cells, every corner
 characterise: build
-	signoff sim signoff/doublet.toml dc
+	for bench in $(DOUBLET_BENCHES); do signoff sim signoff/doublet.toml $$bench || exit 1; done
 	signoff sim signoff/primitives.toml mirror_n
+	$(PY) -m kritanh.analysis.model_check build/signoff/doublet.sim.dc/spec
 
 # Tests and sign-off
 test: unit signoff
@@ -67,7 +69,8 @@ unit: $(VENV)/stamp
 signoff: build
 	signoff run signoff/primitives.toml; p=$$?; \
 	signoff run signoff/doublet.toml; d=$$?; \
-	test $$p -eq 0 -a $$d -eq 0
+	$(PY) -m kritanh.analysis.model_check build/signoff/doublet/spec; m=$$?; \
+	test $$p -eq 0 -a $$d -eq 0 -a $$m -eq 0
 
 # Locked files for developers; CI never runs this
 lock:
@@ -80,14 +83,6 @@ clean:
 views: build/layout/doublet.gds
 	cp build/layout/doublet.lef views/doublet.lef
 
-# Hot tail headroom at ss, 1.62 V, 125 C, with typical and low passives
-hot-tail: build/xschem/gm_doublet.spice
-	@mkdir -p build/runs/hot_tail
-	@for passives in typical:nom:nom:res_typical__cap_typical low:low:low:res_low__cap_low; do \
-	  name=$${passives%%:*}; rest=$${passives#*:}; res=$${rest%%:*}; rest=$${rest#*:}; cap=$${rest%%:*}; rescap=$${rest#*:}; \
-	  sed -e "s#@PDK@#$(PDK_ROOT)/sky130A#g" -e "s#@RES@#$$res#" -e "s#@CAP@#$$cap#" -e "s#@RESCAP@#$$rescap#g" \
-	    -e "s#\.\./\.\./xschem#$(CURDIR)/build/xschem#" benches/hot_tail.sp > build/runs/hot_tail/$$name.sp; \
-	  echo "hot-tail: $$name passives"; \
-	  (cd build/runs/hot_tail && ngspice -b $$name.sp > $$name.log 2>&1) || { echo "hot-tail: ngspice failed, see build/runs/hot_tail/$$name.log"; exit 1; }; \
-	  grep '^itune' build/runs/hot_tail/$$name.log || { echo "hot-tail: no result in $$name.log"; exit 1; }; \
-	done
+# Tail and unit sizing sweep on hand-written schematics, written to doc/tail_sweep.md
+tail-sweep: $(VENV)/stamp
+	$(PY) -m kritanh.analysis.tail_sweep --out doc/tail_sweep.md

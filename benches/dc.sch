@@ -53,12 +53,45 @@ C {devices/lab_pin.sym} 640 -130 0 1 {name=p34 lab=0}
 C {devices/vsource.sym} 760 -160 0 0 {name=Vrn value=1.2 savecurrent=false}
 C {devices/lab_pin.sym} 760 -190 0 1 {name=p35 lab=outn_r}
 C {devices/lab_pin.sym} 760 -130 0 1 {name=p36 lab=0}
-C {devices/isource.sym} -400 -160 0 0 {name=Itd value=10u}
-C {devices/lab_pin.sym} -400 -190 0 1 {name=p37 lab=vdd}
-C {devices/lab_pin.sym} -400 -130 0 1 {name=p38 lab=itune_d}
-C {devices/isource.sym} -280 -160 0 0 {name=Itr value=10u}
-C {devices/lab_pin.sym} -280 -190 0 1 {name=p39 lab=vdd}
-C {devices/lab_pin.sym} -280 -130 0 1 {name=p40 lab=itune_r}
+C {ptat_model.sym} -400 -160 0 0 {name=xpd}
+C {devices/lab_pin.sym} -400 -220 0 1 {name=p37 lab=vdd}
+C {devices/lab_pin.sym} -400 -100 0 1 {name=p38 lab=itune_d}
+C {ptat_model.sym} -280 -160 0 0 {name=xpr}
+C {devices/lab_pin.sym} -280 -220 0 1 {name=p39 lab=vdd}
+C {devices/lab_pin.sym} -280 -100 0 1 {name=p40 lab=itune_r}
+C {ptat_model.sym} -400 160 0 0 {name=xpu}
+C {devices/lab_pin.sym} -400 100 0 1 {name=p41 lab=vdd}
+C {devices/lab_pin.sym} -400 220 0 1 {name=p42 lab=unit_ref}
+C {devices/vsource.sym} -280 160 0 0 {name=Vunit value=0 savecurrent=false}
+C {devices/lab_pin.sym} -280 130 0 1 {name=p43 lab=unit_ref}
+C {devices/lab_pin.sym} -280 190 0 1 {name=p44 lab=0}
+C {devices/bsource.sym} -160 160 0 0 {name=Btemp VAR=V FUNC=temper m=1}
+C {devices/lab_pin.sym} -160 130 0 1 {name=p45 lab=temp}
+C {devices/lab_pin.sym} -160 190 0 1 {name=p46 lab=0}
+C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MU1 L=0.5 W=40 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 130 0 1 {name=pu1d lab=cm}
+C {devices/lab_pin.sym} -20 160 0 0 {name=pu1g lab=cm}
+C {devices/lab_pin.sym} 20 190 0 1 {name=pu1s lab=unit_s1}
+C {devices/lab_pin.sym} 20 160 0 1 {name=pu1b lab=0}
+C {devices/cccs.sym} 100 240 0 0 {name=Fu1 vnam=Vunit value="'0.5/19'"}
+C {devices/lab_pin.sym} 100 210 0 1 {name=pf1p lab=unit_s1}
+C {devices/lab_pin.sym} 100 270 0 1 {name=pf1n lab=0}
+C {sky130_fd_pr/nfet_01v8.sym} 200 160 0 0 {name=MU2 L=0.5 W=40 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 130 0 1 {name=pu2d lab=cm}
+C {devices/lab_pin.sym} 180 160 0 0 {name=pu2g lab=cm}
+C {devices/lab_pin.sym} 220 190 0 1 {name=pu2s lab=unit_s2}
+C {devices/lab_pin.sym} 220 160 0 1 {name=pu2b lab=0}
+C {devices/cccs.sym} 300 240 0 0 {name=Fu2 vnam=Vunit value="'1/19'"}
+C {devices/lab_pin.sym} 300 210 0 1 {name=pf2p lab=unit_s2}
+C {devices/lab_pin.sym} 300 270 0 1 {name=pf2n lab=0}
+C {sky130_fd_pr/nfet_01v8.sym} 400 160 0 0 {name=MU3 L=0.5 W=40 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 130 0 1 {name=pu3d lab=cm}
+C {devices/lab_pin.sym} 380 160 0 0 {name=pu3g lab=cm}
+C {devices/lab_pin.sym} 420 190 0 1 {name=pu3s lab=unit_s3}
+C {devices/lab_pin.sym} 420 160 0 1 {name=pu3b lab=0}
+C {devices/cccs.sym} 500 240 0 0 {name=Fu3 vnam=Vunit value="'2/19'"}
+C {devices/lab_pin.sym} 500 210 0 1 {name=pf3p lab=unit_s3}
+C {devices/lab_pin.sym} 500 270 0 1 {name=pf3n lab=0}
 C {devices/code_shown.sym} -420 20 0 0 {name=control only_toplevel=false value=".control
 set num_threads=1
 set wr_singlescale
@@ -67,4 +100,16 @@ dc Vid -0.3 0.3 0.002
 let idbl = i(Vdn) - i(Vdp)
 let iref = i(Vrn) - i(Vrp)
 wrdata dc.txt idbl iref
+
+* slope factor of a unit finger at 0.5, 1 and 2 times its share of the tail
+op
+let ut = 8.617333262e-5 * (v(temp) + 273.15)
+let slope_low = @m.xmu1.msky130_fd_pr__nfet_01v8[id] / (@m.xmu1.msky130_fd_pr__nfet_01v8[gm] * ut)
+let slope = @m.xmu2.msky130_fd_pr__nfet_01v8[id] / (@m.xmu2.msky130_fd_pr__nfet_01v8[gm] * ut)
+let slope_high = @m.xmu3.msky130_fd_pr__nfet_01v8[id] / (@m.xmu3.msky130_fd_pr__nfet_01v8[gm] * ut)
+echo unit_slope_low = $&slope_low
+echo unit_slope = $&slope
+echo unit_slope_high = $&slope_high
+let current = @m.xmu2.msky130_fd_pr__nfet_01v8[id] * 1e6
+echo unit_current_ua = $&current
 .endc"}

@@ -7,6 +7,7 @@ import sys
 import numpy as np
 from scipy.constants import e, k, zero_Celsius
 from scipy.optimize import brentq
+from scipy.special import expit
 
 RATIO = 15 / 4
 TAIL = 10e-6
@@ -191,12 +192,193 @@ def slope_factor(drain_current, gm, temp_c):
     return drain_current / (gm * thermal_voltage(temp_c))
 
 
+# slope factor that varies with current
+FINGERS = (15, 4)
+
+# Newton steps fall back to bisection inside a bracket, and the tolerance on
+# t = ln(I1/I2) is the relative tolerance on both currents.
+BRACKET_STEPS = 60
+SOLVER_STEPS = 100
+SOLVER_TOLERANCE = 1e-15
+SUM_STEPS = 4
+
+
+def fit_beta(n_low, n_high, ratio=4.0):
+    n_low = _positive(n_low, "low-current slope factor")
+    n_high = _positive(n_high, "high-current slope factor")
+    ratio = _number(ratio, "current ratio")
+    if ratio <= 1:
+        raise ModelError(f"current ratio must exceed 1, got {ratio:g}")
+    return (n_high - n_low) / math.log(ratio)
+
+
+def gate_voltage(current, unit_current, n0, beta, temp_c):
+    n0, beta = _positive(n0, "slope factor"), _number(beta, "beta")
+    level = np.log(np.asarray(current, dtype=float) / _positive(unit_current, "unit current"))
+    return thermal_voltage(temp_c) * (n0 * level + beta / 2 * level**2)
+
+
+def _log_edge(x):
+    # ln(e^x - 1) without overflow
+    return x + math.log(-math.expm1(-x))
+
+
+def _pair_logit(v, w1, w2, tail, unit_current, n0, beta, temp_c):
+    ut = thermal_voltage(temp_c)
+    n0, beta = _positive(n0, "slope factor"), _number(beta, "beta")
+    w1, w2 = _positive(w1, "width w1"), _positive(w2, "width w2")
+    tail = _positive(tail, "tail current")
+    unit_current = _positive(unit_current, "unit current")
+    v = np.asarray(v, dtype=float)
+    if not np.all(np.isfinite(v)):
+        raise ModelError("input voltage is not finite")
+
+    # check n_eff at the full tail, the top of each side's range
+    top1, top2 = math.log(tail / (w1 * unit_current)), math.log(tail / (w2 * unit_current))
+    if min(n0 + beta * top1, n0 + beta * top2) <= 0:
+        raise ModelError(f"n_eff is not positive at the full tail (n0 {n0:g}, beta {beta:g})")
+    skew = math.log(w2 / w1)
+
+    def levels(t):
+        return top1 - np.logaddexp(0.0, -t), top2 - np.logaddexp(0.0, t)
+
+    def residual(t):
+        level1, level2 = levels(t)
+        return ut * (t + skew) * (n0 + beta / 2 * (level1 + level2)) - v
+
+    def slope(t):
+        level1, level2 = levels(t)
+        return ut * ((n0 + beta * level1) * expit(-t) + (n0 + beta * level2) * expit(t))
+
+    # limit t to where n_eff stays positive on both sides
+    if beta > 0 and math.isfinite(n0 / beta):
+        t_low, t_high = -_log_edge(top1 + n0 / beta), _log_edge(top2 + n0 / beta)
+        with np.errstate(invalid="ignore"):
+            reach = (residual(np.full_like(v, t_low)) < 0) & (residual(np.full_like(v, t_high)) > 0)
+        if not np.all(reach):
+            worst = np.max(np.abs(v[~reach]))
+            raise ModelError(f"input of {worst:.4g} V is beyond the range where n_eff stays positive")
+    else:
+        t_low, t_high = -math.inf, math.inf
+
+    # bracket the root around the constant-slope solution
+    start = v / (n0 * ut) - skew
+    low = np.maximum(start - 1, t_low)
+    high = np.minimum(start + 1, t_high)
+    for _ in range(BRACKET_STEPS):
+        open_low, open_high = residual(low) > 0, residual(high) < 0
+        if not (open_low.any() or open_high.any()):
+            break
+        width = high - low
+        low = np.where(open_low, np.maximum(low - 2 * width, t_low), low)
+        high = np.where(open_high, np.minimum(high + 2 * width, t_high), high)
+    else:
+        raise ModelError(f"pair solver found no bracket in {BRACKET_STEPS} steps")
+
+    # polish with safeguarded Newton steps
+    t = np.clip(start, low, high)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        for _ in range(SOLVER_STEPS):
+            error = residual(t)
+            low = np.where(error < 0, t, low)
+            high = np.where(error > 0, t, high)
+            newton = t - error / slope(t)
+            following = np.where((newton > low) & (newton < high), newton, (low + high) / 2)
+            converged = np.abs(following - t) <= SOLVER_TOLERANCE * np.maximum(1.0, np.abs(t))
+            t = following
+            if np.all(converged):
+                return t
+    raise ModelError(f"pair solver did not converge in {SOLVER_STEPS} steps")
+
+
+def solve_pair(v, w1, w2, tail, unit_current, n0, beta, temp_c):
+    t = _pair_logit(v, w1, w2, tail, unit_current, n0, beta, temp_c)
+    tail = float(tail)
+
+    # take the larger current from the tail
+    small = tail * expit(-np.abs(t))
+    large = tail - small
+
+    # Where tail - small is a rounding tie, I1 + I2 can miss the tail by one
+    # ulp, so the small current is moved by one ulp of its own.
+    for _ in range(SUM_STEPS):
+        missed = large + small != tail
+        if not missed.any():
+            break
+        small = np.where(missed, np.nextafter(small, 0.0), small)
+        large = tail - small
+    else:
+        raise ModelError(f"pair currents miss the tail after {SUM_STEPS} steps")
+    i1, i2 = np.where(t >= 0, large, small), np.where(t >= 0, small, large)
+    return i1[()], i2[()]
+
+
+def varying_pair(v, w1, w2, tail, unit_current, n0, beta, temp_c):
+    t = _pair_logit(v, w1, w2, tail, unit_current, n0, beta, temp_c)
+    return (float(tail) * np.tanh(t / 2))[()]
+
+
+def varying_pair_gm(v, w1, w2, tail, unit_current, n0, beta, temp_c):
+    t = _pair_logit(v, w1, w2, tail, unit_current, n0, beta, temp_c)
+    n0, beta, tail = float(n0), float(beta), float(tail)
+    w1, w2, unit_current = float(w1), float(w2), float(unit_current)
+
+    # take n_eff of each side at its own unit current
+    share1, share2 = expit(t), expit(-t)
+    n1 = n0 + beta * (math.log(tail / (w1 * unit_current)) - np.logaddexp(0.0, -t))
+    n2 = n0 + beta * (math.log(tail / (w2 * unit_current)) - np.logaddexp(0.0, t))
+    return (2 * tail * share1 * share2 / (thermal_voltage(temp_c) * (n1 * share2 + n2 * share1)))[()]
+
+
+def _varying_cells(fingers, tail):
+    wide, narrow = (_positive(count, "finger count") for count in fingers)
+    unit_current = tail / (wide + narrow)
+    doublet_pairs = [(wide, narrow, tail, unit_current), (narrow, wide, tail, unit_current)]
+    reference_pair = (wide + narrow, wide + narrow, 2 * tail, unit_current)
+    return doublet_pairs, reference_pair
+
+
+def varying_doublet(v, n0, beta, temp_c, fingers=FINGERS, tail=TAIL):
+    pairs, _ = _varying_cells(fingers, tail)
+    return sum(varying_pair(v, *pair, n0, beta, temp_c) for pair in pairs)
+
+
+def varying_doublet_gm(v, n0, beta, temp_c, fingers=FINGERS, tail=TAIL):
+    pairs, _ = _varying_cells(fingers, tail)
+    return sum(varying_pair_gm(v, *pair, n0, beta, temp_c) for pair in pairs)
+
+
+def varying_reference(v, n0, beta, temp_c, fingers=FINGERS, tail=TAIL):
+    _, pair = _varying_cells(fingers, tail)
+    return varying_pair(v, *pair, n0, beta, temp_c)
+
+
+def varying_reference_gm(v, n0, beta, temp_c, fingers=FINGERS, tail=TAIL):
+    _, pair = _varying_cells(fingers, tail)
+    return varying_pair_gm(v, *pair, n0, beta, temp_c)
+
+
+def varying_gm_ratio(n0, beta, temp_c, fingers=FINGERS):
+    doublet_gm0 = varying_doublet_gm(0.0, n0, beta, temp_c, fingers)
+    return float(doublet_gm0 / varying_reference_gm(0.0, n0, beta, temp_c, fingers))
+
+
+def distortion_varying_doublet(amplitude, n0, beta, temp_c, fingers=FINGERS):
+    transfer = lambda v: varying_doublet(v, n0, beta, temp_c, fingers)
+    return _distortion(transfer, amplitude, _scale(n0, temp_c))
+
+
+def distortion_varying_reference(amplitude, n0, beta, temp_c, fingers=FINGERS):
+    transfer = lambda v: varying_reference(v, n0, beta, temp_c, fingers)
+    return _distortion(transfer, amplitude, _scale(n0, temp_c))
+
+
 # figures of the command line
 def amplitude_name(amplitude_mv):
     return f"{amplitude_mv:g}".replace(".", "p")
 
 
-def model_figures(n, temp_c, amplitudes_mv=DEFAULT_AMPLITUDES_MV):
+def model_figures(n, temp_c, amplitudes_mv=DEFAULT_AMPLITUDES_MV, beta=None):
     amplitudes_mv = [_positive(amplitude, "amplitude") for amplitude in amplitudes_mv]
     names = [amplitude_name(amplitude) for amplitude in amplitudes_mv]
     if len(set(names)) != len(names):
@@ -215,6 +397,15 @@ def model_figures(n, temp_c, amplitudes_mv=DEFAULT_AMPLITUDES_MV):
     for name, doublet_dbc, reference_dbc in zip(names, hd3_doublet, hd3_reference):
         figures[f"model_hd3_dbl_{name}mv_dbc"] = doublet_dbc
         figures[f"model_hd3_ref_{name}mv_dbc"] = reference_dbc
+
+    # add the varying-slope figures when beta is given
+    if beta is not None:
+        figures["model_varying_gm_ratio"] = varying_gm_ratio(n, beta, temp_c)
+        hd3_doublet = np.atleast_1d(distortion_varying_doublet(amplitudes, n, beta, temp_c)[1])
+        hd3_reference = np.atleast_1d(distortion_varying_reference(amplitudes, n, beta, temp_c)[1])
+        for name, doublet_dbc, reference_dbc in zip(names, hd3_doublet, hd3_reference):
+            figures[f"model_varying_hd3_dbl_{name}mv_dbc"] = doublet_dbc
+            figures[f"model_varying_hd3_ref_{name}mv_dbc"] = reference_dbc
     return {name: float(value) for name, value in figures.items()}
 
 
@@ -270,6 +461,11 @@ def parse_args(argv):
         action="append",
         help="peak differential sine amplitude for HD3 in mV, repeatable (default 10 and 50)",
     )
+    parser.add_argument(
+        "--beta",
+        type=float,
+        help="change of n per e-fold of unit current, for the varying-slope figures",
+    )
     return parser.parse_args(argv)
 
 
@@ -279,7 +475,7 @@ def main(argv=None):
     try:
         args = parse_args(argv)
         amplitudes = args.amplitude_mv or DEFAULT_AMPLITUDES_MV
-        figures = model_figures(args.slope, args.temp, amplitudes)
+        figures = model_figures(args.slope, args.temp, amplitudes, args.beta)
     except ModelError as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 2
