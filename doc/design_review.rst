@@ -14,8 +14,9 @@ result. None of them was made by a run in this repository.
 A finding is covered when the test or run named for it exists in this
 repository. It is partly covered when only part of that exists, and open when
 the part that will cover it is not built yet. The tail reference of
-``doublet`` and ``refpair`` enters through ``itune`` until the PTAT source is
-built, so no run here tests the bias loop yet.
+``doublet`` and ``refpair`` enters through ``itune`` from a PTAT stand-in in
+each testbench until the PTAT source is built, so no run here tests the bias
+loop yet.
 
 .. list-table::
    :header-rows: 1
@@ -97,7 +98,11 @@ built, so no run here tests the bias loop yet.
      - Post-processing tests of the sig testbench (a floor just above
        -80 dBc, a figure under the floor), and the sig testbench at four
        corners.
-     - Open. Comes with the sig testbench and its post-processing.
+     - Covered. The sig testbench measures its floor on a 10 kohm resistor
+       across the input in every record and errors above -80 dBc. Its tests
+       hold a floor at -79.5 dBc (refused), one just below (accepted) and a
+       figure under the floor (printed as the floor, with a log line). In
+       ``signoff run signoff/doublet.toml`` at commit b481a43 the worst floor was -135.2 dBc at every corner.
    * - R4. The noise margin came from tails in triode
      - serious
      - The first feasibility deck biased the cascode so that a 2/8 um tail
@@ -109,7 +114,14 @@ built, so no run here tests the bias loop yet.
        the noise testbench prints each device's share at 1 MHz and logs each
        tail's vds and vdsat (the plan of record, "The doublet" and "Budgets").
      - The noise testbench at four corners, with its breakdown in the log.
-     - Open. Comes with the noise testbench.
+     - Covered. The noise testbench prints every device's share at 1 MHz,
+       grouped by the nets of the extracted devices, and logs the tail drain
+       voltages. The tails are now single 6/8 um devices without cascodes
+       (``doc/characterisation.md``). In ``signoff run signoff/doublet.toml`` at commit b481a43 the excess was 2.25 to
+       2.67 dB, worst at ``ss_cold``, where the two tails hold 18.8% of the
+       doublet's output noise power. The tail vdsat comes from the schematic
+       sweep (``doc/tail_sweep.md``), because ``signoff`` renumbers the
+       extracted devices.
    * - R5. The tails cannot reach twice nominal at ``ss_hot``, and the bias
        testbench would hide it
      - serious
@@ -122,7 +134,8 @@ built, so no run here tests the bias loop yet.
        record, "Bias" and "Testbenches").
      - A post-processing test with a span just short of 4:1, and the bias
        testbench at four corners.
-     - Open. Comes with the bias testbench.
+     - Covered. ``tests/test_bias_post.py`` refuses a tail 2.5% short of
+       twice nominal, and in ``signoff run signoff/doublet.toml`` at commit b481a43 every corner spanned 3.991 to 4.006:1.
    * - R6. Row 5 has almost no margin at ``ff_cold``
      - serious
      - With a W = 20 um, L = 1 um unit and ideal tails, Gm per tail current
@@ -131,7 +144,9 @@ built, so no run here tests the bias loop yet.
      - The unit needs W/L of at least 40 (4.5% in the same run), and row 5
        is named the second design risk (the plan of record, "The doublet").
      - The bias testbench at ``ff_cold``.
-     - Open. Comes with the bias testbench.
+     - Covered. The unit finger is now 40/0.5 um (W/L of 80), which the
+       schematic sweep puts 0.55% lower at ``ff_cold`` than 40/1 um. In
+       ``signoff run signoff/doublet.toml`` at commit b481a43 row 5 was 3.79% at ``ff_cold``, its worst corner.
    * - R7. ngspice drops the temperature coefficient of res_xhigh_po
      - serious
      - The resistor reads 23.65 kohm at -40, 27 and 125 C, although the model
@@ -175,7 +190,11 @@ built, so no run here tests the bias loop yet.
        "Bias" and "Testbenches").
      - A post-processing test in which the bound is reached, and the bias
        testbench at ``ss_hot``.
-     - Open. Comes with the bias testbench.
+     - Covered. The bias testbench bisects ``itune`` in at most 24 steps
+       between -0.9 and 4 times the nominal tail, and its post refuses an
+       ``itune`` at either bound and a tail off its target when the steps
+       ran out. In ``signoff run signoff/doublet.toml`` at commit b481a43 every point converged in 6 to 10 steps, and at
+       ``ss_hot`` the tail reached 29.9 uA with row 5 at 2.10%.
    * - B2. The CI budget did not close on two cores
      - serious
      - ``hd2_mismatch`` runs the sig deck in each of 40 samples, and one
@@ -187,8 +206,10 @@ built, so no run here tests the bias loop yet.
        the kit's ``MC_MM_SWITCH``, and the CI signature has at most seven
        amplitudes plus the 10 mV point (the plan of record, "Budgets").
      - The CI time on two cores in each closing note.
-     - Partly covered. The CI time of each landing is in its closing note.
-       The sig testbench, whose cost the finding is about, is not built.
+     - Covered. The sig testbench reads ``MC_MM_SWITCH`` through a resistor
+       of value 1 + ``MC_MM_SWITCH`` and runs only the 10 mV record in
+       mismatch runs. The CI signature has seven amplitudes plus 10 mV, and
+       the CI time on two cores is in each closing note.
    * - B3. Stale figures in the plan
      - minor
      - The plan still asked for a floor below every printed figure, named
@@ -210,8 +231,13 @@ built, so no run here tests the bias loop yet.
        established (the plan of record, "Independent checks").
      - The model comparison in the characterisation tests, and the datasheet
        caption.
-     - Open. Comes with the characterisation testbenches, the sum-of-tanh
-       model and the datasheet.
+     - Partly covered. The cause is established on the extracted cells:
+       the dc testbench measures the slope factor of a unit finger at 0.5, 1
+       and 2 times its share of the tail (1.418, 1.452 and 1.494 at tt), and
+       the sum-of-tanh model with n varying that way gives -85.9 dBc for the
+       doublet at 10 mV against -83.1 dBc simulated, where a constant n gives
+       a notch at -125.5 dBc (``python -m kritanh.analysis.model_check`` on
+       ``signoff run signoff/doublet.toml`` at commit b481a43). The datasheet caption comes with the datasheet.
    * - S1. Hot tail headroom is signed off at far less current than the
        silicon will carry
      - serious
@@ -224,22 +250,28 @@ built, so no run here tests the bias loop yet.
      - At 125 C the bias and noise testbenches must run with a resistor that
        carries the model card's tc1 and tc2. Both must also run at ss, 1.62 V
        and 125 C with low passives.
-     - ``make hot-tail`` (a schematic run outside ``signoff``) now. The bias
-       and noise testbenches at 125 C with that resistor, and at ss, 1.62 V
-       and 125 C with low passives, once they are built.
-     - Open, and the case holds. ``make hot-tail`` (run at commit bd46d72)
-       runs the schematic of ``gm_doublet`` at ss, 1.62 V and 125 C with the
-       reference stepped past the simulated tail. With typical passives a reference of
-       23.2 uA gives tails of 21.8 uA, 30.3 uA gives 26.9 uA and 34 uA gives
-       29.3 uA, and the reference node climbs to 1.89, 2.20 and 2.36 V,
-       above the supply. Low passives give the same tails within 0.1 uA.
-       As a check of the run itself, its 10 uA point gives tails of
-       9.98 uA, within 0.2% of the 1:1 mirror's hand value.
-       Both the bias resistor's drop and the 4/8 um mirror's gate voltage
-       grow with the current, so the cause lies in the tail sizing, which
-       is redone with the bias and noise testbenches. The case is held in
-       ``signoff/pending`` under the ``gm_tracking`` and ``noise_excess``
-       rows.
+     - The bias and noise testbenches, whose PTAT stand-in carries the
+       card's tc1 and tc2 at every corner, and the project's own corner
+       ``ss_hot_low`` (ss, 1.62 V, 125 C, low passives) in
+       ``signoff/doublet.toml``.
+     - Fixed. The tails are now single 6/8 um devices without cascodes, fed
+       by a diode of the same size, so the reference node stays well under
+       the supply. The testbenches feed each tail reference from a stand-in
+       for the PTAT source that gives 10 uA at tt and 27 C, scales with
+       absolute temperature over the corner's res_xhigh_po sheet resistance
+       and applies the card's tc1 and tc2, so the nominal tail is 15.0 uA at
+       ``ss_hot`` and 19.5 uA at ``ss_hot_low``. In ``signoff run
+       signoff/doublet.toml`` at commit b481a43 the bias testbench reached
+       29.9 uA at ``ss_hot`` (row 5 at 2.10%) and 38.7 uA at ``ss_hot_low``
+       (2.21%), with the reference node at 1.37 V there, and the noise
+       excess was 2.34 and 2.25 dB. At twice nominal on ``ss_hot_low`` the
+       tail sits about 0.1 V under its saturation voltage
+       (``doc/tail_sweep.md``), so the testbench asks for 7% more reference
+       current than tail. Before this change, ``make hot-tail`` (run at
+       commit bd46d72) showed the old 4/8 um cascoded tails reaching only
+       21.8, 26.9 and 29.3 uA for references of 23.2, 30.3 and 34 uA, with
+       the reference node at 1.89 to 2.36 V. That run was removed with the
+       old tails.
    * - S2. An oscillating bias loop passes the startup row
      - serious
      - An under-compensated amplifier-driven PTAT loop could cross 90% of its
@@ -257,8 +289,9 @@ Checking the table
 ------------------
 
 You can see the state of every row yourself from a clean checkout. Run
-``make test``, which runs the pytest cases (among them ``tests/test_dc_post.py``
-and ``tests/test_mirror_post.py``) and ``signoff run`` on both configurations.
+``make test``, which runs the pytest cases, ``signoff run`` on both
+configurations and the model check (``python -m kritanh.analysis.model_check``)
+on the doublet's run.
 CI does the same through ``.ci/run``.
 
 Then read ``signoff/pending``. Every row in it names an item that fails now.
