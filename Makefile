@@ -58,7 +58,7 @@ xschem-home:
 characterise: build
 	for bench in $(DOUBLET_BENCHES); do signoff sim signoff/doublet.toml $$bench || exit 1; done
 	signoff sim signoff/primitives.toml mirror_n
-	$(PY) -m kritanh.analysis.model_check build/signoff/doublet.sim.dc/spec
+	$(PY) -m kritanh.analysis.model_check $(DOUBLET_BENCHES:%=build/signoff/doublet.sim.%/spec)
 
 # Tests and sign-off
 test: unit signoff

@@ -279,3 +279,17 @@ def test_module_entry_point(tmp_path):
     run = subprocess.run(command + [str(CASES / "missing_ref")], capture_output=True, text=True, env=environment, cwd=tmp_path)
     assert run.returncode == 2 and run.stdout == "" and run.stderr.startswith("noise: error: ")
     print("noise: python -m kritanh.analysis.noise exits 0 on good and 2 on missing_ref")
+
+
+@pytest.mark.parametrize("share, listed_alone", [(1.1e-4, True), (0.9e-4, False)])
+def test_small_devices_left_to_the_groups(tmp_path, capsys, share, listed_alone):
+    # one device just above or just under the listing share, the rest in one large device
+    total = 1.0e4
+    contributions = {**generate.mos("x1.xma1_0", 0.0, total * (1 - share)), **generate.mos("x1.xmmb0", 0.0, total * share)}
+    text = generate.spectrum_text(1.8e-8, total, contributions)
+    code, out, _ = run_main(write_folder(tmp_path / "case", text), capsys)
+    assert code == 0
+    devices = [title for _, title in listed(out, "device")]
+    assert ("x1.xmmb0" in devices) is listed_alone
+    assert any(title.startswith("x1.xmmb0") for _, title in listed(out, "group"))
+    print(f"noise: a device at {share * 100:.3f} % is {'listed' if listed_alone else 'left to its group'}")
