@@ -1,10 +1,11 @@
 # Tail bias sweep post-processing
 
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+from .runs import pick_folder
 
 KEYS = ["nominal_tail", "itune_low", "itune_high", "max_steps"]
 HEADER = ["ratio", "target", "itune", "tail", "gm", "steps"]
@@ -216,15 +217,7 @@ def main(argv=None):
     if argv is None:
         argv = sys.argv[1:]
     try:
-        # pick the input
-        if len(argv) > 1:
-            raise BiasPostError(f"expected at most one folder, got {len(argv)}")
-        if argv:
-            folder = Path(argv[0])
-        elif os.environ.get("SIGNOFF_DIR"):
-            folder = Path(os.environ["SIGNOFF_DIR"])
-        else:
-            raise BiasPostError("no folder given and SIGNOFF_DIR is not set")
+        folder = pick_folder(argv, BiasPostError)
 
         sweep = read_bias(folder / "bias.txt")
         figures, lines = analyse(sweep)

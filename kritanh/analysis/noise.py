@@ -1,12 +1,13 @@
 # Noise testbench post-processing
 
 import math
-import os
 import re
 import sys
 from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from .runs import pick_folder
 
 FREQUENCY = 1e6
 FREQUENCY_TOLERANCE = 1e-6
@@ -365,15 +366,7 @@ def main(argv=None):
     if argv is None:
         argv = sys.argv[1:]
     try:
-        # pick the folder
-        if len(argv) > 1:
-            raise NoisePostError(f"expected at most one folder, got {len(argv)}")
-        if argv:
-            folder = Path(argv[0])
-        elif os.environ.get("SIGNOFF_DIR"):
-            folder = Path(os.environ["SIGNOFF_DIR"])
-        else:
-            raise NoisePostError("no folder given and SIGNOFF_DIR is not set")
+        folder = pick_folder(argv, NoisePostError)
         if not folder.is_dir():
             raise NoisePostError(f"{folder}: folder not found")
 

@@ -1,12 +1,13 @@
 # Harmonic signature post-processing
 
 import math
-import os
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+
+from .runs import pick_folder
 
 SETTINGS_FILE = "sig.txt"
 AC_FILE = "sig_ac.txt"
@@ -401,15 +402,7 @@ def main(argv=None):
     if argv is None:
         argv = sys.argv[1:]
     try:
-        # pick the run folder
-        if len(argv) > 1:
-            raise SigPostError(f"expected at most one folder, got {len(argv)}")
-        if argv:
-            folder = Path(argv[0])
-        elif os.environ.get("SIGNOFF_DIR"):
-            folder = Path(os.environ["SIGNOFF_DIR"])
-        else:
-            raise SigPostError("no folder given and SIGNOFF_DIR is not set")
+        folder = pick_folder(argv, SigPostError)
         if not folder.is_dir():
             raise SigPostError(f"{folder}: folder not found")
 

@@ -83,6 +83,18 @@ def unit_row(order, nets, unit, source, dummies, dummy_net, prefix):
     return fingers
 
 
+def mirror_outputs(ratios, outputs):
+    """Check a mirror's ratios and name one output net for each."""
+    if not isinstance(ratios, (list, tuple)) or not ratios:
+        raise LayoutError("ratios must be a list of positive whole numbers")
+    for index, ratio in enumerate(ratios):
+        centroid.check_units(f"ratios[{index}]", ratio)
+    outputs = list(outputs or [f"out{i + 1}" for i in range(len(ratios))])
+    if len(outputs) != len(ratios):
+        raise LayoutError("outputs must name one net for each ratio")
+    return outputs
+
+
 class CascodeMirror:
     """An nfet mirror with wide-swing cascodes, biased by a resistor in the input branch.
 
@@ -99,13 +111,7 @@ class CascodeMirror:
                 raise LayoutError(f"{name} must be an nfet device")
         if not isinstance(bias, Resistor):
             raise LayoutError("bias must be a resistor")
-        if not isinstance(ratios, (list, tuple)) or not ratios:
-            raise LayoutError("ratios must be a list of positive whole numbers")
-        for index, ratio in enumerate(ratios):
-            centroid.check_units(f"ratios[{index}]", ratio)
-        outputs = list(outputs or [f"out{i + 1}" for i in range(len(ratios))])
-        if len(outputs) != len(ratios):
-            raise LayoutError("outputs must name one net for each ratio")
+        outputs = mirror_outputs(ratios, outputs)
         self.unit, self.cascode, self.bias = unit, cascode, bias
         self.ratios, self.outputs = list(ratios), outputs
         self.input_net, self.vss = input_net, vss
@@ -158,13 +164,7 @@ class SimpleMirror:
     def __init__(self, unit, ratios, input_net="iin", outputs=None, vss="vss", dummies=1, prefix="T"):
         if not isinstance(unit, Mos) or not unit.model.startswith("nfet"):
             raise LayoutError("unit must be an nfet device")
-        if not isinstance(ratios, (list, tuple)) or not ratios:
-            raise LayoutError("ratios must be a list of positive whole numbers")
-        for index, ratio in enumerate(ratios):
-            centroid.check_units(f"ratios[{index}]", ratio)
-        outputs = list(outputs or [f"out{i + 1}" for i in range(len(ratios))])
-        if len(outputs) != len(ratios):
-            raise LayoutError("outputs must name one net for each ratio")
+        outputs = mirror_outputs(ratios, outputs)
         self.unit, self.ratios, self.outputs = unit, list(ratios), outputs
         self.input_net, self.vss = input_net, vss
         self.dummies = end_dummies(dummies)
