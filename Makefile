@@ -5,9 +5,9 @@ VENV := .venv
 PY := $(VENV)/bin/python
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
-CELLS := pair_15x4 pair_19x19 mirror_n guard_p gm_doublet gm_pair doublet refpair
-BENCHES := dc sig noise bias tb_mirror_n
-DOUBLET_BENCHES := dc sig noise bias
+CELLS := pair_15x4 pair_19x19 mirror_n mirror_p guard_p res_array pnp_1x8 gm_doublet gm_pair ptat doublet refpair
+BENCHES := dc sig noise bias startup tb_mirror_n tb_mirror_p tb_pnp
+DOUBLET_BENCHES := dc sig noise bias startup
 
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
 SCHEMATICS := $(CELLS:%=build/xschem/%.spice)
@@ -16,7 +16,7 @@ LAYOUT_SOURCES := $(wildcard kritanh/layout/*.py)
 # A top netlist carries its blocks, so every schematic and symbol is a source of each
 CELL_SOURCES := $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all build layouts netlists decks characterise test unit signoff lock clean views tail-sweep
+.PHONY: all build layouts netlists decks characterise test unit signoff lock clean views tail-sweep headroom
 
 all: build characterise
 
@@ -45,7 +45,7 @@ build/xschem/%.spice: xschem/%.sch $(CELL_SOURCES) | xschem-home
 # Testbench decks
 decks: $(DECKS)
 
-build/benches/%.spice: benches/%.sch $(CELL_SOURCES) $(wildcard benches/*.sym benches/ptat_model.sch) | xschem-home
+build/benches/%.spice: benches/%.sch $(CELL_SOURCES) $(wildcard benches/*.sym benches/ptat_model.sch benches/tc_makeup.sch) | xschem-home
 	@mkdir -p build/benches
 	$(XSCHEM) --tcl 'set undo_type memory' -o build/benches -N $*.spice $<
 	@grep -q '^\.control' $@ || { echo "deck $* has no control block"; rm -f $@; exit 1; }
@@ -57,7 +57,7 @@ xschem-home:
 # Characterisation on the extracted cells, every corner
 characterise: build
 	for bench in $(DOUBLET_BENCHES); do signoff sim signoff/doublet.toml $$bench || exit 1; done
-	signoff sim signoff/primitives.toml mirror_n
+	for bench in mirror_n mirror_p pnp; do signoff sim signoff/primitives.toml $$bench || exit 1; done
 	$(PY) -m kritanh.analysis.model_check $(DOUBLET_BENCHES:%=build/signoff/doublet.sim.%/spec)
 
 # Tests and sign-off
@@ -86,3 +86,7 @@ views: build/layout/doublet.gds
 # Tail and unit sizing sweep on hand-written schematics, written to doc/tail_sweep.md
 tail-sweep: $(VENV)/stamp
 	$(PY) -m kritanh.analysis.tail_sweep --out doc/tail_sweep.md
+
+# Tail headroom at twice nominal with the resistor's temperature coefficient, written to doc/headroom.md
+headroom: build/xschem/doublet.spice $(VENV)/stamp
+	$(PY) -m kritanh.analysis.headroom --commit $$(git rev-parse --short HEAD)

@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 640 -370 0 1 {name=p30 lab=0}
 C {devices/vsource.sym} 760 -400 0 0 {name=Vdn value=1.2 savecurrent=false}
 C {devices/lab_pin.sym} 760 -430 0 1 {name=p31 lab=outn_d}
 C {devices/lab_pin.sym} 760 -370 0 1 {name=p32 lab=0}
-C {ptat_model.sym} -400 -160 0 0 {name=xpd}
+C {tc_makeup.sym} -400 -160 0 0 {name=xpd}
 C {devices/lab_pin.sym} -400 -220 0 1 {name=p37 lab=vdd}
 C {devices/lab_pin.sym} -400 -100 0 1 {name=p38 lab=itune_d}
 C {devices/isource.sym} -280 -160 0 0 {name=Itune value="dc 0"}

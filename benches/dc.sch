@@ -53,10 +53,10 @@ C {devices/lab_pin.sym} 640 -130 0 1 {name=p34 lab=0}
 C {devices/vsource.sym} 760 -160 0 0 {name=Vrn value=1.2 savecurrent=false}
 C {devices/lab_pin.sym} 760 -190 0 1 {name=p35 lab=outn_r}
 C {devices/lab_pin.sym} 760 -130 0 1 {name=p36 lab=0}
-C {ptat_model.sym} -400 -160 0 0 {name=xpd}
+C {tc_makeup.sym} -400 -160 0 0 {name=xpd}
 C {devices/lab_pin.sym} -400 -220 0 1 {name=p37 lab=vdd}
 C {devices/lab_pin.sym} -400 -100 0 1 {name=p38 lab=itune_d}
-C {ptat_model.sym} -280 -160 0 0 {name=xpr}
+C {tc_makeup.sym} -280 -160 0 0 {name=xpr}
 C {devices/lab_pin.sym} -280 -220 0 1 {name=p39 lab=vdd}
 C {devices/lab_pin.sym} -280 -100 0 1 {name=p40 lab=itune_r}
 C {ptat_model.sym} -400 160 0 0 {name=xpu}
@@ -94,6 +94,11 @@ C {devices/lab_pin.sym} 500 210 0 1 {name=pf3p lab=unit_s3}
 C {devices/lab_pin.sym} 500 270 0 1 {name=pf3n lab=0}
 C {devices/code_shown.sym} -420 20 0 0 {name=control only_toplevel=false value=".control
 set num_threads=1
+
+* Shunt every node with 1 Tohm, because with the PTAT sources in place a mismatch
+* sample needs gmin stepping at most sweep points, and in one sample of 40 an
+* iterate ran away inside a res_xhigh_po model and voided the run
+option rshunt=1e12
 set wr_singlescale
 set wr_vecnames
 dc Vid -0.3 0.3 0.002

@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {Stand-in for the PTAT tail reference of the testbenches} -300 -300 0 0 0.4 0.4 {}
+T {Stand-in PTAT current for the unit fingers of the dc testbench} -300 -300 0 0 0.4 0.4 {}
 T {10 uA at tt and 27 C, proportional to absolute temperature over the res_xhigh_po sheet resistance of the corner,
 with the model card's tc1 and tc2 applied, which ngspice drops from the kit resistor itself} -300 -250 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -280 -120 0 0 {name=p1 lab=vdd}

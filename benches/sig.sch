@@ -53,10 +53,10 @@ C {devices/lab_pin.sym} 640 -130 0 1 {name=p34 lab=0}
 C {devices/vsource.sym} 760 -160 0 0 {name=Vrn value=1.2 savecurrent=false}
 C {devices/lab_pin.sym} 760 -190 0 1 {name=p35 lab=outn_r}
 C {devices/lab_pin.sym} 760 -130 0 1 {name=p36 lab=0}
-C {ptat_model.sym} -400 -160 0 0 {name=xpd}
+C {tc_makeup.sym} -400 -160 0 0 {name=xpd}
 C {devices/lab_pin.sym} -400 -220 0 1 {name=p37 lab=vdd}
 C {devices/lab_pin.sym} -400 -100 0 1 {name=p38 lab=itune_d}
-C {ptat_model.sym} -280 -160 0 0 {name=xpr}
+C {tc_makeup.sym} -280 -160 0 0 {name=xpr}
 C {devices/lab_pin.sym} -280 -220 0 1 {name=p39 lab=vdd}
 C {devices/lab_pin.sym} -280 -100 0 1 {name=p40 lab=itune_r}
 C {devices/vsource.sym} 640 40 0 0 {name=Vlin value=0 savecurrent=false}

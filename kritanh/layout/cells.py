@@ -2,9 +2,11 @@
 
 from pathlib import Path
 
+from .bipolar import PnpArray
 from .devices import Mos, Resistor
 from .magic import MagicScript, build_cell
-from .primitives import CascodeMirror, Doublet, RatioedPair, SimpleMirror
+from .passives import ResistorArray
+from .primitives import CascodeMirror, CascodeMirrorP, Doublet, RatioedPair, SimpleMirror
 from .rows import Finger, Group, Plan, Row, draw
 
 # Core unit finger: W/L of 80 keeps the pairs in weak inversion at twice the nominal tail
@@ -14,6 +16,11 @@ UNIT = Mos("nfet_01v8", 40, 0.5)
 MIRROR = Mos("nfet_01v8", 4, 8)
 CASCODE = Mos("nfet_01v8", 4, 1)
 BIAS = Resistor("res_xhigh_po_0p35", 3.5)
+
+# pfet mirror: L of 2 um holds the pfet threshold down at ss_cold, about 18 kohm bias resistor
+MIRROR_P = Mos("pfet_01v8", 20, 2)
+CASCODE_P = Mos("pfet_01v8", 10, 0.5)
+BIAS_P = Resistor("res_xhigh_po_0p35", 2.5)
 
 # Tails: one long device each, sized in doc/tails.md between noise and hot headroom
 TAIL = Mos("nfet_01v8", 6, 8)
@@ -38,6 +45,11 @@ def mirror_n():
     return Plan(groups=[group], ports=["iin", "out1", "out2", "vss"])
 
 
+def mirror_p():
+    mirror = CascodeMirrorP(MIRROR_P, CASCODE_P, BIAS_P, [1, 2], input_net="iin", outputs=["out1", "out2"])
+    return Plan(groups=mirror.groups(), ports=["iin", "out1", "out2", "vdd", "vss"])
+
+
 def guard_p():
     device = Mos("nfet_01v8", 4, 1)
     row = Row([Finger(device, "M1", gate="g", left="s", right="d")])
@@ -56,18 +68,84 @@ def gm_pair(reference="iref"):
     return Plan(groups=[tail, Group([core])], ports=["vss", "inp", "inn", "outp", "outn", reference])
 
 
+# PTAT source: low-threshold loop devices, so that the loop fits under 1.62 V at ss and -40 C
+PTAT_P = Mos("pfet_01v8_lvt", 12, 2)
+PTAT_N = Mos("nfet_01v8_lvt", 6, 4)
+START_P = Mos("pfet_01v8", 0.42, 2)
+START_N = Mos("nfet_01v8", 1, 1)
+PTAT_R = Resistor("res_xhigh_po_0p69", 3.6)
+PTAT_SEGMENTS = 4
+
+# Loop mirror order: M3 and M4 each about the centre within a third of a slot, 24 output units around them
+PTAT_P_ORDER = "555553455555554355555553455555"
+
+
+def ptat_groups(out="iout", tails=()):
+    """The PTAT source as two groups, with room for the tail mirror on its bottom row.
+
+    The pnp array, the resistor array and the loop pair share three rows of about
+    the pnp's height, which keeps the source short enough to sit under the core.
+    """
+    # loop pair in common centroid, start-up sense and kick at the ends
+    pair = [Finger(START_N, "MSD", gate="ng", left="vss", right="st"),
+            Finger(PTAT_N, "MNDL", gate="vss", left="vss", right="vss")]
+    for index, slot in enumerate("21211212"):
+        source, drain = ("e1", "ng") if slot == "1" else ("r", "pg")
+        pair.append(Finger(PTAT_N, f"MN{slot}_{index}", gate="ng", left=source, right=drain))
+    pair += [Finger(PTAT_N, "MNDR", gate="vss", left="vss", right="vss"),
+             Finger(START_N, "MST", gate="st", left="vss", right="pg")]
+
+    # pnp 1:8 array and the resistor array with its dummy ring, row by row
+    pnps = PnpArray(emitter_one="e1", emitter_eight="e8").rows()
+    resistors = ResistorArray(PTAT_SEGMENTS, PTAT_R, ends=("r", "e8"), prefix="RP").rows()
+    rows = [Row(a.fingers + b.fingers) for a, b in zip(pnps, resistors)]
+    rows[0].fingers += list(tails)
+    rows[2].fingers += pair
+    core = Group(rows=rows)
+
+    # pfet mirror in its well, the start-up pull-up at its end
+    drains = {"3": "pg", "4": "ng", "5": out}
+    counts = {}
+    mirror = [Finger(START_P, "MPU", gate="ng", left="vdd", right="st"),
+              Finger(PTAT_P, "MPDL", gate="vdd", left="vdd", right="vdd")]
+    for slot in PTAT_P_ORDER:
+        counts[slot] = counts.get(slot, 0) + 1
+        mirror.append(Finger(PTAT_P, f"MP{slot}_{counts[slot]}", gate="pg", left="vdd", right=drains[slot]))
+    mirror.append(Finger(PTAT_P, "MPDR", gate="vdd", left="vdd", right="vdd"))
+    pfets = Group(rows=[Row(mirror)], ring_kind="n", ring_net="vdd")
+    return core, pfets
+
+
+def ptat():
+    return Plan(groups=list(ptat_groups()), ports=["vdd", "vss", "iout"])
+
+
 def doublet():
-    plan = gm_doublet(reference="itune")
-    plan.ports = ["vdd", "vss", "inp", "inn", "outp", "outn", "itune"]
-    plan.loose = ["vdd"]
-    return plan
+    tails = tail_mirror([1, 1], ["sa", "sb"], "itune").group().rows[0].fingers
+    core, pfets = ptat_groups(out="itune", tails=tails)
+    pair = Group([Doublet(15, 4, UNIT).row()])
+    return Plan(groups=[core, pair, pfets], ports=["vdd", "vss", "inp", "inn", "outp", "outn", "itune"])
 
 
 def refpair():
-    plan = gm_pair(reference="itune")
-    plan.ports = ["vdd", "vss", "inp", "inn", "outp", "outn", "itune"]
-    plan.loose = ["vdd"]
-    return plan
+    tails = tail_mirror([2], ["s"], "itune").group().rows[0].fingers
+    core, pfets = ptat_groups(out="itune", tails=tails)
+    pair = Group([RatioedPair(19, 19, UNIT, source="s").row()])
+    return Plan(groups=[core, pair, pfets], ports=["vdd", "vss", "inp", "inn", "outp", "outn", "itune"])
+
+
+# PTAT resistor test cell: four 2 um segments of about 6 kohm each
+RES_UNIT = Resistor("res_xhigh_po_0p69", 2)
+
+
+def res_array():
+    group = ResistorArray(4, RES_UNIT).group()
+    return Plan(groups=[group], ports=["ra", "rb", "vss"])
+
+
+def pnp_1x8():
+    group = PnpArray().group()
+    return Plan(groups=[group], ports=["e1", "e8", "vss"])
 
 
 # Cells handed over with a LEF abstract
@@ -78,11 +156,15 @@ CELLS = {
     "pair_15x4": pair_15x4,
     "pair_19x19": pair_19x19,
     "mirror_n": mirror_n,
+    "mirror_p": mirror_p,
     "guard_p": guard_p,
     "gm_doublet": gm_doublet,
     "gm_pair": gm_pair,
+    "ptat": ptat,
     "doublet": doublet,
     "refpair": refpair,
+    "pnp_1x8": pnp_1x8,
+    "res_array": res_array,
 }
 
 

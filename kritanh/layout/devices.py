@@ -1,11 +1,12 @@
 # Kit devices drawn by Magic's generators
 
 import json
+import os
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from .magic import GRID_UM, LayoutError, MagicError, UNITS_PER_UM, run_magic
+from .magic import GRID_UM, LayoutError, MagicError, UNITS_PER_UM, run_magic, snap
 
 # Kit minimum sizes in um
 MOS_MINIMA = {
@@ -88,6 +89,40 @@ class Resistor:
                 "full_metal": 1, "vias": 1}
 
 
+# Fixed bipolar cells of the kit, drawn at one size each
+# Fixed kit pnps and the array pitch at which their collector rings abut
+BIPOLAR_MODELS = {"pnp_05v5_W0p68L0p68": 3.72, "pnp_05v5_W3p40L3p40": 6.44}
+
+
+@dataclass(frozen=True)
+class Bipolar:
+    """A fixed kit transistor: emitter in the centre, base ring, collector ring."""
+    model: str
+
+    def __post_init__(self):
+        if self.model not in BIPOLAR_MODELS:
+            raise LayoutError(f"model {self.model!r} is not a bipolar device this library draws")
+
+    @property
+    def key(self):
+        return self.model
+
+    @property
+    def generator(self):
+        return f"sky130_fd_pr__{self.model}"
+
+    @property
+    def cell(self):
+        return f"sky130_fd_pr__rf_{self.model}"
+
+    @property
+    def pitch(self):
+        return BIPOLAR_MODELS[self.model]
+
+    def parameters(self):
+        return {"nx": 1, "ny": 1}
+
+
 @dataclass(frozen=True)
 class TapColumn:
     """A substrate tap strip standing in a row slot; its height follows the row."""
@@ -144,6 +179,57 @@ def footprint_from_shapes(device, shapes):
     return Footprint(bbox=bound(everything), body=body, terminals=terminals)
 
 
+# Contact pads painted on the base and collector rings
+PAD = 0.3
+PAD_CUT = 0.17
+
+
+def kit_mag(cell):
+    root = os.environ.get("PDK_ROOT", "")
+    path = Path(root) / "sky130A" / "libs.ref" / "sky130_fd_pr" / "mag" / f"{cell}.mag"
+    if not root or not path.is_file():
+        raise MagicError(f"the kit cell {cell}.mag is missing (PDK_ROOT={root!r})")
+    return path
+
+
+def bottom_side(rects):
+    """Lower and upper edge of a ring's bottom side, taken on the ring's vertical centre line."""
+    x0, y0, x1, y1 = bound(rects)
+    xc, yc = (x0 + x1) / 2, (y0 + y1) / 2
+    tops = [r[3] for r in rects if r[0] <= xc <= r[2] and r[3] <= yc]
+    return y0, max(tops)
+
+
+def bipolar_footprint(device, shapes):
+    """Read a fixed cell's rings and choose a contact pad on each.
+
+    The rings are li only, so the row paints viali and metal1 pads on them.  The
+    collector pad sits on the collector ring's lower left corner and the base pad
+    on the base ring's lower right corner, which keeps both pads and their drops
+    clear of the emitter stub that rises from the centre.
+    """
+    emitter = bound(shapes.get("metal1", []))
+    base_rects = shapes.get("nsubdiff", [])
+    collector_rects = shapes.get("psubdiff", [])
+    base = bound(base_rects)
+    collector = bound(collector_rects)
+    everything = [r for layer, rects in shapes.items() if layer not in ("checkpaint", "comment") for r in rects]
+    bbox = bound(everything)
+
+    # pad centres on the corners of the rings
+    h = PAD / 2
+    low, high = bottom_side(base_rects)
+    base_x, base_y = snap(base[2] - (high - low) / 2), snap((low + high) / 2)
+    low, high = bottom_side(collector_rects)
+    collector_x, collector_y = snap(collector[0] + (high - low) / 2), snap((low + high) / 2)
+    terminals = {
+        "emitter": emitter,
+        "collector": (collector_x - h, collector_y - h, collector_x + h, collector_y + h),
+        "base": (base_x - h, base_y - h, base_x + h, base_y + h),
+    }
+    return Footprint(bbox=bbox, body=bbox, terminals=terminals)
+
+
 def cache_key(device):
     # Key on every generator parameter, so that a changed call is drawn afresh
     params = " ".join(f"{k}={v}" for k, v in sorted(device.parameters().items()))
@@ -155,6 +241,13 @@ def probe(devices, cache_path=None):
     cache = {}
     if cache_path and Path(cache_path).is_file():
         cache = json.loads(Path(cache_path).read_text())
+
+    # read fixed cells from the kit's own layout, which the generator places unchanged
+    fixed = {}
+    for device in devices:
+        if isinstance(device, Bipolar):
+            fixed[device.key] = bipolar_footprint(device, read_mag(kit_mag(device.cell)))
+    devices = [d for d in devices if not isinstance(d, Bipolar)]
     wanted = [d for d in devices if cache_key(d) not in cache]
     if wanted:
         scratch = Path(tempfile.mkdtemp(prefix="kritanh-probe-"))
@@ -182,7 +275,7 @@ def probe(devices, cache_path=None):
         if cache_path:
             Path(cache_path).parent.mkdir(parents=True, exist_ok=True)
             Path(cache_path).write_text(json.dumps(cache, indent=1, sort_keys=True))
-    prints = {}
+    prints = dict(fixed)
     for device in devices:
         entry = cache[cache_key(device)]
         prints[device.key] = Footprint(bbox=tuple(entry["bbox"]), body=tuple(entry["body"]),

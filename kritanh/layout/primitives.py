@@ -124,34 +124,41 @@ class CascodeMirror:
                 "drains": [f"{p}_z{i + 1}" for i in range(len(self.ratios))]}
 
     def group(self):
-        nets = self.nets()
-        counts = {"in": 1}
-        counts.update({f"o{i}": r for i, r in enumerate(self.ratios)})
-        order = centroid.symmetric(counts)
-        bottom, top = [], []
-        for index in range(self.dummies):
-            bottom.append(dummy(self.unit, f"{self.prefix}DBL{index}", self.vss))
-            top.append(dummy(self.cascode, f"{self.prefix}DTL{index}", self.vss))
-        seen = {}
-        for name in order:
-            seen[name] = seen.get(name, 0) + 1
-            tag = f"{name}_{seen[name]}"
-            if name == "in":
-                bottom.append(Finger(self.unit, f"{self.prefix}M_{tag}", gate=nets["gate"],
-                                     left=self.vss, right=nets["input_source"]))
-                top.append(Finger(self.cascode, f"{self.prefix}C_{tag}", gate=self.input_net,
-                                  left=nets["input_source"], right=nets["gate"]))
-            else:
-                k = int(name[1:])
-                bottom.append(Finger(self.unit, f"{self.prefix}M_{tag}", gate=nets["gate"],
-                                     left=self.vss, right=nets["drains"][k]))
-                top.append(Finger(self.cascode, f"{self.prefix}C_{tag}", gate=self.input_net,
-                                  left=nets["drains"][k], right=self.outputs[k]))
-        for index in range(self.dummies):
-            bottom.append(dummy(self.unit, f"{self.prefix}DBR{index}", self.vss))
-            top.append(dummy(self.cascode, f"{self.prefix}DTR{index}", self.vss))
-        top.append(resistor(self.bias, f"{self.prefix}R", top=self.input_net, bottom=nets["gate"]))
+        bottom, top = cascode_rows(self, self.vss)
+        top.append(resistor(self.bias, f"{self.prefix}R", top=self.input_net, bottom=self.nets()["gate"]))
         return Group(rows=[Row(bottom), Row(top)], ring=True)
+
+
+def cascode_rows(mirror, rail):
+    """Mirror fingers (bottom) and cascode fingers (top) of a cascoded mirror, dummies on the rail."""
+    nets = mirror.nets()
+    counts = {"in": 1}
+    counts.update({f"o{i}": r for i, r in enumerate(mirror.ratios)})
+    order = centroid.symmetric(counts)
+    prefix = mirror.prefix
+    bottom, top = [], []
+    for index in range(mirror.dummies):
+        bottom.append(dummy(mirror.unit, f"{prefix}DBL{index}", rail))
+        top.append(dummy(mirror.cascode, f"{prefix}DTL{index}", rail))
+    seen = {}
+    for name in order:
+        seen[name] = seen.get(name, 0) + 1
+        tag = f"{name}_{seen[name]}"
+        if name == "in":
+            bottom.append(Finger(mirror.unit, f"{prefix}M_{tag}", gate=nets["gate"],
+                                 left=rail, right=nets["input_source"]))
+            top.append(Finger(mirror.cascode, f"{prefix}C_{tag}", gate=mirror.input_net,
+                              left=nets["input_source"], right=nets["gate"]))
+        else:
+            k = int(name[1:])
+            bottom.append(Finger(mirror.unit, f"{prefix}M_{tag}", gate=nets["gate"],
+                                 left=rail, right=nets["drains"][k]))
+            top.append(Finger(mirror.cascode, f"{prefix}C_{tag}", gate=mirror.input_net,
+                              left=nets["drains"][k], right=mirror.outputs[k]))
+    for index in range(mirror.dummies):
+        bottom.append(dummy(mirror.unit, f"{prefix}DBR{index}", rail))
+        top.append(dummy(mirror.cascode, f"{prefix}DTR{index}", rail))
+    return bottom, top
 
 
 class SimpleMirror:
@@ -183,3 +190,46 @@ class SimpleMirror:
                                   left=self.vss, right=drain))
         fingers += [dummy(self.unit, f"{self.prefix}DR{i}", self.vss) for i in range(self.dummies)]
         return Group(rows=[Row(fingers)], ring=True)
+
+
+class CascodeMirrorP:
+    """A pfet mirror with wide-swing cascodes, biased like CascodeMirror with every voltage turned over.
+
+    The reference current leaves at the cascode gate node, one IR below the mirror
+    gate node, so the outputs work up to about one saturation voltage below the
+    mirror devices' drains. The pfets share one n-ring well on vdd. The bias
+    resistor stands outside the well in a p-ring group of its own on vss, which
+    keeps its body on the substrate and gives the cell its substrate tie.
+    """
+
+    nets = CascodeMirror.nets
+
+    def __init__(self, unit, cascode, bias, ratios, input_net="iin", outputs=None,
+                 vdd="vdd", vss="vss", dummies=1, prefix="T"):
+        for name, device in (("unit", unit), ("cascode", cascode)):
+            if not isinstance(device, Mos) or not device.model.startswith("pfet"):
+                raise LayoutError(f"{name} must be a pfet device")
+        if not isinstance(bias, Resistor):
+            raise LayoutError("bias must be a resistor")
+        outputs = mirror_outputs(ratios, outputs)
+        names = {"input_net": input_net, "vdd": vdd, "vss": vss}
+        names.update({f"outputs[{i}]": net for i, net in enumerate(outputs)})
+        seen = {}
+        for name, net in names.items():
+            if not isinstance(net, str) or not net:
+                raise LayoutError(f"{name} must name a net, got {net!r}")
+            if net in seen:
+                raise LayoutError(f"{name} repeats the net {net!r} of {seen[net]}")
+            seen[net] = name
+        self.unit, self.cascode, self.bias = unit, cascode, bias
+        self.ratios, self.outputs = list(ratios), outputs
+        self.input_net, self.vdd, self.vss = input_net, vdd, vss
+        self.dummies = end_dummies(dummies)
+        self.prefix = prefix
+
+    def groups(self):
+        bottom, top = cascode_rows(self, self.vdd)
+        well = Group(rows=[Row(bottom), Row(top)], ring=True, ring_kind="n", ring_net=self.vdd)
+        bias = resistor(self.bias, f"{self.prefix}R", top=self.input_net, bottom=self.nets()["gate"])
+        substrate = Group(rows=[Row([bias])], ring=True, ring_kind="p", ring_net=self.vss)
+        return [well, substrate]

@@ -2,9 +2,9 @@
 
 from dataclasses import dataclass, field
 
-from .devices import Footprint, Mos, Resistor, TapColumn, probe
+from .devices import PAD_CUT, Bipolar, Footprint, Mos, Resistor, TapColumn, probe
 from .magic import LayoutError, snap
-from .ring import GuardRing
+from .ring import KINDS, WELL_OVERLAP, GuardRing
 
 # Routing rules used here, in um (kept above the kit's minima)
 DIFF_SPACE = 0.42
@@ -22,11 +22,14 @@ STUB_WIDTH = 0.3
 RING_TAP = 0.6
 RING_GAP = 0.8
 GROUP_GAP = 2.0
+NWELL_SPACE = 1.27
+BIPOLAR_SPACE = 1.0
 
 
 @dataclass
 class Finger:
-    """One device of a row: a MOS finger (gate, left, right) or a resistor (top, bottom)."""
+    """One device of a row: a MOS finger (gate, left, right), a resistor (top, bottom)
+    or a bipolar (emitter as gate, collector as left, base as right)."""
     device: object
     name: str
     gate: str = None
@@ -37,7 +40,7 @@ class Finger:
         return self.gate
 
     def down_nets(self):
-        if isinstance(self.device, Mos):
+        if isinstance(self.device, (Mos, Bipolar)):
             return [self.left, self.right]
         return [self.right]
 
@@ -50,6 +53,10 @@ def resistor(device, name, top, bottom):
     return Finger(device=device, name=name, gate=top, left=None, right=bottom)
 
 
+def bipolar(device, name, emitter, collector, base):
+    return Finger(device=device, name=name, gate=emitter, left=collector, right=base)
+
+
 @dataclass
 class Row:
     fingers: list
@@ -57,8 +64,30 @@ class Row:
 
 @dataclass
 class Group:
+    """Rows inside one guard ring: p+ on the substrate, or n+ with the well it ties.
+
+    ring_net of None takes the plan's ring_net.
+    """
     rows: list
     ring: bool = True
+    ring_kind: str = "p"
+    ring_net: str = None
+
+    def __post_init__(self):
+        if self.ring_kind not in KINDS:
+            raise LayoutError(f"ring_kind must be 'p' or 'n', got {self.ring_kind!r}")
+        if self.ring_kind == "n" and not self.ring:
+            raise LayoutError("ring_kind 'n' needs ring = True, because the ring ties the group's well")
+        if self.ring_net is not None and (not isinstance(self.ring_net, str) or not self.ring_net):
+            raise LayoutError(f"ring_net must name a net, got {self.ring_net!r}")
+
+
+def group_gap(lower, upper):
+    # Widen the gap where an n ring's well faces the next group, so that two wells keep their spacing
+    wells = sum(1 for group in (lower, upper) if group is not None and group.ring_kind == "n")
+    if not wells:
+        return GROUP_GAP
+    return max(GROUP_GAP, snap(wells * WELL_OVERLAP + NWELL_SPACE))
 
 
 @dataclass
@@ -105,12 +134,15 @@ def draw(plan, script, cache_path=None):
 
     tracks = []
     rings = []
+    ring_owners = []
     vias1 = []
     placements = []
     y = 0.0
-    for group in plan.groups:
+    for number, group in enumerate(plan.groups):
         group_bottom = y
         y += RING_TAP + RING_GAP if group.ring else 0.0
+        if group.ring_kind == "n":
+            check_well_group(group)
         xs_all = []
         for row in group.rows:
             # place the fingers left to right, on one pitch for every MOS and tap slot
@@ -124,7 +156,16 @@ def draw(plan, script, cache_path=None):
                     fp = tap_print(finger.device, bodies)
                 else:
                     fp = prints[finger.device.key]
-                if isinstance(finger.device, Resistor) or isinstance(previous, Resistor) or not bodies:
+                if isinstance(finger.device, Bipolar) and isinstance(previous, Bipolar):
+                    # abut the collector rings on the kit's array pitch
+                    x_centre = snap(placed[-1][2] + finger.device.pitch)
+                    x = x_centre + fp.body[2] + DIFF_SPACE
+                elif isinstance(finger.device, Bipolar) or isinstance(previous, Bipolar):
+                    if previous is not None:
+                        x += BIPOLAR_SPACE - DIFF_SPACE
+                    x_centre = snap(x - fp.body[0])
+                    x = x_centre + fp.body[2] + DIFF_SPACE
+                elif isinstance(finger.device, Resistor) or isinstance(previous, Resistor) or not bodies:
                     if previous is not None:
                         x += RES_SPACE - DIFF_SPACE
                     x_centre = snap(x - fp.body[0])
@@ -164,6 +205,10 @@ def draw(plan, script, cache_path=None):
                 sides = ["left", "right"] if isinstance(finger.device, Mos) else ["bottom"]
                 if isinstance(finger.device, TapColumn):
                     sides = ["strip"]
+                if isinstance(finger.device, Bipolar):
+                    sides = ["collector", "base"]
+                    for side in sides:
+                        contact_pad(script, fp.terminals[side], xc, y_row)
                 nets = finger.down_nets()
                 for side, net in zip(sides, nets):
                     t = fp.terminals[side]
@@ -187,6 +232,8 @@ def draw(plan, script, cache_path=None):
             spans = {}
             for finger, fp, xc in placed:
                 key = "gate" if isinstance(finger.device, Mos) else "top"
+                if isinstance(finger.device, Bipolar):
+                    key = "emitter"
                 t = fp.terminals[key]
                 xm = snap(xc + (t[0] + t[2]) / 2)
                 net = finger.up_net()
@@ -202,13 +249,16 @@ def draw(plan, script, cache_path=None):
             x1 = max(b for _, b in xs_all) + RING_GAP + RING_TAP
             y_top = y + RING_GAP + RING_TAP - CHANNEL_GAP
             rings.append((snap(x0), snap(group_bottom), snap(x1), snap(y_top)))
+            ring_owners.append((group.ring_kind, group.ring_net or plan.ring_net))
             y = y_top
-        y += GROUP_GAP
+        following = plan.groups[number + 1] if number + 1 < len(plan.groups) else None
+        y += group_gap(group, following)
 
     # spines to the right of everything
     right = max([r[2] for r in rings] + [t.x1 for t in tracks]) + 1.5
+    ring_nets = [net for _, net in ring_owners]
     nets = []
-    for net in [t.net for t in tracks] + list(plan.ports) + ([plan.ring_net] if rings else []):
+    for net in [t.net for t in tracks] + list(plan.ports) + ring_nets:
         if net not in nets and net not in plan.loose:
             nets.append(net)
     count = {}
@@ -217,7 +267,7 @@ def draw(plan, script, cache_path=None):
     spines = {}
     column = 0
     for net in nets:
-        if count.get(net, 0) > 1 or net in plan.ports or net == plan.ring_net:
+        if count.get(net, 0) > 1 or net in plan.ports or net == plan.ring_net or net in ring_nets:
             spines[net] = snap(right + column * SPINE_PITCH)
             column += 1
     for net in plan.loose:
@@ -227,12 +277,18 @@ def draw(plan, script, cache_path=None):
         column += 1
 
     # ring taps joined to their net's spine along the ring's bottom edge
-    for ring in rings:
+    for ring, (kind, ring_net) in zip(rings, ring_owners):
         t = RING_TAP
-        GuardRing("p", (ring[0] + t, ring[1] + t, ring[2] - t, ring[3] - t), width=t).draw(script)
-        if plan.ring_net not in spines:
-            raise LayoutError("the guard ring's net has no spine")
-        tracks.append(Track(plan.ring_net, ring[1] + RING_TAP / 2, ring[2] - RING_TAP / 2, ring[2] - RING_TAP / 2))
+        if kind == "n":
+            # Fill the ring with one well, so that every device well inside is tied by the ring
+            o = WELL_OVERLAP
+            script.paint("nwell", (snap(ring[0] - o), snap(ring[1] - o), snap(ring[2] + o), snap(ring[3] + o)))
+        GuardRing(kind, (ring[0] + t, ring[1] + t, ring[2] - t, ring[3] - t), width=t).draw(script)
+        if ring_net in plan.loose:
+            raise LayoutError(f"loose port {ring_net} is wired inside the cell (a guard ring)")
+        if ring_net not in spines:
+            raise LayoutError(f"the guard ring's net has no spine ({ring_net})")
+        tracks.append(Track(ring_net, ring[1] + RING_TAP / 2, ring[2] - RING_TAP / 2, ring[2] - RING_TAP / 2))
         vias1.append((ring[2] - RING_TAP / 2, ring[1] + RING_TAP / 2))
 
     # metal2 tracks, vias and spines
@@ -271,6 +327,16 @@ def draw(plan, script, cache_path=None):
     return outline, ports, placements
 
 
+def check_well_group(group):
+    for row in group.rows:
+        for finger in row.fingers:
+            if isinstance(finger.device, TapColumn):
+                raise LayoutError(f"tap column {finger.name} would put a substrate tap inside "
+                                  "an n-ring group's well")
+            if isinstance(finger.device, Mos) and finger.device.model.startswith("nfet"):
+                raise LayoutError(f"nfet {finger.name} cannot stand in an n-ring group's well")
+
+
 def tap_print(device, bodies):
     if not bodies:
         raise LayoutError("a tap column stands in a row without MOS fingers")
@@ -288,6 +354,14 @@ def draw_tap(script, fp, x, y):
     script.paint("locali", (snap(x - 0.25), snap(y + y0), snap(x + 0.25), snap(y + y1)))
     script.paint("viali", (snap(x - 0.085), snap(y + y0 + 0.2), snap(x + 0.085), snap(y + y1 - 0.2)))
     script.paint("metal1", (snap(x - 0.15), snap(y + y0), snap(x + 0.15), snap(y + y1)))
+
+
+def contact_pad(script, box, x, y):
+    # Tie a li-only ring to metal1 through one viali
+    x0, y0, x1, y1 = box
+    xm, ym = snap(x + (x0 + x1) / 2), snap(y + (y0 + y1) / 2)
+    pad(script, "metal1", xm, ym, x1 - x0)
+    pad(script, "viali", xm, ym, PAD_CUT)
 
 
 def pad(script, layer, x, y, size):

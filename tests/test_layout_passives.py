@@ -1,0 +1,166 @@
+# Resistor array tests
+
+import shutil
+
+import pytest
+
+from kritanh.layout import cells, rows
+from kritanh.layout.devices import Mos, Resistor
+from kritanh.layout.magic import LayoutError, MagicScript, UNITS_PER_UM
+from kritanh.layout.passives import ResistorArray
+from test_layout import fake_probe
+
+HAVE_MAGIC = shutil.which("magic") is not None
+
+UNIT = Resistor("res_xhigh_po_0p69", 2)
+
+
+def placed(script):
+    # Read each instance's origin back from the Magic script
+    spots = {}
+    lines = script.text().splitlines()
+    for index, line in enumerate(lines):
+        if line.startswith("identify "):
+            x, y = lines[index - 2].split()[2:4]
+            spots[line.split()[1]] = (int(x) / UNITS_PER_UM, int(y) / UNITS_PER_UM)
+    return spots
+
+
+# Parameter checks
+
+@pytest.mark.parametrize("segments", [0, -1, 2.5, "4", True, None])
+def test_segments_must_be_a_positive_whole_number(segments):
+    print(f"passives: segments={segments!r} refused")
+    with pytest.raises(LayoutError, match="^segments must be a positive whole number"):
+        ResistorArray(segments, UNIT)
+
+
+def test_one_segment_is_accepted():
+    print("passives: one segment accepted, ends on its two terminals")
+    array = ResistorArray(1, UNIT)
+    assert array.chain() == [("ra", "rb")]
+    assert array.inner_nets() == []
+
+
+@pytest.mark.parametrize("unit", [Resistor("res_high_po_0p35", 2), Mos("nfet_01v8", 4, 1), None, "res_xhigh_po_0p69"])
+def test_unit_must_be_an_xhigh_po_resistor(unit):
+    print(f"passives: unit {unit!r} refused")
+    with pytest.raises(LayoutError, match="^unit must be a res_xhigh_po Resistor"):
+        ResistorArray(4, unit)
+
+
+@pytest.mark.parametrize("keywords, word", [
+    ({"ends": ("ra", "ra")}, r"^ends must be two different nets"),
+    ({"ends": ("", "rb")}, r"^ends\[0\] must be a net name"),
+    ({"ends": ("ra", " ")}, r"^ends\[1\] must be a net name"),
+    ({"ends": ("ra", None)}, r"^ends\[1\] must be a net name"),
+    ({"ends": "ra"}, r"^ends must be two net names"),
+    ({"ends": ("ra", "rb", "rc")}, r"^ends must be two net names"),
+    ({"dummy_net": ""}, r"^dummy_net must be a net name"),
+    ({"dummy_net": 0}, r"^dummy_net must be a net name"),
+    ({"prefix": ""}, r"^prefix must be a net name"),
+    ({"ends": ("r_1", "rb")}, r"^prefix 'R' gives the inner net 'r_1'"),
+    ({"dummy_net": "r_3"}, r"^prefix 'R' gives the inner net 'r_3'"),
+])
+def test_net_checks(keywords, word):
+    print(f"passives: nets {keywords} refused")
+    with pytest.raises(LayoutError, match=word):
+        ResistorArray(4, UNIT, **keywords)
+
+
+def test_inner_net_just_past_the_chain_is_accepted():
+    print("passives: an end named like the next inner net after the last is accepted")
+    ResistorArray(4, UNIT, ends=("ra", "r_4"))
+
+
+# Series chain
+
+def walk(fingers, start):
+    # Follow the chain from one end through every active segment
+    links = [(f.gate, f.right) for f in fingers]
+    path = [start]
+    while links:
+        here = path[-1]
+        step = [link for link in links if here in link]
+        assert len(step) == 1, f"net {here} joins {len(step)} segments"
+        links.remove(step[0])
+        path.append(step[0][1] if step[0][0] == here else step[0][0])
+    return path
+
+
+@pytest.mark.parametrize("segments", [1, 2, 3, 4, 7])
+def test_segments_form_one_series_chain(segments):
+    print(f"passives: {segments} segments in series from ra to rb")
+    array = ResistorArray(segments, UNIT, prefix="RP")
+    active = rows_of(array)[1].fingers[1:-1]
+    assert [f.name for f in active] == [f"RP{i}" for i in range(segments)]
+    assert walk(active, "ra") == ["ra"] + [f"rp_{i}" for i in range(1, segments)] + ["rb"]
+
+
+def test_joints_alternate_bottom_and_top():
+    print("passives: joints alternate between the bottom and the top terminals")
+    active = rows_of(ResistorArray(4, UNIT))[1].fingers[1:-1]
+    assert [(f.gate, f.right) for f in active] == [("ra", "r_1"), ("r_2", "r_1"), ("r_2", "r_3"), ("rb", "r_3")]
+    active = rows_of(ResistorArray(3, UNIT))[1].fingers[1:-1]
+    assert active[-1].right == "rb"
+
+
+def rows_of(array):
+    bottom, middle, top = array.rows()
+    return [bottom, middle, top]
+
+
+# Dummy ring
+
+@pytest.mark.parametrize("segments", [1, 4])
+def test_dummies_ring_the_chain(segments):
+    print(f"passives: dummy ring around {segments} segments")
+    bottom, middle, top = rows_of(ResistorArray(segments, UNIT, dummy_net="gnd"))
+    assert len(bottom.fingers) == len(middle.fingers) == len(top.fingers) == segments + 2
+    dummies = bottom.fingers + top.fingers + [middle.fingers[0], middle.fingers[-1]]
+    for finger in dummies:
+        assert (finger.gate, finger.right) == ("gnd", "gnd"), finger.name
+    for finger in middle.fingers[1:-1]:
+        assert "gnd" not in (finger.gate, finger.right)
+    for finger in bottom.fingers + middle.fingers + top.fingers:
+        assert finger.device == UNIT
+    names = [f.name for f in bottom.fingers + middle.fingers + top.fingers]
+    assert len(set(names)) == len(names)
+
+
+def test_rows_are_fresh_for_other_fingers():
+    print("passives: rows() gives new rows that a block can extend")
+    array = ResistorArray(4, UNIT)
+    first = array.rows()
+    first[1].fingers.append(rows.resistor(UNIT, "X", top="a", bottom="b"))
+    assert len(array.rows()[1].fingers) == 6
+    group = array.group()
+    assert group.ring and len(group.rows) == 3
+
+
+def test_dummy_columns_stand_over_every_segment(monkeypatch):
+    print("passives: drawn rows of res_array line up in columns, dummies below and above")
+    monkeypatch.setattr(rows, "probe", fake_probe)
+    plan = cells.res_array()
+    script = MagicScript("res_array")
+    _, ports, _ = rows.draw(plan, script)
+    assert sorted(ports) == ["ra", "rb", "vss"]
+    assert "paint psubdiff" in script.text()
+    spots = placed(script)
+    middle = ["RDL0", "R0", "R1", "R2", "R3", "RDR0"]
+    for column, name in enumerate(middle):
+        below, above = spots[f"RDB{column}"], spots[f"RDT{column}"]
+        assert below[0] == spots[name][0] == above[0], name
+        assert below[1] < spots[name][1] < above[1], name
+    xs = [spots[name][0] for name in middle]
+    assert all(b > a for a, b in zip(xs, xs[1:]))
+
+
+# Magic
+
+@pytest.mark.skipif(not HAVE_MAGIC, reason="magic is not installed")
+def test_res_array_builds(tmp_path):
+    print("passives: res_array drawn by Magic")
+    width, height = cells.build("res_array", tmp_path)
+    assert (tmp_path / "res_array.gds").stat().st_size > 0
+    assert 10 < width < 40 and 20 < height < 60

@@ -11,7 +11,7 @@ The layouts are drawn by Magic's own sky130 device generators (`magic::gencell`)
 | `make` | sets up the Python environment, draws every layout, netlists every schematic and testbench, and characterises the extracted cells at every corner |
 | `make test` | runs the unit tests, then `signoff run` on both configurations and the model check |
 
-`make tail-sweep` runs the tail and unit sizing sweep on hand-written schematics and rewrites `doc/tail_sweep.md`.
+`make tail-sweep` runs the tail and unit sizing sweep on hand-written schematics and rewrites `doc/tail_sweep.md`. `make headroom` runs the PTAT source outside `signoff` with a resistor that carries its temperature coefficient and over the supply range, and rewrites `doc/headroom.md`.
 
 `make test` fails when either sign-off run or the model check fails. A run that ends in `SIGNOFF OPEN` has failed only on the items listed in `signoff/pending`, and CI prints that list. Only a last line of `SIGNOFF PASS` is signed off.
 
@@ -25,28 +25,34 @@ If you develop here, copy the locked specification files once with `make lock`, 
 
 | cell | contents | ports |
 |---|---|---|
-| `doublet` | the doublet core (15:4 and 4:15 on a W/L = 40/0.5 um unit) inside a p+ guard ring, and two 10 uA tails of one 6/8 um device each | vdd vss inp inn outp outn itune |
-| `refpair` | the 19:19 reference pair inside a p+ guard ring, and one 20 uA tail from the same mirror design | vdd vss inp inn outp outn itune |
-| `gm_doublet`, `gm_pair` | the blocks inside the two tops | vss inp inn outp outn iref |
+| `doublet` | the doublet core (15:4 and 4:15 on a W/L = 40/0.5 um unit) inside a p+ guard ring, two 10 uA tails of one 6/8 um device each, and its own PTAT source | vdd vss inp inn outp outn itune |
+| `refpair` | the 19:19 reference pair inside a p+ guard ring, one 20 uA tail from the same mirror design, and its own PTAT source | vdd vss inp inn outp outn itune |
+| `ptat` | the PTAT source alone: a pnp_05v5 1:8 array, four res_xhigh_po segments, a low-threshold loop and its start-up | vdd vss iout |
+| `gm_doublet`, `gm_pair` | the transconductor blocks of the two tops, drawn alone | vss inp inn outp outn iref |
 | `pair_15x4`, `pair_19x19` | test cells of the ratioed common-centroid pair | inp inn outp outn s vss |
 | `mirror_n` | test cell of the cascoded nfet mirror, ratios 1 and 2 | iin out1 out2 vss |
+| `mirror_p` | test cell of the cascoded pfet_01v8 mirror, ratios 1 and 2 | iin out1 out2 vdd vss |
+| `pnp_1x8` | test cell of the pnp_05v5 1:8 common-centroid array (3 x 3, the single unit in the centre) | e1 e8 vss |
+| `res_array` | test cell of the res_xhigh_po array, four segments in series inside a ring of dummies | ra rb vss |
 | `guard_p` | test cell of the p+ guard ring around one nfet | d g s vss |
 
-The tail reference enters through `itune` until the PTAT source is built. Each testbench feeds `itune` from a stand-in for the PTAT source (`benches/ptat_model.sch`) that gives 10 uA at tt and 27 C and carries the res_xhigh_po card's temperature coefficient, and `vdd` has no load yet.
+The PTAT source in each top sets the tail reference, 10 uA per tail at tt and 27 C. Current into `itune` adds to it. `doc/ptat.md` describes the source and its figures.
 
 You can draw any cell alone with `python -m kritanh.layout CELL --out build/layout`. The `.mag`, GDS and, for `doublet`, the LEF land in that folder only when Magic has drawn the whole cell. A bad parameter stops the build with a message that names it.
 
 ## Layout
 
-Each unit finger is one nf=1 device from the kit's generator. Rows of fingers are routed on metal2 tracks below the row (sources and drains) and above it (gates), and the tracks are joined by metal3 spines to the right of the cell, where the ports are labelled. A p+ guard ring of tap, licon, li1, mcon and metal1 closes around each group of rows.
+Each unit finger is one nf=1 device from the kit's generator. Rows of fingers are routed on metal2 tracks below the row (sources and drains) and above it (gates), and the tracks are joined by metal3 spines to the right of the cell, where the ports are labelled. A p+ guard ring of tap, licon, li1, mcon and metal1 closes around each group of rows. A group of pfets sits in one nwell inside an n+ ring on its supply.
 
 Units are ordered so that the centroid of every device falls on the middle slot of its row. The doublet's pair B is the mirror image of pair A. Substrate tap columns stand in the middle slot of an even row and every ten slots, so no diffusion is farther than about 10 um from a tap.
 
-Each tail is one long 6/8 um device that mirrors a diode of the same size on the `itune` node, in one row with a dummy at each end. The tails have no cascode, because a cascode's own saturation voltage does not fit under the pair sources at twice the hot tail current. `doc/characterisation.md` gives the reasoning and the figures. The cascoded mirror (`mirror_n`) stays a primitive of the library with its own test cell.
+Each tail is one long 6/8 um device that mirrors a diode of the same size on the `itune` node, with a dummy at each end. The tails have no cascode, because a cascode's own saturation voltage does not fit under the pair sources at twice the hot tail current. `doc/characterisation.md` gives the reasoning and the figures. The cascoded mirrors (`mirror_n`, `mirror_p`) stay primitives of the library with their own test cells.
+
+Each top is three groups stacked from the bottom. The first holds the pnp array, the resistor array and its dummies, the tail mirror and the PTAT loop pair on three rows of the pnp's height, the second holds the pair in its own p+ guard ring, and the third holds the PTAT's pfet mirror in its well. The pnps of the array sit on the kit's array pitch, so that their collector rings abut, and each base ring is contacted and wired to `vss`, because LVS treats a terminal fed only through its well as open.
 
 ## Testbenches
 
-`signoff run signoff/doublet.toml` runs four testbenches on the extracted cells at the four corners of the specification and at `ss_hot_low` (ss, 1.62 V, 125 C, low passives), a corner of the project's own where the tails have the least headroom.
+`signoff run signoff/doublet.toml` runs five testbenches on the extracted cells at the four corners of the specification and at `ss_hot_low` (ss, 1.62 V, 125 C, low passives), a corner of the project's own where the tails have the least headroom.
 
 | testbench | measures |
 |---|---|
@@ -54,6 +60,11 @@ Each tail is one long 6/8 um device that mirrors a diode of the same size on the
 | `benches/sig.sch` | HD3 at 10 mV and the 1-dB compression amplitudes from a coherent transient signature at 100 kHz, and HD2 under mismatch |
 | `benches/noise.sch` | input noise of both cells at 1 MHz, with every device's share in the log |
 | `benches/bias.sch` | Gm per tail current of the doublet over 0.5 to 2 times the nominal tail, each point set by bisecting `itune` |
+| `benches/startup.sch` | start-up of both tops after a 10 us supply ramp, timed to the last moment a tail is under 90% of its final mean |
+
+ngspice drops the temperature coefficient of res_xhigh_po, so the dc, sig, noise and bias testbenches add the difference that the card's tc1 and tc2 make to `itune` (`benches/tc_makeup.sch`). The startup testbench runs the sources alone.
+
+`signoff run signoff/primitives.toml` runs three more: `benches/tb_mirror_n.sch` and `benches/tb_mirror_p.sch` for the ratio error of the two cascoded mirrors, and `benches/tb_pnp.sch` for the delta-VBE of the pnp array against two kit devices at 8:1.
 
 After the sign-off runs, `make test` runs `python -m kritanh.analysis.model_check`, which compares the sum-of-tanh model (`kritanh/analysis/model.py`) with the extracted cells at tt and fails outside its tolerances. `doc/characterisation.md` holds the figures of the last whole run.
 
@@ -67,5 +78,5 @@ After the sign-off runs, `make test` runs `python -m kritanh.analysis.model_chec
 | `benches` | xschem testbenches |
 | `signoff` | sign-off configurations, the locked specification copies and the pending list |
 | `views` | hand-over views (`doublet.lef`, rebuilt from the layout by `make views`) |
-| `doc` | the characterisation report, the tail sweep and the design review table |
+| `doc` | the characterisation report, the PTAT source, the headroom run, the tail sweep and the design review table |
 | `tests` | pytest cases, with their inputs in `tests/cases` |
