@@ -13,10 +13,8 @@ result. None of them was made by a run in this repository.
 
 A finding is covered when the test or run named for it exists in this
 repository. It is partly covered when only part of that exists, and open when
-the part that will cover it is not built yet. The tail reference of
-``doublet`` and ``refpair`` enters through ``itune`` from a PTAT stand-in in
-each testbench until the PTAT source is built, so no run here tests the bias
-loop yet.
+the part that will cover it is not built yet. Since commit 3ead562 each top
+carries its own PTAT source, and every testbench runs it.
 
 .. list-table::
    :header-rows: 1
@@ -55,8 +53,14 @@ loop yet.
        record, "Bias" and "Corners").
      - The startup testbench, and every binding row at ``ss_cold`` once the
        PTAT source sets the tails.
-     - Open. Both configurations already carry ``ss_cold``, but the case
-       comes with the PTAT source and the startup testbench.
+     - Covered. The loop devices are low-threshold (pfet_01v8_lvt mirror,
+       nfet_01v8_lvt pair) and the pnps are the larger W3p40 units, which
+       need about 50 mV less than the W0p68 ones. In ``signoff run
+       signoff/doublet.toml`` at commit 3ead562 the startup testbench
+       reached 90% of both tails before the end of the supply ramp at every
+       corner, and every binding row held at ``ss_cold``. ``make headroom``
+       at the same commit found the loop giving out only under 1.40 V at
+       ``ss_cold`` (``doc/headroom.md``).
    * - R1. The primitives configuration could never pass
      - blocker
      - ``signoff`` fails an analog configuration that has corners but no
@@ -160,7 +164,11 @@ loop yet.
        record, "Bias").
      - The drift testbench, and a headroom run at ``ss_hot`` with the
        corrected current.
-     - Open. Comes with the drift testbench and the PTAT source.
+     - Partly covered. ``make headroom`` (``doc/headroom.md``) replaces
+       every res_xhigh_po of the PTAT source by a plain resistor of the kit's
+       25 C value with the card's tc1 and tc2 and drives the doublet's tails
+       to twice that nominal at ``ss_hot`` and ``ss_hot_low``. The drift
+       testbench is not built yet.
    * - R8. The release rule and the pending list
      - minor
      - The pending list names parts of later releases and a miss that can
@@ -250,28 +258,22 @@ loop yet.
      - At 125 C the bias and noise testbenches must run with a resistor that
        carries the model card's tc1 and tc2. Both must also run at ss, 1.62 V
        and 125 C with low passives.
-     - The bias and noise testbenches, whose PTAT stand-in carries the
-       card's tc1 and tc2 at every corner, and the project's own corner
-       ``ss_hot_low`` (ss, 1.62 V, 125 C, low passives) in
-       ``signoff/doublet.toml``.
-     - Fixed. The tails are now single 6/8 um devices without cascodes, fed
-       by a diode of the same size, so the reference node stays well under
-       the supply. The testbenches feed each tail reference from a stand-in
-       for the PTAT source that gives 10 uA at tt and 27 C, scales with
-       absolute temperature over the corner's res_xhigh_po sheet resistance
-       and applies the card's tc1 and tc2, so the nominal tail is 15.0 uA at
-       ``ss_hot`` and 19.5 uA at ``ss_hot_low``. In ``signoff run
-       signoff/doublet.toml`` at commit b481a43 the bias testbench reached
-       29.9 uA at ``ss_hot`` (row 5 at 2.10%) and 38.7 uA at ``ss_hot_low``
-       (2.21%), with the reference node at 1.37 V there, and the noise
-       excess was 2.34 and 2.25 dB. At twice nominal on ``ss_hot_low`` the
-       tail sits about 0.1 V under its saturation voltage
-       (``doc/tail_sweep.md``), so the testbench asks for 7% more reference
-       current than tail. Before this change, ``make hot-tail`` (run at
-       commit bd46d72) showed the old 4/8 um cascoded tails reaching only
-       21.8, 26.9 and 29.3 uA for references of 23.2, 30.3 and 34 uA, with
-       the reference node at 1.89 to 2.36 V. That run was removed with the
-       old tails.
+     - The dc, sig, noise and bias testbenches, which add to ``itune`` the
+       current that the card's tc1 and tc2 would add to each PTAT source,
+       the project's own corner ``ss_hot_low`` (ss, 1.62 V, 125 C, low
+       passives) in ``signoff/doublet.toml``, and ``make headroom``.
+     - Fixed. The tails are single 6/8 um devices without cascodes, fed by a
+       diode of the same size, so the reference node stays well under the
+       supply. Each top now carries its own PTAT source, whose resistor
+       ngspice simulates without its coefficient, so the testbenches add
+       the missing current from ``benches/tc_makeup.sch``, estimated from
+       10 uA at tt and 27 C scaled with absolute temperature over the
+       corner's sheet resistance. ``make headroom`` checks that estimate
+       against a run with plain resistors carrying tc1 and tc2
+       (``doc/headroom.md``) and drives the tails to twice the nominal that
+       those resistors give. ``doc/characterisation.md`` holds the rows
+       at ``ss_hot`` and ``ss_hot_low`` from ``signoff run
+       signoff/doublet.toml`` at commit 3ead562.
    * - S2. An oscillating bias loop passes the startup row
      - serious
      - An under-compensated amplifier-driven PTAT loop could cross 90% of its
@@ -282,8 +284,14 @@ loop yet.
        tail is below 90% of its final mean. It must fail if the ripple of
        either tail exceeds 1% over the last 100 us.
      - The startup testbench.
-     - Open. The startup testbench and the PTAT source are not built. The
-       case is held in ``signoff/pending`` under the ``startup`` row.
+     - Covered. ``kritanh/analysis/startup.py`` times start-up to the last
+       moment either tail is under 90% of its final mean over the last
+       100 us, fails on a ripple over 1% there, and fails when a final
+       tail is under half the nominal of the corner. Its tests include a
+       tail that crosses 90% at 8 us and then swings by 30%
+       (``tests/test_startup_post.py``). The PTAT source is self-biased
+       without an amplifier, and the startup testbench found a ripple of
+       0.0002% or less at every corner at commit 3ead562.
 
 Checking the table
 ------------------

@@ -34,19 +34,19 @@ C {lab_pin.sym} 220 -230 0 1 {name=l17 lab=ng}
 C {lab_pin.sym} 180 -200 0 0 {name=l18 lab=ng}
 C {lab_pin.sym} 220 -170 0 1 {name=l19 lab=e1}
 C {lab_pin.sym} 220 -200 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} -200 0 0 0 {name=R1 L=3.6 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} -200 0 0 0 {name=R1 L=3.8 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} -200 -30 0 1 {name=l21 lab=r}
 C {lab_pin.sym} -200 30 0 1 {name=l22 lab=rn1}
 C {lab_pin.sym} -220 0 0 0 {name=l23 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} -100 0 0 0 {name=R2 L=3.6 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} -100 0 0 0 {name=R2 L=3.8 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} -100 -30 0 1 {name=l24 lab=rn1}
 C {lab_pin.sym} -100 30 0 1 {name=l25 lab=rn2}
 C {lab_pin.sym} -120 0 0 0 {name=l26 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 0 0 0 0 {name=R3 L=3.6 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 0 0 0 0 {name=R3 L=3.8 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l27 lab=rn2}
 C {lab_pin.sym} 0 30 0 1 {name=l28 lab=rn3}
 C {lab_pin.sym} -20 0 0 0 {name=l29 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 100 0 0 0 {name=R4 L=3.6 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 100 0 0 0 {name=R4 L=3.8 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 100 -30 0 1 {name=l30 lab=rn3}
 C {lab_pin.sym} 100 30 0 1 {name=l31 lab=e8}
 C {lab_pin.sym} 80 0 0 0 {name=l32 lab=vss}

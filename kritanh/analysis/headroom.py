@@ -275,7 +275,7 @@ def report(rows, netlist, command):
         f"PTAT source in `{netlist}` by a plain resistor of the kit's 25 C value that carries the card's",
         "tc1 = -1.47e-3 - 5e-7 rs and tc2 = 2.7e-6, then raises `itune` until the tail is twice that nominal.",
         "",
-        f"Run: `{command}`.",
+        f"Run: {command}.",
         "",
         "| corner | segment (kohm) | nominal tail, kit resistor (uA) | nominal tail, with tc (uA) | ratio | tail at 2x (uA) | reference node (V) | PTAT output vsd (V) | tail vds (V) | tail vdsat (V) | Gm/I departure at 2x (%) |",
         "|---|---|---|---|---|---|---|---|---|---|---|",
@@ -359,7 +359,7 @@ def main(argv=None):
         print(f"headroom: error: {error}", file=sys.stderr)
         return 1
 
-    command = "make headroom" + (f" at commit {args.commit}" if args.commit else "")
+    command = "`make headroom`" + (f" at commit {args.commit}" if args.commit else "")
     Path(args.out).write_text("\n".join(report(rows, args.netlist, command) + supply_report(supplies)) + "\n")
     print(f"headroom: wrote {args.out}")
     return 0

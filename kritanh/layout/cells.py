@@ -73,7 +73,7 @@ PTAT_P = Mos("pfet_01v8_lvt", 12, 2)
 PTAT_N = Mos("nfet_01v8_lvt", 6, 4)
 START_P = Mos("pfet_01v8", 0.42, 2)
 START_N = Mos("nfet_01v8", 1, 1)
-PTAT_R = Resistor("res_xhigh_po_0p69", 3.6)
+PTAT_R = Resistor("res_xhigh_po_0p69", 3.8)
 PTAT_SEGMENTS = 4
 
 # Loop mirror order: M3 and M4 each about the centre within a third of a slot, 24 output units around them
