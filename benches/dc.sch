@@ -95,10 +95,13 @@ C {devices/lab_pin.sym} 500 270 0 1 {name=pf3n lab=0}
 C {devices/code_shown.sym} -420 20 0 0 {name=control only_toplevel=false value=".control
 set num_threads=1
 
-* Shunt every node with 1 Tohm, because with the PTAT sources in place a mismatch
-* sample needs gmin stepping at most sweep points, and in one sample of 40 an
-* iterate ran away inside a res_xhigh_po model and voided the run
+* Shunt every node with 1 Tohm and use the sparse solver. With the PTAT sources
+* in place a mismatch sample needs gmin stepping at most sweep points, and in one
+* sample of 40 an iterate ran away inside a res_xhigh_po model and voided the run.
+* The shunt stops that, but with KLU it let one ff_cold sweep point settle on a
+* false solution with the PTAT gate node at -0.3 V.
 option rshunt=1e12
+option sparse
 set wr_singlescale
 set wr_vecnames
 dc Vid -0.3 0.3 0.002

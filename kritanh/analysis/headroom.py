@@ -18,6 +18,7 @@ STEPS = 24
 SETTLE = 0.005
 RESISTOR = re.compile(r"^(XR\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__res_xhigh_po_0p69\s+L=(\S+)", re.I)
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$")
+LOOP_VOLTAGES = ["veb", "vsg_m3", "vds_m2", "vgs_m1", "vsd_m4"]
 NEEDED = ["kit_ohm", "nominal_kit", "nominal_tc", "itune", "tail", "steps", "reference",
           "vds", "vdsat", "ptat_vsd", "gm_nominal", "gm_double"]
 
@@ -167,6 +168,20 @@ xref ref ref 0 0 sky130_fd_pr__nfet_01v8 w=6 l=8
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* loop voltages at the corner's supply
+op
+echo veb = $&v(x1.e1)
+let vsg = {corner['vdd']} - v(x1.pg)
+echo vsg_m3 = $&vsg
+let vds = v(x1.pg) - v(x1.r)
+echo vds_m2 = $&vds
+let vgs = v(x1.ng) - v(x1.e1)
+echo vgs_m1 = $&vgs
+let vsd = {corner['vdd']} - v(x1.ng)
+echo vsd_m4 = $&vsd
+destroy all
+
 dc Vdd {SUPPLY_LOW} {SUPPLY_HIGH} {SUPPLY_STEP}
 let iout = i(Vout)
 wrdata supply.txt iout
@@ -305,6 +320,16 @@ def supply_report(rows):
     for name, supply, figures in rows:
         lines.append(f"| {name} | {supply:.2f} | {figures['current'] * 1e6:.2f} | {figures['collapse']:.2f} | "
                      f"{(SLOPE_LOW - figures['collapse']) * 1e3:.0f} | {figures['slope_pct_per_v']:.1f} |")
+    lines += [
+        "",
+        "The loop's voltages at each corner's own supply, from an operating point before the sweep:",
+        "",
+        "| corner | VEB of Q1 (V) | VSG of M3 (V) | VDS of M2 (V) | VGS of M1 (V) | VSD of M4 (V) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for name, supply, figures in rows:
+        lines.append(f"| {name} | {figures['veb']:.3f} | {figures['vsg_m3']:.3f} | {figures['vds_m2']:.3f} | "
+                     f"{figures['vgs_m1']:.3f} | {figures['vsd_m4']:.3f} |")
     return lines
 
 
@@ -351,8 +376,12 @@ def main(argv=None):
             corner = dict(found[name], name=name)
             print(f"headroom: {name}, PTAT output against supply", flush=True)
             folder = Path(args.runs) / name / "supply"
-            run(folder, supply_deck(corner, netlist))
+            voltages = run(folder, supply_deck(corner, netlist))
+            missing = [name for name in LOOP_VOLTAGES if name not in voltages]
+            if missing:
+                raise HeadroomError(f"{name}: the supply run printed no {', '.join(missing)}")
             figures = supply_figures(read_supply(folder / "supply.txt"), corner["vdd"])
+            figures.update({key: voltages[key] for key in LOOP_VOLTAGES})
             print(f"headroom: {name}: {figures['current'] * 1e6:.2f} uA at {corner['vdd']} V, gives out at {figures['collapse']:.2f} V", flush=True)
             supplies.append((name, corner["vdd"], figures))
     except HeadroomError as error:
