@@ -13,7 +13,7 @@ result. None of them was made by a run in this repository.
 
 A finding is covered when the test or run named for it exists in this
 repository. It is partly covered when only part of that exists, and open when
-the part that will cover it is not built yet. Since commit 3ead562 each top
+the part that will cover it is not built yet. Since commit d6c6983 each top
 carries its own PTAT source, and every testbench runs it.
 
 .. list-table::
@@ -56,7 +56,7 @@ carries its own PTAT source, and every testbench runs it.
      - Covered. The loop devices are low-threshold (pfet_01v8_lvt mirror,
        nfet_01v8_lvt pair) and the pnps are the larger W3p40 units, which
        need about 50 mV less than the W0p68 ones. In ``signoff run
-       signoff/doublet.toml`` at commit 3ead562 the startup testbench
+       signoff/doublet.toml`` at commit d6c6983 the startup testbench
        reached 90% of both tails before the end of the supply ramp at every
        corner, and every binding row held at ``ss_cold``. ``make headroom``
        at the same commit found the loop giving out only under 1.40 V at
@@ -106,7 +106,7 @@ carries its own PTAT source, and every testbench runs it.
        across the input in every record and errors above -80 dBc. Its tests
        hold a floor at -79.5 dBc (refused), one just below (accepted) and a
        figure under the floor (printed as the floor, with a log line). In
-       ``signoff run signoff/doublet.toml`` at commit b481a43 the worst floor was -135.2 dBc at every corner.
+       ``signoff run signoff/doublet.toml`` at commit d6c6983 the worst floor was -135.2 dBc at every corner.
    * - R4. The noise margin came from tails in triode
      - serious
      - The first feasibility deck biased the cascode so that a 2/8 um tail
@@ -121,8 +121,9 @@ carries its own PTAT source, and every testbench runs it.
      - Covered. The noise testbench prints every device's share at 1 MHz,
        grouped by the nets of the extracted devices, and logs the tail drain
        voltages. The tails are now single 6/8 um devices without cascodes
-       (``doc/characterisation.md``). In ``signoff run signoff/doublet.toml`` at commit b481a43 the excess was 2.25 to
-       2.67 dB, worst at ``ss_cold``, where the two tails hold 18.8% of the
+       (``doc/characterisation.md``). In ``signoff run signoff/doublet.toml`` at commit d6c6983, with the PTAT
+       sources in place, the excess was 2.28 to 2.80 dB, worst at
+       ``ss_cold``, where the two tails hold 21.0% of the
        doublet's output noise power. The tail vdsat comes from the schematic
        sweep (``doc/tail_sweep.md``), because ``signoff`` renumbers the
        extracted devices.
@@ -139,7 +140,7 @@ carries its own PTAT source, and every testbench runs it.
      - A post-processing test with a span just short of 4:1, and the bias
        testbench at four corners.
      - Covered. ``tests/test_bias_post.py`` refuses a tail 2.5% short of
-       twice nominal, and in ``signoff run signoff/doublet.toml`` at commit b481a43 every corner spanned 3.991 to 4.006:1.
+       twice nominal, and in ``signoff run signoff/doublet.toml`` at commit d6c6983 every corner spanned 3.986 to 4.010:1.
    * - R6. Row 5 has almost no margin at ``ff_cold``
      - serious
      - With a W = 20 um, L = 1 um unit and ideal tails, Gm per tail current
@@ -150,7 +151,7 @@ carries its own PTAT source, and every testbench runs it.
      - The bias testbench at ``ff_cold``.
      - Covered. The unit finger is now 40/0.5 um (W/L of 80), which the
        schematic sweep puts 0.55% lower at ``ff_cold`` than 40/1 um. In
-       ``signoff run signoff/doublet.toml`` at commit b481a43 row 5 was 3.79% at ``ff_cold``, its worst corner.
+       ``signoff run signoff/doublet.toml`` at commit d6c6983 row 5 was 3.83% at ``ff_cold``, its worst corner.
    * - R7. ngspice drops the temperature coefficient of res_xhigh_po
      - serious
      - The resistor reads 23.65 kohm at -40, 27 and 125 C, although the model
@@ -201,8 +202,8 @@ carries its own PTAT source, and every testbench runs it.
      - Covered. The bias testbench bisects ``itune`` in at most 24 steps
        between -0.9 and 4 times the nominal tail, and its post refuses an
        ``itune`` at either bound and a tail off its target when the steps
-       ran out. In ``signoff run signoff/doublet.toml`` at commit b481a43 every point converged in 6 to 10 steps, and at
-       ``ss_hot`` the tail reached 29.9 uA with row 5 at 2.10%.
+       ran out. In ``signoff run signoff/doublet.toml`` at commit d6c6983 every point converged in 6 to 10 steps, and at
+       ``ss_hot`` the tail reached 30.0 uA with row 5 at 2.09%.
    * - B2. The CI budget did not close on two cores
      - serious
      - ``hd2_mismatch`` runs the sig deck in each of 40 samples, and one
@@ -273,7 +274,7 @@ carries its own PTAT source, and every testbench runs it.
        (``doc/headroom.md``) and drives the tails to twice the nominal that
        those resistors give. ``doc/characterisation.md`` holds the rows
        at ``ss_hot`` and ``ss_hot_low`` from ``signoff run
-       signoff/doublet.toml`` at commit 3ead562.
+       signoff/doublet.toml`` at commit d6c6983.
    * - S2. An oscillating bias loop passes the startup row
      - serious
      - An under-compensated amplifier-driven PTAT loop could cross 90% of its
@@ -291,7 +292,7 @@ carries its own PTAT source, and every testbench runs it.
        tail that crosses 90% at 8 us and then swings by 30%
        (``tests/test_startup_post.py``). The PTAT source is self-biased
        without an amplifier, and the startup testbench found a ripple of
-       0.0002% or less at every corner at commit 3ead562.
+       0.0002% or less at every corner at commit d6c6983.
 
 Checking the table
 ------------------

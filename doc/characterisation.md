@@ -1,6 +1,6 @@
 # Doublet characterisation
 
-The doublet and the reference pair are characterised on their extracted netlists by four testbenches, which `signoff run signoff/doublet.toml` runs at the four corners of the specification and at the project's own corner `ss_hot_low` (ss, 1.62 V, 125 C, low passives). Every figure on this page comes from that run at commit b481a43, unless its row names another run. You can repeat it with `make test`, or run one testbench while you work with `signoff sim signoff/doublet.toml BENCH --corner tt`.
+The doublet and the reference pair are characterised on their extracted netlists by five testbenches, which `signoff run signoff/doublet.toml` runs at the four corners of the specification and at the project's own corner `ss_hot_low` (ss, 1.62 V, 125 C, low passives). Each top carries its own PTAT source (`doc/ptat.md`). Every figure on this page comes from that run at commit d6c6983, unless its row names another run. You can repeat it with `make test`, or run one testbench while you work with `signoff sim signoff/doublet.toml BENCH --corner tt`.
 
 ## Testbenches
 
@@ -12,6 +12,7 @@ Each testbench drives both cells from one differential source at a 1.2 V common 
 | `sig` | `.ac` at 100 kHz for Gm(0), then one transient per amplitude at 100 kHz, 2 settling periods and a record of 3 periods in 512 points, coherent FFT without a window | `hd3_dbc`, `p1db_ratio`, `p1db_dbv`, and `hd2_dbc` in mismatch runs |
 | `noise` | `.noise` at 1 MHz of each cell, referred to the differential input, with the share of every device | `noise_excess_db`, `noise_nv` |
 | `bias` | `itune` bisected until the doublet's tail is within 0.5% of 0.5, 0.71, 1, 1.41 and 2 times its nominal value, then Gm from a sweep of plus and minus 1 mV | `gm_tracking_pct` |
+| `startup` | vdd ramped from 0 in 10 us, transient to 300 us, both tops on their own PTAT sources | `startup_us` |
 
 The three unit fingers of the dc testbench are kit devices outside both layouts, which `signoff` notes in its report.
 
@@ -21,50 +22,53 @@ The transient runs with `reltol=1e-5` and a largest step equal to the record's s
 
 The bias testbench bisects `itune` between -0.9 and 4 times the nominal tail in at most 24 steps. Its post-processing refuses a point that stopped at a bound of `itune`, a tail that is not within 1% of its target, and end points that are not within 2% of 0.5 and 2 times nominal, so a tail that runs out of headroom cannot shrink the span and pass.
 
-ngspice has no noise analysis under KLU, so the noise deck switches to `option sparse` first.
+ngspice has no noise analysis under KLU, so the noise deck switches to `option sparse` first. The dc deck runs on the sparse solver too, with a 1 Tohm shunt on every node (`option rshunt`), because with the PTAT sources in place a mismatch sample needed gmin stepping at most sweep points and one sample of 40 ran away inside a res_xhigh_po model. With the shunt and KLU one `ff_cold` sweep point settled on a false solution with the PTAT gate node at -0.3 V, which the row `gm_ratio` caught (9.58 at commit bee2589).
 
-## PTAT stand-in
+## Tail current
 
-Until the PTAT source is built, each testbench feeds `itune` of both cells from `benches/ptat_model.sch`, a behavioural current source that stands in for it. It gives 10 uA at tt and 27 C, scales with absolute temperature, divides by the res_xhigh_po sheet resistance of the corner, and applies the model card's tc1 and tc2, which ngspice drops from the kit resistor itself.
+The PTAT source of each top sets its tails, 10 uA each at tt and 27 C. ngspice drops the temperature coefficient of res_xhigh_po, so the dc, sig, noise and bias testbenches add to `itune` the current that the card's tc1 and tc2 would add (`benches/tc_makeup.sch`). The nominal tails below are those the bias testbench measured with that make-up current. `make headroom` checks the make-up against plain resistors that carry the coefficients, and the two agree within 1.6% at `ss_hot` and `ss_hot_low` (`doc/ptat.md`).
 
 | corner | nominal tail | twice nominal |
 |---|---|---|
-| tt | 10.00 uA | 20.0 uA |
-| ss_hot | 15.00 uA | 30.0 uA |
-| ss_cold | 5.69 uA | 11.4 uA |
-| ff_cold | 7.82 uA | 15.6 uA |
-| ss_hot_low | 19.53 uA | 39.1 uA |
+| tt | 10.07 uA | 20.1 uA |
+| ss_hot | 14.99 uA | 30.0 uA |
+| ss_cold | 4.13 uA | 8.3 uA |
+| ff_cold | 8.25 uA | 16.5 uA |
+| ss_hot_low | 19.11 uA | 38.2 uA |
 
-The nominal tail therefore spans 5.7 to 19.5 uA over the corners, and the bias testbench asks the tails for 2.8 to 39 uA.
+The nominal tail therefore spans 4.1 to 19.1 uA over the corners, and the bias testbench asks the tails for 2.1 to 38 uA.
 
 ## Results
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | ss_hot_low |
 |---|---|---|---|---|---|---|
-| `gm_ratio` | 0.55 to 0.75 | 0.6653 | 0.6654 | 0.6654 | 0.6653 | 0.6658 |
-| `p1db_ratio` | at least 1.6 | 1.980 | 1.985 | 1.988 | 1.980 | 1.980 |
-| `hd3_dbc` (doublet, 10 mV) | at most -60 dBc | -83.1 | -89.7 | -76.8 | -76.4 | -89.5 |
-| `noise_excess_db` | at most 3 dB | 2.47 | 2.34 | 2.67 | 2.58 | 2.25 |
-| `gm_tracking_pct` | at most 5% | 2.83 | 2.10 | 3.46 | 3.79 | 2.21 |
-| `vos_mv` | at most 1 mV | 0.026 | 0.032 | 0.019 | 0.022 | 0.036 |
-| doublet noise at 1 MHz | | 17.9 nV/rtHz | 19.4 | 18.5 | 15.8 | 17.1 |
-| doublet 1-dB amplitude | | -19.4 dBV | -17.0 | -21.4 | -21.3 | -16.9 |
-| reference HD3 at 10 mV | | -57.1 dBc | -61.8 | -53.1 | -53.4 | -62.0 |
-| doublet HD3 at 50 mV | | -46.1 dBc | -53.9 | -39.6 | -39.9 | -54.0 |
+| `gm_ratio` | 0.55 to 0.75 | 0.6652 | 0.6653 | 0.6653 | 0.6653 | 0.6656 |
+| `p1db_ratio` | at least 1.6 | 1.981 | 1.986 | 1.996 | 1.979 | 1.981 |
+| `hd3_dbc` (doublet, 10 mV) | at most -60 dBc | -83.2 | -89.9 | -77.4 | -76.4 | -89.7 |
+| `noise_excess_db` | at most 3 dB | 2.49 | 2.36 | 2.80 | 2.58 | 2.28 |
+| `gm_tracking_pct` | at most 5% | 2.82 | 2.09 | 3.12 | 3.83 | 2.19 |
+| `vos_mv` | at most 1 mV | 1.1e-8 | 1.1e-8 | 5.2e-8 | 2.1e-13 | 7.0e-9 |
+| `startup_us` | at most 50 us | 0 | 0 | 0 | 0 | 0 |
+| doublet noise at 1 MHz | | 17.6 nV/rtHz | 19.2 | 21.6 | 15.2 | 17.0 |
+| doublet 1-dB amplitude | | -19.4 dBV | -17.0 | -21.5 | -21.3 | -16.9 |
+| reference HD3 at 10 mV | | -57.1 dBc | -61.8 | -52.8 | -53.4 | -62.0 |
+| doublet HD3 at 50 mV | | -46.1 dBc | -53.9 | -39.3 | -40.0 | -54.1 |
 | unit slope factor at 0.5, 1, 2 times | | 1.418, 1.452, 1.494 | 1.407, 1.438, 1.474 | 1.437, 1.478, 1.530 | 1.452, 1.497, 1.555 | 1.418, 1.451, 1.489 |
-| bias span reached | | 4.003 | 3.991 | 4.002 | 4.006 | 3.994 |
+| bias span reached | | 4.002 | 3.986 | 4.006 | 4.009 | 4.010 |
 
-Under mismatch (40 samples at tt) `hd2_dbc` was -76.5 dBc in the worst sample, and `offset_mismatch` was -1.09 to 0.95 mV at 3 sigma. Both are stretch rows and are met. The doublet measures 78.3 x 69.5 um.
+Under mismatch (40 samples at tt) `hd2_dbc` was -76.7 dBc in the worst sample, and `offset_mismatch` was -1.00 to 1.02 mV at 3 sigma. Both are stretch rows and are met. The doublet measures 120.4 x 138.9 um with its PTAT source.
+
+`signoff/doublet.toml` extracts capacitance only (`parasitics = "c"`), because Magic's resistance extraction leaves the collector of some pnps of the PTAT array on a node of its own. The extracted netlists therefore carry no wire resistance, and `vos_mv` is zero to within 1e-7 mV, where the extraction with resistance gave 0.019 to 0.036 mV at commit b481a43, before the PTAT source was added. The row can still see an offset that the devices themselves make, such as a mirrored pair.
 
 ## Tails
 
 Each pair's tail is one nfet_01v8 of W/L = 6/8 um, and the two tails of the doublet and the two of the reference pair mirror a diode of the same size that takes `itune`. There is no cascode.
 
-Row 4 and the hot corners pull the tail size in opposite directions. Each tail's own noise reaches the differential output through (A - 1)/(A + 1) = 0.58, while the tails' common noise and the noise of the diode and the reference cancel. The core alone costs 1.77 dB, so the tails may add at most 1.23 dB, about a quarter of the doublet's output noise power. A tail's channel noise grows with its gm, so the tail must run at a low gm/ID, which means a large saturation voltage at the smallest nominal tail (5.7 uA at `ss_cold`). The same device must carry 39 uA at `ss_hot_low` under pair sources that sit at about 0.63 V there, with carriers about 2.2 times slower than at -40 C. The saturation voltage therefore grows by about 3 times from the quietest case to the tightest one.
+Row 4 and the hot corners pull the tail size in opposite directions. Each tail's own noise reaches the differential output through (A - 1)/(A + 1) = 0.58, while the tails' common noise and the noise of the diode and the reference cancel. The core alone costs 1.77 dB, so the tails may add at most 1.23 dB, about a quarter of the doublet's output noise power. A tail's channel noise grows with its gm, so the tail must run at a low gm/ID, which means a large saturation voltage at the smallest nominal tail (4.1 uA at `ss_cold`). The same device must carry 38 uA at `ss_hot_low` under pair sources that sit at about 0.63 V there, with carriers about 2.2 times slower than at -40 C. The saturation voltage therefore grows by about 3 times from the quietest case to the tightest one.
 
 A cascode spends part of that 0.63 V on its own saturation voltage and needs a bias node above the mirror gate. The old tails (a 4/8 um mirror with a 4/1 um cascode and a res_xhigh_po bias resistor) needed a reference node at 2.3 to 2.4 V at twice the hot nominal, above the supply, and reached only 1.7 to 1.8 times nominal (`doc/tail_sweep.md`). A single long device has enough output resistance for the pairs. Its output conductance (0.23 uS at the nominal tail at tt in the schematic sweep) raises Gm through the pair's source node by less than 0.1%.
 
-`doc/tail_sweep.md` compares the candidates on hand-written schematics with the same stand-in (`make tail-sweep`). Its Gm/I figures are open loop, with `itune` at the ratio times the nominal and not bisected.
+`doc/tail_sweep.md` compares the candidates on hand-written schematics with a behavioural stand-in for the PTAT source (`benches/ptat_model.sch`, 10 uA at tt and 27 C with the card's tc1 and tc2), which fed the testbenches before the source was built (`make tail-sweep`). Its Gm/I figures are open loop, with `itune` at the ratio times the nominal and not bisected.
 
 | tail | noise excess at ss_cold | vdsat at twice nominal, ss_hot | vdsat at twice nominal, ss_hot_low |
 |---|---|---|---|
@@ -73,7 +77,7 @@ A cascode spends part of that 0.63 V on its own saturation voltage and needs a b
 | 8/8 um | 2.81 dB | 0.55 V | 0.63 V |
 | 6/4 um | 3.19 dB | 0.44 V | 0.50 V |
 
-The pair sources at twice nominal sit at 0.64 V at `ss_hot` and 0.63 V at `ss_hot_low`. The 6/8 um tail is at the edge of saturation at `ss_hot` and about 0.1 V into the linear region at `ss_hot_low`, where the bias testbench needs 7% more reference current than tail (41.4 uA for 38.7 uA) and row 5 still holds at 2.21%. It keeps 0.33 dB of the row-4 margin at `ss_cold`, where an 8/8 um tail would keep 0.19 dB in the schematic sweep. Row 4 is binding at every corner and the linear-region point is not measured by any row, so the 6/8 um tail was taken. Note that at twice nominal on `ss_hot_low` the reference node reaches 1.37 V, which leaves 0.25 V under the 1.62 V supply for the PTAT source's output.
+The pair sources at twice nominal sit at 0.64 V at `ss_hot` and 0.63 V at `ss_hot_low`. The 6/8 um tail is at the edge of saturation at `ss_hot` and about 0.1 V into the linear region at `ss_hot_low`, where row 5 still holds at 2.19% (0.633 V against a vdsat of 0.746 V in `make headroom`). It keeps 0.33 dB of the row-4 margin at `ss_cold`, where an 8/8 um tail would keep 0.19 dB in the schematic sweep. Row 4 is binding at every corner and the linear-region point is not measured by any row, so the 6/8 um tail was taken. At twice nominal on `ss_hot_low` the reference node reaches 1.35 V, which leaves 0.27 V across the PTAT source's output device (`doc/headroom.md`).
 
 ## Unit finger
 
@@ -85,12 +89,12 @@ The shares below are of the doublet's output noise power at 1 MHz, summed over t
 
 | devices | tt | ss_cold |
 |---|---|---|
-| narrow sides (MA2 and MB1, 4 units each) | 65.5% | 62.8% |
-| wide sides (MA1 and MB2, 15 units each) | 17.6% | 17.0% |
-| tails (MMA and MMB) | 14.9% | 18.8% |
-| input wiring | 1.9% | 1.4% |
+| narrow sides (MA2 and MB1, 4 units each) | 66.8% | 62.1% |
+| wide sides (MA1 and MB2, 15 units each) | 18.0% | 16.9% |
+| tails (MMA and MMB) | 15.2% | 21.0% |
+| PTAT source and tail reference | under 0.01% | under 0.01% |
 
-Each narrow side's noise reaches the output through 3.75/4.75 of the pair's current and each wide side's through 1/4.75, so the narrow sides hold about four times the wide sides' share. Flicker noise is 7.2% of the total at tt, 4.2% of it from the narrow sides and 1.8% from the tails.
+The PTAT source's noise reaches both tails of a cell together, and cancels at the differential output like the reference diode's. Each narrow side's noise reaches the output through 3.75/4.75 of the pair's current and each wide side's through 1/4.75, so the narrow sides hold about four times the wide sides' share. The input wiring no longer shows, because the extraction carries no wire resistance.
 
 ## Model comparison
 
@@ -98,21 +102,21 @@ Each narrow side's noise reaches the output through 3.75/4.75 of the pair's curr
 
 | figure | simulated | model | difference | tolerance |
 |---|---|---|---|---|
-| `gm_ratio` | 0.66528 | 0.66482 | +0.07% | 2% |
-| `range_1db_ratio` | 2.211 | 2.286 | -3.3% | 10% |
+| `gm_ratio` | 0.66521 | 0.66482 | +0.06% | 2% |
+| `range_1db_ratio` | 2.212 | 2.286 | -3.2% | 10% |
 | reference HD3 at 10 mV | -57.10 dBc | -56.65 dBc | -0.46 dB | 3 dB |
-| doublet HD3 at 50 mV | -46.11 dBc | -47.45 dBc | +1.34 dB | 3 dB |
-| Gm per tail current, by hand 4A/(1+A)^2 / (n UT) | 17.712 uS/uA | 17.706 uS/uA | +0.04% | 2% |
-| doublet HD3 at 10 mV | -83.08 dBc | -125.5 dBc | recorded only | |
+| doublet HD3 at 50 mV | -46.14 dBc | -47.45 dBc | +1.31 dB | 3 dB |
+| Gm per tail current, by hand 4A/(1+A)^2 / (n UT) | 17.708 uS/uA | 17.706 uS/uA | +0.01% | 2% |
+| doublet HD3 at 10 mV | -83.17 dBc | -125.5 dBc | recorded only | |
 
-With a constant n the doublet's cubic term nearly cancels at 10 mV, so the model gives a notch. The model with n rising by 0.0548 per e-fold of current, as the three unit fingers measured at tt, gives -85.9 dBc at 10 mV, within 2.8 dB of the extracted doublet, and moves the 50 mV and reference figures closer too (-46.7 and -57.15 dBc). The residual at 10 mV is therefore the kit's slope factor changing with current. It is worst at the cold corners, where the unit's slope factor changes fastest (1.437 to 1.530 at `ss_cold`).
+With a constant n the doublet's cubic term nearly cancels at 10 mV, so the model gives a notch. The model with n rising by 0.0548 per e-fold of current, as the three unit fingers measured at tt, gives -85.9 dBc at 10 mV, within 2.7 dB of the extracted doublet, and moves the 50 mV and reference figures closer too (-46.7 and -57.15 dBc). The residual at 10 mV is therefore the kit's slope factor changing with current. It is worst at the cold corners, where the unit's slope factor changes fastest (1.437 to 1.530 at `ss_cold`).
 
 ## Checks by hand
 
 | figure | check | result |
 |---|---|---|
 | `noise_excess_db` | the same post-processing on a deck with noiseless ideal tails must give the core's (1 + A)/(2 sqrt(A)), 1.773 dB (`tests/test_noise_hand.py`) | 1.774 dB |
-| `gm_tracking_pct` | Gm per tail current at the nominal point against 4A/(1+A)^2 / (n UT) with the measured n (the model check) | 17.712 against 17.706 uS/uA |
+| `gm_tracking_pct` | Gm per tail current at the nominal point against 4A/(1+A)^2 / (n UT) with the measured n (the model check) | 17.708 against 17.706 uS/uA |
 | `hd3_dbc`, `p1db_ratio` | the reference pair's HD3 at 10 mV and the doublet's at 50 mV against the tanh model (the model check); the post's 1-dB interpolation against a fine solution of the same model (`tests/test_sig_post.py`) | within 1.4 dB; 0.13% |
 
 ## Not run here

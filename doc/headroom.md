@@ -7,12 +7,12 @@ gives less current at 125 C than the silicon would. This run replaces every res_
 PTAT source in `build/xschem/doublet.spice` by a plain resistor of the kit's 25 C value that carries the card's
 tc1 = -1.47e-3 - 5e-7 rs and tc2 = 2.7e-6, then raises `itune` until the tail is twice that nominal.
 
-Run: `make headroom` at commit 3ead562.
+Run: `make headroom` at commit d6c6983.
 
 | corner | segment (kohm) | nominal tail, kit resistor (uA) | nominal tail, with tc (uA) | ratio | tail at 2x (uA) | reference node (V) | PTAT output vsd (V) | tail vds (V) | tail vdsat (V) | Gm/I departure at 2x (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_hot | 13.016 | 12.14 | 15.51 | 1.277 | 31.13 | 1.248 | 0.372 | 0.641 | 0.666 | -1.97 |
-| ss_hot_low | 9.627 | 16.02 | 19.75 | 1.232 | 39.57 | 1.379 | 0.241 | 0.631 | 0.770 | -1.53 |
+| ss_hot | 13.742 | 11.55 | 14.76 | 1.277 | 29.56 | 1.224 | 0.396 | 0.644 | 0.647 | -2.04 |
+| ss_hot_low | 10.163 | 15.25 | 18.80 | 1.233 | 37.63 | 1.348 | 0.272 | 0.633 | 0.746 | -1.60 |
 
 ## PTAT output against supply
 
@@ -20,8 +20,18 @@ The same netlist's `ptat` alone drives a 6/8 um nfet diode like the tail referen
 
 | corner | supply (V) | output (uA) | gives out at (V) | margin under 1.62 V (mV) | slope from 1.62 to 1.98 V (%/V) |
 |---|---|---|---|---|---|
-| tt | 1.80 | 10.58 | 1.18 | 440 | 37.3 |
-| ss_hot | 1.62 | 12.19 | 0.94 | 680 | 27.6 |
-| ss_cold | 1.62 | 5.45 | 1.40 | 220 | 73.3 |
-| ff_cold | 1.98 | 10.03 | 1.34 | 280 | 48.5 |
-| ss_hot_low | 1.62 | 16.13 | 0.96 | 660 | 26.4 |
+| tt | 1.80 | 10.07 | 1.18 | 440 | 37.6 |
+| ss_hot | 1.62 | 11.60 | 0.94 | 680 | 27.8 |
+| ss_cold | 1.62 | 5.18 | 1.40 | 220 | 73.5 |
+| ff_cold | 1.98 | 9.55 | 1.34 | 280 | 48.7 |
+| ss_hot_low | 1.62 | 15.34 | 0.96 | 660 | 26.6 |
+
+The loop's voltages at each corner's own supply, from an operating point before the sweep:
+
+| corner | VEB of Q1 (V) | VSG of M3 (V) | VDS of M2 (V) | VGS of M1 (V) | VSD of M4 (V) |
+|---|---|---|---|---|---|
+| tt | 0.684 | 0.457 | 0.657 | 0.541 | 0.575 |
+| ss_hot | 0.503 | 0.370 | 0.744 | 0.481 | 0.637 |
+| ss_cold | 0.796 | 0.644 | 0.186 | 0.595 | 0.229 |
+| ff_cold | 0.802 | 0.503 | 0.673 | 0.581 | 0.597 |
+| ss_hot_low | 0.502 | 0.390 | 0.726 | 0.496 | 0.622 |

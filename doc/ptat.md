@@ -1,0 +1,92 @@
+# PTAT source
+
+Each top (`doublet`, `refpair`) carries its own PTAT source, which sets the tail reference so that Gm = I/(2 n UT) holds over temperature to first order. The same source is signed off alone as the cell `ptat`. Every figure on this page comes from `signoff run signoff/doublet.toml` and `make headroom` at commit d6c6983, unless its row names another run.
+
+## Circuit
+
+Two pnp_05v5 groups in a 1:8 ratio develop delta-VBE = UT ln 8 (53.8 mV at 300 K) across a res_xhigh_po resistor. A self-biased loop holds the emitter of the single unit and the top of the resistor at the same voltage, and its pfet mirror copies the core current eight times into the tail reference diode.
+
+| device | type and size | units | drain | gate | source |
+|---|---|---|---|---|---|
+| Q1 | pnp_05v5_W3p40L3p40 | 1 | (collector vss) | (base vss) | (emitter e1) |
+| Q8 | pnp_05v5_W3p40L3p40 | 8 | (collector vss) | (base vss) | (emitter e8) |
+| R1 to R4 | res_xhigh_po_0p69, L = 3.8 um | 4 in series | r to e8 | | |
+| M1 | nfet_01v8_lvt, 6/4 um | 4 | ng | ng | e1 |
+| M2 | nfet_01v8_lvt, 6/4 um | 4 | pg | ng | r |
+| M3 | pfet_01v8_lvt, 12/2 um | 3 | pg | pg | vdd |
+| M4 | pfet_01v8_lvt, 12/2 um | 3 | ng | pg | vdd |
+| M5 | pfet_01v8_lvt, 12/2 um | 24 | iout (itune in the tops) | pg | vdd |
+| MPU | pfet_01v8, 0.42/2 um | 1 | st | ng | vdd |
+| MSD | nfet_01v8, 1/1 um | 1 | st | ng | vss |
+| MST | nfet_01v8, 1/1 um | 1 | pg | st | vss |
+
+M1 and M2 carry equal currents because M3 and M4 are equal, so their gate-source voltages match and the loop puts V(e1) - V(e8) across the four resistor segments. The core current is about 1.25 uA per branch at tt and 27 C, and M5 gives eight times that, 10 uA, into the 6/8 um diode on `itune`, which each tail mirrors one to one (the reference pair's 20 uA tail is two such units). Current that you drive into `itune` adds to it.
+
+## Headroom at 1.62 V and -40 C
+
+At ss and -40 C the pnp needs about 0.8 V, and a diode-connected pfet_01v8 with L of 1 um or more would need 1.1 to 1.26 V on top of it, more than the 1.62 V supply. The loop therefore uses low-threshold devices. The branch of the pfet diode M3 needs VSG(M3) + VDS(M2) + VEB(Q1), and the branch of the nfet diode M1 needs VSD(M4) + VGS(M1) + VEB(Q1). The W3p40 pnp has 4.7 times the saturation current of the W0p68 one in the kit's cards, which saves UT ln 4.7, about 31 mV, of VEB at -40 C. Wide lvt devices in weak inversion keep VSG(M3) at 0.64 V and VGS(M1) at 0.60 V there, body effect included, which leaves 0.19 V across M2 and 0.23 V across M4 (`doc/headroom.md`).
+
+A self-biased loop was chosen over an amplifier-driven one. An amplifier would give its pfets more headroom and a better supply rejection, but it adds offset to the 53.8 mV and needs compensation, and a quick schematic trial of one, not kept in this repository, settled in a third, high-current state when its amplifier was biased from the loop itself. The self-biased loop has the usual two states, and the start-up circuit removes the zero-current one.
+
+## Start-up
+
+The zero-current state also solves the loop. While `ng` is low, MPU pulls `st` up and MST pulls `pg` down, which turns the pfet mirror on. Once current flows, `ng` rises above 1 V, MSD pulls `st` down, and MPU, whose gate is on `ng`, turns off, so the start-up path draws almost nothing in operation.
+
+The startup testbench (`benches/startup.sch`) ramps vdd from 0 in 10 us with `itune` carrying no current, and runs to 300 us. Its post-processing (`kritanh/analysis/startup.py`) takes the final mean of each tail over the last 100 us, fails on a ripple over 1% there or on a final tail under half the corner's nominal, and times start-up from the end of the ramp to the last moment either tail is under 90% of its final mean.
+
+| corner | tail, doublet (uA) | tail, reference pair (uA) | ripple over the last 100 us (%) | `startup_us` | current into `vdd` of one top (uA) |
+|---|---|---|---|---|---|
+| tt | 10.02 | 10.02 | 0.00015 | 0 | 12.43 |
+| ss_hot | 11.57 | 11.57 | 0.00005 | 0 | 14.44 |
+| ss_cold | 5.14 | 5.14 | 0.00013 | 0 | 6.37 |
+| ff_cold | 9.49 | 9.49 | 0.00004 | 0 | 11.71 |
+| ss_hot_low | 15.27 | 15.27 | 0.00002 | 0 | 19.13 |
+
+Both tails already hold 90% of their final current before the ramp ends, so `startup_us` is 0 at every corner. The current into `vdd` is the PTAT source's own, because the tails draw their current through `outp` and `outn`. The doublet therefore draws the figure in the table plus its two tails, about 32 uA at tt against the budget of about 50 uA.
+
+## Supply and temperature
+
+`make headroom` (`doc/headroom.md`) runs the source outside `signoff` on the schematic netlist. Over the supply, the loop gives out only under 1.40 V at `ss_cold`, the tightest corner, which leaves 220 mV under 1.62 V. The output rises by 26 to 73 %/V of its value from 1.62 to 1.98 V, mostly because M4 and M5 see a drain voltage that follows the supply while M3's is fixed by its diode. A cascoded output or an amplifier-driven loop would improve this, and no row of the specification depends on it, because every row is a ratio or is measured at the nominal tail of its own corner.
+
+ngspice simulates the kit's res_xhigh_po without its card's tc1 and tc2, so the simulated source gives too little current at 125 C and too much at -40 C. The dc, sig, noise and bias testbenches add the difference to `itune` from `benches/tc_makeup.sch`, estimated as 10 uA at tt and 27 C scaled with absolute temperature over the corner's sheet resistance. `make headroom` checks that estimate with plain resistors of the kit's 25 C value that carry tc1 and tc2, and then drives the doublet's tails to twice that nominal.
+
+| corner | kit resistor | plain resistor with tc1, tc2 | kit resistor with the make-up current (bias testbench) | tail at twice nominal | tail vds against vdsat there | Gm/I at twice nominal |
+|---|---|---|---|---|---|---|
+| ss_hot | 11.55 uA | 14.76 uA | 14.99 uA | 29.56 uA | 0.644 against 0.647 V | -2.04% |
+| ss_hot_low | 15.25 uA | 18.80 uA | 19.11 uA | 37.63 uA | 0.633 against 0.746 V | -1.60% |
+
+The first two columns are the headroom run on the schematic, the third is the nominal tail of the bias testbench on the extracted cells. The make-up current therefore overestimates the corrected tail by 1.6% at both hot corners, against a correction of 28% and 23%. At twice nominal on `ss_hot_low` the tail sits about 0.1 V into its linear region and the reference node reaches 1.35 V, which leaves 0.27 V across M5, and Gm per tail current still holds within 1.6%.
+
+The startup testbench runs the source alone, without the make-up current.
+
+## Layout
+
+Each top stacks three groups. The bottom group holds the pnp array (3 x 3, the single unit in the centre, on the kit's 6.44 um array pitch so that the collector rings abut), the resistor array with a dummy on each end and a row of dummies above and below, the tail mirror on the bottom row and the loop pair M1 and M2 (in the order 2 1 2 1 1 2 1 2, with a dummy at each end and MSD and MST beyond them) on the top row. All three rows are about the pnp's height. The middle group is the pair in its own p+ guard ring, and the top group is the pfet mirror in one nwell inside an n+ ring on `vdd`. M3 and M4 each have three units placed about the centre of that row, within a third of a slot, and M5's twenty-four units fill the rest. Every pnp base ring is contacted and wired to `vss`, because LVS treats a terminal fed only through a well as open.
+
+| cell | area from `signoff` (um2) | outline from the layout build (um) |
+|---|---|---|
+| `doublet` | 16732 (120.4 x 138.9, rows `width` and `height`) | 122.0 x 139.8 |
+| `refpair` | 16374 | 120.8 x 138.2 |
+| `ptat` | 9372 | 114.8 x 83.7 |
+
+The outline of the layout build includes a 1 um margin around the drawn shapes, so it is a little larger than the bounding box that `signoff` measures.
+
+## Primitives
+
+The source is built from three primitives of the library, each signed off alone in `signoff/primitives.toml`.
+
+| primitive | test cell | row | result |
+|---|---|---|---|
+| `PnpArray` | `pnp_1x8` | `pnp_dvbe`, at most 1% | 0.019 to 0.229% (worst at ss_cold) |
+| `ResistorArray` | `res_array` (four 2 um segments) | drc, lvs and pex only | clean |
+| `CascodeMirrorP` | `mirror_p` (1:1:2, pfet_01v8 20/2 um units) | `mirror_p_ratio`, at most 1% | 0.088 to 0.175% (worst at ss_cold) |
+
+The pnp testbench (`benches/tb_pnp.sch`) feeds 300 nA into each half of the array and compares its delta-VBE with two kit devices at 2.4 uA and 300 nA, a current at which the kit's own high-injection and recombination terms leave the two within 0.2% of each other. `tests/test_pnp_hand.py` checks the array's delta-VBE against UT ln 8 at -40, 27 and 125 C (within 1.3%, against a tolerance of 3%, while ln 7 and ln 9 lie 6% away).
+
+The PTAT source does not use `CascodeMirrorP`, because a cascode does not fit in the loop at 1.62 V and -40 C.
+
+## Not covered here
+
+The resistor's body noise is not simulated, because the kit's res_xhigh_po carries no noise model for its behavioural body. The PTAT source's own mismatch is not characterised apart from the 40 samples of the dc and sig testbenches, in which it moves only the tail current. The drift testbench (Gm from -40 to 125 C) is not built yet.
+
+With the pnps in the tops, Magic's resistance extraction leaves the collector of some pnps on a node of its own, so `signoff/doublet.toml` keeps `parasitics = "c"` for every cell. The extracted netlists then carry no wire resistance, and `vos_mv` is zero to within 1e-7 mV, where the extraction with resistance gave 0.02 to 0.04 mV before the source was added (commit b481a43).
