@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .runs import pick_folder
+from .runs import pick_folder, print_figures
 
 KEYS = ["nominal_tail", "itune_low", "itune_high", "max_steps"]
 HEADER = ["ratio", "target", "itune", "tail", "gm", "steps"]
@@ -226,10 +226,7 @@ def main(argv=None):
         return 2
 
     # print only once every figure is known
-    for name in FIGURES + LOG_FIGURES:
-        print(f"{name} = {figures[name]:.6g}")
-    for line in lines:
-        print(line)
+    print_figures(figures, FIGURES + LOG_FIGURES, lines)
     return 0
 
 

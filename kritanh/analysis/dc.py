@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .runs import print_figures
+
 HEADER = ["v-sweep", "idbl", "iref"]
 MIN_POINTS = 101
 STEP_TOLERANCE = 1e-6
@@ -202,8 +204,7 @@ def main(argv=None):
         return 2
 
     # print only once every figure is known
-    for name in FIGURES + LOG_FIGURES:
-        print(f"{name} = {figures[name]:.6g}")
+    print_figures(figures, FIGURES + LOG_FIGURES)
     return 0
 
 

@@ -23,6 +23,18 @@ NEEDED = ["kit_ohm", "nominal_kit", "nominal_tc", "itune", "tail", "steps", "ref
           "vds", "vdsat", "ptat_vsd", "gm_nominal", "gm_double"]
 
 
+# The doublet with its outputs held, its inputs at the common mode and itune open
+BENCH = """Vdd vdd 0 {vdd}
+Vcm cm 0 1.2
+Vid vid 0 0
+Einp inp cm vid 0 0.5
+Einn inn cm vid 0 -0.5
+x1 vdd 0 inp inn outp outn itune doublet
+Vop outp 0 1.2
+Von outn 0 1.2
+Itune vdd itune dc 0"""
+
+
 class HeadroomError(Exception):
     pass
 
@@ -53,15 +65,7 @@ def kit_deck(corner, netlist, length):
 {header(corner)}
 .param vdd={corner['vdd']}
 {netlist}
-Vdd vdd 0 {{vdd}}
-Vcm cm 0 1.2
-Vid vid 0 0
-Einp inp cm vid 0 0.5
-Einn inn cm vid 0 -0.5
-x1 vdd 0 inp inn outp outn itune doublet
-Vop outp 0 1.2
-Von outn 0 1.2
-Itune vdd itune dc 0
+{BENCH}
 Vr rk 0 0.1
 xrk rk 0 0 sky130_fd_pr__res_xhigh_po_0p69 l={length}
 .option klu
@@ -87,15 +91,7 @@ def tc_deck(corner, plain, kit_ohm):
 .model rtc r tnom=25
 .param kit_ohm={kit_ohm}
 {plain}
-Vdd vdd 0 {{vdd}}
-Vcm cm 0 1.2
-Vid vid 0 0
-Einp inp cm vid 0 0.5
-Einn inn cm vid 0 -0.5
-x1 vdd 0 inp inn outp outn itune doublet
-Vop outp 0 1.2
-Von outn 0 1.2
-Itune vdd itune dc 0
+{BENCH}
 .option klu
 .control
 set num_threads=1

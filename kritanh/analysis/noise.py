@@ -7,7 +7,7 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .runs import pick_folder
+from .runs import pick_folder, print_figures
 
 FREQUENCY = 1e6
 FREQUENCY_TOLERANCE = 1e-6
@@ -376,10 +376,7 @@ def main(argv=None):
         return 2
 
     # print only once every figure is known
-    for name in FIGURES + LOG_FIGURES:
-        print(f"{name} = {figures[name]:.6g}")
-    for line in lines:
-        print(line)
+    print_figures(figures, FIGURES + LOG_FIGURES, lines)
     return 0
 
 

@@ -1,9 +1,10 @@
 # Delta-VBE testbench post-processing
 
 import math
-import os
 import sys
 from pathlib import Path
+
+from .runs import pick_folder, print_figures
 
 HEADER = ["i-sweep", "v(e1)", "v(e8)", "v(k8)", "v(k1)"]
 DVBE_WINDOW_MV = (20.0, 120.0)
@@ -81,15 +82,10 @@ def main(argv=None):
     if argv is None:
         argv = sys.argv[1:]
     try:
-        # pick the input
-        if len(argv) > 1:
-            raise PnpPostError(f"expected at most one path, got {len(argv)}")
-        if argv:
-            path = Path(argv[0])
-        elif os.environ.get("SIGNOFF_DIR"):
-            path = Path(os.environ["SIGNOFF_DIR"]) / "pnp.txt"
-        else:
-            raise PnpPostError("no path given and SIGNOFF_DIR is not set")
+        # pick the input, a file named on the command line or pnp.txt in the run folder
+        path = pick_folder(argv, PnpPostError, what="path")
+        if not argv:
+            path = path / "pnp.txt"
 
         figures = analyse(read_point(path), source=str(path))
     except PnpPostError as error:
@@ -97,8 +93,7 @@ def main(argv=None):
         return 2
 
     # print only once every figure is known
-    for name in FIGURES + LOG_FIGURES:
-        print(f"{name} = {figures[name]:.6g}")
+    print_figures(figures, FIGURES + LOG_FIGURES)
     return 0
 
 

@@ -2,12 +2,13 @@
 
 import argparse
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+from .runs import pick_folder, print_figures
 
 HEADER = ["time", "idbl", "iref", "nominal"]
 TAILS = ["idbl", "iref"]
@@ -227,12 +228,7 @@ def parse_args(argv):
 
 
 def resolve_path(name):
-    if name:
-        path = Path(name)
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"])
-    else:
-        raise StartupPostError("no path given and SIGNOFF_DIR is not set")
+    path = pick_folder([name] if name else [], StartupPostError, what="path")
     if path.is_dir():
         path = path / "startup.txt"
     return path
@@ -250,10 +246,7 @@ def main(argv=None):
         return 2
 
     # print only once every figure is known
-    for name in FIGURES + LOG_FIGURES:
-        print(f"{name} = {figures[name]:.6g}")
-    for line in lines:
-        print(line)
+    print_figures(figures, FIGURES + LOG_FIGURES, lines)
     return 0
 
 
