@@ -16,7 +16,7 @@ LAYOUT_SOURCES := $(wildcard kritanh/layout/*.py)
 # A top netlist carries its blocks, so every schematic and symbol is a source of each
 CELL_SOURCES := $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all build layouts netlists decks characterise test unit signoff lock clean views tail-sweep headroom
+.PHONY: all build layouts netlists decks characterise test unit check-rings signoff lock clean views tail-sweep headroom
 
 all: build characterise
 
@@ -61,10 +61,14 @@ characterise: build
 	$(PY) -m kritanh.analysis.model_check $(DOUBLET_BENCHES:%=build/signoff/doublet.sim.%/spec)
 
 # Tests and sign-off
-test: unit signoff
+test: unit check-rings signoff
 
 unit: $(VENV)/stamp
 	$(PY) -m pytest -q
+
+# Closed guard rings around the pairs, which extraction cannot see
+check-rings: $(LAYOUTS)
+	$(PY) -m kritanh.checks.rings build/layout/doublet.gds build/layout/refpair.gds
 
 signoff: build
 	signoff run signoff/primitives.toml; p=$$?; \

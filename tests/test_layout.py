@@ -186,6 +186,7 @@ def centroids(order):
 
 @pytest.mark.parametrize("order, counts", [
     (centroid.doublet(15, 4), {"a_wide": 15, "a_narrow": 4, "b_narrow": 4, "b_wide": 15}),
+    (centroid.doublet(15, 8), {"a_wide": 15, "a_narrow": 8, "b_narrow": 8, "b_wide": 15}),
     (centroid.ratioed_pair(15, 4), {"a": 15, "b": 4}),
     (centroid.ratioed_pair(4, 15), {"a": 4, "b": 15}),
     (centroid.ratioed_pair(19, 19), {"a": 19, "b": 19}),
@@ -204,6 +205,15 @@ def test_doublet_pairs_are_mirror_images():
     order = centroid.doublet(15, 4)
     swap = {"a_wide": "b_wide", "a_narrow": "b_narrow", "b_wide": "a_wide", "b_narrow": "a_narrow"}
     assert [swap.get(name, name) for name in reversed(order)] == order
+
+
+def test_odd_slot_sums_take_one_dummy_pair():
+    print("layout: 15:8 takes two inner dummies, 15:4 none")
+    assert centroid.doublet(15, 4).count(centroid.DUMMY) == 0
+    order = centroid.doublet(15, 8)
+    spares = [index for index, name in enumerate(order) if name == centroid.DUMMY]
+    assert len(spares) == 2
+    assert spares[0] + spares[1] == len(order) - 1
 
 
 def test_taps_keep_diffusion_near_the_substrate():

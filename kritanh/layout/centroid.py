@@ -48,6 +48,10 @@ def spread(candidates, count):
 def sign_patterns(magnitudes):
     """Sign choices with a zero signed sum, fewest breaks in alternation first."""
     size = len(magnitudes)
+
+    # skip the search where an odd total can never cancel
+    if sum(magnitudes) % 2:
+        return
     for breaks in range(size):
         for cut in combinations(range(1, size), breaks):
             signs = [1]
@@ -99,12 +103,39 @@ def balance(chosen, positions):
 
 
 def doublet(wide, narrow):
-    """Two pairs, the second the mirror of the first, every device centred."""
+    """Two pairs, the second the mirror of the first, every device centred.
+
+    Where the slot magnitudes of one side add up to an odd number no centred
+    order exists, so one pair of slots is left to dummies, the outermost that
+    gives an order.
+    """
     check_units("wide", wide)
     check_units("narrow", narrow)
     side = wide + narrow
     positions, taps = slots(2 * side)
-    magnitudes = [p for p in positions if p > 0]
+    found = doublet_order(positions, narrow, ())
+    if found is None:
+        positions, taps = slots(2 * side + 2)
+        magnitudes = [p for p in positions if p > 0]
+        for spare in sorted(magnitudes, reverse=True):
+            found = doublet_order(positions, narrow, (spare,))
+            if found is not None:
+                break
+    if found is None:
+        raise LayoutError(f"no centred doublet order exists for {wide}:{narrow}")
+    signed, narrow_set, spare = found
+    a_wide = [p for p in signed if p not in narrow_set]
+    a_narrow = list(narrow_set)
+    return assemble(positions, taps, {
+        "a_wide": a_wide, "a_narrow": a_narrow,
+        "b_narrow": [-p for p in a_narrow], "b_wide": [-p for p in a_wide],
+    }, dummies=[m for m in spare] + [-m for m in spare])
+
+
+def doublet_order(positions, narrow, spare):
+    """Signed slots of pair A and its narrow device's share, or None."""
+    magnitudes = [p for p in positions if p > 0 and p not in spare]
+    side = len(magnitudes)
     best = None
     for signs in sign_patterns(magnitudes):
         signed = [s * m for s, m in zip(signs, magnitudes)]
@@ -117,20 +148,12 @@ def doublet(wide, narrow):
             if best is None or score > best[0]:
                 best = (score, signed, narrow_set)
         if best is not None:
-            break
-    if best is None:
-        raise LayoutError(f"no centred doublet order exists for {wide}:{narrow}")
-    _, signed, narrow_set = best
-    a_wide = [p for p in signed if p not in narrow_set]
-    a_narrow = list(narrow_set)
-    return assemble(positions, taps, {
-        "a_wide": a_wide, "a_narrow": a_narrow,
-        "b_narrow": [-p for p in a_narrow], "b_wide": [-p for p in a_wide],
-    })
+            return best[1], best[2], spare
+    return None
 
 
-def assemble(positions, taps, devices):
-    order = {}
+def assemble(positions, taps, devices, dummies=()):
+    order = {p: DUMMY for p in dummies}
     for name, places in devices.items():
         for p in places:
             if p in order:

@@ -13,11 +13,13 @@ The layouts are drawn by Magic's own sky130 device generators (`magic::gencell`)
 
 `make tail-sweep` runs the tail and unit sizing sweep on hand-written schematics and rewrites `doc/tail_sweep.md`. `make headroom` runs the PTAT source outside `signoff` with a resistor that carries its temperature coefficient and over the supply range, and rewrites `doc/headroom.md`.
 
-`make test` fails when either sign-off run or the model check fails. A run that ends in `SIGNOFF OPEN` has failed only on the items listed in `signoff/pending`, and CI prints that list. Only a last line of `SIGNOFF PASS` is signed off.
+`make check-rings` runs the project's guard-ring check on the built `doublet` and `refpair` layouts, and `make test` runs it after the unit tests and before the sign-off runs.
+
+`make test` fails when the unit tests, the guard-ring check, either sign-off run or the model check fails. A run that ends in `SIGNOFF OPEN` has failed only on the items listed in `signoff/pending`, and CI prints that list. Only a last line of `SIGNOFF PASS` is signed off.
 
 ## What you need
 
-The project needs these tools on your PATH, as they are on the project's machines: `magic`, `netgen`, `xschem`, `ngspice`, `klayout` and `signoff`, the sign-off command that judges every layout and specification row. `PDK_ROOT` must hold `sky130A`. Python 3.11 or newer builds the environment in `.venv` from `pyproject.toml` (numpy, scipy and pytest).
+The project needs these tools on your PATH, as they are on the project's machines: `magic`, `netgen`, `xschem`, `ngspice`, `klayout` and `signoff`, the sign-off command that judges every layout and specification row. `PDK_ROOT` must hold `sky130A`. Python 3.11 or newer builds the environment in `.venv` from `pyproject.toml` (numpy, scipy, klayout and pytest).
 
 If you develop here, copy the locked specification files once with `make lock`, and never edit the copies under `signoff/`.
 
@@ -44,7 +46,7 @@ You can draw any cell alone with `python -m kritanh.layout CELL --out build/layo
 
 Each unit finger is one nf=1 device from the kit's generator. Rows of fingers are routed on metal2 tracks below the row (sources and drains) and above it (gates), and the tracks are joined by metal3 spines to the right of the cell, where the ports are labelled. A p+ guard ring of tap, licon, li1, mcon and metal1 closes around each group of rows. A group of pfets sits in one nwell inside an n+ ring on its supply.
 
-Units are ordered so that the centroid of every device falls on the middle slot of its row. The doublet's pair B is the mirror image of pair A. Substrate tap columns stand in the middle slot of an even row and every ten slots, so no diffusion is farther than about 10 um from a tap.
+Units are ordered so that the centroid of every device falls on the middle slot of its row. The doublet's pair B is the mirror image of pair A. Where the slot positions on one side of the doublet's row add up to an odd number, no order puts every centroid on the middle slot, so one pair of slots near the row ends is left to dummies (15:8 takes two). Substrate tap columns stand in the middle slot of an even row and every ten slots, so no diffusion is farther than about 10 um from a tap.
 
 Each tail is one long 6/8 um device that mirrors a diode of the same size on the `itune` node, with a dummy at each end. The tails have no cascode, because a cascode's own saturation voltage does not fit under the pair sources at twice the hot tail current. `doc/characterisation.md` gives the reasoning and the figures. The cascoded mirrors (`mirror_n`, `mirror_p`) stay primitives of the library with their own test cells.
 
@@ -68,15 +70,31 @@ ngspice drops the temperature coefficient of res_xhigh_po, so the dc, sig, noise
 
 After the sign-off runs, `make test` runs `python -m kritanh.analysis.model_check`, which compares the sum-of-tanh model (`kritanh/analysis/model.py`) with the extracted cells at tt and fails outside its tolerances. `doc/characterisation.md` holds the figures of the last whole run.
 
+## Planted faults
+
+`signoff run signoff/doublet.toml` plants four faults, each a patch in `tests/faults/` that it applies to a copy of the project, and requires the named item to fail on that copy while it passes on the project.
+
+| fault | what the patch does | caught by |
+|---|---|---|
+| `ratio_15_8` | the narrow devices of both pairs take 8 units in place of 4, in the schematic and in the layout | row `gm_ratio` |
+| `ratio_mirrored` | pair B takes pair A's orientation, in the schematic and in the layout | row `offset_systematic` |
+| `open_finger` | one finger of pair A's wide device has its drain on a net of its own, in the layout only | LVS |
+| `no_guard_ring` | the pair's guard ring is not drawn, in the layout only | `make check-rings` |
+
+A missing guard ring changes nothing that extraction sees, because the substrate is one net, so the project checks the rings itself. `python -m kritanh.checks.rings LAYOUT.gds[:CELL] ...` reads each GDS with KLayout's Python module and takes the pair's devices to be every poly-over-diffusion gate of the unit's size (40 by 0.5 um, or `--gate W L`). It passes a cell only when tap, licon, li1, mcon and metal1 each form a closed loop around all of them. The contact cuts may lie up to 0.45 um apart, edge to edge, which passes the joints where Magic's contact arrays meet at the ring's corners and fails one missing cut in a side. A failing cell prints the first layer that fails and where, for example `doublet: FAIL: the metal1 ring has a gap at (32.050, 61.642) um`. The check exits 1 when a ring fails and 2 when a layout can't be read or a cell is not in it.
+
+The mirrored ratio can't be caught by row 3. Its transfer is twice one ratioed pair's, whose odd part equals the correct doublet's, so HD3 and the fundamental do not move while HD2 and the offset do. `tests/test_fault_row3.py` still plants the fault and expects row 3 to fail at tt, ss_hot and ff_cold. It is marked as an expected failure, and the miss is listed in `signoff/pending` as `misses:ratio_mirrored_row3` with the HD3 it measured.
+
 ## Repository
 
 | folder | holds |
 |---|---|
 | `kritanh/layout` | the Tcl writer, primitives and cells |
 | `kritanh/analysis` | testbench post-processing, the sum-of-tanh model and its check, the tail sweep |
+| `kritanh/checks` | the guard-ring check |
 | `xschem` | cell schematics and symbols, and the project's `xschemrc` |
 | `benches` | xschem testbenches |
 | `signoff` | sign-off configurations, the locked specification copies and the pending list |
 | `views` | hand-over views (`doublet.lef`, rebuilt from the layout by `make views`) |
 | `doc` | the characterisation report, the PTAT source, the headroom run, the tail sweep and the design review table |
-| `tests` | pytest cases, with their inputs in `tests/cases` |
+| `tests` | pytest cases, with their inputs in `tests/cases` and the planted faults in `tests/faults` |
