@@ -37,11 +37,16 @@ carries its own PTAT source, and every testbench runs it.
        ``misses:ratio_mirrored_row3`` with runs at three corners (the plan of
        record, "Sign-off").
      - Row ``offset_systematic`` in ``signoff run signoff/doublet.toml``, the
-       ``ratio_mirrored`` fault entry, and the row-3 pytest case with its
+       ``ratio_mirrored`` fault entry (``tests/faults/ratio_mirrored.patch``),
+       and ``tests/test_fault_row3.py`` with its
        ``misses:ratio_mirrored_row3`` row.
-     - Partly covered. The dc testbench measures ``offset_systematic`` now.
-       The ``ratio_mirrored`` fault and the row-3 pytest case with its misses
-       row come with the planted faults.
+     - Covered. In ``make test`` at commit 8eb6eb3 the ``ratio_mirrored``
+       fault was caught by ``offset_systematic`` at all five corners, with
+       39.1 to 66.3 mV against 1 mV. The row-3 case planted the same patch and
+       ran the sig testbench on the extracted cells. It measured HD3 of
+       -83.2, -89.9 and -76.4 dBc at tt, ss_hot and ff_cold, equal to the
+       correct doublet's within 0.01 dB, while HD2 rose to -28.7, -31.0 and
+       -26.9 dBc. The case is an expected failure and its miss is listed.
    * - L2. A standard PMOS diode in series with the pnp does not fit at 1.62 V
      - serious
      - At ss and -40 C a diode-connected pfet_01v8 of L of 1 um or more needs
@@ -183,7 +188,13 @@ carries its own PTAT source, and every testbench runs it.
        case and not a ``[[fault]]`` (the plan of record, "Releases").
      - The lock check of every ``signoff run``, and keeping each pending row
        as narrow as its failing items.
-     - Covered.
+     - Covered. The four ``[[fault]]`` entries of ``signoff/doublet.toml``
+       are the specification's ``ratio_15_8``, ``ratio_mirrored``,
+       ``open_finger`` and ``no_guard_ring``, and each was caught by the item
+       it names in ``make test`` at commit 8eb6eb3, so the pending list holds
+       no ``doublet:faults`` row. The row-3 expectation is
+       ``tests/test_fault_row3.py``, whose only row is
+       ``misses:ratio_mirrored_row3``.
    * - B1. A tail sized for row 4 cannot reach twice nominal at ``ss_hot``
        by a fixed ``itune``
      - serious
