@@ -20,6 +20,9 @@ PLANTED_HD2_DBC = -40.0
 
 KEEP_OUT = shutil.ignore_patterns(".git", "build", ".venv", "__pycache__", ".pytest_cache", "*.egg-info")
 
+# Where signoff sim leaves the sig runs, inside the copy
+RUNS = Path("build") / "signoff" / "doublet.sim.sig" / "spec"
+
 
 def run(command, cwd, log):
     print(f"row3: {' '.join(command)}")
@@ -37,7 +40,7 @@ def plant(copy):
 
 
 def hd3_by_corner(copy):
-    values = copy / "build" / "signoff" / "doublet.sim.sig" / "spec" / "values.csv"
+    values = copy / RUNS / "values.csv"
     if not values.is_file():
         raise RuntimeError(f"{values}: not written")
     with open(values, newline="") as handle:
@@ -50,8 +53,7 @@ def hd3_by_corner(copy):
 
 
 def hd2_at_10mv(copy, corner):
-    folder = copy / "build" / "signoff" / "doublet.sim.sig" / "spec" / "sig" / corner
-    settings, gm, records = sig.load(folder)
+    settings, gm, records = sig.load(copy / RUNS / "sig" / corner)
     return sig.measure(records[0], settings, gm).hd2["dbl"]
 
 

@@ -76,13 +76,14 @@ def check_layer(shapes, gates, name, dbu):
     best, held = None, 0
     for polygon in shapes.each():
         if polygon.holes():
-            count = devices.inside(holes_of(polygon)).count()
+            holes = holes_of(polygon)
+            count = devices.inside(holes).count()
             if count > held:
-                best, held = polygon, count
+                best, held = holes, count
     if held == len(gates):
         return None
     if best is not None:
-        outside = [p.bbox() for p in devices.not_inside(holes_of(best)).each()]
+        outside = [p.bbox() for p in devices.not_inside(best).each()]
         return f"the {name} ring leaves out the device at {where(first(outside), dbu)}"
 
     # look for gaps just inside the outer edge of what is left of the ring

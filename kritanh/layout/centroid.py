@@ -129,7 +129,7 @@ def doublet(wide, narrow):
     return assemble(positions, taps, {
         "a_wide": a_wide, "a_narrow": a_narrow,
         "b_narrow": [-p for p in a_narrow], "b_wide": [-p for p in a_wide],
-    }, dummies=[m for m in spare] + [-m for m in spare])
+    }, dummies=list(spare) + [-m for m in spare])
 
 
 def doublet_order(positions, narrow, spare):
