@@ -16,7 +16,7 @@ LAYOUT_SOURCES := $(wildcard kritanh/layout/*.py)
 # A top netlist carries its blocks, so every schematic and symbol is a source of each
 CELL_SOURCES := $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all build layouts netlists decks characterise test unit check-rings signoff lock clean views tail-sweep headroom
+.PHONY: all build layouts netlists decks characterise test unit check-rings signoff lock clean views tail-sweep headroom ptat-loop startup-mismatch
 
 all: build characterise
 
@@ -94,3 +94,12 @@ tail-sweep: $(VENV)/stamp
 # Tail headroom at twice nominal with the resistor's temperature coefficient, written to doc/headroom.md
 headroom: build/xschem/doublet.spice $(VENV)/stamp
 	$(PY) -m kritanh.analysis.headroom --commit $$(git rev-parse --short HEAD)
+
+# Equilibria of the PTAT loop at every corner and in the dc testbench's mismatch samples, written to doc/ptat_loop.md
+ptat-loop: build $(VENV)/stamp
+	signoff sim signoff/doublet.toml dc --samples 40 --out build/study/dc_loop
+	$(PY) -m kritanh.analysis.ptat_loop --runs build/study/dc_loop --out build/study/ptat_loop --report doc/ptat_loop.md
+
+# Start-up of both tops in 40 mismatch samples at tt
+startup-mismatch: build
+	signoff sim signoff/doublet.toml startup --corner tt --samples 40 --out build/study/startup_mismatch

@@ -6,7 +6,7 @@ V {}
 S {}
 E {}
 T {DC transfer of the doublet and the reference pair} -420 -560 0 0 0.4 0.4 {}
-C {devices/vsource.sym} -400 -400 0 0 {name=Vdd value=\{vdd\} savecurrent=false}
+C {devices/vsource.sym} -400 -400 0 0 {name=Vdd value="dc \{vdd\} pwl(0 0 10u \{vdd\})" savecurrent=false}
 C {devices/lab_pin.sym} -400 -430 0 1 {name=p1 lab=vdd}
 C {devices/lab_pin.sym} -400 -370 0 1 {name=p2 lab=0}
 C {devices/vsource.sym} -300 -400 0 0 {name=Vcm value=1.2 savecurrent=false}
@@ -94,20 +94,21 @@ C {devices/lab_pin.sym} 500 210 0 1 {name=pf3p lab=unit_s3}
 C {devices/lab_pin.sym} 500 270 0 1 {name=pf3n lab=0}
 C {devices/code_shown.sym} -420 20 0 0 {name=control only_toplevel=false value=".control
 set num_threads=1
-
-* Shunt every node with 1 Tohm and use the sparse solver. With the PTAT sources
-* in place a mismatch sample needs gmin stepping at most sweep points, and in one
-* sample of 40 an iterate ran away inside a res_xhigh_po model and voided the run.
-* The shunt stops that, but with KLU it let one ff_cold sweep point settle on a
-* false solution with the PTAT gate node at -0.3 V.
-option rshunt=1e12
-option sparse
 set wr_singlescale
 set wr_vecnames
+
+* Sweep on the sparse solver with no node shunt. The kit's res_xhigh_po body
+* turns into a negative resistance above about 34 V across a segment, and Newton
+* iterates can reach it. With a 1 Tohm shunt the sweep settled in 5 mismatch
+* samples of 40 on states with gigavolts across a segment, and with
+* KLU an iterate overflowed inside the model in one sample (doc/ptat.md).
+option sparse
 dc Vid -0.3 0.3 0.002
 let idbl = i(Vdn) - i(Vdp)
 let iref = i(Vrn) - i(Vrp)
-wrdata dc.txt idbl iref
+let sdbl = -(i(Vdp) + i(Vdn))
+let sref = -(i(Vrp) + i(Vrn))
+wrdata dc.txt idbl iref sdbl sref
 
 * slope factor of a unit finger at 0.5, 1 and 2 times its share of the tail
 op
@@ -120,4 +121,11 @@ echo unit_slope = $&slope
 echo unit_slope_high = $&slope_high
 let current = @m.xmu2.msky130_fd_pr__nfet_01v8[id] * 1e6
 echo unit_current_ua = $&current
+
+* state both tops start into from a 10 us supply ramp, which the post holds the sweep to
+* (run last, because a sweep after a transient can start from its stale state)
+tran 0.1u 40u 0 0.2u
+let sdbl = -(i(Vdp) + i(Vdn))
+let sref = -(i(Vrp) + i(Vrn))
+wrdata start.txt sdbl sref
 .endc"}

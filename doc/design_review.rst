@@ -6,7 +6,8 @@ doublet plan") of the plan of record ("kritanh architecture") and two cases
 raised by a second review of the same plan, with the state of each in this
 repository. The ids L1, L2, R1 to R8 and B1 to B4 are the design review's own.
 The second review worked from the plan alone and simulated nothing, and its
-cases are numbered S1 and S2 here. The figures in the failing cases come from
+cases are numbered S1 and S2 here. D1 was found at the review of release 0.1
+(the design review, "Found at the review of release 0.1"). The figures in the failing cases come from
 the plan of record ("Bias" and "Design-time estimates") and from the runs named
 in the design review, except those of S2, which describe an example and not a
 result. None of them was made by a run in this repository.
@@ -304,6 +305,36 @@ carries its own PTAT source, and every testbench runs it.
        (``tests/test_startup_post.py``). The PTAT source is self-biased
        without an amplifier, and the startup testbench found a ripple of
        0.0002% or less at every corner at commit d6c6983.
+   * - D1. The dc testbench's mismatch samples find other states of the
+       PTAT loop
+     - serious
+     - Under the settings that ``signoff`` gives ngspice, the dc sweep left a
+       top at 0.1 uA or about 195 uA against 20 uA in samples 9, 19, 23, 38
+       and 40 of 40, ``gm0_ref_us`` spread from 1.5 to 2131 uS, and the row
+       ``offset_mismatch`` was still printed as met (the design review,
+       "Found at the review of release 0.1").
+     - Find every equilibrium of the loop and its stability, mend the design
+       if a third state holds, and make the dc post refuse a sweep whose tail
+       sums depart by more than 1%.
+     - ``make ptat-loop`` (``kritanh/analysis/ptat_loop.py``, report in
+       ``doc/ptat_loop.md``), the dc testbench's started-state transient and
+       tail-sum checks (``kritanh/analysis/dc.py``,
+       ``tests/test_dc_post.py``), and ``make startup-mismatch``.
+     - Covered. ``make ptat-loop`` found one equilibrium besides zero
+       current, stable, in ``ptat`` alone at the five corners and in both
+       extracted tops at the five corners and in the 40 samples, and every
+       top came back within 1% after a 20 mV kick either way. It repeated
+       the earlier sweep and found the same five samples, each on a state in
+       which one res_xhigh_po segment of the model carries 3.5 to 3.7 GV,
+       which no silicon resistor can hold (``doc/ptat.md``, "Equilibria"). The design was not changed. The dc testbench now runs
+       without the node shunt, and its post refuses a tail sum that departs
+       by more than 1% along the sweep or from the state after a supply
+       ramp. ``signoff sim signoff/doublet.toml dc --samples 40`` on this
+       deck gave ``gm0_dbl_us`` of 161.2 to 197.1 uS (sigma 9.26) and
+       ``gm0_ref_us`` of 246.5 to 292.4 uS (sigma 12.0), with every tail sum
+       within 0.23% along its sweep. The remaining spread is the PTAT
+       source's own mismatch (sigma 5.4% of the tail), so 15 doublet
+       samples and 11 reference samples lie more than 5% from tt.
 
 Checking the table
 ------------------

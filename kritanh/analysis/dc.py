@@ -7,74 +7,70 @@ from pathlib import Path
 
 import numpy as np
 
-from .runs import print_figures
+from .runs import print_figures, read_columns
 
-HEADER = ["v-sweep", "idbl", "iref"]
+HEADER = ["v-sweep", "idbl", "iref", "sdbl", "sref"]
+START_HEADER = ["time", "sdbl", "sref"]
+START_NAME = "start.txt"
 MIN_POINTS = 101
 STEP_TOLERANCE = 1e-6
 ZERO_TOLERANCE = 1e-3
 LIMIT_1DB = 10 ** (-1 / 20)
+TAIL_TOLERANCE = 0.01
+START_END = 30e-6
 
 FIGURES = ["gm_ratio", "vos_mv", "vos_signed_mv", "range_1db_ratio"]
-LOG_FIGURES = ["gm0_dbl_us", "gm0_ref_us", "range_1db_dbl_mv", "range_1db_ref_mv"]
+LOG_FIGURES = [
+    "gm0_dbl_us", "gm0_ref_us", "range_1db_dbl_mv", "range_1db_ref_mv",
+    "tail_dbl_ua", "tail_ref_ua", "tail_dev_dbl_pct", "tail_dev_ref_pct",
+    "tail_start_dev_dbl_pct", "tail_start_dev_ref_pct",
+]
+CELLS = ["sdbl", "sref"]
 
 
 class DcPostError(Exception):
     pass
 
 
+def read_table(path, header):
+    return read_columns(path, header, DcPostError)
+
+
 def read_sweep(path):
-    path = Path(path)
+    table = read_table(path, HEADER)
+    return tuple(table[:, column] for column in range(len(HEADER)))
 
-    # read the file
-    if not path.is_file():
-        raise DcPostError(f"{path}: file not found")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise DcPostError(f"{path}: cannot be read ({error})") from error
-    lines = text.splitlines()
-    while lines and not lines[-1].strip():
-        lines.pop()
-    if not lines:
-        raise DcPostError(f"{path}: file is empty")
 
-    # check the header
-    names = lines[0].split()
-    if names != HEADER:
+def read_start(path):
+    table = read_table(path, START_HEADER)
+    time = table[:, 0]
+
+    # check the time axis
+    steps = np.diff(time)
+    if np.any(steps <= 0):
+        index = int(np.argmax(steps <= 0))
         raise DcPostError(
-            f"{path}: header names {' '.join(names) or 'nothing'}, "
-            f"expected {' '.join(HEADER)}"
+            f"{path}: time is not strictly increasing at line {index + 3} ({time[index + 1]:.6g} s)"
+        )
+    if time[-1] < START_END:
+        raise DcPostError(
+            f"{path}: record ends at {time[-1] * 1e6:.6g} us, it must reach {START_END * 1e6:.6g} us"
         )
 
-    # parse the rows
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(HEADER):
-            raise DcPostError(
-                f"{path}: line {number} has {len(fields)} fields, expected {len(HEADER)}"
-            )
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise DcPostError(f"{path}: line {number} is not numeric ({line.strip()})") from error
-        if not all(math.isfinite(value) for value in values):
-            raise DcPostError(f"{path}: line {number} holds a non-finite value ({line.strip()})")
-        rows.append(values)
-    if not rows:
-        raise DcPostError(f"{path}: no data rows after the header")
-
-    table = np.array(rows)
-    return table[:, 0], table[:, 1], table[:, 2]
+    # take the last sample as the started state
+    start = (float(table[-1, 1]), float(table[-1, 2]))
+    for name, value in zip(CELLS, start):
+        if not value > 0:
+            raise DcPostError(f"{path}: final {name} is {value:.6g} A, it must be positive")
+    return start
 
 
-def check_grid(v, idbl, iref, source):
-    if v.ndim != 1 or v.shape != idbl.shape or v.shape != iref.shape:
-        raise DcPostError(f"{source}: v-sweep, idbl and iref differ in shape")
+def check_grid(v, columns, source):
+    if v.ndim != 1 or any(values.shape != v.shape for values in columns.values()):
+        raise DcPostError(f"{source}: {', '.join(HEADER[:-1])} and {HEADER[-1]} differ in shape")
     if v.size < MIN_POINTS:
         raise DcPostError(f"{source}: {v.size} points, at least {MIN_POINTS} are needed")
-    for name, values in (("v-sweep", v), ("idbl", idbl), ("iref", iref)):
+    for name, values in [("v-sweep", v), *columns.items()]:
         if not np.all(np.isfinite(values)):
             raise DcPostError(f"{source}: {name} holds a non-finite value")
 
@@ -100,6 +96,44 @@ def check_grid(v, idbl, iref, source):
             f"{source}: no sample at zero input (nearest is {v[zero]:.6g} V)"
         )
     return zero
+
+
+def check_tails(v, tails, start, zero, source):
+    for name, value in zip(CELLS, start):
+        if not (math.isfinite(value) and value > 0):
+            raise DcPostError(f"{source}: started {name} is {value:.6g} A, it must be positive")
+    for name, sums in tails.items():
+        if not sums[zero] > 0:
+            raise DcPostError(
+                f"{source}: tail sum {name} at zero input is {sums[zero]:.6g} A, it must be positive"
+            )
+
+    # measure each departure
+    sweep = {}
+    started = {}
+    for (name, sums), value in zip(tails.items(), start):
+        departure = np.abs(sums / sums[zero] - 1)
+        worst = int(np.argmax(departure))
+        sweep[name] = (float(departure[worst]), float(v[worst]))
+        started[name] = float(sums[zero] / value - 1)
+
+    # report the worse cell of each check
+    name = max(CELLS, key=lambda cell: sweep[cell][0])
+    departure, volts = sweep[name]
+    if departure > TAIL_TOLERANCE:
+        raise DcPostError(
+            f"{source}: tail sum {name} departs by {departure * 100:.4g} % from its zero-input value "
+            f"at {volts:+.6g} V, limit {TAIL_TOLERANCE * 100:g} %"
+        )
+    name = max(CELLS, key=lambda cell: abs(started[cell]))
+    if abs(started[name]) > TAIL_TOLERANCE:
+        value = start[CELLS.index(name)]
+        raise DcPostError(
+            f"{source}: tail sum {name} at zero input is {tails[name][zero] * 1e6:.6g} uA, "
+            f"{started[name] * 100:+.4g} % from its started state of {value * 1e6:.6g} uA, "
+            f"limit {TAIL_TOLERANCE * 100:g} %"
+        )
+    return {name: departure for name, (departure, _) in sweep.items()}, started
 
 
 def find_offset(v, idbl, source):
@@ -147,11 +181,17 @@ def find_1db_span(v, gm, zero, name, source):
     return edges[1] - edges[0]
 
 
-def analyse(v, idbl, iref, source="sweep"):
+def analyse(v, idbl, iref, sdbl, sref, start, source="sweep"):
+    """Figures of one sweep; start is the started (sdbl, sref) pair in A."""
     v = np.asarray(v, dtype=float)
     idbl = np.asarray(idbl, dtype=float)
     iref = np.asarray(iref, dtype=float)
-    zero = check_grid(v, idbl, iref, source)
+    tails = {"sdbl": np.asarray(sdbl, dtype=float), "sref": np.asarray(sref, dtype=float)}
+    start = tuple(float(value) for value in start)
+    if len(start) != len(CELLS):
+        raise DcPostError(f"{source}: started state has {len(start)} values, expected {len(CELLS)}")
+    zero = check_grid(v, {"idbl": idbl, "iref": iref, **tails}, source)
+    sweep_departure, start_departure = check_tails(v, tails, start, zero, source)
 
     # differentiate the transfers
     gm_dbl = np.gradient(idbl, v)
@@ -175,6 +215,13 @@ def analyse(v, idbl, iref, source="sweep"):
         "gm0_ref_us": gm_ref[zero] * 1e6,
         "range_1db_dbl_mv": span_dbl * 1e3,
         "range_1db_ref_mv": span_ref * 1e3,
+        "tail_dbl_ua": start[0] * 1e6,
+        "tail_ref_ua": start[1] * 1e6,
+        "tail_dev_dbl_pct": sweep_departure["sdbl"] * 100,
+        "tail_dev_ref_pct": sweep_departure["sref"] * 100,
+        # signed, positive where the sweep carries more than the started state
+        "tail_start_dev_dbl_pct": start_departure["sdbl"] * 100,
+        "tail_start_dev_ref_pct": start_departure["sref"] * 100,
     }
     figures = {name: float(value) for name, value in figures.items()}
     for name, value in figures.items():
@@ -197,8 +244,9 @@ def main(argv=None):
         else:
             raise DcPostError("no path given and SIGNOFF_DIR is not set")
 
-        v, idbl, iref = read_sweep(path)
-        figures = analyse(v, idbl, iref, source=str(path))
+        v, idbl, iref, sdbl, sref = read_sweep(path)
+        start = read_start(path.parent / START_NAME)
+        figures = analyse(v, idbl, iref, sdbl, sref, start, source=str(path))
     except DcPostError as error:
         print(f"dc: error: {error}", file=sys.stderr)
         return 2

@@ -1,7 +1,10 @@
 # Run folder and printed figures of a testbench post
 
+import math
 import os
 from pathlib import Path
+
+import numpy as np
 
 
 def pick_folder(argv, error, what="folder"):
@@ -23,3 +26,45 @@ def print_figures(figures, names, lines=()):
         print(f"{name} = {figures[name]:.6g}")
     for line in lines:
         print(line)
+
+
+def read_columns(path, header, error, min_rows=1):
+    """Rows of an ngspice wrdata file whose header must equal header; error is the post's exception."""
+    path = Path(path)
+
+    # read the file
+    if not path.is_file():
+        raise error(f"{path}: file not found")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as caught:
+        raise error(f"{path}: cannot be read ({caught})") from caught
+    lines = text.splitlines()
+    while lines and not lines[-1].strip():
+        lines.pop()
+    if not lines or not any(line.strip() for line in lines):
+        raise error(f"{path}: file is empty")
+
+    # check the header
+    names = lines[0].split()
+    if names != header:
+        raise error(f"{path}: header names {' '.join(names) or 'nothing'}, expected {' '.join(header)}")
+
+    # parse the rows
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise error(f"{path}: line {number} has {len(fields)} fields, expected {len(header)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as caught:
+            raise error(f"{path}: line {number} is not numeric ({line.strip()})") from caught
+        if not all(math.isfinite(value) for value in values):
+            raise error(f"{path}: line {number} holds a non-finite value ({line.strip()})")
+        rows.append(values)
+    if not rows:
+        raise error(f"{path}: no data rows after the header")
+    if len(rows) < min_rows:
+        raise error(f"{path}: {len(rows)} data rows, at least {min_rows} are needed")
+    return np.array(rows)

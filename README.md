@@ -13,6 +13,8 @@ The layouts are drawn by Magic's own sky130 device generators (`magic::gencell`)
 
 `make tail-sweep` runs the tail and unit sizing sweep on hand-written schematics and rewrites `doc/tail_sweep.md`. `make headroom` runs the PTAT source outside `signoff` with a resistor that carries its temperature coefficient and over the supply range, and rewrites `doc/headroom.md`.
 
+`make ptat-loop` finds every equilibrium of the PTAT loop, alone and inside both extracted tops at every corner and in 40 mismatch samples, and rewrites `doc/ptat_loop.md` (about 20 minutes on 8 cores). `make startup-mismatch` runs the startup testbench on 40 mismatch samples at tt.
+
 `make check-rings` runs the project's guard-ring check on the built `doublet` and `refpair` layouts, and `make test` runs it after the unit tests and before the sign-off runs.
 
 `make test` fails when the unit tests, the guard-ring check, either sign-off run or the model check fails. A run that ends in `SIGNOFF OPEN` has failed only on the items listed in `signoff/pending`, and CI prints that list. Only a last line of `SIGNOFF PASS` is signed off.
@@ -58,7 +60,7 @@ Each top is three groups stacked from the bottom. The first holds the pnp array,
 
 | testbench | measures |
 |---|---|
-| `benches/dc.sch` | Gm ratio, offset and 1-dB Gm range from a dc sweep, and the slope factor of a unit finger |
+| `benches/dc.sch` | Gm ratio, offset and 1-dB Gm range from a dc sweep, and the slope factor of a unit finger. A transient after a 10 us supply ramp gives the state both tops start into, and the run fails when either cell's tail sum departs by more than 1% from it or along the sweep |
 | `benches/sig.sch` | HD3 at 10 mV and the 1-dB compression amplitudes from a coherent transient signature at 100 kHz, and HD2 under mismatch |
 | `benches/noise.sch` | input noise of both cells at 1 MHz, with every device's share in the log |
 | `benches/bias.sch` | Gm per tail current of the doublet over 0.5 to 2 times the nominal tail, each point set by bisecting `itune` |
@@ -96,5 +98,5 @@ The mirrored ratio can't be caught by row 3. Its transfer is twice one ratioed p
 | `benches` | xschem testbenches |
 | `signoff` | sign-off configurations, the locked specification copies and the pending list |
 | `views` | hand-over views (`doublet.lef`, rebuilt from the layout by `make views`) |
-| `doc` | the characterisation report, the PTAT source, the headroom run, the tail sweep and the design review table |
+| `doc` | the characterisation report, the PTAT source, the headroom run, the PTAT loop study, the tail sweep and the design review table |
 | `tests` | pytest cases, with their inputs in `tests/cases` and the planted faults in `tests/faults` |

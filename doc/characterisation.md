@@ -8,7 +8,7 @@ Each testbench drives both cells from one differential source at a 1.2 V common 
 
 | testbench | method | prints |
 |---|---|---|
-| `dc` | `.dc` sweep of plus and minus 300 mV in 2 mV steps, differentiated, and the operating point of three single unit fingers at 0.5, 1 and 2 times their share of the tail | `gm_ratio`, `vos_mv`, `vos_signed_mv`, `range_1db_ratio`, `unit_slope_low`, `unit_slope`, `unit_slope_high` |
+| `dc` | `.dc` sweep of plus and minus 300 mV in 2 mV steps, differentiated, the operating point of three single unit fingers at 0.5, 1 and 2 times their share of the tail, and a transient of both tops after a 10 us supply ramp | `gm_ratio`, `vos_mv`, `vos_signed_mv`, `range_1db_ratio`, `unit_slope_low`, `unit_slope`, `unit_slope_high`, and each cell's tail sum (`tail_dbl_ua`, `tail_ref_ua`) with its departures |
 | `sig` | `.ac` at 100 kHz for Gm(0), then one transient per amplitude at 100 kHz, 2 settling periods and a record of 3 periods in 512 points, coherent FFT without a window | `hd3_dbc`, `p1db_ratio`, `p1db_dbv`, and `hd2_dbc` in mismatch runs |
 | `noise` | `.noise` at 1 MHz of each cell, referred to the differential input, with the share of every device | `noise_excess_db`, `noise_nv` |
 | `bias` | `itune` bisected until the doublet's tail is within 0.5% of 0.5, 0.71, 1, 1.41 and 2 times its nominal value, then Gm from a sweep of plus and minus 1 mV | `gm_tracking_pct` |
@@ -22,7 +22,9 @@ The transient runs with `reltol=1e-5` and a largest step equal to the record's s
 
 The bias testbench bisects `itune` between -0.9 and 4 times the nominal tail in at most 24 steps. Its post-processing refuses a point that stopped at a bound of `itune`, a tail that is not within 1% of its target, and end points that are not within 2% of 0.5 and 2 times nominal, so a tail that runs out of headroom cannot shrink the span and pass.
 
-ngspice has no noise analysis under KLU, so the noise deck switches to `option sparse` first. The dc deck runs on the sparse solver too, with a 1 Tohm shunt on every node (`option rshunt`), because with the PTAT sources in place a mismatch sample needed gmin stepping at most sweep points and one sample of 40 ran away inside a res_xhigh_po model. With the shunt and KLU one `ff_cold` sweep point settled on a false solution with the PTAT gate node at -0.3 V, which the row `gm_ratio` caught (9.58 at commit bee2589).
+ngspice has no noise analysis under KLU, so the noise deck switches to `option sparse` first. The dc deck runs on the sparse solver too, without a node shunt. The kit's res_xhigh_po body turns into a negative resistance above about 34 V across one segment, and a Newton iterate can reach that branch. Until commit 280a8da the dc deck shunted every node with 1 Tohm (`option rshunt`), and under mismatch 5 samples of 40 then settled on states in which one segment of a PTAT resistor carried about 3.6 GV and a top carried 0.1 or about 195 uA. With KLU and no shunt the model overflowed in one sample of 40. `doc/ptat.md` ("Equilibria") gives the cause and the runs.
+
+The dc deck therefore holds its sweep to the state the circuit starts into. After the sweep it runs both tops for 40 us from a 10 us supply ramp, and its post-processing refuses the run when either cell's tail sum (the sum of its two output currents) departs by more than 1% from its zero-input value anywhere in the sweep, or when the zero-input sum departs by more than 1% from the sum at the end of the transient. A refused sample is a failed run and gives no value. The transient runs after the sweep, because a `.dc` that follows a transient in the same deck can start from the transient's state and land elsewhere.
 
 ## Tail current
 
