@@ -330,7 +330,7 @@ carries its own PTAT source, and every testbench runs it.
        without the node shunt, and its post refuses a tail sum that departs
        by more than 1% along the sweep or from the state after a supply
        ramp. ``signoff sim signoff/doublet.toml dc --samples 40`` on this
-       deck gave ``gm0_dbl_us`` of 161.2 to 197.1 uS (sigma 9.26) and
+       deck (commit f1d7a3b) gave ``gm0_dbl_us`` of 161.2 to 197.1 uS (sigma 9.26) and
        ``gm0_ref_us`` of 246.5 to 292.4 uS (sigma 12.0), with every tail sum
        within 0.23% along its sweep. The remaining spread is the PTAT
        source's own mismatch (sigma 5.4% of the tail), so 15 doublet
