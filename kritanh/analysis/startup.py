@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .runs import pick_folder, print_figures
+from .runs import pick_folder, print_figures, read_columns
 
 HEADER = ["time", "idbl", "iref", "nominal"]
 TAILS = ["idbl", "iref"]
@@ -38,43 +38,7 @@ class Record:
 
 def read_record(path):
     path = Path(path)
-
-    # read the file
-    if not path.is_file():
-        raise StartupPostError(f"{path}: file not found")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise StartupPostError(f"{path}: cannot be read ({error})") from error
-    lines = text.splitlines()
-    while lines and not lines[-1].strip():
-        lines.pop()
-    if not lines:
-        raise StartupPostError(f"{path}: file is empty")
-
-    # check the header
-    names = lines[0].split()
-    if names != HEADER:
-        raise StartupPostError(
-            f"{path}: header names {' '.join(names) or 'nothing'}, expected {' '.join(HEADER)}"
-        )
-
-    # parse the rows
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(HEADER):
-            raise StartupPostError(f"{path}: line {number} has {len(fields)} fields, expected {len(HEADER)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise StartupPostError(f"{path}: line {number} is not numeric ({line.strip()})") from error
-        if not all(math.isfinite(value) for value in values):
-            raise StartupPostError(f"{path}: line {number} holds a non-finite value ({line.strip()})")
-        rows.append(values)
-    if not rows:
-        raise StartupPostError(f"{path}: no data rows after the header")
-    table = np.array(rows)
+    table = read_columns(path, HEADER, StartupPostError)
     time = table[:, 0]
 
     # check the time axis
