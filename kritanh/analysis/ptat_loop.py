@@ -210,50 +210,40 @@ def supply(head, source="deck"):
         raise LoopError(f"{source}: .param vdd={match.group(1)} is not a number") from error
 
 
+def control(*lines):
+    """A control block on one thread that writes wrdata files with one scale and named columns."""
+    return "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *lines, ".endc"])
+
+
 def sweep_deck(head, rest, instance, plus, minus):
     # force the mirror gate and sweep it from the supply to ground
-    return f"""{head}Vforce {instance}.x2_pg 0 1.3
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-dc Vforce {supply(head)} 0 -{SWEEP_STEP}
-let loop = i(Vforce)
-let tail = -(i({plus}) + i({minus}))
-wrdata sweep.txt loop tail
-.endc
-{rest}"""
+    body = control(f"dc Vforce {supply(head)} 0 -{SWEEP_STEP}", "let loop = i(Vforce)",
+                   f"let tail = -(i({plus}) + i({minus}))", "wrdata sweep.txt loop tail")
+    return f"{head}Vforce {instance}.x2_pg 0 1.3\n{body}\n{rest}"
 
 
 def kick_deck(head, rest, instance, plus, minus, start):
     # release the mirror gate from a kicked state and watch the tail
-    return f"""{head}.ic v({instance}.x2_pg)={start:.6f}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option sparse
-tran 10n {KICK_TIME} 0 0.1u
-let tail = -(i({plus}) + i({minus}))
-wrdata kick.txt tail
-.endc
-{rest}"""
+    body = control("option sparse", f"tran 10n {KICK_TIME} 0 0.1u",
+                   f"let tail = -(i({plus}) + i({minus}))", "wrdata kick.txt tail")
+    return f"{head}.ic v({instance}.x2_pg)={start:.6f}\n{body}\n{rest}"
 
 
 def previous_sweep_deck(head, rest, instance, plus, minus, nets):
     # the dc sweep of the testbench before this study, with its node shunt and sparse solver
     probes = " ".join(f"v({instance}.{net})" for net in nets)
-    return f"""{head}.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option rshunt=1e12
-option sparse
-dc Vid -0.3 0.3 0.002
-let tail = -(i({plus}) + i({minus}))
-wrdata previous.txt tail {probes}
-.endc
-{rest}"""
+    body = control("option rshunt=1e12", "option sparse", "dc Vid -0.3 0.3 0.002",
+                   f"let tail = -(i({plus}) + i({minus}))", f"wrdata previous.txt tail {probes}")
+    return f"{head}{body}\n{rest}"
+
+
+def fresh_folder(folder, spiceinit):
+    """An empty run folder holding signoff's .spiceinit."""
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    return folder
 
 
 def run_ngspice(folder, deck, name):
@@ -268,12 +258,8 @@ def run_ngspice(folder, deck, name):
 
 def study_top(run, top, work, spiceinit):
     instance, plus, minus = TOPS[top]
-    folder = work / f"{run.name}_{top}"
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
+    folder = fresh_folder(work / f"{run.name}_{top}", spiceinit)
     shutil.copy(run / "cells.spice", folder / "cells.spice")
-    shutil.copy(spiceinit, folder / ".spiceinit")
     head, rest = split_run(run / "run.sp")
     source = f"{run.name} {top}"
 
@@ -281,7 +267,6 @@ def study_top(run, top, work, spiceinit):
     run_ngspice(folder, sweep_deck(head, rest, instance, plus, minus), "sweep.sp")
     sweep = read_table(folder / "sweep.txt", ["v-sweep", "loop", "tail"])
     found = crossings(sweep["v-sweep"], sweep["loop"], sweep["tail"], source)
-    high = sweep["loop"][0]
 
     # kick each equilibrium both ways
     for state in found:
@@ -305,9 +290,9 @@ def study_top(run, top, work, spiceinit):
         for point in range(previous["v-sweep"].size)
     )
     return {
-        "run": run.name, "top": top, "states": found, "start_current": float(high),
-        "previous": {"departure": float(departure[worst]), "tail": float(previous["tail"][worst]),
-                     "input": float(previous["v-sweep"][worst]), "segment": across},
+        "run": run.name, "top": top, "states": found,
+        "previous": {"departure": float(departure[worst]), "input": float(previous["v-sweep"][worst]),
+                     "segment": across},
     }
 
 
@@ -340,11 +325,7 @@ def metered_netlist(netlist):
 
 
 def study_alone(corner, netlist, work, spiceinit):
-    folder = work / f"alone_{corner['name']}"
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(spiceinit, folder / ".spiceinit")
+    folder = fresh_folder(work / f"alone_{corner['name']}", spiceinit)
     deck = f"""* PTAT loop alone at {corner['name']}
 {header(corner)}
 .param vdd={corner['vdd']}
@@ -354,31 +335,19 @@ x1 vdd 0 iout ptat
 Vout iout 0 0.9
 Vforce x1.pg 0 1.3
 .option klu
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-dc Vforce {corner['vdd']} 0 -{SWEEP_STEP}
-let mirror = i(v.x1.vm3)
-let loop = i(v.x1.vm2)
-let startup = i(v.x1.vst)
-let force = i(Vforce)
-wrdata alone.txt mirror loop startup force
-.endc
+{control(f"dc Vforce {corner['vdd']} 0 -{SWEEP_STEP}", "let mirror = i(v.x1.vm3)", "let loop = i(v.x1.vm2)",
+         "let force = i(Vforce)", "wrdata alone.txt mirror loop force")}
 .end
 """
     run_ngspice(folder, deck, "alone.sp")
-    table = read_table(folder / "alone.txt", ["v-sweep", "mirror", "loop", "startup", "force"])
+    table = read_table(folder / "alone.txt", ["v-sweep", "mirror", "loop", "force"])
     source = f"alone {corner['name']}"
-    returned = table["loop"] + table["startup"]
     with_startup = crossings(table["v-sweep"], table["force"], table["mirror"], source)
 
     # the loop pair alone gives the equilibria without the start-up device, zero among them
     loop_only = crossings(table["v-sweep"], table["mirror"] - table["loop"], table["mirror"], source)
     rows = return_ratio(table["v-sweep"], table["mirror"], table["loop"], source)
-    rows_startup = return_ratio(table["v-sweep"], table["mirror"], returned, source)
-    return {"corner": corner["name"], "with_startup": with_startup, "loop_only": loop_only,
-            "rows": rows, "rows_startup": rows_startup}
+    return {"corner": corner["name"], "with_startup": with_startup, "loop_only": loop_only, "rows": rows}
 
 
 # Report
