@@ -1,6 +1,5 @@
 # Layout library tests
 
-import shutil
 from pathlib import Path
 
 import pytest
@@ -10,8 +9,6 @@ from kritanh.layout.devices import Footprint, Mos, Resistor
 from kritanh.layout.magic import LayoutError, MagicError, MagicScript, build_cell, to_units
 from kritanh.layout.primitives import CascodeMirror, Doublet, RatioedPair, SimpleMirror
 from kritanh.layout.ring import GuardRing
-
-HAVE_MAGIC = shutil.which("magic") is not None
 
 
 def fake_probe(devices, cache_path=None):
@@ -259,7 +256,6 @@ def test_bad_parameter_writes_nothing(tmp_path, monkeypatch):
     assert not (tmp_path / "out").exists() or not any((tmp_path / "out").iterdir())
 
 
-@pytest.mark.skipif(not HAVE_MAGIC, reason="magic is not installed")
 def test_failed_magic_run_moves_nothing(tmp_path):
     print("layout: a Magic error leaves no product behind")
     for bad_line, message in (("paint no_such_layer_here", "Unrecognized layer"),
@@ -272,7 +268,6 @@ def test_failed_magic_run_moves_nothing(tmp_path):
         assert not list(tmp_path.glob("broken.*"))
 
 
-@pytest.mark.skipif(not HAVE_MAGIC, reason="magic is not installed")
 def test_guard_p_builds(tmp_path):
     print("layout: guard_p drawn by Magic")
     width, height = cells.build("guard_p", tmp_path)

@@ -63,7 +63,6 @@ def test_ptat_uses_the_large_emitter():
     assert PNP.model == "pnp_05v5_W3p40L3p40"
 
 
-@pytest.mark.skipif(not (KIT / "libs.ref").is_dir(), reason="no sky130A kit")
 @pytest.mark.parametrize("model", sorted(BIPOLAR_MODELS))
 def test_pitch_abuts_the_collector_rings(model):
     print(f"bipolar: {model} collector rings meet at the array pitch")

@@ -1,6 +1,5 @@
 # Resistor array tests
 
-import shutil
 
 import pytest
 
@@ -10,7 +9,6 @@ from kritanh.layout.magic import LayoutError, MagicScript, UNITS_PER_UM
 from kritanh.layout.passives import ResistorArray
 from test_layout import fake_probe
 
-HAVE_MAGIC = shutil.which("magic") is not None
 
 UNIT = Resistor("res_xhigh_po_0p69", 2)
 
@@ -50,14 +48,14 @@ def test_unit_must_be_an_xhigh_po_resistor(unit):
 
 
 @pytest.mark.parametrize("keywords, word", [
-    ({"ends": ("ra", "ra")}, r"^ends must be two different nets"),
-    ({"ends": ("", "rb")}, r"^ends\[0\] must be a net name"),
-    ({"ends": ("ra", " ")}, r"^ends\[1\] must be a net name"),
-    ({"ends": ("ra", None)}, r"^ends\[1\] must be a net name"),
+    ({"ends": ("ra", "ra")}, r"^ResistorArray ends\[1\] repeats the net 'ra' of ends\[0\]"),
+    ({"ends": ("", "rb")}, r"^ResistorArray ends\[0\] must name a net"),
+    ({"ends": ("ra", " ")}, r"^ResistorArray ends\[1\] must name a net"),
+    ({"ends": ("ra", None)}, r"^ResistorArray ends\[1\] must name a net"),
     ({"ends": "ra"}, r"^ends must be two net names"),
     ({"ends": ("ra", "rb", "rc")}, r"^ends must be two net names"),
-    ({"dummy_net": ""}, r"^dummy_net must be a net name"),
-    ({"dummy_net": 0}, r"^dummy_net must be a net name"),
+    ({"dummy_net": ""}, r"^ResistorArray dummy_net must name a net"),
+    ({"dummy_net": 0}, r"^ResistorArray dummy_net must name a net"),
     ({"prefix": ""}, r"^prefix must be a net name"),
     ({"ends": ("r_1", "rb")}, r"^prefix 'R' gives the inner net 'r_1'"),
     ({"dummy_net": "r_3"}, r"^prefix 'R' gives the inner net 'r_3'"),
@@ -158,7 +156,6 @@ def test_dummy_columns_stand_over_every_segment(monkeypatch):
 
 # Magic
 
-@pytest.mark.skipif(not HAVE_MAGIC, reason="magic is not installed")
 def test_res_array_builds(tmp_path):
     print("passives: res_array drawn by Magic")
     width, height = cells.build("res_array", tmp_path)

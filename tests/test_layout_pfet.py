@@ -1,7 +1,6 @@
 # pfet layout tests
 
 import re
-import shutil
 
 import pytest
 
@@ -12,7 +11,6 @@ from kritanh.layout.primitives import CascodeMirror, CascodeMirrorP
 from kritanh.layout.ring import WELL_OVERLAP
 from test_layout import fake_probe
 
-HAVE_MAGIC = shutil.which("magic") is not None
 UNIT = cells.MIRROR_P
 CASCODE = cells.CASCODE_P
 BIAS = cells.BIAS_P
@@ -152,11 +150,11 @@ def test_well_group_refuses_taps_and_nfets(monkeypatch):
     group = pfet_group("vdd")
     group.rows[0].fingers.append(rows.tap("TAP0", "vdd"))
     with pytest.raises(LayoutError, match="tap column TAP0"):
-        draw_fake(rows.Plan(groups=[group], ports=["vdd"]), monkeypatch)
+        draw_fake(rows.Plan(groups=[group], ports=["vdd", "g", "d"]), monkeypatch)
     group = pfet_group("vdd")
     group.rows[0].fingers.append(rows.Finger(Mos("nfet_01v8", 4, 1), "MN", gate="g", left="vdd", right="d"))
     with pytest.raises(LayoutError, match="nfet MN"):
-        draw_fake(rows.Plan(groups=[group], ports=["vdd"]), monkeypatch)
+        draw_fake(rows.Plan(groups=[group], ports=["vdd", "g", "d"]), monkeypatch)
 
 
 # Footprints
@@ -202,7 +200,7 @@ def test_mirror_p_well_and_ties(monkeypatch):
 
 def test_ring_net_defaults_to_the_plan(monkeypatch):
     print("layout: an n ring with no net of its own is tied to the plan's ring net")
-    plan = rows.Plan(groups=[pfet_group(None)], ports=["vdd", "d"], ring_net="vdd")
+    plan = rows.Plan(groups=[pfet_group(None)], ports=["vdd", "g", "d"], ring_net="vdd")
     _, shapes, ports = draw_fake(plan, monkeypatch)
     nsub = bound(boxes(shapes, "nsubdiff"))
     assert ring_tied(shapes, nsub, (ports["vdd"][0] + ports["vdd"][2]) / 2)
@@ -211,7 +209,7 @@ def test_ring_net_defaults_to_the_plan(monkeypatch):
 
 def test_ring_net_loose_is_refused(monkeypatch):
     print("layout: an n ring on a loose port refused")
-    plan = rows.Plan(groups=[pfet_group("vdd")], ports=["vdd", "d"], loose=["vdd"])
+    plan = rows.Plan(groups=[pfet_group("vdd")], ports=["vdd", "g", "d"], loose=["vdd"])
     with pytest.raises(LayoutError, match="loose port vdd"):
         draw_fake(plan, monkeypatch)
 
@@ -220,7 +218,7 @@ def test_ring_net_loose_is_refused(monkeypatch):
 def test_stacked_wells_keep_their_spacing(monkeypatch, kinds):
     print(f"layout: groups {kinds[0]} under {kinds[1]} keep nwell and p+ tap spacing")
     groups = [pfet_group("vdd") if kind == "n" else nfet_group() for kind in kinds]
-    plan = rows.Plan(groups=groups, ports=["vdd", "d"] + (["vss"] if "p" in kinds else []))
+    plan = rows.Plan(groups=groups, ports=["vdd", "g", "d"] + (["vss"] if "p" in kinds else []))
     _, shapes, _ = draw_fake(plan, monkeypatch)
     wells = boxes(shapes, "nwell")
     if kinds == ("n", "n"):
@@ -277,12 +275,11 @@ def test_mirror_p_fingers():
 
 
 def test_mirror_n_keeps_its_p_ring():
-    print("layout: the nfet mirror keeps one p ring on the plan's net")
+    print("layout: the nfet mirror keeps one p ring on its own vss")
     group = CascodeMirror(cells.MIRROR, cells.CASCODE, cells.BIAS, [1, 2]).group()
-    assert (group.ring, group.ring_kind, group.ring_net) == (True, "p", None)
+    assert (group.ring, group.ring_kind, group.ring_net) == (True, "p", "vss")
 
 
-@pytest.mark.skipif(not HAVE_MAGIC, reason="magic is not installed")
 def test_mirror_p_builds(tmp_path):
     print("layout: mirror_p drawn by Magic")
     width, height = cells.build("mirror_p", tmp_path)

@@ -5,7 +5,13 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .runs import pick_folder, print_figures
+from .runs import help_asked, pick_folder, print_figures
+
+USAGE = """usage: python -m kritanh.analysis.bias [RUN_FOLDER]
+
+Reads bias.txt of the bias testbench in the run folder and prints Gm per tail
+current over the bias range. Without a folder it reads $SIGNOFF_DIR.
+"""
 
 KEYS = ["nominal_tail", "itune_low", "itune_high", "max_steps"]
 HEADER = ["ratio", "target", "itune", "tail", "gm", "steps"]
@@ -216,6 +222,8 @@ def analyse(sweep):
 def main(argv=None):
     if argv is None:
         argv = sys.argv[1:]
+    if help_asked(argv, USAGE):
+        return 0
     try:
         folder = pick_folder(argv, BiasPostError)
 

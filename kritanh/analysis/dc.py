@@ -7,7 +7,13 @@ from pathlib import Path
 
 import numpy as np
 
-from .runs import print_figures, read_columns
+from .runs import help_asked, print_figures, read_columns
+
+USAGE = """usage: python -m kritanh.analysis.dc [DC_TXT]
+
+Reads the dc testbench's sweep (dc.txt, with start.txt beside it) and prints its
+figures. Without a path it reads dc.txt in $SIGNOFF_DIR.
+"""
 
 HEADER = ["v-sweep", "idbl", "iref", "sdbl", "sref"]
 START_HEADER = ["time", "sdbl", "sref"]
@@ -233,6 +239,8 @@ def analyse(v, idbl, iref, sdbl, sref, start, source="sweep"):
 def main(argv=None):
     if argv is None:
         argv = sys.argv[1:]
+    if help_asked(argv, USAGE):
+        return 0
     try:
         # pick the input
         if len(argv) > 1:

@@ -7,7 +7,13 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .runs import pick_folder, print_figures
+from .runs import help_asked, pick_folder, print_figures
+
+USAGE = """usage: python -m kritanh.analysis.noise [RUN_FOLDER]
+
+Reads the noise testbench's densities and device shares in the run folder and
+prints its figures. Without a folder it reads $SIGNOFF_DIR.
+"""
 
 FREQUENCY = 1e6
 FREQUENCY_TOLERANCE = 1e-6
@@ -365,6 +371,8 @@ def analyse(folder):
 def main(argv=None):
     if argv is None:
         argv = sys.argv[1:]
+    if help_asked(argv, USAGE):
+        return 0
     try:
         folder = pick_folder(argv, NoisePostError)
         if not folder.is_dir():

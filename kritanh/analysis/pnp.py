@@ -4,7 +4,13 @@ import math
 import sys
 from pathlib import Path
 
-from .runs import pick_folder, print_figures
+from .runs import help_asked, pick_folder, print_figures
+
+USAGE = """usage: python -m kritanh.analysis.pnp [PNP_TXT]
+
+Reads the pnp testbench's operating point and prints the array's delta-VBE
+error. Without a path it reads pnp.txt in $SIGNOFF_DIR.
+"""
 
 HEADER = ["i-sweep", "v(e1)", "v(e8)", "v(k8)", "v(k1)"]
 DVBE_WINDOW_MV = (20.0, 120.0)
@@ -81,6 +87,8 @@ def analyse(point, source="point"):
 def main(argv=None):
     if argv is None:
         argv = sys.argv[1:]
+    if help_asked(argv, USAGE):
+        return 0
     try:
         # pick the input, a file named on the command line or pnp.txt in the run folder
         path = pick_folder(argv, PnpPostError, what="path")

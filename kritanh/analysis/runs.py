@@ -7,6 +7,14 @@ from pathlib import Path
 import numpy as np
 
 
+def help_asked(argv, usage):
+    """Print the usage and say so when the command line asks for help."""
+    if any(argument in ("-h", "--help") for argument in argv):
+        print(usage.strip())
+        return True
+    return False
+
+
 def pick_folder(argv, error, what="folder"):
     """The folder (or file) named on the command line, or else $SIGNOFF_DIR; error is the post's exception."""
     if len(argv) > 1:

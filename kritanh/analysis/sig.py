@@ -7,7 +7,13 @@ from pathlib import Path
 
 import numpy as np
 
-from .runs import pick_folder
+from .runs import help_asked, pick_folder
+
+USAGE = """usage: python -m kritanh.analysis.sig [RUN_FOLDER]
+
+Reads the sig testbench's transient signature in the run folder and prints its
+figures. Without a folder it reads $SIGNOFF_DIR.
+"""
 
 SETTINGS_FILE = "sig.txt"
 AC_FILE = "sig_ac.txt"
@@ -401,6 +407,8 @@ def run(folder):
 def main(argv=None):
     if argv is None:
         argv = sys.argv[1:]
+    if help_asked(argv, USAGE):
+        return 0
     try:
         folder = pick_folder(argv, SigPostError)
         if not folder.is_dir():

@@ -2,16 +2,11 @@
 
 from .devices import Bipolar
 from .magic import LayoutError
+from .nets import check_name
 from .rows import Group, Row, bipolar
 
 # The larger emitter keeps VEB low enough for the PTAT loop at ss and -40 C
 PNP = Bipolar("pnp_05v5_W3p40L3p40")
-
-
-def check_net(name, value):
-    if not isinstance(value, str) or not value.strip():
-        raise LayoutError(f"{name} must be a non-empty net name, got {value!r}")
-    return value
 
 
 class PnpArray:
@@ -25,11 +20,13 @@ class PnpArray:
         if not isinstance(device, Bipolar):
             raise LayoutError("device must be a bipolar device")
         self.device = device
-        self.emitter_one = check_net("emitter_one", emitter_one)
-        self.emitter_eight = check_net("emitter_eight", emitter_eight)
-        self.base = check_net("base", base)
-        self.collector = check_net("collector", collector)
-        self.prefix = check_net("prefix", prefix)
+        self.emitter_one = check_name("PnpArray emitter_one", emitter_one)
+        self.emitter_eight = check_name("PnpArray emitter_eight", emitter_eight)
+        self.base = check_name("PnpArray base", base)
+        self.collector = check_name("PnpArray collector", collector)
+        if not isinstance(prefix, str) or not prefix:
+            raise LayoutError(f"prefix must be a name, got {prefix!r}")
+        self.prefix = prefix
         if self.emitter_one == self.emitter_eight:
             raise LayoutError(f"emitter_one and emitter_eight must be different nets, both are {emitter_one!r}")
         for name, net in (("base", self.base), ("collector", self.collector)):
@@ -49,8 +46,13 @@ class PnpArray:
                     name, emitter = f"{self.prefix}{count + 1}", self.emitter_eight
                 fingers.append(bipolar(self.device, name, emitter=emitter,
                                        collector=self.collector, base=self.base))
-            rows.append(Row(fingers))
+            rows.append(Row(fingers, given=self.given()))
         return rows
+
+    def given(self):
+        names = {"emitter_one": self.emitter_one, "emitter_eight": self.emitter_eight,
+                 "base": self.base, "collector": self.collector}
+        return {net: f"PnpArray {parameter}" for parameter, net in reversed(names.items())}
 
     def group(self):
         return Group(rows=self.rows(), ring=False)

@@ -1,10 +1,14 @@
 # Test cells and blocks of kritanh
 
+import shutil
+import tempfile
 from pathlib import Path
 
 from .bipolar import PnpArray
 from .devices import Mos, Resistor
-from .magic import MagicScript, build_cell
+from .magic import LayoutError, MagicError, MagicScript, build_cell
+from .netlist import netlist
+from .nets import check_name, check_plan
 from .passives import ResistorArray
 from .primitives import CascodeMirror, CascodeMirrorP, Doublet, RatioedPair, SimpleMirror
 from .rows import Finger, Group, Plan, Row, draw
@@ -22,7 +26,7 @@ MIRROR_P = Mos("pfet_01v8", 20, 2)
 CASCODE_P = Mos("pfet_01v8", 10, 0.5)
 BIAS_P = Resistor("res_xhigh_po_0p35", 2.5)
 
-# Tails: one long device each, sized in doc/tails.md between noise and hot headroom
+# Tails: one long device each, sized between noise and hot headroom (Doublet characterisation, "Tails")
 TAIL = Mos("nfet_01v8", 6, 8)
 
 
@@ -168,19 +172,57 @@ CELLS = {
 }
 
 
-def build(name, outdir):
-    plan = CELLS[name]()
+def write_cell(plan, name, outdir, lef=False):
+    """Draw a plan into outdir: the .mag with its device cells, the GDS, a netlist for LVS and a LEF.
+
+    Nothing lands in outdir unless Magic has drawn the whole cell, the device
+    cache included. Returns the width and height of the cell's GDS in um.
+    """
+    check_name("cell name", name)
+    check_plan(plan)
+    outdir = Path(outdir)
+    text = netlist(plan, name)
     script = MagicScript(name)
-    outline, ports, _ = draw(plan, script, cache_path=Path(outdir) / "devices.json")
-    for index, net in enumerate(plan.ports, start=1):
-        script.port(net, "metal3", ports[net], index)
-    lef = name in WITH_LEF
-    script.finish(write_lef=lef)
-    products = [f"{name}.mag", f"{name}.gds"] + ([f"{name}.lef"] if lef else [])
-    build_cell(script, outdir, products)
+    scratch = Path(tempfile.mkdtemp(prefix="kritanh-cache-"))
+    try:
+        # keep the device cache in scratch until the build succeeds
+        cache = scratch / "devices.json"
+        if (outdir / "devices.json").is_file():
+            shutil.copy(outdir / "devices.json", cache)
+        _, ports, _ = draw(plan, script, cache_path=cache)
+        for index, net in enumerate(plan.ports, start=1):
+            script.port(net, "metal3", ports[net], index)
+        script.finish(write_lef=lef)
+        products = [f"{name}.mag", f"{name}.gds"] + ([f"{name}.lef"] if lef else [])
+        build_cell(script, outdir, products, extra={f"{name}.spice": text})
+        if cache.is_file():
+            shutil.copy(cache, outdir / "devices.json")
+    finally:
+        shutil.rmtree(scratch, ignore_errors=True)
     if lef:
-        path = Path(outdir) / f"{name}.lef"
+        path = outdir / f"{name}.lef"
         path.write_text(LEF_HEADER + path.read_text())
-    width = outline[2] - outline[0]
-    height = outline[3] - outline[1]
-    return width, height
+    return gds_size(outdir / f"{name}.gds", name)
+
+
+def gds_size(path, name):
+    """Width and height in um of a cell as its GDS holds it, implants that Magic grows included."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise MagicError(f"{path} cannot be read back ({error})") from error
+    cell = layout.cell(name)
+    if cell is None or cell.dbbox().empty():
+        raise MagicError(f"{path} holds no drawn cell {name}")
+    box = cell.dbbox()
+    return round(box.width(), 3), round(box.height(), 3)
+
+
+def build(name, outdir):
+    """Draw one of the named cells."""
+    if name not in CELLS:
+        raise LayoutError(f"unknown cell {name!r}; known cells: {', '.join(CELLS)}")
+    return write_cell(CELLS[name](), name, outdir, lef=name in WITH_LEF)

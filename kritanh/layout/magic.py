@@ -12,6 +12,7 @@ UNITS_PER_UM = 200
 GRID_UM = 0.005
 
 DONE = "KRITANH-SCRIPT-DONE"
+DEVICE_CELL = "KRITANH-DEVICE-CELL"
 
 
 class LayoutError(ValueError):
@@ -57,9 +58,15 @@ class MagicScript:
             f"load {cell} -silent",
         ]
         self.device_defs = {}
+        self.generated = []
 
-    def define_device(self, key, generator, parameters):
-        # Draw the device once, keep its cell and remove the instance
+    def define_device(self, key, generator, parameters, generated=True):
+        """Draw the device once, keep its cell and remove the instance.
+
+        A generated cell is saved beside the top cell at the end; a fixed kit
+        cell is left where Magic read it from, because saving it would write
+        into the PDK.
+        """
         if key in self.device_defs:
             return
         var = f"def_{len(self.device_defs)}"
@@ -73,6 +80,8 @@ class MagicScript:
             "select clear",
         ]
         self.device_defs[key] = var
+        if generated:
+            self.generated.append(var)
 
     def place_device(self, key, name, x, y):
         var = self.device_defs[key]
@@ -109,6 +118,10 @@ class MagicScript:
         ]
         if write_lef:
             out.append(f"lef write {self.cell}.lef -hide")
+
+        # save each generated device cell, so that the .mag opens alone
+        for var in self.generated:
+            out += [f"load ${var} -silent", f"save ${var}", f"puts \"{DEVICE_CELL} ${var}\""]
         out.append("quit -noprompt")
         self.lines += out
 
@@ -143,16 +156,28 @@ def run_magic(script_text, workdir, log_name="magic.log"):
     return result.stdout
 
 
-def build_cell(script, outdir, products):
-    """Run a script in a scratch folder and move its products into outdir only when all exist."""
+def saved_cells(log):
+    """Names of the device cells that a finished script saved."""
+    return [line.split()[1] for line in log.splitlines() if line.startswith(DEVICE_CELL + " ")]
+
+
+def build_cell(script, outdir, products, extra=None):
+    """Run a script in a scratch folder and move its products into outdir only when all exist.
+
+    extra maps more file names to their text, written beside the products.
+    """
     outdir = Path(outdir)
-    outdir.mkdir(parents=True, exist_ok=True)
     scratch = Path(tempfile.mkdtemp(prefix=f"kritanh-{script.cell}-"))
     try:
         log = run_magic(script.text(), scratch)
+        products = list(products) + [f"{cell}.mag" for cell in saved_cells(log)]
+        for name, text in (extra or {}).items():
+            (scratch / name).write_text(text)
+            products.append(name)
         missing = [name for name in products if not (scratch / name).is_file()]
         if missing:
             raise MagicError(f"magic did not write {', '.join(missing)} (see {scratch / 'magic.log'})")
+        outdir.mkdir(parents=True, exist_ok=True)
         for name in products:
             os.replace(scratch / name, outdir / name)
         shutil.copy(scratch / "draw.tcl", outdir / f"{script.cell}.tcl")

@@ -2,6 +2,7 @@
 
 from .devices import Resistor
 from .magic import LayoutError
+from .nets import check_names
 from .rows import Group, Row, resistor
 
 
@@ -25,11 +26,8 @@ class ResistorArray:
             raise LayoutError(f"unit must be a res_xhigh_po Resistor, got {unit!r}")
         if not isinstance(ends, (tuple, list)) or len(ends) != 2:
             raise LayoutError(f"ends must be two net names, got {ends!r}")
-        for index, net in enumerate(ends):
-            check_net(f"ends[{index}]", net)
-        if ends[0] == ends[1]:
-            raise LayoutError(f"ends must be two different nets, got {ends[0]!r} twice")
-        check_net("dummy_net", dummy_net)
+        self.given = {"ends[0]": ends[0], "ends[1]": ends[1], "dummy_net": dummy_net}
+        check_names("ResistorArray", self.given)
         check_net("prefix", prefix)
         self.segments, self.unit = segments, unit
         self.ends, self.dummy_net, self.prefix = tuple(ends), dummy_net, prefix
@@ -65,7 +63,8 @@ class ResistorArray:
         for index, (top, bottom) in enumerate(self.chain()):
             active.append(resistor(self.unit, f"{self.prefix}{index}", top=top, bottom=bottom))
         active.append(resistor(self.unit, f"{self.prefix}DR0", top=net, bottom=net))
-        return dummy_row("B"), Row(active), dummy_row("T")
+        given = {net: f"ResistorArray {parameter}" for parameter, net in self.given.items()}
+        return dummy_row("B"), Row(active, given=given), dummy_row("T")
 
     def group(self):
         return Group(rows=list(self.rows()), ring=True)

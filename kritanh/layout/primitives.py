@@ -3,11 +3,18 @@
 from . import centroid
 from .devices import Mos, Resistor
 from .magic import LayoutError
+from .nets import check_names
 from .rows import Finger, Group, Row, resistor, tap
 
 
 def dummy(unit, name, net):
     return Finger(unit, name, gate=net, left=net, right=net)
+
+
+def two_nets(owner, parameter, value):
+    if not isinstance(value, (tuple, list)) or len(value) != 2:
+        raise LayoutError(f"{owner} {parameter} must be two net names, got {value!r}")
+    return {f"{parameter}[0]": value[0], f"{parameter}[1]": value[1]}
 
 
 def end_dummies(count):
@@ -24,6 +31,9 @@ class RatioedPair:
         self.order = centroid.ratioed_pair(m, n)
         if not isinstance(unit, Mos):
             raise LayoutError("unit must be a MOS device")
+        self.given = {**two_nets("RatioedPair", "gates", gates), **two_nets("RatioedPair", "drains", drains),
+                      "source": source, "dummy_net": dummy_net}
+        check_names("RatioedPair", self.given)
         self.m, self.n, self.unit = m, n, unit
         self.gates, self.drains, self.source = gates, drains, source
         self.dummies = end_dummies(dummies)
@@ -33,7 +43,7 @@ class RatioedPair:
     def row(self):
         nets = {"a": (self.gates[0], self.drains[0]), "b": (self.gates[1], self.drains[1])}
         return Row(fingers=unit_row(self.order, nets, self.unit, self.source, self.dummies,
-                                    self.dummy_net, self.prefix))
+                                    self.dummy_net, self.prefix), given=tagged("RatioedPair", self.given))
 
 
 class Doublet:
@@ -44,6 +54,9 @@ class Doublet:
         if not isinstance(unit, Mos):
             raise LayoutError("unit must be a MOS device")
         self.order = centroid.doublet(wide, narrow)
+        self.given = {**two_nets("Doublet", "gates", gates), **two_nets("Doublet", "drains", drains),
+                      **two_nets("Doublet", "sources", sources), "dummy_net": dummy_net}
+        check_names("Doublet", self.given)
         self.unit = unit
         self.gates, self.drains, self.sources = gates, drains, sources
         self.dummies = end_dummies(dummies)
@@ -59,7 +72,11 @@ class Doublet:
             "b_narrow": (inp, outp, sb), "b_wide": (inn, outn, sb),
         }
         return Row(fingers=unit_row(self.order, nets, self.unit, None, self.dummies,
-                                    self.dummy_net, self.prefix))
+                                    self.dummy_net, self.prefix), given=tagged("Doublet", self.given))
+
+
+def tagged(owner, given):
+    return {net: f"{owner} {parameter}" for parameter, net in given.items()}
 
 
 def unit_row(order, nets, unit, source, dummies, dummy_net, prefix):
@@ -81,6 +98,18 @@ def unit_row(order, nets, unit, source, dummies, dummy_net, prefix):
     for index in range(dummies):
         fingers.append(dummy(unit, f"{prefix}DR{index}", dummy_net))
     return fingers
+
+
+def mirror_nets(owner, input_net, outputs, rails, inner=()):
+    """Check a mirror's net names, its own inner nets included, and tag them."""
+    given = {"input_net": input_net}
+    given.update({f"outputs[{index}]": net for index, net in enumerate(outputs)})
+    given.update(rails)
+    check_names(owner, given)
+    for net in inner:
+        if net in given.values():
+            raise LayoutError(f"{owner} prefix gives the inner net {net!r}, which is already a net of the mirror")
+    return tagged(owner, given)
 
 
 def mirror_outputs(ratios, outputs):
@@ -117,6 +146,7 @@ class CascodeMirror:
         self.input_net, self.vss = input_net, vss
         self.dummies = end_dummies(dummies)
         self.prefix = prefix
+        self.given = mirror_nets("CascodeMirror", input_net, outputs, {"vss": vss}, inner_nets(self))
 
     def nets(self):
         p = self.prefix.lower()
@@ -126,7 +156,15 @@ class CascodeMirror:
     def group(self):
         bottom, top = cascode_rows(self, self.vss)
         top.append(resistor(self.bias, f"{self.prefix}R", top=self.input_net, bottom=self.nets()["gate"]))
-        return Group(rows=[Row(bottom), Row(top)], ring=True)
+        return Group(rows=[Row(bottom, given=self.given), Row(top, given=self.given)], ring=True,
+                     ring_net=self.vss)
+
+
+def inner_nets(mirror):
+    if not isinstance(mirror.prefix, str) or not mirror.prefix:
+        raise LayoutError(f"prefix must be a name, got {mirror.prefix!r}")
+    nets = mirror.nets()
+    return [nets["gate"], nets["input_source"]] + nets["drains"]
 
 
 def cascode_rows(mirror, rail):
@@ -172,6 +210,7 @@ class SimpleMirror:
         if not isinstance(unit, Mos) or not unit.model.startswith("nfet"):
             raise LayoutError("unit must be an nfet device")
         outputs = mirror_outputs(ratios, outputs)
+        self.given = mirror_nets("SimpleMirror", input_net, outputs, {"vss": vss})
         self.unit, self.ratios, self.outputs = unit, list(ratios), outputs
         self.input_net, self.vss = input_net, vss
         self.dummies = end_dummies(dummies)
@@ -189,7 +228,7 @@ class SimpleMirror:
             fingers.append(Finger(self.unit, f"{self.prefix}M_{name}_{seen[name]}", gate=self.input_net,
                                   left=self.vss, right=drain))
         fingers += [dummy(self.unit, f"{self.prefix}DR{i}", self.vss) for i in range(self.dummies)]
-        return Group(rows=[Row(fingers)], ring=True)
+        return Group(rows=[Row(fingers, given=self.given)], ring=True, ring_net=self.vss)
 
 
 class CascodeMirrorP:
@@ -212,24 +251,18 @@ class CascodeMirrorP:
         if not isinstance(bias, Resistor):
             raise LayoutError("bias must be a resistor")
         outputs = mirror_outputs(ratios, outputs)
-        names = {"input_net": input_net, "vdd": vdd, "vss": vss}
-        names.update({f"outputs[{i}]": net for i, net in enumerate(outputs)})
-        seen = {}
-        for name, net in names.items():
-            if not isinstance(net, str) or not net:
-                raise LayoutError(f"{name} must name a net, got {net!r}")
-            if net in seen:
-                raise LayoutError(f"{name} repeats the net {net!r} of {seen[net]}")
-            seen[net] = name
         self.unit, self.cascode, self.bias = unit, cascode, bias
         self.ratios, self.outputs = list(ratios), outputs
         self.input_net, self.vdd, self.vss = input_net, vdd, vss
         self.dummies = end_dummies(dummies)
         self.prefix = prefix
+        self.given = mirror_nets("CascodeMirrorP", input_net, outputs, {"vdd": vdd, "vss": vss},
+                                 inner_nets(self))
 
     def groups(self):
         bottom, top = cascode_rows(self, self.vdd)
-        well = Group(rows=[Row(bottom), Row(top)], ring=True, ring_kind="n", ring_net=self.vdd)
+        well = Group(rows=[Row(bottom, given=self.given), Row(top, given=self.given)], ring=True,
+                     ring_kind="n", ring_net=self.vdd)
         bias = resistor(self.bias, f"{self.prefix}R", top=self.input_net, bottom=self.nets()["gate"])
-        substrate = Group(rows=[Row([bias])], ring=True, ring_kind="p", ring_net=self.vss)
+        substrate = Group(rows=[Row([bias], given=self.given)], ring=True, ring_kind="p", ring_net=self.vss)
         return [well, substrate]

@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 
 from .devices import PAD_CUT, Bipolar, Footprint, Mos, Resistor, TapColumn, probe
 from .magic import LayoutError, snap
+from .nets import check_plan
 from .ring import KINDS, WELL_OVERLAP, GuardRing
 
 # Routing rules used here, in um (kept above the kit's minima)
@@ -59,7 +60,9 @@ def bipolar(device, name, emitter, collector, base):
 
 @dataclass
 class Row:
+    """Fingers left to right; given maps a net to the primitive parameter that named it."""
     fingers: list
+    given: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -107,21 +110,9 @@ class Plan:
     loose: list = field(default_factory=list)
 
 
-def check_nets(plan):
-    for group in plan.groups:
-        for row in group.rows:
-            if not row.fingers:
-                raise LayoutError("a row has no fingers")
-            for finger in row.fingers:
-                nets = finger.down_nets() + ([] if isinstance(finger.device, TapColumn) else [finger.gate])
-                for net in nets:
-                    if not net or not isinstance(net, str):
-                        raise LayoutError(f"finger {finger.name} has an unnamed net")
-
-
 def draw(plan, script, cache_path=None):
     """Emit the plan into a MagicScript; return the outline, the port boxes and each finger's x."""
-    check_nets(plan)
+    check_plan(plan)
     devices = []
     for group in plan.groups:
         for row in group.rows:
@@ -130,7 +121,8 @@ def draw(plan, script, cache_path=None):
                     devices.append(finger.device)
     prints = probe(devices, cache_path)
     for device in devices:
-        script.define_device(device.key, device.generator, device.parameters())
+        script.define_device(device.key, device.generator, device.parameters(),
+                             generated=not isinstance(device, Bipolar))
 
     tracks = []
     rings = []
