@@ -13,9 +13,14 @@ POLY = (66, 20)
 DIFF = (65, 20)
 
 # Allowed gaps in um, edge to edge
-# The cut layers may open by 0.45 um. Magic's rings in build/layout at 6f37a6d space their
-# cuts 0.17 (licon) and 0.19 um (mcon) along a side and at most 0.33 and 0.37 um where two
-# sides join, while one missing cut in mid-side leaves 0.51 (licon) or 0.55 um (mcon).
+# Two cuts join when their boxes lie at most the gap apart in a straight line. In the pair rings
+# of build/layout/doublet.gds and refpair.gds at c30ea0c, Magic spaces the cuts 0.17 (licon) and
+# 0.19 um (mcon) along a side. Each corner holds a cut of its own. In doublet, the bottom and top
+# arrays stop 0.33 (licon) or 0.39 um (mcon) short of it and the left and right arrays 0.365 or
+# 0.355 um. In refpair these joints are 0.33 and 0.305 um (licon) and 0.39 and 0.315 um (mcon).
+# One missing cut in mid-side leaves 0.51 (licon) or 0.55 um (mcon). A missing corner cut leaves
+# 0.492 and 0.527 um across the corner in doublet, but only 0.449 um of licon in refpair, which
+# this limit lets through.
 LAYERS = [
     ("tap", (65, 44), 0.0),
     ("licon", (66, 44), 0.45),
@@ -23,6 +28,14 @@ LAYERS = [
     ("mcon", (67, 44), 0.45),
     ("metal1", (68, 20), 0.0),
 ]
+
+USAGE = """usage: python -m kritanh.checks.rings [--gate W L] LAYOUT.gds[:CELL] ...
+
+Passes a cell when tap, licon, li1, mcon and metal1 each close a ring around every
+poly-over-diffusion gate of W by L um ({width:g} by {length:g} unless --gate is given).
+Contact cuts may lie up to {gap:g} um apart, edge to edge. CELL is the file's stem
+unless given. Exits 0 when every ring closes, 1 when a ring fails and 2 when a
+layout can't be read."""
 
 
 class RingError(Exception):
@@ -69,7 +82,65 @@ def holes_of(polygon):
     return db.Region([db.Polygon(list(polygon.each_point_hole(n))) for n in range(polygon.holes())])
 
 
-def check_layer(shapes, gates, name, dbu):
+def cut_boxes(shapes, path, name, dbu):
+    boxes = []
+    for polygon in shapes.each():
+        if not polygon.is_box():
+            raise RingError(f"{path}: the {name} cut at {where(polygon.bbox(), dbu)} is not a rectangle")
+        boxes.append(polygon.bbox())
+    return boxes
+
+
+def grid_keys(box, size):
+    return [(x, y) for x in range(box.left // size, box.right // size + 1)
+            for y in range(box.bottom // size, box.top // size + 1)]
+
+
+def square_distance(a, b):
+    dx = max(0, a.left - b.right, b.left - a.right)
+    dy = max(0, a.bottom - b.top, b.bottom - a.top)
+    return dx * dx + dy * dy
+
+
+def convex_hull(points):
+    points = sorted(set(points))
+
+    def chain(sequence):
+        kept = []
+        for point in sequence:
+            while len(kept) >= 2 and ((kept[-1][0] - kept[-2][0]) * (point[1] - kept[-2][1])
+                                      - (kept[-1][1] - kept[-2][1]) * (point[0] - kept[-2][0])) <= 0:
+                kept.pop()
+            kept.append(point)
+        return kept[:-1]
+
+    return chain(points) + chain(reversed(points))
+
+
+def corners(box):
+    return [(box.left, box.bottom), (box.right, box.bottom), (box.right, box.top), (box.left, box.top)]
+
+
+def link_cuts(boxes, gap):
+    # bucket the cuts on a grid one gap wide, so only neighbouring buckets are searched
+    buckets = {}
+    for index, box in enumerate(boxes):
+        for key in grid_keys(box, gap):
+            buckets.setdefault(key, []).append(index)
+
+    # join each pair of cuts no more than the gap apart
+    bridges, covers = [], []
+    for index, box in enumerate(boxes):
+        near = {other for key in grid_keys(box.enlarged(gap, gap), gap) for other in buckets.get(key, ())}
+        for other in sorted(near):
+            if other > index and square_distance(box, boxes[other]) <= gap * gap:
+                points = convex_hull(corners(box) + corners(boxes[other]))
+                bridges.append(db.Polygon([db.Point(x, y) for x, y in points]))
+                covers.append(box + boxes[other])
+    return db.Region(bridges), db.Region(covers)
+
+
+def check_layer(shapes, gates, name, dbu, cover=None):
     devices = db.Region(gates)
 
     # take the polygon whose holes hold the most devices
@@ -87,8 +158,9 @@ def check_layer(shapes, gates, name, dbu):
         return f"the {name} ring leaves out the device at {where(first(outside), dbu)}"
 
     # look for gaps just inside the outer edge of what is left of the ring
-    # Shapes that touch a gate are taken for device wiring and left out of the ring's
-    # outline, because grown contacts on the fingers merge into wide shapes across the row.
+    # Shapes that touch a gate are taken for device wiring and left out of the ring's outline.
+    # A diagonal bridge leaves the square corner it cuts off open, so the search for gaps runs on
+    # the cover, which fills each bridge out to the box around its two cuts.
     missing = f"no {name} ring around the pair's {len(gates)} devices (first at {where(first(gates), dbu)})"
     hull = devices.bbox()
     parts = db.Region([p for p in shapes.each() if p.bbox().overlaps(hull)]).not_interacting(devices)
@@ -96,7 +168,7 @@ def check_layer(shapes, gates, name, dbu):
     if parts.is_empty() or not hull.inside(box):
         return missing
     band = db.Region(box.enlarged(-1, -1)) - db.Region(box.enlarged(-2, -2))
-    gaps = band - shapes
+    gaps = band - (shapes if cover is None else cover)
     if gaps.is_empty() or 2 * gaps.area() > band.area():
         return missing
     return f"the {name} ring has a gap at {where(first([p.bbox() for p in gaps.each()]), dbu)}"
@@ -110,14 +182,15 @@ def check_cell(path, cell_name, width_um, length_um):
     if not gates:
         return 0, f"no gate of {width_um:g} x {length_um:g} um"
 
-    # grow each cut by half the allowed gap
-    # Sizing mode 2 keeps right-angle corners, so a grown cut stays a square.
+    # bridge the cuts that lie close enough, then look for a closed ring on each layer
     for name, layer, gap in LAYERS:
         shapes = region(layout, cell, layer)
-        grow = round(gap / dbu) // 2
-        if grow:
-            shapes = shapes.sized(grow, 2)
-        fault = check_layer(shapes.merged(), gates, name, dbu)
+        cover = None
+        if gap:
+            bridges, covers = link_cuts(cut_boxes(shapes, path, name, dbu), round(gap / dbu))
+            cover = (shapes + covers).merged()
+            shapes = shapes + bridges
+        fault = check_layer(shapes.merged(), gates, name, dbu, cover)
         if fault:
             return len(gates), fault
     return len(gates), None
@@ -153,9 +226,17 @@ def parse(argv):
     return width, length, targets
 
 
+def usage():
+    gap = max(gap for _, _, gap in LAYERS)
+    return USAGE.format(width=UNIT.w, length=UNIT.l, gap=gap)
+
+
 def main(argv=None):
     if argv is None:
         argv = sys.argv[1:]
+    if any(argument in ("-h", "--help") for argument in argv):
+        print(usage())
+        return 0
     try:
         width, length, targets = parse(argv)
     except RingError as error:
