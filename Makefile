@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
 CELLS := pair_15x4 pair_19x19 mirror_n mirror_p guard_p res_array pnp_1x8 gm_doublet gm_pair ptat doublet refpair
-BENCHES := dc sig noise bias startup tb_mirror_n tb_mirror_p tb_pnp
+BENCHES := dc sig noise bias startup ranges tb_mirror_n tb_mirror_p tb_pnp
 DOUBLET_BENCHES := dc sig noise bias startup
 
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
@@ -16,7 +16,7 @@ LAYOUT_SOURCES := $(wildcard kritanh/layout/*.py)
 # A top netlist carries its blocks, so every schematic and symbol is a source of each
 CELL_SOURCES := $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all build layouts netlists decks characterise test unit check-rings signoff lock clean views tail-sweep headroom ptat-loop startup-mismatch
+.PHONY: all build layouts netlists decks characterise test unit check-rings signoff lock clean views tail-sweep headroom ptat-loop startup-mismatch ranges
 
 all: build characterise
 
@@ -103,3 +103,7 @@ ptat-loop: build $(VENV)/stamp
 # Start-up of both tops in 40 mismatch samples at tt
 startup-mismatch: build
 	signoff sim signoff/doublet.toml startup --corner tt --samples 40 --out build/study/startup_mismatch
+
+# Input common-mode range, output compliance and supply current of the extracted doublet at every corner
+ranges: build
+	signoff sim signoff/doublet.toml ranges --out build/study/ranges

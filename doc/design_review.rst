@@ -61,12 +61,13 @@ carries its own PTAT source, and every testbench runs it.
        PTAT source sets the tails.
      - Covered. The loop devices are low-threshold (pfet_01v8_lvt mirror,
        nfet_01v8_lvt pair) and the pnps are the larger W3p40 units, which
-       need about 50 mV less than the W0p68 ones. In ``signoff run
-       signoff/doublet.toml`` at commit d6c6983 the startup testbench
-       reached 90% of both tails before the end of the supply ramp at every
-       corner, and every binding row held at ``ss_cold``. ``make headroom``
-       at the same commit found the loop giving out only under 1.40 V at
-       ``ss_cold`` (``doc/headroom.md``).
+       need 49 mV less VEB than the W0p68 ones at ss, -40 C and the 0.64 uA
+       of Q1 there (``tests/test_pnp_saving.py``, ``doc/ptat.md``). In
+       ``signoff run signoff/doublet.toml`` at commit c30ea0c the startup
+       testbench reached 90% of both tails before the end of the supply ramp
+       at every corner, and every binding row held at ``ss_cold``. ``make
+       headroom`` at commit d6c6983 found the loop giving out only under
+       1.40 V at ``ss_cold`` (``doc/headroom.md``).
    * - R1. The primitives configuration could never pass
      - blocker
      - ``signoff`` fails an analog configuration that has corners but no
@@ -77,10 +78,13 @@ carries its own PTAT source, and every testbench runs it.
        1% against two kit devices at 8:1). The locked pending list allows
        these rows until their cells are built.
      - ``signoff run signoff/primitives.toml`` in CI.
-     - Partly covered. The configuration has its binding rows, and the
-       mirror_n ratio testbench measures ``mirror_n_ratio``.
-       ``mirror_p_ratio`` and ``pnp_dvbe`` are pending and come with issue
-       "PTAT source", which brings the pfet mirror and the pnp array.
+     - Covered. The configuration has its binding rows, each measured by
+       its own testbench on the extracted test cell. In ``signoff run
+       signoff/primitives.toml`` on the cells of commit c30ea0c,
+       ``mirror_n_ratio`` was 0.080 to 0.364%, ``mirror_p_ratio`` 0.088 to
+       0.175% and ``pnp_dvbe`` 0.019 to 0.229%, against 1%. The run ends
+       in ``SIGNOFF OPEN`` only on ``cap_ratio``, whose capacitor array is
+       not built yet and which ``signoff/pending`` lists.
    * - R2. The unit check of ``signoff`` rejects a good offset and a fast
        start-up
      - serious
@@ -92,9 +96,13 @@ carries its own PTAT source, and every testbench runs it.
        ``as_printed`` (the plan of record, "Testbenches").
      - ``signoff run signoff/doublet.toml`` at four corners, and the
        ``ratio_mirrored`` fault on a clean copy.
-     - Partly covered. For ``vos_mv`` the dc testbench lists it in
-       ``as_printed``. ``startup_us`` is open until the startup testbench,
-       and the clean-copy run comes with the planted faults.
+     - Covered. The dc testbench lists ``vos_mv`` and the startup
+       testbench lists ``startup_us`` in ``as_printed``. In ``signoff run
+       signoff/doublet.toml`` at commit c30ea0c, ``vos_mv`` was 6.1e-10 to
+       6.6e-8 mV and ``startup_us`` was 0 at all five corners, and both rows
+       were met. In the same run the ``ratio_mirrored`` fault was caught by
+       ``offset_systematic`` (39.1 to 66.3 mV) on a copy while the row held
+       on the project.
    * - R3. The distortion floor rule voided the harmonic signature
      - serious
      - HD2 of the symmetric doublet is numerical residue (-198.7 dBc at tt and
@@ -112,7 +120,7 @@ carries its own PTAT source, and every testbench runs it.
        across the input in every record and errors above -80 dBc. Its tests
        hold a floor at -79.5 dBc (refused), one just below (accepted) and a
        figure under the floor (printed as the floor, with a log line). In
-       ``signoff run signoff/doublet.toml`` at commit d6c6983 the worst floor was -135.2 dBc at every corner.
+       ``signoff run signoff/doublet.toml`` at commit c30ea0c the worst floor was -135.2 dBc at every corner.
    * - R4. The noise margin came from tails in triode
      - serious
      - The first feasibility deck biased the cascode so that a 2/8 um tail
@@ -127,7 +135,7 @@ carries its own PTAT source, and every testbench runs it.
      - Covered. The noise testbench prints every device's share at 1 MHz,
        grouped by the nets of the extracted devices, and logs the tail drain
        voltages. The tails are now single 6/8 um devices without cascodes
-       (``doc/characterisation.md``). In ``signoff run signoff/doublet.toml`` at commit d6c6983, with the PTAT
+       (``doc/characterisation.md``). In ``signoff run signoff/doublet.toml`` at commit c30ea0c, with the PTAT
        sources in place, the excess was 2.28 to 2.80 dB, worst at
        ``ss_cold``, where the two tails hold 21.0% of the
        doublet's output noise power. The tail vdsat comes from the schematic
@@ -146,7 +154,7 @@ carries its own PTAT source, and every testbench runs it.
      - A post-processing test with a span just short of 4:1, and the bias
        testbench at four corners.
      - Covered. ``tests/test_bias_post.py`` refuses a tail 2.5% short of
-       twice nominal, and in ``signoff run signoff/doublet.toml`` at commit d6c6983 every corner spanned 3.986 to 4.010:1.
+       twice nominal, and in ``signoff run signoff/doublet.toml`` at commit c30ea0c every corner spanned 3.986 to 4.010:1.
    * - R6. Row 5 has almost no margin at ``ff_cold``
      - serious
      - With a W = 20 um, L = 1 um unit and ideal tails, Gm per tail current
@@ -157,7 +165,7 @@ carries its own PTAT source, and every testbench runs it.
      - The bias testbench at ``ff_cold``.
      - Covered. The unit finger is now 40/0.5 um (W/L of 80), which the
        schematic sweep puts 0.55% lower at ``ff_cold`` than 40/1 um. In
-       ``signoff run signoff/doublet.toml`` at commit d6c6983 row 5 was 3.83% at ``ff_cold``, its worst corner.
+       ``signoff run signoff/doublet.toml`` at commit c30ea0c row 5 was 3.83% at ``ff_cold``, its worst corner.
    * - R7. ngspice drops the temperature coefficient of res_xhigh_po
      - serious
      - The resistor reads 23.65 kohm at -40, 27 and 125 C, although the model
@@ -214,7 +222,7 @@ carries its own PTAT source, and every testbench runs it.
      - Covered. The bias testbench bisects ``itune`` in at most 24 steps
        between -0.9 and 4 times the nominal tail, and its post refuses an
        ``itune`` at either bound and a tail off its target when the steps
-       ran out. In ``signoff run signoff/doublet.toml`` at commit d6c6983 every point converged in 6 to 10 steps, and at
+       ran out. In ``signoff run signoff/doublet.toml`` at commit c30ea0c every point converged in 6 to 10 steps, and at
        ``ss_hot`` the tail reached 30.0 uA with row 5 at 2.09%.
    * - B2. The CI budget did not close on two cores
      - serious
@@ -256,9 +264,9 @@ carries its own PTAT source, and every testbench runs it.
        the dc testbench measures the slope factor of a unit finger at 0.5, 1
        and 2 times its share of the tail (1.418, 1.452 and 1.494 at tt), and
        the sum-of-tanh model with n varying that way gives -85.9 dBc for the
-       doublet at 10 mV against -83.1 dBc simulated, where a constant n gives
+       doublet at 10 mV against -83.2 dBc simulated, where a constant n gives
        a notch at -125.5 dBc (``python -m kritanh.analysis.model_check`` on
-       ``signoff run signoff/doublet.toml`` at commit b481a43). The datasheet caption comes with the datasheet.
+       ``signoff run signoff/doublet.toml`` at commit c30ea0c). The datasheet caption comes with the datasheet.
    * - S1. Hot tail headroom is signed off at far less current than the
        silicon will carry
      - serious
@@ -286,7 +294,7 @@ carries its own PTAT source, and every testbench runs it.
        (``doc/headroom.md``) and drives the tails to twice the nominal that
        those resistors give. ``doc/characterisation.md`` holds the rows
        at ``ss_hot`` and ``ss_hot_low`` from ``signoff run
-       signoff/doublet.toml`` at commit d6c6983.
+       signoff/doublet.toml`` at commit c30ea0c.
    * - S2. An oscillating bias loop passes the startup row
      - serious
      - An under-compensated amplifier-driven PTAT loop could cross 90% of its
@@ -304,7 +312,7 @@ carries its own PTAT source, and every testbench runs it.
        tail that crosses 90% at 8 us and then swings by 30%
        (``tests/test_startup_post.py``). The PTAT source is self-biased
        without an amplifier, and the startup testbench found a ripple of
-       0.0002% or less at every corner at commit d6c6983.
+       0.0002% or less at every corner at commit c30ea0c.
    * - D1. The dc testbench's mismatch samples find other states of the
        PTAT loop
      - serious

@@ -51,3 +51,54 @@ def test_parse_ignores_garbled_lines_and_run_counts_them(tmp_path, monkeypatch):
     monkeypatch.setattr(tail_sweep.subprocess, "run", lambda *args, **kwargs: Result())
     with pytest.raises(RuntimeError, match="expected 5 values of tail, found 4"):
         tail_sweep.run(tmp_path, "case", "* deck\n")
+
+
+# run line of the report
+def test_report_names_command_and_commit():
+    print("tail sweep: the report names its command and commit")
+    line = tail_sweep.run_line("python -m kritanh.analysis.tail_sweep --out doc/tail_sweep.md", "c30ea0c", [])
+    lines = tail_sweep.report({}, {}, line)
+    assert "Run: `python -m kritanh.analysis.tail_sweep --out doc/tail_sweep.md` (`make tail-sweep`) at commit c30ea0c." in lines
+
+
+def test_run_line_names_uncommitted_inputs():
+    print("tail sweep: uncommitted inputs are named in the run line")
+    line = tail_sweep.run_line("python -m kritanh.analysis.tail_sweep", "c30ea0c", ["signoff/doublet.toml"])
+    assert line.endswith("at commit c30ea0c, with uncommitted changes to `signoff/doublet.toml`.")
+
+
+def test_commit_of_reads_git(monkeypatch):
+    print("tail sweep: commit and changed inputs read from git")
+    answers = {"rev-parse": "c30ea0c\n", "status": " M kritanh/analysis/tail_sweep.py\n?? other\n"}
+
+    class Result:
+        def __init__(self, stdout):
+            self.returncode, self.stdout, self.stderr = 0, stdout, ""
+
+    monkeypatch.setattr(tail_sweep.subprocess, "run", lambda command, **kwargs: Result(answers[command[1]]))
+    commit, changed = tail_sweep.commit_of()
+    assert commit == "c30ea0c"
+    assert changed == ["kritanh/analysis/tail_sweep.py", "other"]
+
+
+@pytest.mark.parametrize("failure", ["exit", "empty", "missing"])
+def test_unnamed_run_writes_nothing(failure, tmp_path, monkeypatch, capsys):
+    print(f"tail sweep: git {failure} stops the sweep before any run")
+
+    class Result:
+        returncode = 128 if failure == "exit" else 0
+        stdout = ""
+        stderr = "fatal: not a git repository"
+
+    def fake(command, **kwargs):
+        if command[0] == "ngspice":
+            raise AssertionError("the sweep ran without a named commit")
+        if failure == "missing":
+            raise FileNotFoundError("git")
+        return Result()
+
+    monkeypatch.setattr(tail_sweep.subprocess, "run", fake)
+    out = tmp_path / "tail_sweep.md"
+    assert tail_sweep.main(["--out", str(out), "--runs", str(tmp_path / "runs")]) == 2
+    assert not out.exists()
+    assert "tail_sweep: error: " in capsys.readouterr().err

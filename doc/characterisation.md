@@ -1,6 +1,6 @@
 # Doublet characterisation
 
-The doublet and the reference pair are characterised on their extracted netlists by five testbenches, which `signoff run signoff/doublet.toml` runs at the four corners of the specification and at the project's own corner `ss_hot_low` (ss, 1.62 V, 125 C, low passives). Each top carries its own PTAT source (`doc/ptat.md`). Every figure on this page comes from that run at commit d6c6983, unless its row names another run. You can repeat it with `make test`, or run one testbench while you work with `signoff sim signoff/doublet.toml BENCH --corner tt`.
+The doublet and the reference pair are characterised on their extracted netlists by five testbenches, which `signoff run signoff/doublet.toml` runs at the four corners of the specification and at the project's own corner `ss_hot_low` (ss, 1.62 V, 125 C, low passives). Each top carries its own PTAT source (`doc/ptat.md`). Every figure on this page comes from that run at commit c30ea0c, unless its row names another run. You can repeat it with `make test`, or run one testbench while you work with `signoff sim signoff/doublet.toml BENCH --corner tt`.
 
 ## Testbenches
 
@@ -18,7 +18,7 @@ The three unit fingers of the dc testbench are kit devices outside both layouts,
 
 The signature in CI uses 10 mV and seven amplitudes between 37.6 and 167.9 mV (-28.5 to -15.5 dBV, 2 to 2.5 dB apart), which bracket the 1-dB points of both cells at every corner. Interpolating in dB over such a step leaves an error of about 1.5% in each 1-dB amplitude (found by the post-processing tests on the tanh model), so `p1db_ratio` is good to about 3%. In mismatch runs the deck reads `MC_MM_SWITCH` through a resistor of value 1 + `MC_MM_SWITCH` and records only the 10 mV point. The deck measures its own distortion floor on a 10 kohm resistor across the input in every record, and the post-processing refuses a floor above -80 dBc.
 
-The transient runs with `reltol=1e-5` and a largest step equal to the record's sample step. At tt, runs with a step half as long and `reltol` of 1e-4 to 1e-6 gave the doublet's HD3 at 10 mV within 0.25 dB of this setting.
+The transient runs with `reltol=1e-5` and a largest step equal to the record's sample step. At tt on the cells of commit c30ea0c, copies of the sig deck with the largest step halved, with `reltol` of 1e-4, with `reltol` of 1e-6, and with both the halved step and 1e-6 gave the doublet's HD3 at 10 mV within 0.001 dB of this setting (-83.171 dBc), and `p1db_ratio` within 0.0001. Each copy was run with `signoff sim` at tt from a configuration that names it in place of `build/benches/sig.spice`.
 
 The bias testbench bisects `itune` between -0.9 and 4 times the nominal tail in at most 24 steps. Its post-processing refuses a point that stopped at a bound of `itune`, a tail that is not within 1% of its target, and end points that are not within 2% of 0.5 and 2 times nominal, so a tail that runs out of headroom cannot shrink the span and pass.
 
@@ -49,7 +49,7 @@ The nominal tail therefore spans 4.1 to 19.1 uA over the corners, and the bias t
 | `hd3_dbc` (doublet, 10 mV) | at most -60 dBc | -83.2 | -89.9 | -77.4 | -76.4 | -89.7 |
 | `noise_excess_db` | at most 3 dB | 2.49 | 2.36 | 2.80 | 2.58 | 2.28 |
 | `gm_tracking_pct` | at most 5% | 2.82 | 2.09 | 3.12 | 3.83 | 2.19 |
-| `vos_mv` | at most 1 mV | 1.1e-8 | 1.1e-8 | 5.2e-8 | 2.1e-13 | 7.0e-9 |
+| `vos_mv` | at most 1 mV | 9.3e-9 | 8.2e-9 | 6.6e-8 | 6.1e-10 | 7.4e-9 |
 | `startup_us` | at most 50 us | 0 | 0 | 0 | 0 | 0 |
 | doublet noise at 1 MHz | | 17.6 nV/rtHz | 19.2 | 21.6 | 15.2 | 17.0 |
 | doublet 1-dB amplitude | | -19.4 dBV | -17.0 | -21.5 | -21.3 | -16.9 |
@@ -58,7 +58,9 @@ The nominal tail therefore spans 4.1 to 19.1 uA over the corners, and the bias t
 | unit slope factor at 0.5, 1, 2 times | | 1.418, 1.452, 1.494 | 1.407, 1.438, 1.474 | 1.437, 1.478, 1.530 | 1.452, 1.497, 1.555 | 1.418, 1.451, 1.489 |
 | bias span reached | | 4.002 | 3.986 | 4.006 | 4.009 | 4.010 |
 
-Under mismatch (40 samples at tt) `hd2_dbc` was -76.7 dBc in the worst sample, and `offset_mismatch` was -1.00 to 1.02 mV at 3 sigma. Both are stretch rows and are met. The doublet measures 120.4 x 138.9 um with its PTAT source.
+Under mismatch (40 samples at tt) `hd2_dbc` was -76.7 dBc in the worst sample, and `offset_mismatch` was -1.00 to 1.02 mV at 3 sigma. Both are stretch rows and are met.
+
+The doublet, with its PTAT source, measures 120.42 x 138.945 um and 16732 um2 in the rows `width` and `height` and the figure `doublet.area_um2`, which `signoff` takes from the bounding box of the GDS. Its LEF abstract (`views/doublet.lef`) is 120.42 x 138.82 um, because the abstract starts at the cell's lower edge and an n+ implant (nsdm) along the bottom edge reaches 0.125 um below it.
 
 `signoff/doublet.toml` extracts capacitance only (`parasitics = "c"`), because Magic's resistance extraction leaves the collector of some pnps of the PTAT array on a node of its own. The extracted netlists therefore carry no wire resistance, and `vos_mv` is zero to within 1e-7 mV, where the extraction with resistance gave 0.019 to 0.036 mV at commit b481a43, before the PTAT source was added. The row can still see an offset that the devices themselves make, such as a mirrored pair.
 
@@ -66,9 +68,9 @@ Under mismatch (40 samples at tt) `hd2_dbc` was -76.7 dBc in the worst sample, a
 
 Each pair's tail is one nfet_01v8 of W/L = 6/8 um, and the two tails of the doublet and the two of the reference pair mirror a diode of the same size that takes `itune`. There is no cascode.
 
-Row 4 and the hot corners pull the tail size in opposite directions. Each tail's own noise reaches the differential output through (A - 1)/(A + 1) = 0.58, while the tails' common noise and the noise of the diode and the reference cancel. The core alone costs 1.77 dB, so the tails may add at most 1.23 dB, about a quarter of the doublet's output noise power. A tail's channel noise grows with its gm, so the tail must run at a low gm/ID, which means a large saturation voltage at the smallest nominal tail (4.1 uA at `ss_cold`). The same device must carry 38 uA at `ss_hot_low` under pair sources that sit at about 0.63 V there, with carriers about 2.2 times slower than at -40 C. The saturation voltage therefore grows by about 3 times from the quietest case to the tightest one.
+Row 4 and the hot corners pull the tail size in opposite directions. Each tail's own noise reaches the differential output through (A - 1)/(A + 1) = 0.58, while the tails' common noise and the noise of the diode and the reference cancel. The core alone costs (1 + A)/(2 sqrt(A)), 1.77 dB (`tests/test_noise_hand.py`), so under the 3 dB limit the tails may add at most 1.23 dB, which is 25% of the doublet's output noise power. A tail's channel noise grows with its gm, so the tail must run at a low gm/ID, which means a large saturation voltage at the smallest nominal tail (4.13 uA at `ss_cold` in the bias testbench). The same device must carry 38.2 uA at `ss_hot_low` under pair sources that sit at 0.633 V there (`make headroom`, `doc/headroom.md`), with carriers about 2.2 times slower than at -40 C, a hand estimate from the usual T^-1.5 law of the mobility. In the schematic sweep the 6/8 um tail's vdsat at twice nominal is 0.243 V at `ss_cold` and 0.737 V at `ss_hot_low`, 3.0 times as much.
 
-A cascode spends part of that 0.63 V on its own saturation voltage and needs a bias node above the mirror gate. The old tails (a 4/8 um mirror with a 4/1 um cascode and a res_xhigh_po bias resistor) needed a reference node at 2.3 to 2.4 V at twice the hot nominal, above the supply, and reached only 1.7 to 1.8 times nominal (`doc/tail_sweep.md`). A single long device has enough output resistance for the pairs. Its output conductance (0.23 uS at the nominal tail at tt in the schematic sweep) raises Gm through the pair's source node by less than 0.1%.
+A cascode spends part of that 0.63 V on its own saturation voltage and needs a bias node above the mirror gate. The old tails (a 4/8 um mirror with a 4/1 um cascode and a res_xhigh_po bias resistor) needed a reference node at 2.3 to 2.4 V at twice the hot nominal, above the supply, and reached only 1.7 to 1.8 times nominal (`doc/tail_sweep.md`). A single long device has enough output resistance for the pairs. Its output conductance is 0.23 uS at 10 uA and 0.62 V at tt (the kit's 6/8 um device alone, in `tests/test_ranges_hand.py`), against about 270 uS of gm that the 19 unit fingers of a pair present at its source node, so it moves Gm by less than 0.1% by hand.
 
 `doc/tail_sweep.md` compares the candidates on hand-written schematics with a behavioural stand-in for the PTAT source (`benches/ptat_model.sch`, 10 uA at tt and 27 C with the card's tc1 and tc2), which fed the testbenches before the source was built (`make tail-sweep`). Its Gm/I figures are open loop, with `itune` at the ratio times the nominal and not bisected.
 
@@ -79,11 +81,11 @@ A cascode spends part of that 0.63 V on its own saturation voltage and needs a b
 | 8/8 um | 2.81 dB | 0.55 V | 0.63 V |
 | 6/4 um | 3.19 dB | 0.44 V | 0.50 V |
 
-The pair sources at twice nominal sit at 0.64 V at `ss_hot` and 0.63 V at `ss_hot_low`. The 6/8 um tail is at the edge of saturation at `ss_hot` and about 0.1 V into the linear region at `ss_hot_low`, where row 5 still holds at 2.19% (0.633 V against a vdsat of 0.746 V in `make headroom`). It keeps 0.33 dB of the row-4 margin at `ss_cold`, where an 8/8 um tail would keep 0.19 dB in the schematic sweep. Row 4 is binding at every corner and the linear-region point is not measured by any row, so the 6/8 um tail was taken. At twice nominal on `ss_hot_low` the reference node reaches 1.35 V, which leaves 0.27 V across the PTAT source's output device (`doc/headroom.md`).
+The pair sources at twice nominal sit at 0.64 V at `ss_hot` and 0.63 V at `ss_hot_low`. The 6/8 um tail is at the edge of saturation at `ss_hot` and about 0.1 V into the linear region at `ss_hot_low`, where row 5 still holds at 2.19% (0.633 V against a vdsat of 0.746 V in `make headroom`). On the extracted cells the doublet's noise excess at `ss_cold` is 2.80 dB, so the 6/8 um tail keeps 0.20 dB of the row-4 margin there (Results). The schematic sweep gives 2.70 dB for the same tail, 0.30 dB of margin, on a different circuit: its doublet is a hand-written schematic without wiring capacitance, and its tail reference is an ideal current source of 5.69 uA at `ss_cold`, where the PTAT source with the make-up current sets 4.13 uA. In the same sweep an 8/8 um tail keeps 0.19 dB, 0.11 dB less than the 6/8 um tail. Row 4 is binding at every corner and the linear-region point is not measured by any row, so the 6/8 um tail was taken. At twice nominal on `ss_hot_low` the reference node reaches 1.35 V, which leaves 0.27 V across the PTAT source's output device (`doc/headroom.md`).
 
 ## Unit finger
 
-The unit is W/L = 40/0.5 um. Gm per tail current falls as the tail rises because the kit's slope factor of a unit finger rises with its current (1.418, 1.452 and 1.494 at 0.5, 1 and 2 times its share at tt, and 1.452 to 1.555 at `ff_cold`). The schematic sweep gave 3.73% at `ff_cold` for 40/0.5 um, 4.28% for 40/1 um and 3.60% for 80/1 um. The 80/1 um unit would double the core's area, and the 40/0.5 um unit shrinks it, so 40/0.5 um was taken. Its row 4, HD3 and `p1db_ratio` are within 0.1 dB, 0.7 dB and 0.01 of the 40/1 um unit's on the schematic, and its smaller area widens `offset_mismatch` to about 1.1 mV at 3 sigma, against 6 mV.
+The unit is W/L = 40/0.5 um. Gm per tail current falls as the tail rises because the kit's slope factor of a unit finger rises with its current (1.418, 1.452 and 1.494 at 0.5, 1 and 2 times its share at tt, and 1.452 to 1.555 at `ff_cold`). The schematic sweep gave 3.73% at `ff_cold` for 40/0.5 um, 4.28% for 40/1 um and 3.60% for 80/1 um. The 80/1 um unit would double the core's area, and the 40/0.5 um unit shrinks it, so 40/0.5 um was taken. Its row 4 is within 0.02 dB of the 40/1 um unit's in the same sweep. Its HD3 at 10 mV is within 1.0 dB of the 40/1 um unit's (worst at `ss_cold`, -77.40 against -76.43 dBc) and its `p1db_ratio` within 0.013, from `signoff sim signoff/doublet.toml sig --schematic --samples 0` at commit c30ea0c and the same run on a copy of the schematic netlists with every 40/0.5 um unit set to L = 1 um. Its smaller area widens `offset_mismatch` to 1.02 mV at 3 sigma, against the limit of 6 mV.
 
 ## Noise breakdown
 

@@ -1,6 +1,6 @@
 # PTAT source
 
-Each top (`doublet`, `refpair`) carries its own PTAT source, which sets the tail reference so that Gm = I/(2 n UT) holds over temperature to first order. The same source is signed off alone as the cell `ptat`. Every figure on this page comes from `signoff run signoff/doublet.toml` and `make headroom` at commit d6c6983, unless its row names another run.
+Each top (`doublet`, `refpair`) carries its own PTAT source, which sets the tail reference so that Gm = I/(2 n UT) holds over temperature to first order. The same source is signed off alone as the cell `ptat`. Every figure on this page comes from `signoff run signoff/doublet.toml` at commit c30ea0c and `make headroom` at commit d6c6983, unless its row names another run.
 
 ## Circuit
 
@@ -24,7 +24,7 @@ M1 and M2 carry equal currents because M3 and M4 are equal, so their gate-source
 
 ## Headroom at 1.62 V and -40 C
 
-At ss and -40 C the pnp needs about 0.8 V, and a diode-connected pfet_01v8 with L of 1 um or more would need 1.1 to 1.26 V on top of it, more than the 1.62 V supply. The loop therefore uses low-threshold devices. The branch of the pfet diode M3 needs VSG(M3) + VDS(M2) + VEB(Q1), and the branch of the nfet diode M1 needs VSD(M4) + VGS(M1) + VEB(Q1). The W3p40 pnp has 4.7 times the saturation current of the W0p68 one in the kit's cards, which saves UT ln 4.7, about 31 mV, of VEB at -40 C. Wide lvt devices in weak inversion keep VSG(M3) at 0.64 V and VGS(M1) at 0.60 V there, body effect included, which leaves 0.19 V across M2 and 0.23 V across M4 (`doc/headroom.md`).
+At ss and -40 C the pnp needs about 0.8 V, and a diode-connected pfet_01v8 with L of 1 um or more would need 1.1 to 1.26 V on top of it, more than the 1.62 V supply. The loop therefore uses low-threshold devices. The branch of the pfet diode M3 needs VSG(M3) + VDS(M2) + VEB(Q1), and the branch of the nfet diode M1 needs VSD(M4) + VGS(M1) + VEB(Q1). At ss and -40 C, at the 0.64 uA that Q1 carries there, the W3p40 pnp needs 49 mV less VEB than the W0p68 one (0.796 against 0.845 V). About 30 mV of that comes from its 4.3 times larger saturation current at -40 C, and the rest from its emission coefficient, 1.00 against 1.03 in the kit's cards. `tests/test_pnp_saving.py` takes the figure from an operating point of the two kit devices and checks it against the cards by hand (49.0 against 48.5 mV). Wide lvt devices in weak inversion keep VSG(M3) at 0.64 V and VGS(M1) at 0.60 V there, body effect included, which leaves 0.19 V across M2 and 0.23 V across M4 (`doc/headroom.md`).
 
 A self-biased loop was chosen over an amplifier-driven one. An amplifier would give its pfets more headroom and a better supply rejection, but it adds offset to the 53.8 mV and needs compensation, and a quick schematic trial of one, not kept in this repository, settled in a third, high-current state when its amplifier was biased from the loop itself. The self-biased loop has the usual two states, and the start-up circuit removes the zero-current one.
 
@@ -42,7 +42,7 @@ The startup testbench (`benches/startup.sch`) ramps vdd from 0 in 10 us with `it
 | ff_cold | 9.49 | 9.49 | 0.00004 | 0 | 11.71 |
 | ss_hot_low | 15.27 | 15.27 | 0.00002 | 0 | 19.13 |
 
-Both tails already hold 90% of their final current before the ramp ends, so `startup_us` is 0 at every corner. The current into `vdd` is the PTAT source's own, because the tails draw their current through `outp` and `outn`. The doublet therefore draws the figure in the table plus its two tails, about 32 uA at tt against the budget of about 50 uA.
+Both tails already hold 90% of their final current before the ramp ends, so `startup_us` is 0 at every corner. The current into `vdd` is the PTAT source's own, because the tails draw their current through `outp` and `outn`. The doublet therefore draws the figure in the table plus its two tails, 12.43 + 2 x 10.02 = 32.5 uA at tt, against the budget of about 50 uA (the plan of record, "Budgets").
 
 Under mismatch the start-up holds as well. `make startup-mismatch` runs the startup testbench on 40 mismatch samples at tt with the settings that `signoff` gives ngspice. In every sample both tails held 90% of their final current before the ramp ended, so `startup_us` is 0 in all 40. The final tails ranged from 9.14 to 11.32 uA in the doublet (sigma 0.54 uA) and from 9.16 to 10.99 uA in the reference pair (sigma 0.46 uA), with a ripple of at most 0.0012%. These figures come from `signoff sim signoff/doublet.toml startup --corner tt --samples 40`, the command of that target, at commit 280a8da, whose cells and startup testbench are those this page describes.
 
@@ -78,17 +78,17 @@ The startup testbench runs the source alone, without the make-up current.
 
 Each top stacks three groups. The bottom group holds the pnp array (3 x 3, the single unit in the centre, on the kit's 6.44 um array pitch so that the collector rings abut), the resistor array with a dummy on each end and a row of dummies above and below, the tail mirror on the bottom row and the loop pair M1 and M2 (in the order 2 1 2 1 1 2 1 2, with a dummy at each end and MSD and MST beyond them) on the top row. All three rows are about the pnp's height. The middle group is the pair in its own p+ guard ring, and the top group is the pfet mirror in one nwell inside an n+ ring on `vdd`. M3 and M4 each have three units placed about the centre of that row, within a third of a slot, and M5's twenty-four units fill the rest. Every pnp base ring is contacted and wired to `vss`, because LVS treats a terminal fed only through a well as open.
 
-| cell | area from `signoff` (um2) | outline from the layout build (um) |
+| cell | bounding box (um) | area (um2) |
 |---|---|---|
-| `doublet` | 16732 (120.4 x 138.9, rows `width` and `height`) | 122.0 x 139.8 |
-| `refpair` | 16374 | 120.8 x 138.2 |
-| `ptat` | 9372 | 114.8 x 83.7 |
+| `doublet` | 120.42 x 138.945 | 16732 |
+| `refpair` | 119.22 x 137.345 | 16374 |
+| `ptat` | 113.22 x 82.775 | 9372 |
 
-The outline of the layout build includes a 1 um margin around the drawn shapes, so it is a little larger than the bounding box that `signoff` measures.
+The areas are the figures `doublet.area_um2`, `refpair.area_um2` and `ptat.area_um2` of the run of this page, and the doublet's box is its rows `width` and `height`. The boxes of `refpair` and `ptat` were read from the same GDS files with KLayout, and their products are those areas. Each box includes an n+ implant (nsdm) along the bottom edge, which reaches 0.125 um below the lower edge of the cell's other layers. The doublet's LEF abstract (`views/doublet.lef`) starts at that edge, so it is 120.42 x 138.82 um.
 
 ## Primitives
 
-The source is built from three primitives of the library, each signed off alone in `signoff/primitives.toml`.
+The source is built from three primitives of the library, each signed off alone in `signoff/primitives.toml`. The results below are from `signoff run signoff/primitives.toml` on the cells of commit c30ea0c.
 
 | primitive | test cell | row | result |
 |---|---|---|---|
