@@ -42,13 +42,79 @@ If you develop here, copy the locked specification files once with `make lock`, 
 
 The PTAT source in each top sets the tail reference, 10 uA per tail at tt and 27 C. Current into `itune` adds to it. `doc/ptat.md` describes the source and its figures.
 
-You can draw any cell alone with `python -m kritanh.layout CELL --out build/layout`. The `.mag`, GDS and, for `doublet`, the LEF land in that folder only when Magic has drawn the whole cell. A bad parameter stops the build with a message that names it.
+The doublet with its PTAT source is 120.42 x 138.945 um (16732 um2) in the rows `width` and `height` of `signoff run signoff/doublet.toml` at commit c30ea0c, which measure the bounding box of the GDS. Its LEF abstract (`views/doublet.lef`) is 120.42 x 138.82 um, because it leaves out the n+ implant that reaches 0.125 um below the cell's lower edge.
+
+You can draw any cell alone with `python -m kritanh.layout CELL --out build/layout`. For each cell the folder receives the `.mag` with the `.mag` of every device cell that the kit's generators drew for it, so that the cell opens in Magic by itself, the GDS, a SPICE netlist of the cell for LVS (`CELL.spice`, every device but the shorted dummies) and, for `doublet`, the LEF. They land there only when Magic has drawn the whole cell, and a failed build writes nothing, not even the device cache `devices.json`. The size the command prints is the bounding box of the GDS, which is what `signoff` measures. An unknown cell name lists the known cells and primitives.
+
+## Your own primitives
+
+You can draw a single primitive with your own parameters by naming it first, for example:
+
+```
+python -m kritanh.layout pair --ratio 7:2 --unit 40/0.5 --out build/user
+python -m kritanh.layout doublet-core --ratio 6:3 --model nfet_01v8_lvt --unit 10/1 --out build/user
+python -m kritanh.layout mirror --ratios 1,3 --unit 6/8 --out build/user
+```
+
+The primitives are `pair`, `doublet-core`, `mirror`, `cascode-mirror`, `cascode-mirror-p`, `resistors` and `pnp-array`, and `python -m kritanh.layout PRIMITIVE --help` lists the options of each, with the net names you can give its terminals. The products are those of a named cell. Each of the examples above, and a pfet cascode mirror, a three-segment resistor chain and a pnp array drawn the same way, matched its own netlist in `signoff extract` and passed Magic's and KLayout's DRC in `signoff run --only drc` at commit a44c6c5.
+
+Every net name is checked before anything is drawn. A name must be a plain identifier, a primitive refuses one net given to two of its terminals, and a cell refuses a port that no device or ring reaches, a guard ring on a net that is not a port and a net that is no port and reaches only one kind of terminal (only the drains of like fingers, say) or only shorted dummies. The error names the parameter and the net, and suggests the nearest port, for example `RatioedPair drains[1]: net 'outnn' is no port and reaches only the drain of 4 like finger(s), so it floats; did you mean 'outn'?`.
+
+### Ratios you can build
+
+You can build a ratioed pair at every ratio m:n except 1:1, and a doublet at every wide:narrow ratio in which both numbers are at least 2. A device's centroid falls on the centre slot only if its slot positions add up to zero, so a device of one unit must stand on the centre slot itself. The two devices of a 1:1 pair would both need that slot, and so would the one-unit devices of pair A and pair B in a doublet with a 1 in its ratio. A refused ratio stops the build with the reason and the nearest ratios that can be built (doublet 1:5 names 2:5). Every ratio with m and n from 1 to 16 is covered by `tests/test_centroid.py`.
+
+Most ratios fill the row with units alone. A pair of one unit against an odd count (1:3, 15:1) takes three dummy slots, because its single unit needs a row of odd length and the other device balances about it only with three slots left empty. A doublet whose slot magnitudes on one side add up to an odd number (15:8) keeps one mirrored pair of dummy slots. A two-unit device always stands on one mirrored pair of slots, so in a doublet with a 2 in its ratio pair B is the mirror image of pair A only in its larger devices.
+
+| primitive | ratio | unit slots (with dummies) | dummies | tap columns |
+|---|---|---|---|---|
+| pair | 2:2 | 4 | 0 | 1 |
+| pair | 1:3 | 7 | 3 | 0 |
+| pair | 15:4 | 19 | 0 | 2 |
+| pair | 15:1 | 19 | 3 | 2 |
+| pair | 16:16 | 32 | 0 | 3 |
+| pair | 19:19 | 38 | 0 | 3 |
+| doublet | 2:2 | 8 | 0 | 1 |
+| doublet | 4:2 | 12 | 0 | 1 |
+| doublet | 16:2 | 36 | 0 | 3 |
+| doublet | 15:4 | 38 | 0 | 3 |
+| doublet | 15:8 | 48 | 2 | 5 |
+
+The end dummies that each primitive adds (`--dummies`, one at each end by default) come on top of these.
+
+## The doublet in use
+
+The doublet takes a differential voltage on `inp` and `inn` and sinks a differential current from `outp` and `outn`. Both outputs also sink the two tail currents, so the load must supply them and hold the output common mode. Leave `itune` open for the nominal tail, which the PTAT source sets to 10 uA per tail at tt and 27 C.
+
+The figures below are those of the extracted cell at each corner's supply, with the inputs at a 1.2 V common mode and the outputs at 1.2 V. As in the dc, sig, noise and bias testbenches, `itune` carries the make-up current for the resistor's missing temperature coefficient (`benches/tc_makeup.sch`). Gm and the tail current come from the dc testbench of `signoff run signoff/doublet.toml` at commit c30ea0c. The ranges and the current into `vdd` come from `signoff sim signoff/doublet.toml ranges` on the cells of that commit.
+
+| corner | Gm (uS) | tails (uA) | into `vdd` (uA) | supply current (uA) | input common mode, Gm within 1% (V) | input common mode, tails within 1% (V) | output compliance (V) |
+|---|---|---|---|---|---|---|---|
+| tt | 178.2 | 20.13 | 12.43 | 32.6 | 1.080 to 1.337 | 0.923 to 1.80 | 0.675 to 1.80 |
+| ss_hot | 202.0 | 29.97 | 14.35 | 44.3 | 1.094 to 1.331 | 1.017 to 1.62 | 0.736 to 1.62 |
+| ss_cold | 93.9 | 8.27 | 6.39 | 14.7 | 1.085 to 1.326 | 0.909 to 1.567 | 0.629 to 1.62 |
+| ff_cold | 181.9 | 16.50 | 11.74 | 28.2 | 1.069 to 1.352 | 0.908 to 1.680 | 0.662 to 1.98 |
+| ss_hot_low | 255.5 | 38.21 | 19.01 | 57.2 | 1.110 to 1.319 | 1.074 to 1.62 | 0.730 to 1.62 |
+
+Gm is the slope of the differential output current at zero input. The tails are the sum of the currents into `outp` and `outn`, and the supply current adds the PTAT source's own current into `vdd` to them. The ranges are defined as follows, and none reaches past the supply.
+
+| figure | held at | holds while |
+|---|---|---|
+| input common mode, Gm within 1% | outputs at 1.2 V | Gm from a plus and minus 1 mV input is within 1% of its value at 1.2 V, and the tails are within 1% of theirs |
+| input common mode, tails within 1% | outputs at 1.2 V | the tails are within 1% of their value at 1.2 V |
+| output compliance | both outputs swept together, 10 mV differential input at a 1.2 V common mode | the differential output current and the tails are each within 1% of their values at 1.2 V |
+
+Gm moves with the input common mode by about 0.8% per 100 mV at tt. Most of that is the body effect, because the pairs' sources follow the common mode and the slope factor of their devices falls as the sources rise. The rest is the tails' current, which rises with their drain voltage. A 1% band therefore spans only about 0.13 V either side of 1.2 V, while the tails hold their current from about 0.92 V up. At `ss_cold` the tails' current rises by 1% at 1.57 V, below the supply. The lower end of the output compliance is where the pair devices leave saturation, about 56 mV above the pairs' source node (0.620 V at tt), and every upper end is the supply.
+
+At tt and 27 C the make-up current is 0.5% of the tail. At the other corners it stands in for current that the PTAT source of the silicon would carry, and the testbench supplies it outside `vdd`. The source's own current into `vdd` will therefore differ from the table in the ratio of the tails with the make-up current to the startup testbench's tails without it: 1.30 at `ss_hot`, 0.80 at `ss_cold`, 0.87 at `ff_cold` and 1.25 at `ss_hot_low`.
+
+The figures were checked at one point each. Gm at tt agrees with 4A/(1+A)^2 x I/(n UT), which the model check of `doc/characterisation.md` gives as 17.706 uS per uA of tail, 178.2 uS for the 10.07 uA tail. The supply current at tt agrees with the startup testbench, which runs the source without the make-up current (12.43 uA into `vdd` and 10.02 uA per tail, 32.5 uA). `tests/test_ranges_hand.py` predicts the Gm band at tt from one kit unit finger and one 6/8 um tail at the same currents, 1.082 to 1.335 V. The output compliance has no check by hand.
 
 ## Layout
 
 Each unit finger is one nf=1 device from the kit's generator. Rows of fingers are routed on metal2 tracks below the row (sources and drains) and above it (gates), and the tracks are joined by metal3 spines to the right of the cell, where the ports are labelled. A p+ guard ring of tap, licon, li1, mcon and metal1 closes around each group of rows. A group of pfets sits in one nwell inside an n+ ring on its supply.
 
-Units are ordered so that the centroid of every device falls on the middle slot of its row. The doublet's pair B is the mirror image of pair A. Where the slot positions on one side of the doublet's row add up to an odd number, no order puts every centroid on the middle slot, so one pair of slots near the row ends is left to dummies (15:8 takes two). Substrate tap columns stand in the middle slot of an even row and every ten slots, so no diffusion is farther than about 10 um from a tap.
+Units are ordered so that the centroid of every device falls on the middle slot of its row. In the 15:4 doublet pair B is the mirror image of pair A. Where the slot positions on one side of the doublet's row add up to an odd number, no order puts every centroid on the middle slot, so one pair of slots near the row ends is left to dummies (15:8 takes two). Substrate tap columns stand in the middle slot of an even row and every ten slots, so no diffusion is farther than about 10 um from a tap.
 
 Each tail is one long 6/8 um device that mirrors a diode of the same size on the `itune` node, with a dummy at each end. The tails have no cascode, because a cascode's own saturation voltage does not fit under the pair sources at twice the hot tail current. `doc/characterisation.md` gives the reasoning and the figures. The cascoded mirrors (`mirror_n`, `mirror_p`) stay primitives of the library with their own test cells.
 
@@ -66,7 +132,9 @@ Each top is three groups stacked from the bottom. The first holds the pnp array,
 | `benches/bias.sch` | Gm per tail current of the doublet over 0.5 to 2 times the nominal tail, each point set by bisecting `itune` |
 | `benches/startup.sch` | start-up of both tops after a 10 us supply ramp, timed to the last moment a tail is under 90% of its final mean |
 
-ngspice drops the temperature coefficient of res_xhigh_po, so the dc, sig, noise and bias testbenches add the difference that the card's tc1 and tc2 make to `itune` (`benches/tc_makeup.sch`). The startup testbench runs the sources alone.
+`benches/ranges.sch` measures the doublet's input common-mode range, output compliance and current into `vdd` (its post is `kritanh/analysis/ranges.py`). No row of the specification reads it, so `signoff run` leaves it out, and you run it with `signoff sim signoff/doublet.toml ranges` once `make build/benches/ranges.spice` has netlisted it.
+
+ngspice drops the temperature coefficient of res_xhigh_po, so the dc, sig, noise, bias and ranges testbenches add the difference that the card's tc1 and tc2 make to `itune` (`benches/tc_makeup.sch`). The startup testbench runs the sources alone.
 
 `signoff run signoff/primitives.toml` runs three more: `benches/tb_mirror_n.sch` and `benches/tb_mirror_p.sch` for the ratio error of the two cascoded mirrors, and `benches/tb_pnp.sch` for the delta-VBE of the pnp array against two kit devices at 8:1.
 
@@ -74,16 +142,17 @@ After the sign-off runs, `make test` runs `python -m kritanh.analysis.model_chec
 
 ## Planted faults
 
-`signoff run signoff/doublet.toml` plants four faults, each a patch in `tests/faults/` that it applies to a copy of the project, and requires the named item to fail on that copy while it passes on the project.
+`signoff run signoff/doublet.toml` plants five faults, each a patch in `tests/faults/` that it applies to a copy of the project, and requires the named item to fail on that copy while it passes on the project.
 
 | fault | what the patch does | caught by |
 |---|---|---|
 | `ratio_15_8` | the narrow devices of both pairs take 8 units in place of 4, in the schematic and in the layout | row `gm_ratio` |
 | `ratio_mirrored` | pair B takes pair A's orientation, in the schematic and in the layout | row `offset_systematic` |
-| `open_finger` | one finger of pair A's wide device has its drain on a net of its own, in the layout only | LVS |
+| `open_finger` | the drain of one finger of pair A's wide device is not wired to its track, in the layout only | LVS |
+| `floating_drain` | one finger of pair A's wide device has its drain on a net of its own in the cell's plan | the layout builder's net check (`make layouts` stops with `so it floats`) |
 | `no_guard_ring` | the pair's guard ring is not drawn, in the layout only | `make check-rings` |
 
-A missing guard ring changes nothing that extraction sees, because the substrate is one net, so the project checks the rings itself. `python -m kritanh.checks.rings LAYOUT.gds[:CELL] ...` reads each GDS with KLayout's Python module and takes the pair's devices to be every poly-over-diffusion gate of the unit's size (40 by 0.5 um, or `--gate W L`). It passes a cell only when tap, licon, li1, mcon and metal1 each form a closed loop around all of them. The contact cuts may lie up to 0.45 um apart, edge to edge, which passes the joints where Magic's contact arrays meet at the ring's corners and fails one missing cut in a side. A failing cell prints the first layer that fails and where, for example `doublet: FAIL: the metal1 ring has a gap at (32.050, 61.642) um`. The check exits 1 when a ring fails and 2 when a layout can't be read or a cell is not in it.
+A missing guard ring changes nothing that extraction sees, because the substrate is one net, so the project checks the rings itself. `python -m kritanh.checks.rings LAYOUT.gds[:CELL] ...` reads each GDS with KLayout's Python module and takes the pair's devices to be every poly-over-diffusion gate of the unit's size (40 by 0.5 um, or `--gate W L`). It passes a cell only when tap, licon, li1, mcon and metal1 each form a closed loop around all of them. Two contact cuts join when their nearest edges lie at most 0.45 um apart in a straight line, so a diagonal joint counts at its true length. This passes the joints where Magic's contact arrays meet the cut in each corner of a ring, and it fails one missing cut in a side. A missing corner cut fails in `doublet`, but at `refpair`'s corners the licon cuts left lie 0.449 um apart and pass. That case is an expected failure in `tests/test_rings.py` and is listed in `signoff/pending` as `misses:rings_licon_corner_cut`. A failing cell prints the first layer that fails and where, for example `doublet: FAIL: the metal1 ring has a gap at (32.050, 61.642) um`. The check exits 1 when a ring fails and 2 when a layout can't be read or a cell is not in it.
 
 The mirrored ratio can't be caught by row 3. Its transfer is twice one ratioed pair's, whose odd part equals the correct doublet's, so HD3 and the fundamental do not move while HD2 and the offset do. `tests/test_fault_row3.py` still plants the fault and expects row 3 to fail at tt, ss_hot and ff_cold. It is marked as an expected failure, and the miss is listed in `signoff/pending` as `misses:ratio_mirrored_row3` with the HD3 it measured.
 
