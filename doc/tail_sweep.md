@@ -6,7 +6,7 @@ Each candidate is a hand-written schematic of the doublet and the reference pair
 reference is a current source of the value that the behavioural PTAT stand-in (`benches/ptat_model.sch`) gives
 at the corner, stepped open loop from 0.5 to 2 times that value. The noise excess is taken at 1 times.
 
-Run: `python -m kritanh.analysis.tail_sweep --out doc/tail_sweep.md --runs build/study/docs_tail_sweep --jobs 3` (`make tail-sweep`) at commit c30ea0c, with uncommitted changes to `kritanh/analysis/tail_sweep.py`, `signoff/doublet.toml`.
+Run: `python -m kritanh.analysis.tail_sweep --out doc/tail_sweep.md` (`make tail-sweep`) at commit d919320.
 
 | candidate | corner | reference at 1x | noise excess (dB) | Gm/I departure (%) | reached at 2x | tail vds at 2x (V) | tail vdsat at 2x (V) | reference node at 2x (V) |
 |---|---|---|---|---|---|---|---|---|
