@@ -107,24 +107,19 @@ def mirror_plan(args):
 def cascode_plan(args):
     ratios = whole_numbers(args.ratios, "--ratios")
     outputs = mirror_outputs(args, ratios)
-    bias = Resistor(args.bias_model, args.bias_length)
-    mirror = CascodeMirror(mos(args.unit, args.model), mos(args.cascode, args.model, "--cascode"), bias,
-                           ratios, input_net=args.input, outputs=outputs, vss=args.vss, dummies=args.dummies)
+    devices = (mos(args.unit, args.model), mos(args.cascode, args.model, "--cascode"),
+               Resistor(args.bias_model, args.bias_length), ratios)
+    nets = {"input_net": args.input, "outputs": outputs, "vss": args.vss, "dummies": args.dummies}
+    tag = "_".join(str(r) for r in ratios)
+
+    # the pfet mirror adds its supply and a second group for its bias resistor
+    if args.model.startswith("pfet"):
+        mirror = CascodeMirrorP(*devices, vdd=args.vdd, **nets)
+        ports = [args.input] + outputs + [args.vdd, args.vss]
+        return Plan(groups=mirror.groups(), ports=ports, ring_net=args.vss), f"cascode_mirror_p_{tag}"
+    mirror = CascodeMirror(*devices, **nets)
     ports = [args.input] + outputs + [args.vss]
-    tag = "_".join(str(r) for r in ratios)
     return Plan(groups=[mirror.group()], ports=ports, ring_net=args.vss), f"cascode_mirror_{tag}"
-
-
-def cascode_p_plan(args):
-    ratios = whole_numbers(args.ratios, "--ratios")
-    outputs = mirror_outputs(args, ratios)
-    bias = Resistor(args.bias_model, args.bias_length)
-    mirror = CascodeMirrorP(mos(args.unit, args.model), mos(args.cascode, args.model, "--cascode"), bias,
-                            ratios, input_net=args.input, outputs=outputs, vdd=args.vdd, vss=args.vss,
-                            dummies=args.dummies)
-    ports = [args.input] + outputs + [args.vdd, args.vss]
-    tag = "_".join(str(r) for r in ratios)
-    return Plan(groups=mirror.groups(), ports=ports, ring_net=args.vss), f"cascode_mirror_p_{tag}"
 
 
 def resistors_plan(args):
@@ -212,7 +207,7 @@ def primitive_parsers():
     common(parser)
 
     parser = new("cascode-mirror-p", "A pfet mirror with wide-swing cascodes in one n-well, "
-                 "its bias resistor in a p+ ring of its own.", cascode_p_plan)
+                 "its bias resistor in a p+ ring of its own.", cascode_plan)
     mirror_options(parser)
     mos_options(parser, "pfet_01v8", "20/2")
     parser.add_argument("--cascode", default="10/0.5", help="cascode W/L in um (default: 10/0.5)")
