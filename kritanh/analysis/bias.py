@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .runs import help_asked, pick_folder, print_figures
+from .runs import figure_lines, pick_folder, run_post
 
 USAGE = """usage: python -m kritanh.analysis.bias [RUN_FOLDER]
 
@@ -219,23 +219,14 @@ def analyse(sweep):
     return figures, lines
 
 
+def work(argv):
+    folder = pick_folder(argv, BiasPostError)
+    figures, lines = analyse(read_bias(folder / "bias.txt"))
+    return figure_lines(figures, FIGURES + LOG_FIGURES, lines)
+
+
 def main(argv=None):
-    if argv is None:
-        argv = sys.argv[1:]
-    if help_asked(argv, USAGE):
-        return 0
-    try:
-        folder = pick_folder(argv, BiasPostError)
-
-        sweep = read_bias(folder / "bias.txt")
-        figures, lines = analyse(sweep)
-    except BiasPostError as error:
-        print(f"bias: error: {error}", file=sys.stderr)
-        return 2
-
-    # print only once every figure is known
-    print_figures(figures, FIGURES + LOG_FIGURES, lines)
-    return 0
+    return run_post("bias", argv, USAGE, BiasPostError, work)
 
 
 if __name__ == "__main__":

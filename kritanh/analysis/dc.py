@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .runs import help_asked, print_figures, read_columns
+from .runs import figure_lines, read_columns, run_post
 
 USAGE = """usage: python -m kritanh.analysis.dc [DC_TXT]
 
@@ -236,32 +236,25 @@ def analyse(v, idbl, iref, sdbl, sref, start, source="sweep"):
     return figures
 
 
+def work(argv):
+    # pick the input
+    if len(argv) > 1:
+        raise DcPostError(f"expected at most one path, got {len(argv)}")
+    if argv:
+        path = Path(argv[0])
+    elif os.environ.get("SIGNOFF_DIR"):
+        path = Path(os.environ["SIGNOFF_DIR"]) / "dc.txt"
+    else:
+        raise DcPostError("no path given and SIGNOFF_DIR is not set")
+
+    v, idbl, iref, sdbl, sref = read_sweep(path)
+    start = read_start(path.parent / START_NAME)
+    figures = analyse(v, idbl, iref, sdbl, sref, start, source=str(path))
+    return figure_lines(figures, FIGURES + LOG_FIGURES)
+
+
 def main(argv=None):
-    if argv is None:
-        argv = sys.argv[1:]
-    if help_asked(argv, USAGE):
-        return 0
-    try:
-        # pick the input
-        if len(argv) > 1:
-            raise DcPostError(f"expected at most one path, got {len(argv)}")
-        if argv:
-            path = Path(argv[0])
-        elif os.environ.get("SIGNOFF_DIR"):
-            path = Path(os.environ["SIGNOFF_DIR"]) / "dc.txt"
-        else:
-            raise DcPostError("no path given and SIGNOFF_DIR is not set")
-
-        v, idbl, iref, sdbl, sref = read_sweep(path)
-        start = read_start(path.parent / START_NAME)
-        figures = analyse(v, idbl, iref, sdbl, sref, start, source=str(path))
-    except DcPostError as error:
-        print(f"dc: error: {error}", file=sys.stderr)
-        return 2
-
-    # print only once every figure is known
-    print_figures(figures, FIGURES + LOG_FIGURES)
-    return 0
+    return run_post("dc", argv, USAGE, DcPostError, work)
 
 
 if __name__ == "__main__":

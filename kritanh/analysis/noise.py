@@ -7,7 +7,7 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .runs import help_asked, pick_folder, print_figures
+from .runs import figure_lines, pick_folder, run_post
 
 USAGE = """usage: python -m kritanh.analysis.noise [RUN_FOLDER]
 
@@ -368,24 +368,16 @@ def analyse(folder):
     return figures, lines
 
 
+def work(argv):
+    folder = pick_folder(argv, NoisePostError)
+    if not folder.is_dir():
+        raise NoisePostError(f"{folder}: folder not found")
+    figures, lines = analyse(folder)
+    return figure_lines(figures, FIGURES + LOG_FIGURES, lines)
+
+
 def main(argv=None):
-    if argv is None:
-        argv = sys.argv[1:]
-    if help_asked(argv, USAGE):
-        return 0
-    try:
-        folder = pick_folder(argv, NoisePostError)
-        if not folder.is_dir():
-            raise NoisePostError(f"{folder}: folder not found")
-
-        figures, lines = analyse(folder)
-    except NoisePostError as error:
-        print(f"noise: error: {error}", file=sys.stderr)
-        return 2
-
-    # print only once every figure is known
-    print_figures(figures, FIGURES + LOG_FIGURES, lines)
-    return 0
+    return run_post("noise", argv, USAGE, NoisePostError, work)
 
 
 if __name__ == "__main__":

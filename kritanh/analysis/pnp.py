@@ -4,7 +4,7 @@ import math
 import sys
 from pathlib import Path
 
-from .runs import help_asked, pick_folder, print_figures
+from .runs import figure_lines, pick_folder, run_post
 
 USAGE = """usage: python -m kritanh.analysis.pnp [PNP_TXT]
 
@@ -84,25 +84,17 @@ def analyse(point, source="point"):
     return {name: float(value) for name, value in figures.items()}
 
 
+def work(argv):
+    # pick the input, a file named on the command line or pnp.txt in the run folder
+    path = pick_folder(argv, PnpPostError, what="path")
+    if not argv:
+        path = path / "pnp.txt"
+    figures = analyse(read_point(path), source=str(path))
+    return figure_lines(figures, FIGURES + LOG_FIGURES)
+
+
 def main(argv=None):
-    if argv is None:
-        argv = sys.argv[1:]
-    if help_asked(argv, USAGE):
-        return 0
-    try:
-        # pick the input, a file named on the command line or pnp.txt in the run folder
-        path = pick_folder(argv, PnpPostError, what="path")
-        if not argv:
-            path = path / "pnp.txt"
-
-        figures = analyse(read_point(path), source=str(path))
-    except PnpPostError as error:
-        print(f"pnp: error: {error}", file=sys.stderr)
-        return 2
-
-    # print only once every figure is known
-    print_figures(figures, FIGURES + LOG_FIGURES)
-    return 0
+    return run_post("pnp", argv, USAGE, PnpPostError, work)
 
 
 if __name__ == "__main__":

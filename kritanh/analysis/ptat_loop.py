@@ -1,7 +1,6 @@
 # Equilibria of the PTAT loop
 
 import argparse
-import math
 import os
 import re
 import shutil

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .runs import help_asked, pick_folder, print_figures, read_columns
+from .runs import figure_lines, pick_folder, read_columns, run_post
 
 USAGE = """usage: python -m kritanh.analysis.ranges [RUN_FOLDER]
 
@@ -206,27 +206,20 @@ def analyse(negative, positive, output, started):
     return figures, limits
 
 
-def main(argv=None):
-    if argv is None:
-        argv = sys.argv[1:]
-    if help_asked(argv, USAGE):
-        return 0
-    try:
-        folder = pick_folder(argv, RangesPostError)
-        figures, limits = analyse(
-            read_sweep(folder / "cm_neg.txt"),
-            read_sweep(folder / "cm_pos.txt"),
-            read_sweep(folder / "out.txt"),
-            read_start(folder / "start.txt"),
-        )
-    except RangesPostError as error:
-        print(f"ranges: error: {error}", file=sys.stderr)
-        return 2
-
-    # print only once every figure is known
+def work(argv):
+    folder = pick_folder(argv, RangesPostError)
+    figures, limits = analyse(
+        read_sweep(folder / "cm_neg.txt"),
+        read_sweep(folder / "cm_pos.txt"),
+        read_sweep(folder / "out.txt"),
+        read_start(folder / "start.txt"),
+    )
     lines = [f"ranges: {name} set by {limit}" for name, limit in limits.items()]
-    print_figures(figures, FIGURES + LOG_FIGURES, lines)
-    return 0
+    return figure_lines(figures, FIGURES + LOG_FIGURES, lines)
+
+
+def main(argv=None):
+    return run_post("ranges", argv, USAGE, RangesPostError, work)
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 
 import math
 import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -28,12 +29,35 @@ def pick_folder(argv, error, what="folder"):
     return folder
 
 
+def figure_lines(figures, names, lines=()):
+    """Each named figure as name = value, then the log lines."""
+    return [f"{name} = {figures[name]:.6g}" for name in names] + list(lines)
+
+
 def print_figures(figures, names, lines=()):
     """Print each named figure as name = value, then the log lines."""
-    for name in names:
-        print(f"{name} = {figures[name]:.6g}")
+    for line in figure_lines(figures, names, lines):
+        print(line)
+
+
+def run_post(name, argv, usage, error, work):
+    """Run a post's work on its arguments and print its lines only once all are known.
+
+    work takes the arguments and returns the lines; error is the post's exception,
+    which is printed as name: error: ... with exit 2.
+    """
+    if argv is None:
+        argv = sys.argv[1:]
+    if help_asked(argv, usage):
+        return 0
+    try:
+        lines = work(argv)
+    except error as caught:
+        print(f"{name}: error: {caught}", file=sys.stderr)
+        return 2
     for line in lines:
         print(line)
+    return 0
 
 
 def read_columns(path, header, error, min_rows=1):

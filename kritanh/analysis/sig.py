@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .runs import help_asked, pick_folder
+from .runs import pick_folder, run_post
 
 USAGE = """usage: python -m kritanh.analysis.sig [RUN_FOLDER]
 
@@ -404,25 +404,15 @@ def run(folder):
     return analyse(*load(folder))
 
 
+def work(argv):
+    folder = pick_folder(argv, SigPostError)
+    if not folder.is_dir():
+        raise SigPostError(f"{folder}: folder not found")
+    return run(folder).lines()
+
+
 def main(argv=None):
-    if argv is None:
-        argv = sys.argv[1:]
-    if help_asked(argv, USAGE):
-        return 0
-    try:
-        folder = pick_folder(argv, SigPostError)
-        if not folder.is_dir():
-            raise SigPostError(f"{folder}: folder not found")
-
-        signature = run(folder)
-    except SigPostError as error:
-        print(f"sig: error: {error}", file=sys.stderr)
-        return 2
-
-    # print only once every figure is known
-    for line in signature.lines():
-        print(line)
-    return 0
+    return run_post("sig", argv, USAGE, SigPostError, work)
 
 
 if __name__ == "__main__":
