@@ -8,7 +8,7 @@ from .bipolar import PnpArray
 from .devices import Mos, Resistor
 from .magic import LayoutError, MagicError, MagicScript, build_cell
 from .netlist import netlist
-from .nets import check_name, check_plan
+from .nets import check_name
 from .passives import ResistorArray
 from .primitives import CascodeMirror, CascodeMirrorP, Doublet, RatioedPair, SimpleMirror
 from .rows import Finger, Group, Plan, Row, draw
@@ -179,9 +179,7 @@ def write_cell(plan, name, outdir, lef=False):
     cache included. Returns the width and height of the cell's GDS in um.
     """
     check_name("cell name", name)
-    check_plan(plan)
     outdir = Path(outdir)
-    text = netlist(plan, name)
     script = MagicScript(name)
     scratch = Path(tempfile.mkdtemp(prefix="kritanh-cache-"))
     try:
@@ -190,6 +188,7 @@ def write_cell(plan, name, outdir, lef=False):
         if (outdir / "devices.json").is_file():
             shutil.copy(outdir / "devices.json", cache)
         _, ports, _ = draw(plan, script, cache_path=cache)
+        text = netlist(plan, name)
         for index, net in enumerate(plan.ports, start=1):
             script.port(net, "metal3", ports[net], index)
         script.finish(write_lef=lef)

@@ -75,7 +75,7 @@ def check_plan(plan):
         for row in group.rows:
             if not row.fingers:
                 raise LayoutError(f"group {number} has a row with no fingers")
-            for net, parameter in getattr(row, "given", {}).items():
+            for net, parameter in row.given.items():
                 origin.setdefault(net, parameter)
             for finger in row.fingers:
                 for terminal, net in terminals(finger):
