@@ -6,8 +6,7 @@ PY := $(VENV)/bin/python
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
 CELLS := pair_15x4 pair_19x19 mirror_n mirror_p guard_p res_array pnp_1x8 gm_doublet gm_pair ptat doublet refpair
-BENCHES := dc sig noise bias startup ranges tb_mirror_n tb_mirror_p tb_pnp
-DOUBLET_BENCHES := dc sig noise bias startup
+BENCHES := dc sig noise bias startup ranges tb_mirror_n tb_mirror_p tb_pnp drift va
 
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
 SCHEMATICS := $(CELLS:%=build/xschem/%.spice)
@@ -16,11 +15,13 @@ LAYOUT_SOURCES := $(wildcard kritanh/layout/*.py)
 # A top netlist carries its blocks, so every schematic and symbol is a source of each
 CELL_SOURCES := $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all build layouts netlists decks characterise test unit check-rings signoff lock clean views tail-sweep headroom ptat-loop startup-mismatch ranges
+.PHONY: all build layouts netlists decks characterise doublet-run primitive-benches test unit check-rings signoff lock clean views tail-sweep headroom ptat-loop startup-mismatch ranges drift
 
+# The main job ends by writing the datasheet from the runs that characterise makes
 all: build characterise
+	$(MAKE) datasheet
 
-build: layouts netlists decks
+build: layouts netlists decks build/va/doublet.osdi
 
 # Python environment
 $(VENV)/stamp: pyproject.toml
@@ -54,14 +55,22 @@ build/benches/%.spice: benches/%.sch $(CELL_SOURCES) $(wildcard benches/*.sym be
 xschem-home:
 	@mkdir -p $(HOME)/.xschem
 
-# Characterisation on the extracted cells, every corner
-characterise: build
-	for bench in $(DOUBLET_BENCHES); do signoff sim signoff/doublet.toml $$bench || exit 1; done
+# Characterisation: the whole sign-off run of the doublet with the model check, the primitives' testbenches,
+# the long testbench forms, the drift with the resistor's coefficient and the Verilog-A comparison
+characterise: doublet-run primitive-benches long drift va-check
+
+DOUBLET_RUN = signoff run signoff/doublet.toml; d=$$?; \
+	printf 'command = signoff run signoff/doublet.toml\ncommit = %s\n' "$$(git describe --always --dirty --abbrev=7 2>/dev/null || echo unknown)" > build/signoff/doublet/run.txt
+
+doublet-run: build
+	$(DOUBLET_RUN); test $$d -eq 0
+	$(PY) -m kritanh.analysis.model_check build/signoff/doublet/spec
+
+primitive-benches: build
 	for bench in mirror_n mirror_p pnp; do signoff sim signoff/primitives.toml $$bench || exit 1; done
-	$(PY) -m kritanh.analysis.model_check $(DOUBLET_BENCHES:%=build/signoff/doublet.sim.%/spec)
 
 # Tests and sign-off
-test: unit check-rings signoff
+test: unit check-rings signoff va-check
 
 unit: $(VENV)/stamp
 	$(PY) -m pytest -q
@@ -72,7 +81,7 @@ check-rings: $(LAYOUTS)
 
 signoff: build
 	signoff run signoff/primitives.toml; p=$$?; \
-	signoff run signoff/doublet.toml; d=$$?; \
+	$(DOUBLET_RUN); \
 	$(PY) -m kritanh.analysis.model_check build/signoff/doublet/spec; m=$$?; \
 	test $$p -eq 0 -a $$d -eq 0 -a $$m -eq 0
 
@@ -107,3 +116,37 @@ startup-mismatch: build
 # Input common-mode range, output compliance and supply current of the extracted doublet at every corner
 ranges: build
 	signoff sim signoff/doublet.toml ranges --out build/study/ranges
+
+# Verilog-A view of the doublet, written to views/doublet.va from the last whole sign-off run
+.PHONY: veriloga va-check
+veriloga: $(VENV)/stamp
+	$(PY) -m kritanh.analysis.veriloga --run build/signoff/doublet --out views/doublet.va --commit "$$(git describe --always --dirty --abbrev=7)"
+
+# The view compiled for ngspice, which signoff/doublet.toml loads into every simulation
+build/va/doublet.osdi: views/doublet.va
+	@command -v openvaf >/dev/null || { echo "openvaf is not on PATH, so $< cannot be compiled"; exit 1; }
+	@mkdir -p build/va
+	openvaf $< -o $@.tmp
+	mv $@.tmp $@
+
+# The view against the extracted doublet at tt, written to build/study/va/compare.csv
+va-check: build build/va/doublet.osdi $(VENV)/stamp
+	signoff sim signoff/doublet.toml va --corner tt -j 2 --out build/study/va
+	$(PY) -m kritanh.analysis.va_check --run build/study/va --commit "$$(git describe --always --dirty --abbrev=7)"
+
+# Long forms of the dc, sig and noise testbenches at every corner, read by the datasheet
+.PHONY: long datasheet
+LONG_RUN := signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4 --out build/study/long
+
+long: build
+	$(LONG_RUN)
+	printf 'command = %s\ncommit = %s\n' '$(LONG_RUN)' "$$(git describe --always --dirty --abbrev=7)" > build/study/long/run.txt
+
+# Datasheet from the sign-off run, the long testbenches and the drift and Verilog-A studies
+datasheet: $(VENV)/stamp
+	$(PY) -m kritanh.analysis.datasheet
+
+# Gm drift of the extracted doublet with the resistor's temperature coefficient, written to doc/drift.md
+drift: build $(VENV)/stamp
+	signoff sim signoff/doublet.toml drift --corner tt -j 2 --out build/study/drift_tc/signoff
+	$(PY) -m kritanh.analysis.drift_tc --signoff build/study/drift_tc/signoff --out build/study/drift_tc --report doc/drift.md --commit $$(git describe --always --dirty --abbrev=7)

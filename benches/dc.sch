@@ -103,7 +103,12 @@ set wr_vecnames
 * samples of 40 on states with gigavolts across a segment, and with
 * KLU an iterate overflowed inside the model in one sample (doc/ptat.md).
 option sparse
+* step 0.5 mV in the long form
+if const.long > 0.5
+dc Vid -0.3 0.3 0.0005
+else
 dc Vid -0.3 0.3 0.002
+end
 let idbl = i(Vdn) - i(Vdp)
 let iref = i(Vrn) - i(Vrp)
 let sdbl = -(i(Vdp) + i(Vdn))
@@ -129,3 +134,6 @@ let sdbl = -(i(Vdp) + i(Vdn))
 let sref = -(i(Vrp) + i(Vrn))
 wrdata start.txt sdbl sref
 .endc"}
+C {devices/code_shown.sym} 640 100 0 0 {name=long only_toplevel=false value="* long form for the datasheet, set with --at long=1
+.param long = 0
+.csparam long = \{long\}"}

@@ -87,4 +87,19 @@ noise v(sense_r) Vid lin 1 1meg 1meg 1
 setplot noise1
 wrdata noise_ref.txt all
 destroy all
+
+* density of each cell from 1 kHz to 100 MHz in the long form
+if const.long > 0.5
+noise v(sense_d) Vid dec 20 1k 100meg
+setplot noise1
+wrdata density_dbl.txt inoise_spectrum onoise_spectrum
+destroy all
+noise v(sense_r) Vid dec 20 1k 100meg
+setplot noise1
+wrdata density_ref.txt inoise_spectrum onoise_spectrum
+destroy all
+end
 .endc"}
+C {devices/code_shown.sym} 900 0 0 0 {name=long only_toplevel=false value="* long form for the datasheet, set with --at long=1
+.param long = 0
+.csparam long = \{long\}"}

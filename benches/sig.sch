@@ -101,6 +101,26 @@ if const.mismatch > 0.5
 echo mismatch = 1 >> sig.txt
 echo count = 1 >> sig.txt
 else
+if const.long > 0.5
+* 1 dB steps from -39 to -10 dBV in the long form
+set index = 2
+foreach amplitude 0.0112202 0.0125893 0.0141254 0.0158489 0.0177828 0.0199526 0.0223872 0.0251189 0.0281838 0.0316228 0.0354813 0.0398107 0.0446684 0.0501187 0.0562341 0.0630957 0.0707946 0.0794328 0.0891251 0.1 0.112202 0.125893 0.141254 0.158489 0.177828 0.199526 0.223872 0.251189 0.281838 0.316228
+alter @Vid[sin] = [ 0 $amplitude 100k ]
+tran 5.859375e-08 5e-05 2e-05 5.859375e-08
+let vid = v(inp) - v(inn)
+let idbl = i(Vdn) - i(Vdp)
+let iref = i(Vrn) - i(Vrp)
+let ilin = i(Vlin)
+linearize vid idbl iref ilin
+wrdata sig_\{$index\}.txt vid idbl iref ilin
+destroy all
+let next = $index + 1
+set index = $&next
+end
+echo mismatch = 0 >> sig.txt
+echo count = 31 >> sig.txt
+echo long = 1 >> sig.txt
+else
 alter @Vid[sin] = [ 0 0.0375837 100k ]
 tran 5.859375e-08 5e-05 2e-05 5.859375e-08
 let vid = v(inp) - v(inn)
@@ -167,4 +187,8 @@ destroy all
 echo mismatch = 0 >> sig.txt
 echo count = 8 >> sig.txt
 end
+end
 .endc"}
+C {devices/code_shown.sym} 1000 0 0 0 {name=long only_toplevel=false value="* long form for the datasheet, set with --at long=1
+.param long = 0
+.csparam long = \{long\}"}

@@ -20,11 +20,14 @@ AC_FILE = "sig_ac.txt"
 AC_HEADER = ["frequency", "gdbl", "gdbl", "gref", "gref"]
 RECORD_HEADER = ["time", "vid", "idbl", "iref", "ilin"]
 SETTING_KEYS = ["frequency", "periods", "points", "settle", "mismatch", "count"]
-INTEGER_KEYS = ["periods", "points", "mismatch", "count"]
+INTEGER_KEYS = ["periods", "points", "mismatch", "count", "long"]
+# The long form of the deck (--at long=1) writes long = 1, the short form leaves it out
+OPTIONAL_KEYS = {"long": 0}
 
 MIN_POINTS = 64
 MIN_COUNT = 3
 MAX_COUNT = 9
+LONG_MAX_COUNT = 40
 HIGHEST_HARMONIC = 5
 STEP_TOLERANCE = 1e-3
 FREQUENCY_TOLERANCE = 1e-6
@@ -51,6 +54,7 @@ class Settings:
     settle: float
     mismatch: bool
     count: int
+    long: bool = False
 
 
 @dataclass(frozen=True)
@@ -108,7 +112,7 @@ def read_settings(path):
         key, text = key.strip(), text.strip()
         if not equals or not key or not text:
             raise SigPostError(f"{path}: line {number} is not of the form key = value ({line.strip()})")
-        if key not in SETTING_KEYS:
+        if key not in SETTING_KEYS and key not in OPTIONAL_KEYS:
             raise SigPostError(f"{path}: line {number} has the unknown key {key}")
         if key in values:
             raise SigPostError(f"{path}: line {number} repeats the key {key}")
@@ -125,8 +129,11 @@ def read_settings(path):
     if missing:
         raise SigPostError(f"{path}: missing key {', '.join(missing)}")
 
-    if values["mismatch"] not in (0, 1):
-        raise SigPostError(f"{path}: mismatch must be 0 or 1, got {values['mismatch']:g}")
+    for key, default in OPTIONAL_KEYS.items():
+        values.setdefault(key, default)
+    for key in ("mismatch", "long"):
+        if values[key] not in (0, 1):
+            raise SigPostError(f"{path}: {key} must be 0 or 1, got {values[key]:g}")
     settings = Settings(
         frequency=values["frequency"],
         periods=int(values["periods"]),
@@ -134,6 +141,7 @@ def read_settings(path):
         settle=values["settle"],
         mismatch=values["mismatch"] == 1,
         count=int(values["count"]),
+        long=values["long"] == 1,
     )
     check_settings(settings, path)
     return settings
@@ -165,9 +173,13 @@ def check_settings(settings, source):
     # check the record count
     if settings.mismatch and settings.count != 1:
         raise SigPostError(f"{source}: a mismatch run needs count 1, got {settings.count}")
-    if not settings.mismatch and not MIN_COUNT <= settings.count <= MAX_COUNT:
+    if settings.mismatch and settings.long:
+        raise SigPostError(f"{source}: a mismatch run has no long form")
+    most = LONG_MAX_COUNT if settings.long else MAX_COUNT
+    if not settings.mismatch and not MIN_COUNT <= settings.count <= most:
         raise SigPostError(
-            f"{source}: count {settings.count} is outside {MIN_COUNT} to {MAX_COUNT}"
+            f"{source}: count {settings.count} is outside {MIN_COUNT} to {most}"
+            + (" of the long form" if settings.long else "")
         )
 
 

@@ -1,0 +1,6 @@
+* run at ss, 1.62 V, -40 C, res high, cap high
+Vdd vdd 0 {vdd}
+Vcm cm 0 1.2
+Vid vid 0 0
+Vdp outp_d 0 1.2
+Vdn outn_d 0 1.2

@@ -8,20 +8,31 @@ The layouts are drawn by Magic's own sky130 device generators (`magic::gencell`)
 
 | command | what it does |
 |---|---|
-| `make` | sets up the Python environment, draws every layout, netlists every schematic and testbench, and characterises the extracted cells at every corner |
-| `make test` | runs the unit tests, then `signoff run` on both configurations and the model check |
+| `make` | sets up the Python environment, draws every layout, netlists every schematic and testbench, compiles the Verilog-A view, characterises the extracted cells at every corner, and ends by writing the datasheet, `doc/datasheet.md` |
+| `make test` | runs the unit tests, then `signoff run` on both configurations, the model check and the Verilog-A comparison |
 
 `make tail-sweep` runs the tail and unit sizing sweep on hand-written schematics and rewrites `doc/tail_sweep.md`. `make headroom` runs the PTAT source outside `signoff` with a resistor that carries its temperature coefficient and over the supply range, and rewrites `doc/headroom.md`.
 
 `make ptat-loop` finds every equilibrium of the PTAT loop, alone and inside both extracted tops at every corner and in 40 mismatch samples, and rewrites `doc/ptat_loop.md` (about 20 minutes on 8 cores). `make startup-mismatch` runs the startup testbench on 40 mismatch samples at tt.
 
+The characterisation that `make` runs is the whole `signoff run signoff/doublet.toml` with the model check, the testbenches of the mirrors and the pnp array, and four more runs, each of which you can start alone:
+
+| command | what it does | time |
+|---|---|---|
+| `make long` | runs the long forms of the dc, sig and noise testbenches at every corner into `build/study/long`: 0.5 mV steps, 31 amplitudes 1 dB apart from 10 mV, and the noise density from 1 kHz to 100 MHz | about 2.5 minutes on 4 cores |
+| `make drift` | runs the drift testbench at tt, then again with every res_xhigh_po segment of the PTAT source replaced by a plain resistor that carries the card's tc1 and tc2, and rewrites `doc/drift.md` | a few seconds |
+| `make va-check` | runs the va testbench at tt and compares the Verilog-A view with the extracted doublet, writing `build/study/va/compare.csv` | under a minute |
+| `make datasheet` | writes `doc/datasheet.md` and its plots in `doc/datasheet/` from the runs above, and stops with the name of the run or file it lacks | seconds |
+
+`make veriloga` rewrites `views/doublet.va` from the last whole `signoff run signoff/doublet.toml` and an .ac run of that run's extracted doublet. It refuses a run that was not whole, or whose built files changed since.
+
 `make check-rings` runs the project's guard-ring check on the built `doublet` and `refpair` layouts, and `make test` runs it after the unit tests and before the sign-off runs.
 
-`make test` fails when the unit tests, the guard-ring check, either sign-off run or the model check fails. A run that ends in `SIGNOFF OPEN` has failed only on the items listed in `signoff/pending`, and CI prints that list. Only a last line of `SIGNOFF PASS` is signed off.
+`make test` fails when the unit tests, the guard-ring check, either sign-off run, the model check or the Verilog-A comparison fails. A run that ends in `SIGNOFF OPEN` has failed only on the items listed in `signoff/pending`, and CI prints that list. Only a last line of `SIGNOFF PASS` is signed off.
 
 ## What you need
 
-The project needs these tools on your PATH, as they are on the project's machines: `magic`, `netgen`, `xschem`, `ngspice`, `klayout` and `signoff`, the sign-off command that judges every layout and specification row. `PDK_ROOT` must hold `sky130A`. Python 3.11 or newer builds the environment in `.venv` from `pyproject.toml` (numpy, scipy, klayout and pytest).
+The project needs these tools on your PATH, as they are on the project's machines: `magic`, `netgen`, `xschem`, `ngspice`, `klayout`, `openvaf` (OpenVAF-reloaded, which compiles the Verilog-A view for ngspice) and `signoff`, the sign-off command that judges every layout and specification row. `PDK_ROOT` must hold `sky130A`. Python 3.11 or newer builds the environment in `.venv` from `pyproject.toml` (numpy, scipy, klayout, matplotlib and pytest).
 
 If you develop here, copy the locked specification files once with `make lock`, and never edit the copies under `signoff/`.
 
@@ -122,7 +133,7 @@ Each top is three groups stacked from the bottom. The first holds the pnp array,
 
 ## Testbenches
 
-`signoff run signoff/doublet.toml` runs five testbenches on the extracted cells at the four corners of the specification and at `ss_hot_low` (ss, 1.62 V, 125 C, low passives), a corner of the project's own where the tails have the least headroom.
+`signoff run signoff/doublet.toml` runs five testbenches on the extracted cells at the four corners of the specification and at `ss_hot_low` (ss, 1.62 V, 125 C, low passives), a corner of the project's own where the tails have the least headroom, and a sixth, the drift testbench, at tt only.
 
 | testbench | measures |
 |---|---|
@@ -131,12 +142,17 @@ Each top is three groups stacked from the bottom. The first holds the pnp array,
 | `benches/noise.sch` | input noise of both cells at 1 MHz, with every device's share in the log |
 | `benches/bias.sch` | Gm per tail current of the doublet over 0.5 to 2 times the nominal tail, each point set by bisecting `itune` |
 | `benches/startup.sch` | start-up of both tops after a 10 us supply ramp, timed to the last moment a tail is under 90% of its final mean |
+| `benches/drift.sch` | Gm and tails of the doublet at -40, 0, 27, 85 and 125 C (`option temp` in the control block), each held to the state a 10 us supply ramp starts into at that temperature, with no current into `itune` |
 
 `benches/ranges.sch` measures the doublet's input common-mode range, output compliance and current into `vdd` (its post is `kritanh/analysis/ranges.py`). No row of the specification reads it, so `signoff run` leaves it out, and you run it with `signoff sim signoff/doublet.toml ranges` once `make build/benches/ranges.spice` has netlisted it.
 
-ngspice drops the temperature coefficient of res_xhigh_po, so the dc, sig, noise, bias and ranges testbenches add the difference that the card's tc1 and tc2 make to `itune` (`benches/tc_makeup.sch`). The startup testbench runs the sources alone.
+ngspice drops the temperature coefficient of res_xhigh_po, so the dc, sig, noise, bias and ranges testbenches add the difference that the card's tc1 and tc2 make to `itune` (`benches/tc_makeup.sch`). The startup testbench runs the sources alone, and so does the drift testbench, whose figure with the coefficient comes from `make drift`.
 
 `signoff run signoff/primitives.toml` runs three more: `benches/tb_mirror_n.sch` and `benches/tb_mirror_p.sch` for the ratio error of the two cascoded mirrors, and `benches/tb_pnp.sch` for the delta-VBE of the pnp array against two kit devices at 8:1.
+
+You choose the long form of the dc, sig and noise testbenches with `--at long=1 --samples 0`, as `make long` does. Each deck holds `.param long = 0` and reads it with `.csparam`, so the short form that CI runs is unchanged.
+
+`benches/va.sch` runs the Verilog-A view beside the extracted doublet at tt. No row reads it, so `signoff run` leaves it out, and `make va-check` runs it with `signoff sim`.
 
 After the sign-off runs, `make test` runs `python -m kritanh.analysis.model_check`, which compares the sum-of-tanh model (`kritanh/analysis/model.py`) with the extracted cells at tt and fails outside its tolerances. `doc/characterisation.md` holds the figures of the last whole run.
 
@@ -156,6 +172,17 @@ A missing guard ring changes nothing that extraction sees, because the substrate
 
 The mirrored ratio can't be caught by row 3. Its transfer is twice one ratioed pair's, whose odd part equals the correct doublet's, so HD3 and the fundamental do not move while HD2 and the offset do. `tests/test_fault_row3.py` still plants the fault and expects row 3 to fail at tt, ss_hot and ff_cold. It is marked as an expected failure, and the miss is listed in `signoff/pending` as `misses:ratio_mirrored_row3` with the HD3 it measured.
 
+## Views
+
+| view | what it is | kept as |
+|---|---|---|
+| symbol | the xschem symbol of the doublet | `xschem/doublet.sym` |
+| LEF | Magic's abstract of the layout, which `signoff run` holds equal to the rebuilt one | `views/doublet.lef` (`make views`) |
+| Verilog-A model | the sum of two tanh pairs, with the tail, slope factor, offset and input capacitance of the extracted doublet at tt | `views/doublet.va` (`make veriloga`), compiled to `build/va/doublet.osdi` by `make build` |
+| datasheet | the cell, its pins and conditions, every row of the specification at every corner with its margin, the plots, the drift, the Verilog-A comparison and a picture of the layout | `doc/datasheet.md` and `doc/datasheet/` (`make datasheet`, the last step of `make`) |
+
+The Verilog-A model has the doublet's ports in the same order (`vdd vss inp inn outp outn itune`), so you can put it where the cell stands in a testbench: load `build/va/doublet.osdi` into ngspice (`osdi build/va/doublet.osdi` in `.spiceinit`) and instantiate the module `doublet_va` through a `.model` of that type. Its header says what it leaves out, chiefly the output conductance, the PTAT source's temperature behaviour and the slope factor's change with current, which sets the cell's HD3 near 10 mV. `make va-check` compares it with the extracted doublet at tt: Gm(0) and the 1-dB compression amplitude within 5%, HD3 at 50 mV within 3 dB, and the input capacitance within 5%. The datasheet gives the figures of the last comparison.
+
 ## Repository
 
 | folder | holds |
@@ -166,6 +193,6 @@ The mirrored ratio can't be caught by row 3. Its transfer is twice one ratioed p
 | `xschem` | cell schematics and symbols, and the project's `xschemrc` |
 | `benches` | xschem testbenches |
 | `signoff` | sign-off configurations, the locked specification copies and the pending list |
-| `views` | hand-over views (`doublet.lef`, rebuilt from the layout by `make views`) |
-| `doc` | the characterisation report, the PTAT source, the headroom run, the PTAT loop study, the tail sweep and the design review table |
+| `views` | hand-over views: `doublet.lef`, rebuilt from the layout by `make views`, and the generated Verilog-A model `doublet.va` |
+| `doc` | the generated datasheet and its plots, the characterisation report, the PTAT source, the drift run, the headroom run, the PTAT loop study, the tail sweep and the design review table |
 | `tests` | pytest cases, with their inputs in `tests/cases` and the planted faults in `tests/faults` |

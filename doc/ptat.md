@@ -102,6 +102,6 @@ The PTAT source does not use `CascodeMirrorP`, because a cascode does not fit in
 
 ## Not covered here
 
-The resistor's body noise is not simulated, because the kit's res_xhigh_po carries no noise model for its behavioural body. The PTAT source's own mismatch moves the tail current of each top by a sigma of 5.4% (doublet) and 4.7% (reference pair) in the dc testbench's 40 samples at tt, and Gm with it, while Gm per tail current stays within 0.5%. No row of the specification holds the absolute tail under mismatch. The drift testbench (Gm from -40 to 125 C) is not built yet.
+The resistor's body noise is not simulated, because the kit's res_xhigh_po carries no noise model for its behavioural body. The PTAT source's own mismatch moves the tail current of each top by a sigma of 5.4% (doublet) and 4.7% (reference pair) in the dc testbench's 40 samples at tt, and Gm with it, while Gm per tail current stays within 0.5%. No row of the specification holds the absolute tail under mismatch. Gm from -40 to 125 C is in `doc/drift.md`: with the card's coefficient on the resistor it spreads by 57.2% of its value at 27 C, against the 10% of the stretch row `gm_drift`.
 
 With the pnps in the tops, Magic's resistance extraction leaves the collector of some pnps on a node of its own, so `signoff/doublet.toml` keeps `parasitics = "c"` for every cell. The extracted netlists then carry no wire resistance, and `vos_mv` is zero to within 1e-7 mV, where the extraction with resistance gave 0.02 to 0.04 mV before the source was added (commit b481a43).
