@@ -56,8 +56,8 @@ xschem-home:
 	@mkdir -p $(HOME)/.xschem
 
 # Characterisation: the whole sign-off run of the doublet with the model check, the primitives' testbenches,
-# the long testbench forms, the drift with the resistor's coefficient and the Verilog-A comparison
-characterise: doublet-run primitive-benches long drift va-check
+# the long testbench forms, the Verilog-A comparison and, last because it rewrites doc/drift.md, the drift run
+characterise: doublet-run primitive-benches long va-check drift
 
 DOUBLET_RUN = signoff run signoff/doublet.toml; d=$$?; \
 	printf 'command = signoff run signoff/doublet.toml\ncommit = %s\n' "$$(git describe --always --dirty --abbrev=7 2>/dev/null || echo unknown)" > build/signoff/doublet/run.txt

@@ -491,6 +491,29 @@ def test_density_short_span(root, capsys):
     print("datasheet: a density that stops short of 100 MHz refused")
 
 
+
+# the noise caption's gain, onoise over inoise of the doublet at tt, read by hand from the case
+def test_noise_gain_in_caption(root):
+    rows = [line.split() for line in (root / LONG / "spec/noise/tt_long_1.0/density_dbl.txt").read_text().splitlines()[1:]]
+    at_1mhz = [float(row[2]) / float(row[1]) for row in rows if abs(float(row[0]) / 1e6 - 1) < 1e-6]
+    top = float(rows[-1][2]) / float(rows[-1][1])
+    assert len(at_1mhz) == 1
+    text = generated(root)
+    assert f"from {at_1mhz[0] * 1e6:.1f} uS at 1 MHz to {top * 1e6:.1f} uS at 100 MHz at tt" in text
+    assert top > at_1mhz[0]
+    print("datasheet: the noise caption gives the doublet's gain at 1 and 100 MHz")
+
+
+def test_garbled_noise_gain(root, capsys):
+    path = root / LONG / "spec/noise/tt_long_1.0/density_dbl.txt"
+    lines = path.read_text().splitlines(keepends=True)
+    fields = lines[-1].split()
+    lines[-1] = f" {fields[0]}  {fields[1]}  nan\n"
+    path.write_text("".join(lines))
+    refused(root, capsys, "density_dbl.txt")
+    print("datasheet: a garbled output density refused")
+
+
 # limits of the generator's own checks, just inside and just past
 @pytest.mark.parametrize("offset, fails", [(0.0099, False), (0.0101, True), (-0.0099, False), (-0.0101, True)])
 def test_spot_tolerance(root, capsys, offset, fails):

@@ -524,6 +524,14 @@ def read_density(path):
     return frequency, density
 
 
+def read_gain(path):
+    """Gain from the differential input to the sensed output, onoise over inoise, at each frequency."""
+    table = read_columns(path, DENSITY_HEADER, DatasheetError, min_rows=2)
+    if not np.all(table[:, 1] > 0):
+        raise DatasheetError(f"{path}: a density is not positive")
+    return table[:, 0], table[:, 2] / table[:, 1]
+
+
 def spot(frequency, density, path):
     index = np.flatnonzero(np.abs(frequency / SPOT_FREQUENCY - 1) <= FREQUENCY_TOLERANCE)
     if index.size != 1:
@@ -774,6 +782,7 @@ class Inputs:
     gm: dict
     signature: dict
     noise: dict
+    noise_gain: tuple
     drift_signoff: np.ndarray
     drift_study: np.ndarray
     va: Run
@@ -825,6 +834,10 @@ def gather(root):
         signature[corner] = read_long_sig(long, corner)
         noise[corner] = read_long_noise(long, corner, excess[corner])
         print(f"datasheet: long forms at {corner} read")
+    # the doublet's gain at 1 MHz and at the top of the density sweep at tt
+    gain_path = long_folder(long, "noise", "tt") / "density_dbl.txt"
+    frequency, gain = read_gain(gain_path)
+    noise_gain = (spot(frequency, gain, gain_path), float(frequency[-1]), float(gain[-1]))
     print(f"datasheet: long run {long.folder}, {long.cite()}")
 
     # drift and the Verilog-A comparison
@@ -839,7 +852,7 @@ def gather(root):
     gds = check_layout(root, config, report, signoff)
     return Inputs(
         config, report, signoff, long, drift, values, status, long_values, common_mode, output_voltage,
-        sweeps, gm, signature, noise, drift_signoff, drift_study, va, compare, gds, layer_properties(),
+        sweeps, gm, signature, noise, noise_gain, drift_signoff, drift_study, va, compare, gds, layer_properties(),
     )
 
 
@@ -1005,7 +1018,12 @@ def write_markdown(inputs, plots):
         plot_line(plots["noise"], "Input-referred noise density"),
         "",
         "The density is referred to the differential input of each cell. Its ratio at 1 MHz "
-        "matches the spot analysis of the same run within 0.01 dB.",
+        "matches the spot analysis of the same run within 0.01 dB. Above about 10 MHz the "
+        "input reaches the held outputs through capacitance (gate to drain, and the wiring's) as well as "
+        "through Gm, so the gain from input to output rises (the doublet's from "
+        f"{inputs.noise_gain[0] * 1e6:.1f} uS at 1 MHz to {inputs.noise_gain[2] * 1e6:.1f} uS at "
+        f"{inputs.noise_gain[1] / 1e6:.0f} MHz at tt, onoise over inoise in the same run), and the "
+        "density referred to the input falls there.",
         "",
         f"Run: {long}.",
         "",
