@@ -322,6 +322,7 @@ def test_corner_not_measured(root):
         "build/study/drift_tc/drift.csv",
         "build/study/va/run.txt",
         "build/study/va/compare.csv",
+        "build/study/va/spec/va/tt/post.log",
         "build/layout/doublet.gds",
     ],
 )
@@ -512,6 +513,20 @@ def test_garbled_noise_gain(root, capsys):
     path.write_text("".join(lines))
     refused(root, capsys, "density_dbl.txt")
     print("datasheet: a garbled output density refused")
+
+
+
+# HD3 at 10 mV of the cell and the model, as the va testbench printed them
+def test_va_hd3_at_10mv(root):
+    text = generated(root)
+    assert "At 10 mV the extracted doublet's HD3 is -83.2 dBc and the model's -125.1 dBc" in text
+    print("datasheet: HD3 at 10 mV of the cell and the model printed")
+
+
+def test_garbled_va_hd3(root, capsys):
+    edit(root / "build/study/va/spec/va/tt/post.log", "hd3_10mv_va_dbc = -125.082", "hd3_10mv_va_dbc = nan")
+    refused(root, capsys, "hd3_10mv_va_dbc is not finite")
+    print("datasheet: a garbled HD3 at 10 mV refused")
 
 
 # limits of the generator's own checks, just inside and just past

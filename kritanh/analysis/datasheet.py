@@ -16,6 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from . import bias, dc, sig
+from .model_check import CheckError, read_figure
 from .runs import read_columns
 
 USAGE = """Writes doc/datasheet.md and its plots from the runs it names. It only reads
@@ -26,6 +27,7 @@ SIGNOFF_RUN = "build/signoff/doublet"
 LONG_RUN = "build/study/long"
 DRIFT_RUN = "build/study/drift_tc"
 VA_RUN = "build/study/va"
+VA_LOG = "spec/va/tt/post.log"
 OUT = "doc/datasheet.md"
 PLOTS = "doc/datasheet"
 CELL = "doublet"
@@ -464,6 +466,14 @@ def read_compare(path):
     return rows
 
 
+def read_va_hd3(path):
+    """HD3 at 10 mV of the extracted doublet and of the model, from the va testbench's log."""
+    try:
+        return tuple(read_figure(Path(path), name) for name in ("hd3_10mv_dbl_dbc", "hd3_10mv_va_dbc"))
+    except CheckError as error:
+        raise DatasheetError(f"the Verilog-A testbench's log: {error}") from error
+
+
 def long_folder(run, bench, corner):
     matches = sorted((Path(run.folder) / "spec" / bench).glob(f"{corner}_long_*"))
     if len(matches) != 1:
@@ -787,6 +797,7 @@ class Inputs:
     drift_study: np.ndarray
     va: Run
     compare: list
+    hd3_10mv: tuple
     gds: Path
     lyp: Path
 
@@ -847,12 +858,13 @@ def gather(root):
     drift_study = read_drift(drift.folder / "drift.csv", "the drift study with the resistor's coefficient")
     va = read_run(root / VA_RUN, "the Verilog-A comparison")
     compare = read_compare(va.folder / "compare.csv")
+    hd3_10mv = read_va_hd3(va.folder / VA_LOG)
     print(f"datasheet: drift study {drift.cite()}, Verilog-A comparison {va.cite()}")
 
     gds = check_layout(root, config, report, signoff)
     return Inputs(
         config, report, signoff, long, drift, values, status, long_values, common_mode, output_voltage,
-        sweeps, gm, signature, noise, noise_gain, drift_signoff, drift_study, va, compare, gds, layer_properties(),
+        sweeps, gm, signature, noise, noise_gain, drift_signoff, drift_study, va, compare, hd3_10mv, gds, layer_properties(),
     )
 
 
@@ -1058,6 +1070,14 @@ def write_markdown(inputs, plots):
         "The Verilog-A view is compared with the extracted doublet as follows.",
         "",
         *compare_table(inputs.compare),
+        "",
+        f"At 10 mV the extracted doublet's HD3 is {inputs.hd3_10mv[0]:.1f} dBc and the model's "
+        f"{inputs.hd3_10mv[1]:.1f} dBc, so the model is no guide to the cell's distortion at small "
+        "inputs. With a constant slope factor the doublet's cubic term nearly cancels there, and the "
+        "model gives a notch. The cell's slope factor rises with its current, which leaves a residual; "
+        "the sum-of-tanh model with that rise comes within 2.7 dB of the cell (the characterisation "
+        "report, section Model comparison). The comparison therefore judges HD3 at 50 mV, where the "
+        "tanh terms dominate.",
         "",
         f"Run: {inputs.va.cite()}.",
         "",

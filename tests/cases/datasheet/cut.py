@@ -16,6 +16,7 @@ SIGNOFF = Path("build/signoff/doublet")
 LONG = Path("build/study/long")
 DRIFT_STUDY = Path("build/study/drift_tc")
 VA = Path("build/study/va")
+VA_LOG = Path("spec/va/tt/post.log")
 GDS = "build/layout/doublet.gds"
 
 # The whole signoff run had no drift bench yet, so its drift row comes from a
@@ -124,6 +125,7 @@ def main():
     for run, names in ((DRIFT_STUDY, ["run.txt", "drift.csv"]), (VA, ["run.txt", "compare.csv"])):
         for name in names:
             write(CASE / run / name, (ROOT / run / name).read_text())
+    write(CASE / VA / VA_LOG, (ROOT / VA / VA_LOG).read_text())
     print(f"cut: wrote {CASE.relative_to(ROOT)} for corners {', '.join(corners)}, drift bench from {drift.relative_to(ROOT)}")
 
 
