@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 from . import drift
+from .drift import label
 
 SEGMENT_MODEL = "sky130_fd_pr__res_xhigh_po_0p69"
 CARD_SUBCKT = "sky130_fd_pr__res_xhigh_po"
@@ -148,10 +149,6 @@ def split_deck(deck):
 
 
 # Probe of the resistors and of a kit device
-
-def label(temp):
-    return drift.label(temp)
-
 
 def probe_deck(models, coefficients, lengths, tnom):
     names = {length: length.replace(".", "p") for length in lengths}
