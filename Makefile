@@ -15,10 +15,11 @@ LAYOUT_SOURCES := $(wildcard kritanh/layout/*.py)
 # A top netlist carries its blocks, so every schematic and symbol is a source of each
 CELL_SOURCES := $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all build layouts netlists decks characterise doublet-run primitive-benches test unit check-rings signoff lock clean views tail-sweep headroom ptat-loop startup-mismatch ranges drift
+.PHONY: all build layouts netlists decks characterise doublet-run primitive-benches test unit check-rings signoff lock clean views tail-sweep headroom ptat-loop startup-mismatch ranges drift study crossings
 
-# The main job ends by writing the datasheet from the runs that characterise makes
+# The main job ends by writing the study and the datasheet from the runs that characterise makes
 all: build characterise
+	$(MAKE) study
 	$(MAKE) datasheet
 
 build: layouts netlists decks build/va/doublet.osdi
@@ -150,3 +151,26 @@ datasheet: $(VENV)/stamp
 drift: build $(VENV)/stamp
 	signoff sim signoff/doublet.toml drift --corner tt -j 2 --out build/study/drift_tc/signoff
 	$(PY) -m kritanh.analysis.drift_tc --signoff build/study/drift_tc/signoff --out build/study/drift_tc --report doc/drift.md --commit $$(git describe --always --dirty --abbrev=7)
+
+# The tutorial's figures recomputed beside the last whole sign-off run, written to doc/study.md
+study: $(VENV)/stamp
+	$(PY) -m kritanh.study.paper --run build/signoff/doublet --out doc/study.md
+
+# Shortest testbench of each block at the corner crossings, one crossing at a time, written to doc/crossings.md.
+# A run that misses a row still writes its table, so the report judges the runs and not the exit codes.
+CROSSINGS := ff_hot ss_cold_low ss_hot_low ff_cold_high tt_low tt_high
+CROSSING_RUNS := build/study/crossings
+
+crossings: build $(VENV)/stamp
+	rm -rf $(CROSSING_RUNS)
+	mkdir -p $(CROSSING_RUNS)
+	for crossing in $(CROSSINGS); do \
+	  echo "crossings: $$crossing"; \
+	  signoff sim signoff/crossings.toml dc startup --corner $$crossing --samples 0 -j 2 \
+	    --out $(CROSSING_RUNS)/doublet_$$crossing > $(CROSSING_RUNS)/doublet_$$crossing.txt 2>&1 & \
+	  signoff sim signoff/crossings_primitives.toml mirror_n mirror_p pnp --corner $$crossing -j 2 \
+	    --out $(CROSSING_RUNS)/primitives_$$crossing > $(CROSSING_RUNS)/primitives_$$crossing.txt 2>&1 & \
+	  wait; \
+	done
+	printf 'command = make crossings\ncommit = %s\n' "$$(git describe --always --dirty --abbrev=7)" > $(CROSSING_RUNS)/run.txt
+	$(PY) -m kritanh.study.crossings --runs $(CROSSING_RUNS) --out doc/crossings.md

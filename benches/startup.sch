@@ -58,7 +58,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* ramp, then settle to 300 us
+* Ramp on the sparse solver, then settle to 300 us. Under KLU a Newton iterate of
+* the operating point at ss, -40 C and low passives overflowed inside the kit's
+* res_xhigh_po body, and that error line voided the run (doc/crossings.md).
+option sparse
 tran 0.1u 300u 0 0.2u
 let idbl = -(i(Vdp) + i(Vdn)) / 2
 let iref = -(i(Vrp) + i(Vrn)) / 2

@@ -52,6 +52,8 @@ PNG_LIMIT = 300_000
 LAYOUT_WIDTH_PX = 800
 LAYER_PROPERTIES = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
+INCLUDE_DEPTH = 4
+
 SAMPLE = re.compile(r"^(\S+) sample \d+$")
 
 
@@ -197,18 +199,24 @@ def to_float(value, what, path):
     return float(value)
 
 
-def read_config(path, root):
-    path = Path(path)
+def load_included(path, root, depth=0):
+    """A configuration with every file it includes merged ahead of its own entries, to any depth."""
+    if depth > INCLUDE_DEPTH:
+        raise DatasheetError(f"{path}: includes nest deeper than {INCLUDE_DEPTH} files")
     data = load_toml(path)
-
-    # add the included files ahead of the file's own entries
     includes = data.get("include", [])
     includes = [includes] if isinstance(includes, str) else includes
     merged = {}
     for include in includes:
-        merge(merged, load_toml(Path(root) / include), Path(root) / include)
-    own = [entry.get("name") for entry in data.get("corner", [])]
+        merge(merged, load_included(Path(root) / include, root, depth + 1)[1], Path(root) / include)
     merge(merged, data, path)
+    return data, merged
+
+
+def read_config(path, root):
+    path = Path(path)
+    data, merged = load_included(path, root)
+    own = [entry.get("name") for entry in data.get("corner", [])]
 
     corners = []
     for entry in merged.get("corner", []):

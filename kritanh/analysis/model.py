@@ -145,6 +145,11 @@ def _distortion(transfer, amplitude, scale):
     return hd2[()], hd3[()]
 
 
+def distortion(transfer, amplitude, scale):
+    """HD2 and HD3 in dBc of any transfer under a sine of the given peak amplitude; scale is 2 n UT."""
+    return _distortion(transfer, amplitude, scale)
+
+
 def distortion_doublet(amplitude, n, temp_c, ratio=RATIO):
     transfer = lambda v: doublet(v, n, temp_c, ratio)
     return _distortion(transfer, amplitude, _scale(n, temp_c))

@@ -16,10 +16,14 @@ from .rows import Finger, Group, Plan, Row, draw
 # Core unit finger: W/L of 80 keeps the pairs in weak inversion at twice the nominal tail
 UNIT = Mos("nfet_01v8", 40, 0.5)
 
-# Cascoded mirror primitive: long mirror devices, short cascodes, 20 kohm bias resistor
-MIRROR = Mos("nfet_01v8", 4, 8)
-CASCODE = Mos("nfet_01v8", 4, 1)
-BIAS = Resistor("res_xhigh_po_0p35", 3.5)
+# Cascoded mirror primitive: long mirror devices, short cascodes, about 31 kohm bias resistor
+# The widths leave both devices saturated at 125 C with the outputs at 0.5 V. A mirror of 10 um
+# or wider puts the top of its diffusion over 15 um from the ring taps (LU.2). The resistor
+# length is centred between the hot and cold ends of the resistor's temperature coefficient,
+# which ngspice drops.
+MIRROR = Mos("nfet_01v8", 9, 8)
+CASCODE = Mos("nfet_01v8", 10, 1)
+BIAS = Resistor("res_xhigh_po_0p35", 4.25)
 
 # pfet mirror: L of 2 um holds the pfet threshold down at ss_cold, about 18 kohm bias resistor
 MIRROR_P = Mos("pfet_01v8", 20, 2)

@@ -1,0 +1,1 @@
+"""Studies and one-off runs: the tutorial recomputed and the corner crossings."""

@@ -2,62 +2,32 @@
 
 kritanh is a Python library of SKY130 analog layout primitives and the transconductor built from them: a multi-tanh doublet in weak-inversion MOS, after Gilbert's "The Multi-tanh Principle: A Tutorial Overview" (Section IV). Two source-coupled nfet_01v8 pairs with 15:4 and 4:15 width ratios share their inputs and outputs, so their tanh curves are offset by plus and minus n UT ln A and the sum is flat near zero input. A plain 19:19 pair with the same unit finger and the same current is built beside it as the reference that every ratio of the specification is measured against.
 
-The layouts are drawn by Magic's own sky130 device generators (`magic::gencell`) from Tcl that the library writes, with the routing painted around them. Schematics and testbenches are xschem, simulation is ngspice on the kit's combined models, and sign-off is the machine's `signoff` command.
+The layouts are drawn by Magic's own sky130 device generators (`magic::gencell`) from Tcl that the library writes, with the routing painted around them. Schematics and testbenches are xschem, simulation is ngspice on the kit's combined models, and sign-off is the machine's `signoff` command. You can use the library to draw your own ratioed pairs, doublets, mirrors, resistor chains and pnp arrays, and you can drop the signed-off doublet, or its Verilog-A view, into your own design.
 
-## Commands
+## Getting started
 
-| command | what it does |
-|---|---|
-| `make` | sets up the Python environment, draws every layout, netlists every schematic and testbench, compiles the Verilog-A view, characterises the extracted cells at every corner, and ends by writing the datasheet, `doc/datasheet.md` |
-| `make test` | runs the unit tests, then `signoff run` on both configurations, the model check and the Verilog-A comparison |
-
-`make tail-sweep` runs the tail and unit sizing sweep on hand-written schematics and rewrites `doc/tail_sweep.md`. `make headroom` runs the PTAT source outside `signoff` with a resistor that carries its temperature coefficient and over the supply range, and rewrites `doc/headroom.md`.
-
-`make ptat-loop` finds every equilibrium of the PTAT loop, alone and inside both extracted tops at every corner and in 40 mismatch samples, and rewrites `doc/ptat_loop.md` (about 20 minutes on 8 cores). `make startup-mismatch` runs the startup testbench on 40 mismatch samples at tt.
-
-The characterisation that `make` runs is the whole `signoff run signoff/doublet.toml` with the model check, the testbenches of the mirrors and the pnp array, and four more runs, each of which you can start alone:
-
-| command | what it does | time |
-|---|---|---|
-| `make long` | runs the long forms of the dc, sig and noise testbenches at every corner into `build/study/long`: 0.5 mV steps, 31 amplitudes 1 dB apart from 10 mV, and the noise density from 1 kHz to 100 MHz | about 2.5 minutes on 4 cores |
-| `make drift` | runs the drift testbench at tt, then again with every res_xhigh_po segment of the PTAT source replaced by a plain resistor that carries the card's tc1 and tc2, and rewrites `doc/drift.md` | a few seconds |
-| `make va-check` | runs the va testbench at tt and compares the Verilog-A view with the extracted doublet, writing `build/study/va/compare.csv` | under a minute |
-| `make datasheet` | writes `doc/datasheet.md` and its plots in `doc/datasheet/` from the runs above, and stops with the name of the run or file it lacks | seconds |
-
-`make veriloga` rewrites `views/doublet.va` from the last whole `signoff run signoff/doublet.toml` and an .ac run of that run's extracted doublet. It refuses a run that was not whole, or whose built files changed since.
-
-`make check-rings` runs the project's guard-ring check on the built `doublet` and `refpair` layouts, and `make test` runs it after the unit tests and before the sign-off runs.
-
-`make test` fails when the unit tests, the guard-ring check, either sign-off run, the model check or the Verilog-A comparison fails. A run that ends in `SIGNOFF OPEN` has failed only on the items listed in `signoff/pending`, and CI prints that list. Only a last line of `SIGNOFF PASS` is signed off.
-
-## What you need
+### What you need
 
 The project needs these tools on your PATH, as they are on the project's machines: `magic`, `netgen`, `xschem`, `ngspice`, `klayout`, `openvaf` (OpenVAF-reloaded, which compiles the Verilog-A view for ngspice) and `signoff`, the sign-off command that judges every layout and specification row. `PDK_ROOT` must hold `sky130A`. Python 3.11 or newer builds the environment in `.venv` from `pyproject.toml` (numpy, scipy, klayout, matplotlib and pytest).
 
+### The two commands
+
+| command | what it does |
+|---|---|
+| `make` | sets up the Python environment, draws every layout, netlists every schematic and testbench, compiles the Verilog-A view, characterises the extracted cells at every corner, recomputes the tutorial's figures beside them (`doc/study.md`), and ends by writing the datasheet, `doc/datasheet.md` |
+| `make test` | runs the unit tests and the guard-ring check, then `signoff run` on both configurations, the model check and the Verilog-A comparison |
+
+`make test` fails when the unit tests, the guard-ring check, either sign-off run, the model check or the Verilog-A comparison fails. A sign-off run that ends in `SIGNOFF OPEN` has failed only on the items listed in `signoff/pending`, and CI prints that list after `make test`. Only a last line of `SIGNOFF PASS` is signed off.
+
 If you develop here, copy the locked specification files once with `make lock`, and never edit the copies under `signoff/`.
 
-## Cells
+## What is signed off
 
-| cell | contents | ports |
-|---|---|---|
-| `doublet` | the doublet core (15:4 and 4:15 on a W/L = 40/0.5 um unit) inside a p+ guard ring, two 10 uA tails of one 6/8 um device each, and its own PTAT source | vdd vss inp inn outp outn itune |
-| `refpair` | the 19:19 reference pair inside a p+ guard ring, one 20 uA tail from the same mirror design, and its own PTAT source | vdd vss inp inn outp outn itune |
-| `ptat` | the PTAT source alone: a pnp_05v5 1:8 array, four res_xhigh_po segments, a low-threshold loop and its start-up | vdd vss iout |
-| `gm_doublet`, `gm_pair` | the transconductor blocks of the two tops, drawn alone | vss inp inn outp outn iref |
-| `pair_15x4`, `pair_19x19` | test cells of the ratioed common-centroid pair | inp inn outp outn s vss |
-| `mirror_n` | test cell of the cascoded nfet mirror, ratios 1 and 2 | iin out1 out2 vss |
-| `mirror_p` | test cell of the cascoded pfet_01v8 mirror, ratios 1 and 2 | iin out1 out2 vdd vss |
-| `pnp_1x8` | test cell of the pnp_05v5 1:8 common-centroid array (3 x 3, the single unit in the centre) | e1 e8 vss |
-| `res_array` | test cell of the res_xhigh_po array, four segments in series inside a ring of dummies | ra rb vss |
-| `guard_p` | test cell of the p+ guard ring around one nfet | d g s vss |
+SIGNED_OFF_PLACEHOLDER
 
-The PTAT source in each top sets the tail reference, 10 uA per tail at tt and 27 C. Current into `itune` adds to it. `doc/ptat.md` describes the source and its figures.
+## Drawing a primitive
 
-The doublet with its PTAT source is 120.42 x 138.945 um (16732 um2) in the rows `width` and `height` of `signoff run signoff/doublet.toml` at commit c30ea0c, which measure the bounding box of the GDS. Its LEF abstract (`views/doublet.lef`) is 120.42 x 138.82 um, because it leaves out the n+ implant that reaches 0.125 um below the cell's lower edge.
-
-You can draw any cell alone with `python -m kritanh.layout CELL --out build/layout`. For each cell the folder receives the `.mag` with the `.mag` of every device cell that the kit's generators drew for it, so that the cell opens in Magic by itself, the GDS, a SPICE netlist of the cell for LVS (`CELL.spice`, every device but the shorted dummies) and, for `doublet`, the LEF. They land there only when Magic has drawn the whole cell, and a failed build writes nothing, not even the device cache `devices.json`. The size the command prints is the bounding box of the GDS, which is what `signoff` measures. An unknown cell name lists the known cells and primitives.
-
-## Your own primitives
+### From the command line
 
 You can draw a single primitive with your own parameters by naming it first, for example:
 
@@ -70,6 +40,26 @@ python -m kritanh.layout mirror --ratios 1,3 --unit 6/8 --out build/user
 The primitives are `pair`, `doublet-core`, `mirror`, `cascode-mirror`, `cascode-mirror-p`, `resistors` and `pnp-array`, and `python -m kritanh.layout PRIMITIVE --help` lists the options of each, with the net names you can give its terminals. The products are those of a named cell. Each of the examples above, and a pfet cascode mirror, a three-segment resistor chain and a pnp array drawn the same way, matched its own netlist in `signoff extract` and passed Magic's and KLayout's DRC in `signoff run --only drc` at commit a44c6c5.
 
 Every net name is checked before anything is drawn. A name must be a plain identifier, a primitive refuses one net given to two of its terminals, and a cell refuses a port that no device or ring reaches, a guard ring on a net that is not a port and a net that is no port and reaches only one kind of terminal (only the drains of like fingers, say) or only shorted dummies. The error names the parameter and the net, and suggests the nearest port, for example `RatioedPair drains[1]: net 'outnn' is no port and reaches only the drain of 4 like finger(s), so it floats; did you mean 'outn'?`.
+
+### From Python
+
+The command line builds on the classes of `kritanh.layout`, which you can use directly. A primitive gives rows of fingers, a plan places the rows in groups with their rings and names the ports, and `write_cell` draws the plan with Magic and writes the same products as the command line. This draws a 7:2 pair on the doublet's unit finger inside its own p+ guard ring:
+
+```python
+from kritanh.layout.cells import write_cell
+from kritanh.layout.devices import Mos
+from kritanh.layout.primitives import RatioedPair
+from kritanh.layout.rows import Group, Plan
+
+unit = Mos("nfet_01v8", 40, 0.5)
+row = RatioedPair(7, 2, unit, source="s").row()
+plan = Plan(groups=[Group([row])], ports=["inp", "inn", "outp", "outn", "s", "vss"])
+
+width, height = write_cell(plan, "pair_7x2", "build/user")
+print(f"pair_7x2 is {width} x {height} um")
+```
+
+Run it from the project's root with `.venv/bin/python`. It prints `pair_7x2 is 26.705 x 51.295 um`, and `build/user` then holds `pair_7x2.mag`, `pair_7x2.gds` and `pair_7x2.spice`. `tests/test_readme.py` runs this example as it stands here. The other primitives (`Doublet`, `SimpleMirror`, `CascodeMirror`, `CascodeMirrorP`, `ResistorArray`, `PnpArray`) and the named cells of `kritanh/layout/cells.py` are built the same way, and the cells are the best examples to copy.
 
 ### Ratios you can build
 
@@ -92,6 +82,12 @@ Most ratios fill the row with units alone. A pair of one unit against an odd cou
 | doublet | 15:8 | 48 | 2 | 5 |
 
 The end dummies that each primitive adds (`--dummies`, one at each end by default) come on top of these.
+
+## Reading the datasheet
+
+`doc/datasheet.md` is written by `make datasheet`, the last step of `make`, from the runs that `make` leaves in `build/`. It opens with the cell, its pins, its operating conditions and its corners. The specification table gives every row at every corner, each value followed by its margin in parentheses: the distance to the nearest limit in the row's unit, positive where the row is met. The last two columns give the least margin and the status that `signoff` gave. Binding rows gate sign-off at every corner. Stretch rows are measured and printed and gate nothing, so a stretch row can read "missed (stretch)" on a signed-off cell.
+
+The sections after it compare the long forms of the testbenches with the short ones that CI runs, plot Gm against input, the harmonic signature, the noise density and Gm per tail current over the bias range, give the drift over temperature with and without the resistor's coefficient, compare the Verilog-A view with the extracted cell, and show the size and a picture of the layout. Every table and plot ends with the command and the commit of the run that made it, so a figure without a run is never shown. When `make datasheet` lacks a run or a file, it stops and names it.
 
 ## The doublet in use
 
@@ -120,6 +116,27 @@ Gm moves with the input common mode by about 0.8% per 100 mV at tt. Most of that
 At tt and 27 C the make-up current is 0.5% of the tail. At the other corners it stands in for current that the PTAT source of the silicon would carry, and the testbench supplies it outside `vdd`. The source's own current into `vdd` will therefore differ from the table in the ratio of the tails with the make-up current to the startup testbench's tails without it: 1.30 at `ss_hot`, 0.80 at `ss_cold`, 0.87 at `ff_cold` and 1.25 at `ss_hot_low`.
 
 The figures were checked at one point each. Gm at tt agrees with 4A/(1+A)^2 x I/(n UT), which the model check of `doc/characterisation.md` gives as 17.706 uS per uA of tail, 178.2 uS for the 10.07 uA tail. The supply current at tt agrees with the startup testbench, which runs the source without the make-up current (12.43 uA into `vdd` and 10.02 uA per tail, 32.5 uA). `tests/test_ranges_hand.py` predicts the Gm band at tt from one kit unit finger and one 6/8 um tail at the same currents, 1.082 to 1.335 V. The output compliance has no check by hand.
+
+## Cells
+
+| cell | contents | ports |
+|---|---|---|
+| `doublet` | the doublet core (15:4 and 4:15 on a W/L = 40/0.5 um unit) inside a p+ guard ring, two 10 uA tails of one 6/8 um device each, and its own PTAT source | vdd vss inp inn outp outn itune |
+| `refpair` | the 19:19 reference pair inside a p+ guard ring, one 20 uA tail from the same mirror design, and its own PTAT source | vdd vss inp inn outp outn itune |
+| `ptat` | the PTAT source alone: a pnp_05v5 1:8 array, four res_xhigh_po segments, a low-threshold loop and its start-up | vdd vss iout |
+| `gm_doublet`, `gm_pair` | the transconductor blocks of the two tops, drawn alone | vss inp inn outp outn iref |
+| `pair_15x4`, `pair_19x19` | test cells of the ratioed common-centroid pair | inp inn outp outn s vss |
+| `mirror_n` | test cell of the cascoded nfet mirror, ratios 1 and 2, on 9/8 um mirror devices, 10/1 um cascodes and a 4.25 um res_xhigh_po bias resistor, which hold its ratio down to 0.5 V at 125 C | iin out1 out2 vss |
+| `mirror_p` | test cell of the cascoded pfet_01v8 mirror, ratios 1 and 2 | iin out1 out2 vdd vss |
+| `pnp_1x8` | test cell of the pnp_05v5 1:8 common-centroid array (3 x 3, the single unit in the centre) | e1 e8 vss |
+| `res_array` | test cell of the res_xhigh_po array, four segments in series inside a ring of dummies | ra rb vss |
+| `guard_p` | test cell of the p+ guard ring around one nfet | d g s vss |
+
+The PTAT source in each top sets the tail reference, 10 uA per tail at tt and 27 C. Current into `itune` adds to it. `doc/ptat.md` describes the source and its figures.
+
+The doublet with its PTAT source is 120.42 x 138.945 um (16732 um2) in the rows `width` and `height` of `signoff run signoff/doublet.toml` at commit c30ea0c, which measure the bounding box of the GDS. Its LEF abstract (`views/doublet.lef`) is 120.42 x 138.82 um, because it leaves out the n+ implant that reaches 0.125 um below the cell's lower edge.
+
+You can draw any cell alone with `python -m kritanh.layout CELL --out build/layout`. For each cell the folder receives the `.mag` with the `.mag` of every device cell that the kit's generators drew for it, so that the cell opens in Magic by itself, the GDS, a SPICE netlist of the cell for LVS (`CELL.spice`, every device but the shorted dummies) and, for `doublet`, the LEF. They land there only when Magic has drawn the whole cell, and a failed build writes nothing, not even the device cache `devices.json`. The size the command prints is the bounding box of the GDS, which is what `signoff` measures. An unknown cell name lists the known cells and primitives.
 
 ## Layout
 
@@ -156,6 +173,35 @@ You choose the long form of the dc, sig and noise testbenches with `--at long=1 
 
 After the sign-off runs, `make test` runs `python -m kritanh.analysis.model_check`, which compares the sum-of-tanh model (`kritanh/analysis/model.py`) with the extracted cells at tt and fails outside its tolerances. `doc/characterisation.md` holds the figures of the last whole run.
 
+## More runs
+
+Besides the two commands, the Makefile has runs that you start when you need them.
+
+`make tail-sweep` runs the tail and unit sizing sweep on hand-written schematics and rewrites `doc/tail_sweep.md`. `make headroom` runs the PTAT source outside `signoff` with a resistor that carries its temperature coefficient and over the supply range, and rewrites `doc/headroom.md`.
+
+`make ptat-loop` finds every equilibrium of the PTAT loop, alone and inside both extracted tops at every corner and in 40 mismatch samples, and rewrites `doc/ptat_loop.md` (about 20 minutes on 8 cores). `make startup-mismatch` runs the startup testbench on 40 mismatch samples at tt.
+
+The characterisation that `make` runs is the whole `signoff run signoff/doublet.toml` with the model check, the testbenches of the mirrors and the pnp array, and four more runs, each of which you can start alone:
+
+| command | what it does | time |
+|---|---|---|
+| `make long` | runs the long forms of the dc, sig and noise testbenches at every corner into `build/study/long`: 0.5 mV steps, 31 amplitudes 1 dB apart from 10 mV, and the noise density from 1 kHz to 100 MHz | about 2.5 minutes on 4 cores |
+| `make drift` | runs the drift testbench at tt, then again with every res_xhigh_po segment of the PTAT source replaced by a plain resistor that carries the card's tc1 and tc2, and rewrites `doc/drift.md` | a few seconds |
+| `make va-check` | runs the va testbench at tt and compares the Verilog-A view with the extracted doublet, writing `build/study/va/compare.csv` | under a minute |
+| `make datasheet` | writes `doc/datasheet.md` and its plots in `doc/datasheet/` from the runs above, and stops with the name of the run or file it lacks | seconds |
+
+`make veriloga` rewrites `views/doublet.va` from the last whole `signoff run signoff/doublet.toml` and an .ac run of that run's extracted doublet. It refuses a run that was not whole, or whose built files changed since.
+
+`make check-rings` runs the project's guard-ring check on the built `doublet` and `refpair` layouts, and `make test` runs it after the unit tests and before the sign-off runs.
+
+`make study` recomputes the tutorial's figures and writes `doc/study.md` beside the last whole `signoff run signoff/doublet.toml`, and `make` runs it. `make crossings` runs the shortest testbench of each block at the corner crossings and writes `doc/crossings.md` (about 2 minutes on 8 cores). Both are described under Studies.
+
+## Studies
+
+`doc/study.md` recomputes in code the doublet figures that the tutorial gives for the bipolar cell (Sections II to IV), once with VT at 300 K and once for the MOS doublet with n UT, where n is the unit finger's slope factor that the dc testbench measures at each corner. It puts the paper's value, the recomputed one and the one `signoff` measured side by side, names the figures that differ by more than 10% with their cause, and lists the figures it does not recompute with the reason. None of these figures is a pass mark. `tests/test_study_paper.py` compares each recomputed figure with a hand calculation (for example, 4A/(1+A)^2 at A = 4 is 0.64).
+
+`doc/crossings.md` holds the shortest testbench of each block (the dc testbench of the doublet and the reference pair, the startup testbench of their PTAT sources, and the ratio and delta-VBE testbenches of the primitives) at six crossings of process, supply, temperature and passives that the specification's corners leave out. `signoff/crossings.toml` and `signoff/crossings_primitives.toml` add the crossings as corners to the two sign-off configurations, and only `make crossings` uses them, through `signoff sim`. Every verdict in the report is signoff's own.
+
 ## Planted faults
 
 `signoff run signoff/doublet.toml` plants five faults, each a patch in `tests/faults/` that it applies to a copy of the project, and requires the named item to fail on that copy while it passes on the project.
@@ -188,11 +234,12 @@ The Verilog-A model has the doublet's ports in the same order (`vdd vss inp inn 
 | folder | holds |
 |---|---|
 | `kritanh/layout` | the Tcl writer, primitives and cells |
-| `kritanh/analysis` | testbench post-processing, the sum-of-tanh model and its check, the tail sweep |
+| `kritanh/analysis` | testbench post-processing, the sum-of-tanh model and its check, the datasheet generator, and the bias studies (tail sweep, headroom, PTAT loop, drift) |
+| `kritanh/study` | the tutorial recomputed and the corner crossings report |
 | `kritanh/checks` | the guard-ring check |
 | `xschem` | cell schematics and symbols, and the project's `xschemrc` |
 | `benches` | xschem testbenches |
 | `signoff` | sign-off configurations, the locked specification copies and the pending list |
 | `views` | hand-over views: `doublet.lef`, rebuilt from the layout by `make views`, and the generated Verilog-A model `doublet.va` |
-| `doc` | the generated datasheet and its plots, the characterisation report, the PTAT source, the drift run, the headroom run, the PTAT loop study, the tail sweep and the design review table |
+| `doc` | the generated datasheet and its plots, the characterisation report, the PTAT source, the drift run, the headroom run, the PTAT loop study, the tail sweep, the tutorial study, the corner crossings and the design review table |
 | `tests` | pytest cases, with their inputs in `tests/cases` and the planted faults in `tests/faults` |
