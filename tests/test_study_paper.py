@@ -183,7 +183,7 @@ def test_report_from_good_run(tmp_path):
 
 def test_group_picks_span_in_both_orders(tmp_path):
     print("study: the span of a grouped difference is the same whichever corner comes first")
-    studies = paper.study_corners(ROOT, CASES / "good")
+    studies = paper.study_corners(ROOT, CASES / "good", paper.bipolar_figures())
     forward = paper.difference_lines([], studies)
     backward = paper.difference_lines([], list(reversed(studies)))
     offset = [line for line in forward if "offset of each pair" in line][0]

@@ -382,11 +382,11 @@ class CornerStudy:
     rows: list
 
 
-def mos_rows(n, beta, temp_c, measured):
+def mos_rows(n, beta, temp_c, measured, bipolar):
     test = 10 ** (TEST_DBV / 20)
     hd3_test = hd3_doublet(test, RATIO, n, temp_c)
     varying = float(model.distortion_varying_doublet(SPEC_AMPLITUDE, n, beta, temp_c)[1])
-    bipolar = {figure.key: figure for figure in bipolar_figures_cached()}
+    bipolar = {figure.key: figure for figure in bipolar}
 
     def row(key, title, unit, kind, bipolar_key, value, measured_value=None, note=""):
         source = bipolar[bipolar_key]
@@ -417,16 +417,7 @@ def mos_rows(n, beta, temp_c, measured):
     ]
 
 
-_BIPOLAR = []
-
-
-def bipolar_figures_cached():
-    if not _BIPOLAR:
-        _BIPOLAR.extend(bipolar_figures())
-    return _BIPOLAR
-
-
-def study_corners(root, run_folder, config=CONFIG):
+def study_corners(root, run_folder, bipolar, config=CONFIG):
     try:
         corners = read_config(Path(root) / config, root).corners
     except DatasheetError as error:
@@ -438,7 +429,8 @@ def study_corners(root, run_folder, config=CONFIG):
         measured = read_corner(spec, corner.name)
         n = measured["unit_slope"]
         beta = model.fit_beta(measured["unit_slope_low"], measured["unit_slope_high"])
-        studies.append(CornerStudy(corner.name, corner.temp, n, beta, mos_rows(n, beta, corner.temp, measured)))
+        rows = mos_rows(n, beta, corner.temp, measured, bipolar)
+        studies.append(CornerStudy(corner.name, corner.temp, n, beta, rows))
     return studies
 
 
@@ -586,9 +578,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         print("study: recomputing the bipolar figures", file=sys.stderr)
-        figures = bipolar_figures_cached()
+        figures = bipolar_figures()
         run = read_run(args.run, "whole signoff run")
-        studies = study_corners(args.root, args.run)
+        studies = study_corners(args.root, args.run, figures)
         write_report(figures, studies, run, args.out)
     except (StudyError, CheckError, DatasheetError, model.ModelError) as error:
         print(f"study: error: {error}", file=sys.stderr)
