@@ -80,8 +80,8 @@ carries its own PTAT source, and every testbench runs it.
      - ``signoff run signoff/primitives.toml`` in CI.
      - Covered. The configuration has its binding rows, each measured by
        its own testbench on the extracted test cell. In ``signoff run
-       signoff/primitives.toml`` on the cells of commit c30ea0c,
-       ``mirror_n_ratio`` was 0.080 to 0.364%, ``mirror_p_ratio`` 0.088 to
+       signoff/primitives.toml`` on the cells of commit e19dc0e,
+       ``mirror_n_ratio`` was 0.095 to 0.138%, ``mirror_p_ratio`` 0.088 to
        0.175% and ``pnp_dvbe`` 0.019 to 0.229%, against 1%. The run ends
        in ``SIGNOFF OPEN`` only on ``cap_ratio``, whose capacitor array is
        not built yet and which ``signoff/pending`` lists.

@@ -23,7 +23,24 @@ If you develop here, copy the locked specification files once with `make lock`, 
 
 ## What is signed off
 
-SIGNED_OFF_PLACEHOLDER
+The doublet and its reference pair are signed off. `signoff run signoff/doublet.toml` at commit e19dc0e ends `SIGNOFF PASS doublet: 8 passed; not applicable: goals`: drc, lvs and pex pass for `doublet`, `refpair` and `ptat`, the doublet's LEF passes and equals the rebuilt one, every binding row holds at the four corners of the specification and at `ss_hot_low`, and all five planted faults are caught. The worst figure of each row in that run is:
+
+| row | limit | worst | at |
+|---|---|---|---|
+| `gm_ratio` | 0.55 to 0.75 | 0.6656 | `ss_hot_low` |
+| `p1db_ratio` | at least 1.6 | 1.979 | `ff_cold` |
+| `hd3` | at most -60 dBc | -76.4 dBc | `ff_cold` |
+| `noise_excess` | at most 3 dB | 2.80 dB | `ss_cold` |
+| `gm_tracking` | at most 5% | 3.83% | `ff_cold` |
+| `width`, `height` | at most 150 um | 120.42, 138.94 um | the GDS |
+| `offset_systematic` | at most 1 mV | 6.6e-8 mV | `ss_cold` |
+| `startup` | at most 50 us | 0 us | every corner |
+
+The stretch rows gate nothing. `hd2_mismatch` (-76.7 dBc in the worst of 40 samples) and `offset_mismatch` (1.02 mV at 3 sigma) are met in the same run. `gm_drift` is missed, at 20.0% against 10%, and `make drift` gives 57.2% once the resistor's temperature coefficient is put back (`doc/drift.md`).
+
+The primitives are not signed off. `signoff run signoff/primitives.toml` at the same commit ends `SIGNOFF OPEN`: every test cell passes drc, lvs and pex, and `mirror_n_ratio` (0.138% at worst), `mirror_p_ratio` (0.175%) and `pnp_dvbe` (0.229%) hold at tt, `ss_cold` and `ff_cold`, but `cap_ratio` has no cell yet, because the capacitor array is not built.
+
+Outside the specification's corners, every row that the shortest testbenches measure holds at the six corner crossings (`doc/crossings.md`, `make crossings` at commit e19dc0e). The gm-C biquad of release 0.2, its integrator and its capacitor array are not started. `signoff/pending` lists every open item, and the project's own tests list three known misses there (`misses:`), each with its reason.
 
 ## Drawing a primitive
 
