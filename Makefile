@@ -152,9 +152,9 @@ drift: build $(VENV)/stamp
 	signoff sim signoff/doublet.toml drift --corner tt -j 2 --out build/study/drift_tc/signoff
 	$(PY) -m kritanh.analysis.drift_tc --signoff build/study/drift_tc/signoff --out build/study/drift_tc --report doc/drift.md --commit $$(git describe --always --dirty --abbrev=7)
 
-# The tutorial's figures recomputed beside the last whole sign-off run, written to doc/study.md
+# The tutorial's figures recomputed beside the last whole sign-off run and the long testbenches, written to doc/study.md
 study: $(VENV)/stamp
-	$(PY) -m kritanh.study.paper --run build/signoff/doublet --out doc/study.md
+	$(PY) -m kritanh.study.paper --run build/signoff/doublet --long build/study/long --out doc/study.md
 
 # Shortest testbench of each block at the corner crossings, one crossing at a time, written to doc/crossings.md.
 # A run that misses a row still writes its table, so the report judges the runs and not the exit codes.

@@ -102,9 +102,9 @@ echo mismatch = 1 >> sig.txt
 echo count = 1 >> sig.txt
 else
 if const.long > 0.5
-* 1 dB steps from -39 to -10 dBV in the long form
+* the tutorial's -50 dBV test level, then 1 dB steps from -39 to -10 dBV in the long form
 set index = 2
-foreach amplitude 0.0112202 0.0125893 0.0141254 0.0158489 0.0177828 0.0199526 0.0223872 0.0251189 0.0281838 0.0316228 0.0354813 0.0398107 0.0446684 0.0501187 0.0562341 0.0630957 0.0707946 0.0794328 0.0891251 0.1 0.112202 0.125893 0.141254 0.158489 0.177828 0.199526 0.223872 0.251189 0.281838 0.316228
+foreach amplitude 0.00316228 0.0112202 0.0125893 0.0141254 0.0158489 0.0177828 0.0199526 0.0223872 0.0251189 0.0281838 0.0316228 0.0354813 0.0398107 0.0446684 0.0501187 0.0562341 0.0630957 0.0707946 0.0794328 0.0891251 0.1 0.112202 0.125893 0.141254 0.158489 0.177828 0.199526 0.223872 0.251189 0.281838 0.316228
 alter @Vid[sin] = [ 0 $amplitude 100k ]
 tran 5.859375e-08 5e-05 2e-05 5.859375e-08
 let vid = v(inp) - v(inn)
@@ -118,7 +118,7 @@ let next = $index + 1
 set index = $&next
 end
 echo mismatch = 0 >> sig.txt
-echo count = 31 >> sig.txt
+echo count = 32 >> sig.txt
 echo long = 1 >> sig.txt
 else
 alter @Vid[sin] = [ 0 0.0375837 100k ]

@@ -384,6 +384,18 @@ def test_50mv_point(tmp_path, capsys, amplitude, present):
     print(f"sig: record at {amplitude * 1e3:.1f} mV {'gives' if present else 'gives no'} 50 mV figures")
 
 
+@pytest.mark.parametrize("amplitude, present", [(0.99 * 0.0031623 * 0.999, False), (0.99 * 0.0031623 * 1.001, True),
+                                                (1.01 * 0.0031623 * 1.001, False), (1.01 * 0.0031623 * 0.999, True)])
+def test_test_level_point(tmp_path, capsys, amplitude, present):
+    build(tmp_path, [cases.record(amplitude)] + [cases.record(level) for level in LADDER])
+    figures, _, _ = printed(capsys, tmp_path)
+    assert list(figures) == (WITH_50MV + ["hd3_dbl_m50dbv_dbc", "hd3_ref_m50dbv_dbc"] if present else WITH_50MV)
+    if present:
+        assert figures["hd3_ref_m50dbv_dbc"] == pytest.approx(fine_hd3(cases.reference, amplitude), abs=0.1)
+        assert figures["hd3_dbl_m50dbv_dbc"] == pytest.approx(cases.FLOOR_DBC, abs=1e-3)
+    print(f"sig: record at {amplitude * 1e3:.4f} mV {'gives' if present else 'gives no'} -50 dBV figures")
+
+
 def test_duplicate_amplitude(tmp_path, capsys):
     build(tmp_path, [cases.record(level) for level in LADDER[:3] + [LADDER[2]] + LADDER[4:]])
     refused(capsys, tmp_path, "sig_3.txt and sig_4.txt share the amplitude 50 mV")

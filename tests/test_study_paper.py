@@ -162,28 +162,31 @@ def test_ten_percent_edge(kind, paper_value, value, result):
 
 # reading a run
 def test_committed_case_is_current(tmp_path):
-    print("study: committed case matches its generator")
-    generate.write(tmp_path)
+    print("study: committed cases match their generator")
+    generate.write(tmp_path / "good")
+    generate.write_long(tmp_path / "long")
     for path in sorted(p for p in tmp_path.rglob("*") if p.is_file()):
-        assert path.read_text() == (CASES / "good" / path.relative_to(tmp_path)).read_text()
+        assert path.read_text() == (CASES / path.relative_to(tmp_path)).read_text()
 
 
 def test_report_from_good_run(tmp_path):
     print("study: the report of the committed case names the run and every corner")
     out = tmp_path / "study.md"
-    result = run("--run", CASES / "good", "--out", out)
+    result = run("--run", CASES / "good", "--long", CASES / "long", "--out", out)
     assert result.returncode == 0, result.stderr
     text = out.read_text()
     assert "at commit 0701d7e" in text
     for corner in generate.CORNERS:
         assert f"### {corner}" in text
-    assert "| doublet HD3 at -50 dBV | dBc | -110.00 |" in text
+    assert "| doublet HD3 at -50 dBV | dBc | -110.00 | -117.48 | -122.72 | -103.00 | long form;" in text
+    assert "| doublet HD3 intercept from -50 dBV | dBV | 5.00 | 8.74 | 11.36 | 1.50 |" in text
     assert "not measured" in text and "## Figures not recomputed" in text
 
 
 def test_group_picks_span_in_both_orders(tmp_path):
     print("study: the span of a grouped difference is the same whichever corner comes first")
-    studies = paper.study_corners(ROOT, CASES / "good", paper.bipolar_figures())
+    long_run = paper.read_run(CASES / "long", "long run")
+    studies = paper.study_corners(ROOT, CASES / "good", long_run, paper.bipolar_figures())
     forward = paper.difference_lines([], studies)
     backward = paper.difference_lines([], list(reversed(studies)))
     offset = [line for line in forward if "offset of each pair" in line][0]
@@ -192,9 +195,9 @@ def test_group_picks_span_in_both_orders(tmp_path):
     assert "39.24 to 65.8 mV" in reversed_offset
 
 
-def broken_copy(tmp_path, corner, bench, log, text):
-    folder = tmp_path / "run"
-    shutil.copytree(CASES / "good", folder)
+def broken_copy(tmp_path, corner, bench, log, text, case="good"):
+    folder = tmp_path / case
+    shutil.copytree(CASES / case, folder)
     path = folder / "spec" / bench / corner / log
     if text is None:
         path.unlink()
@@ -213,10 +216,35 @@ def broken_copy(tmp_path, corner, bench, log, text):
 def test_broken_run_fails(tmp_path, bench, log, text, message):
     print(f"study: a broken {bench} {log} at ss_cold fails with '{message}'")
     out = tmp_path / "study.md"
-    result = run("--run", broken_copy(tmp_path, "ss_cold", bench, log, text), "--out", out)
+    result = run("--run", broken_copy(tmp_path, "ss_cold", bench, log, text), "--long", CASES / "long", "--out", out)
     assert result.returncode == 2
     assert message in result.stderr
     assert not out.exists()
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "file not found"),
+    ("hd3_dbl_m50dbv_dbc = -103.0\n", "no line prints hd3_ref_m50dbv_dbc"),
+    ("hd3_dbl_m50dbv_dbc = -10x3\nhd3_ref_m50dbv_dbc = -77.0\n", "is not a number"),
+])
+def test_broken_long_run_fails(tmp_path, text, message):
+    print(f"study: a broken long sig post.log at tt fails with '{message}'")
+    out = tmp_path / "study.md"
+    long_run = broken_copy(tmp_path, "tt_long_1.0", "sig", "post.log", text, case="long")
+    result = run("--run", CASES / "good", "--long", long_run, "--out", out)
+    assert result.returncode == 2
+    assert message in result.stderr
+    assert not out.exists()
+
+
+def test_missing_long_corner_fails(tmp_path):
+    print("study: a long run without a corner's sig folder fails")
+    folder = tmp_path / "long"
+    shutil.copytree(CASES / "long", folder)
+    shutil.rmtree(folder / "spec" / "sig" / "ff_cold_long_1.0")
+    result = run("--run", CASES / "good", "--long", folder, "--out", tmp_path / "study.md")
+    assert result.returncode == 2
+    assert "0 folders for ff_cold in the long form" in result.stderr
 
 
 def test_missing_run_names_fails(tmp_path):
@@ -224,6 +252,6 @@ def test_missing_run_names_fails(tmp_path):
     folder = tmp_path / "run"
     shutil.copytree(CASES / "good", folder)
     (folder / "run.txt").unlink()
-    result = run("--run", folder, "--out", tmp_path / "study.md")
+    result = run("--run", folder, "--long", CASES / "long", "--out", tmp_path / "study.md")
     assert result.returncode == 2
     assert "run.txt" in result.stderr

@@ -36,6 +36,8 @@ FLOOR_LIMIT_DBC = -80.0
 COMPRESSION_DB = -1.0
 AMPLITUDE_10MV = 0.010
 AMPLITUDE_50MV = 0.050
+# The tutorial's test level of -50 dBV, which only the long form records
+AMPLITUDE_TEST = 10 ** (-50 / 20)
 AMPLITUDE_TOLERANCE = 0.01
 DUPLICATE_TOLERANCE = 1e-6
 
@@ -392,11 +394,13 @@ def analyse(settings, gm, records):
             "hd3_ref_10mv_dbc": floored(point.hd3["ref"], point, "hd3_ref_10mv_dbc", notes),
             "floor_dbc": worst.floor,
         }
-        point = find_point(measurements, AMPLITUDE_50MV, required=False)
-        if point is not None:
-            for cell, _ in CELLS:
-                name = f"hd3_{cell}_50mv_dbc"
-                figures[name] = floored(point.hd3[cell], point, name, notes)
+        # add HD3 at the optional points
+        for target, label in ((AMPLITUDE_50MV, "50mv"), (AMPLITUDE_TEST, "m50dbv")):
+            point = find_point(measurements, target, required=False)
+            if point is not None:
+                for cell, _ in CELLS:
+                    name = f"hd3_{cell}_{label}_dbc"
+                    figures[name] = floored(point.hd3[cell], point, name, notes)
 
     for name, value in figures.items():
         if not math.isfinite(value):

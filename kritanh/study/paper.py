@@ -11,15 +11,17 @@ from scipy.constants import e, zero_Celsius
 from scipy.optimize import brentq
 
 from ..analysis import model
-from ..analysis.datasheet import DatasheetError, read_config, read_run
+from ..analysis.datasheet import DatasheetError, long_folder, read_config, read_run
 from ..analysis.model_check import CheckError, read_figure
 
 USAGE = """Recomputes the doublet figures of "The Multi-tanh Principle: A Tutorial Overview"
 (Sections II to IV) for the bipolar cell at 300 K and for the MOS doublet with n UT, reads the
-measured figures of a whole signoff run of signoff/doublet.toml, and writes doc/study.md."""
+measured figures of a whole signoff run of signoff/doublet.toml and of the long testbenches
+(make long), and writes doc/study.md."""
 
 CONFIG = "signoff/doublet.toml"
 RUN = "build/signoff/doublet"
+LONG_RUN = "build/study/long"
 OUT = "doc/study.md"
 
 # The tutorial states every voltage in volts PTAT, normalised to 300 K
@@ -341,6 +343,10 @@ MOS_CAUSES = {
 }
 
 MEASURED_CAUSES = {
+    "hd3_doublet_test": "The kit's slope factor rises with current, which the constant-n recomputation leaves "
+                        "out, as at 10 mV.",
+    "intercept_doublet": "It follows the doublet's HD3 at -50 dBV, which the slope factor's change with current "
+                         "sets.",
     "noise_penalty": "The measured excess counts each tail's own noise, which reaches the output through "
                      "(A - 1)/(A + 1), while the recomputed penalty counts only the pairs' shot noise.",
     "hd3_doublet_10mv": "The kit's slope factor rises with current, which the constant-n recomputation leaves "
@@ -358,11 +364,16 @@ MEASURED = {
     "hd3_doublet_10mv": ("sig", "post.log", "hd3_dbc"),
     "hd3_pair_10mv": ("sig", "post.log", "hd3_ref_10mv_dbc"),
 }
+# Only the long form of the sig testbench records the tutorial's -50 dBV test level
+MEASURED_LONG = {
+    "hd3_doublet_test": "hd3_dbl_m50dbv_dbc",
+    "hd3_pair_test": "hd3_ref_m50dbv_dbc",
+}
 SLOPES = ("unit_slope_low", "unit_slope", "unit_slope_high")
 
 
-def read_corner(spec, corner):
-    """The unit finger's slope factors and the measured figures of one corner of a whole run."""
+def read_corner(spec, long_run, corner):
+    """The unit finger's slope factors and the measured figures of one corner of a whole run and the long run."""
     values = {}
     for name in SLOPES:
         values[name] = read_figure(Path(spec) / "dc" / corner / "run.log", name)
@@ -370,6 +381,9 @@ def read_corner(spec, corner):
             raise StudyError(f"{spec}/dc/{corner}/run.log: {name} must be positive, got {values[name]:g}")
     for key, (bench, log, name) in MEASURED.items():
         values[key] = read_figure(Path(spec) / bench / corner / log, name)
+    folder = long_folder(long_run, "sig", corner)
+    for key, name in MEASURED_LONG.items():
+        values[key] = read_figure(folder / "post.log", name)
     return values
 
 
@@ -386,6 +400,7 @@ def mos_rows(n, beta, temp_c, measured, bipolar):
     test = 10 ** (TEST_DBV / 20)
     hd3_test = hd3_doublet(test, RATIO, n, temp_c)
     varying = float(model.distortion_varying_doublet(SPEC_AMPLITUDE, n, beta, temp_c)[1])
+    varying_test = float(model.distortion_varying_doublet(test, n, beta, temp_c)[1])
     bipolar = {figure.key: figure for figure in bipolar}
 
     def row(key, title, unit, kind, bipolar_key, value, measured_value=None, note=""):
@@ -403,12 +418,13 @@ def mos_rows(n, beta, temp_c, measured, bipolar):
             p1db_doublet_dbv(RATIO, n, temp_c), measured["p1db_doublet"]),
         row("p1db_pair", "reference pair 1-dB amplitude", "dBV", "db", "p1db_pair", p1db_pair_dbv(n, temp_c),
             measured["p1db_pair"]),
-        row("hd3_doublet_test", "doublet HD3 at -50 dBV", "dBc", "db", "hd3_doublet_test", hd3_test, None,
-            "the signature starts at 10 mV"),
+        row("hd3_doublet_test", "doublet HD3 at -50 dBV", "dBc", "db", "hd3_doublet_test", hd3_test,
+            measured["hd3_doublet_test"], f"long form; {varying_test:.1f} dBc with n varying as measured"),
         row("hd3_pair_test", "reference pair HD3 at -50 dBV", "dBc", "db", "hd3_pair_test",
-            hd3_pair(test, n, temp_c), None, "the signature starts at 10 mV"),
+            hd3_pair(test, n, temp_c), measured["hd3_pair_test"], "long form"),
         row("intercept_doublet", "doublet HD3 intercept from -50 dBV", "dBV", "db", "intercept_doublet",
-            intercept_dbv(TEST_DBV, hd3_test), None, "the signature starts at 10 mV"),
+            intercept_dbv(TEST_DBV, hd3_test), intercept_dbv(TEST_DBV, measured["hd3_doublet_test"]),
+            "from the long form's HD3"),
         row("hd3_doublet_10mv", "doublet HD3 at 10 mV (hd3_dbc)", "dBc", "db", "hd3_doublet_10mv",
             hd3_doublet(SPEC_AMPLITUDE, RATIO, n, temp_c), measured["hd3_doublet_10mv"],
             f"{varying:.1f} dBc with n varying as measured"),
@@ -417,7 +433,7 @@ def mos_rows(n, beta, temp_c, measured, bipolar):
     ]
 
 
-def study_corners(root, run_folder, bipolar, config=CONFIG):
+def study_corners(root, run_folder, long_run, bipolar, config=CONFIG):
     try:
         corners = read_config(Path(root) / config, root).corners
     except DatasheetError as error:
@@ -426,7 +442,7 @@ def study_corners(root, run_folder, bipolar, config=CONFIG):
     studies = []
     for corner in corners:
         print(f"study: reading corner {corner.name}", file=sys.stderr)
-        measured = read_corner(spec, corner.name)
+        measured = read_corner(spec, long_run, corner.name)
         n = measured["unit_slope"]
         beta = model.fit_beta(measured["unit_slope_low"], measured["unit_slope_high"])
         rows = mos_rows(n, beta, corner.temp, measured, bipolar)
@@ -530,7 +546,7 @@ NOT_RECOMPUTED = [
 ]
 
 
-def write_report(figures, studies, run, out):
+def write_report(figures, studies, run, long_run, out):
     lines = [
         "# The tutorial recomputed",
         "",
@@ -544,8 +560,10 @@ def write_report(figures, studies, run, out):
         "",
         f"The measured figures come from `{run.command}` at commit {run.commit}, whose logs the study reads. "
         "At each corner n is the slope factor of a unit finger at its share of the nominal tail "
-        "(`unit_slope` of the dc testbench), at the corner's temperature. Where the signoff run has no "
-        "testbench that measures a figure, the table says so.",
+        "(`unit_slope` of the dc testbench), at the corner's temperature. HD3 at the tutorial's -50 dBV test "
+        f"level comes from the long form of the sig testbench, `{long_run.command}` at commit {long_run.commit}, "
+        "because the short form that CI runs starts at 10 mV. Where no testbench measures a figure, the "
+        "table says so.",
         "",
         "A figure differs when its amplitude differs by more than 10 %, which is "
         f"{TEN_PERCENT_DB:.2f} dB for the figures given in dB.",
@@ -574,14 +592,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kritanh.study.paper", description=USAGE)
     parser.add_argument("--root", default=".", help="project root (default .)")
     parser.add_argument("--run", default=RUN, help=f"whole signoff run of {CONFIG} (default {RUN})")
+    parser.add_argument("--long", default=LONG_RUN, help=f"long testbench run (default {LONG_RUN})")
     parser.add_argument("--out", default=OUT, help=f"report to write (default {OUT})")
     args = parser.parse_args(argv)
     try:
         print("study: recomputing the bipolar figures", file=sys.stderr)
         figures = bipolar_figures()
         run = read_run(args.run, "whole signoff run")
-        studies = study_corners(args.root, args.run, figures)
-        write_report(figures, studies, run, args.out)
+        long_run = read_run(args.long, "long testbench run")
+        studies = study_corners(args.root, args.run, long_run, figures)
+        write_report(figures, studies, run, long_run, args.out)
     except (StudyError, CheckError, DatasheetError, model.ModelError) as error:
         print(f"study: error: {error}", file=sys.stderr)
         return 2

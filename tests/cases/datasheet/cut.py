@@ -28,7 +28,7 @@ DECK_BENCHES = ["dc", "sig", "noise", "bias"]
 DECK_SOURCES = ("Vdd ", "Vcm ", "Vid ", "Vdp ", "Vdn ", "Vrp ", "Vrn ")
 DC_STRIDE = 12
 SIG_STRIDE = 8
-SIG_RECORDS = [1, 15, 22]
+SIG_RECORDS = [1, 16, 23]
 DENSITY_STRIDE = 4
 
 def write(path, text):
@@ -95,7 +95,7 @@ def cut_drift_bench(target):
 def cut_sig(source, target):
     settings = (source / "sig.txt").read_text()
     settings = settings.replace("points = 512", f"points = {512 // SIG_STRIDE}")
-    settings = settings.replace("count = 31", f"count = {len(SIG_RECORDS)}")
+    settings = settings.replace("count = 32", f"count = {len(SIG_RECORDS)}")
     assert f"points = {512 // SIG_STRIDE}" in settings and f"count = {len(SIG_RECORDS)}" in settings
     write(target / "sig.txt", settings)
     write(target / "sig_ac.txt", (source / "sig_ac.txt").read_text())

@@ -202,7 +202,7 @@ The characterisation that `make` runs is the whole `signoff run signoff/doublet.
 
 | command | what it does | time |
 |---|---|---|
-| `make long` | runs the long forms of the dc, sig and noise testbenches at every corner into `build/study/long`: 0.5 mV steps, 31 amplitudes 1 dB apart from 10 mV, and the noise density from 1 kHz to 100 MHz | about 2.5 minutes on 4 cores |
+| `make long` | runs the long forms of the dc, sig and noise testbenches at every corner into `build/study/long`: 0.5 mV steps, the tutorial's -50 dBV test level and 31 amplitudes 1 dB apart from 10 mV, and the noise density from 1 kHz to 100 MHz | about 2.5 minutes on 4 cores |
 | `make drift` | runs the drift testbench at tt, then again with every res_xhigh_po segment of the PTAT source replaced by a plain resistor that carries the card's tc1 and tc2, and rewrites `doc/drift.md` | a few seconds |
 | `make va-check` | runs the va testbench at tt and compares the Verilog-A view with the extracted doublet, writing `build/study/va/compare.csv` | under a minute |
 | `make datasheet` | writes `doc/datasheet.md` and its plots in `doc/datasheet/` from the runs above, and stops with the name of the run or file it lacks | seconds |
@@ -211,11 +211,11 @@ The characterisation that `make` runs is the whole `signoff run signoff/doublet.
 
 `make check-rings` runs the project's guard-ring check on the built `doublet` and `refpair` layouts, and `make test` runs it after the unit tests and before the sign-off runs.
 
-`make study` recomputes the tutorial's figures and writes `doc/study.md` beside the last whole `signoff run signoff/doublet.toml`, and `make` runs it. `make crossings` runs the shortest testbench of each block at the corner crossings and writes `doc/crossings.md` (about 2 minutes on 8 cores). Both are described under Studies.
+`make study` recomputes the tutorial's figures and writes `doc/study.md` beside the last whole `signoff run signoff/doublet.toml` and `make long`, and `make` runs it. `make crossings` runs the shortest testbench of each block at the corner crossings and writes `doc/crossings.md` (about 2 minutes on 8 cores). Both are described under Studies.
 
 ## Studies
 
-`doc/study.md` recomputes in code the doublet figures that the tutorial gives for the bipolar cell (Sections II to IV), once with VT at 300 K and once for the MOS doublet with n UT, where n is the unit finger's slope factor that the dc testbench measures at each corner. It puts the paper's value, the recomputed one and the one `signoff` measured side by side, names the figures that differ by more than 10% with their cause, and lists the figures it does not recompute with the reason. None of these figures is a pass mark. `tests/test_study_paper.py` compares each recomputed figure with a hand calculation (for example, 4A/(1+A)^2 at A = 4 is 0.64).
+`doc/study.md` recomputes in code the doublet figures that the tutorial gives for the bipolar cell (Sections II to IV), once with VT at 300 K and once for the MOS doublet with n UT, where n is the unit finger's slope factor that the dc testbench measures at each corner. It puts the paper's value, the recomputed one and the one `signoff` measured side by side (HD3 at -50 dBV from the long form of the sig testbench, the rest from the whole sign-off run), names the figures that differ by more than 10% with their cause, and lists the figures it does not recompute with the reason. None of these figures is a pass mark. `tests/test_study_paper.py` compares each recomputed figure with a hand calculation (for example, 4A/(1+A)^2 at A = 4 is 0.64).
 
 `doc/crossings.md` holds the shortest testbench of each block (the dc testbench of the doublet and the reference pair, the startup testbench of their PTAT sources, and the ratio and delta-VBE testbenches of the primitives) at six crossings of process, supply, temperature and passives that the specification's corners leave out. `signoff/crossings.toml` and `signoff/crossings_primitives.toml` add the crossings as corners to the two sign-off configurations, and only `make crossings` uses them, through `signoff sim`. Every verdict in the report is signoff's own.
 

@@ -125,4 +125,4 @@ With a constant n the doublet's cubic term nearly cancels at 10 mV, so the model
 
 ## Not run here
 
-The long forms of the dc, sig and noise testbenches (0.5 mV dc steps, 31 amplitudes, the noise density from 1 kHz to 100 MHz) are not part of the run on this page. `make long` runs them for the datasheet (`doc/datasheet.md`), which gives their figures beside the short forms'. The extracted runs cover only the corners named above. The tail drain voltages are logged by the noise and bias testbenches, but the tail saturation voltage comes from the schematic sweep only, because `signoff` renumbers the extracted devices.
+The long forms of the dc, sig and noise testbenches (0.5 mV dc steps, 32 amplitudes from the tutorial's -50 dBV test level, the noise density from 1 kHz to 100 MHz) are not part of the run on this page. `make long` runs them for the datasheet (`doc/datasheet.md`), which gives their figures beside the short forms'. The extracted runs cover only the corners named above. The tail drain voltages are logged by the noise and bias testbenches, but the tail saturation voltage comes from the schematic sweep only, because `signoff` renumbers the extracted devices.

@@ -13,7 +13,7 @@ The script cuts the real runs down as follows.
 | `build/signoff/doublet/spec/bias/CORNER/bias.txt` | the signoff run | copied whole |
 | `build/study/long/run.txt`, `spec/values.csv` | the long run | copied whole |
 | `build/study/long/spec/dc/CORNER_long_1.0/dc.txt` | the long run | every 12th point, so 6 mV steps |
-| `build/study/long/spec/sig/CORNER_long_1.0/` | the long run | records 1, 15 and 22 (10, 50 and 112 mV) renumbered 1 to 3, every 8th sample, so 64 points of 3 periods, with `sig.txt` changed to match |
+| `build/study/long/spec/sig/CORNER_long_1.0/` | the long run | records 1, 16 and 23 (10, 50 and 112 mV; record 2 is the -50 dBV point since the long form took it) renumbered 1 to 3, every 8th sample, so 64 points of 3 periods, with `sig.txt` changed to match |
 | `build/study/long/spec/noise/CORNER_long_1.0/density_*.txt` | the long run | every 4th frequency, which keeps 1 MHz |
 
 The whole signoff run had no drift bench yet, so the script takes the drift bench's `drift.csv`, its `gm_drift` line of `values.csv` and its line of `table.md` from `signoff sim signoff/doublet.toml drift` in `build/study/drift_sim`, and puts them into the cut signoff run. Once the whole run holds the drift bench, the script takes them from there. The drift study with the resistor's coefficient (`build/study/drift_tc`, `make drift`) and the Verilog-A comparison (`build/study/va`, `make va-check`) are copied whole, each with its `run.txt`, and so is the Verilog-A testbench's `post.log` at tt. That `post.log` was added later by hand from the `make va-check` run at commit 0add5e1-dirty, with the same figures as the run at 24dc57b-dirty to the printed digit, and the script now copies it too.
