@@ -80,7 +80,7 @@ carries its own PTAT source, and every testbench runs it.
      - ``signoff run signoff/primitives.toml`` in CI.
      - Covered. The configuration has its binding rows, each measured by
        its own testbench on the extracted test cell. In ``signoff run
-       signoff/primitives.toml`` on the cells of commit e19dc0e,
+       signoff/primitives.toml`` on the cells of commit 49b67a4,
        ``mirror_n_ratio`` was 0.095 to 0.138%, ``mirror_p_ratio`` 0.088 to
        0.175% and ``pnp_dvbe`` 0.019 to 0.229%, against 1%. The run ends
        in ``SIGNOFF OPEN`` only on ``cap_ratio``, whose capacitor array is

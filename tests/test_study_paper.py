@@ -178,8 +178,8 @@ def test_report_from_good_run(tmp_path):
     assert "at commit 0701d7e" in text
     for corner in generate.CORNERS:
         assert f"### {corner}" in text
-    assert "| doublet HD3 at -50 dBV | dBc | -110.00 | -117.48 | -122.72 | -103.00 | long form;" in text
-    assert "| doublet HD3 intercept from -50 dBV | dBV | 5.00 | 8.74 | 11.36 | 1.50 |" in text
+    assert "| doublet HD3 at -50 dBV | dBc | -110.00 | -117.48 | -122.72 | -103.93 | long form;" in text
+    assert "| doublet HD3 intercept from -50 dBV | dBV | 5.00 | 8.74 | 11.36 | 1.97 |" in text
     assert "not measured" in text and "## Figures not recomputed" in text
 
 

@@ -23,7 +23,7 @@ If you develop here, copy the locked specification files once with `make lock`, 
 
 ## What is signed off
 
-The doublet and its reference pair are signed off. `signoff run signoff/doublet.toml` at commit e19dc0e ends `SIGNOFF PASS doublet: 8 passed; not applicable: goals`: drc, lvs and pex pass for `doublet`, `refpair` and `ptat`, the doublet's LEF passes and equals the rebuilt one, every binding row holds at the four corners of the specification and at `ss_hot_low`, and all five planted faults are caught. The worst figure of each row in that run is:
+The doublet and its reference pair are signed off. `signoff run signoff/doublet.toml` at commit 49b67a4 ends `SIGNOFF PASS doublet: 8 passed; not applicable: goals`: drc, lvs and pex pass for `doublet`, `refpair` and `ptat`, the doublet's LEF passes and equals the rebuilt one, every binding row holds at the four corners of the specification and at `ss_hot_low`, and all five planted faults are caught. The worst figure of each row in that run is:
 
 | row | limit | worst | at |
 |---|---|---|---|
@@ -40,7 +40,7 @@ The stretch rows gate nothing. `hd2_mismatch` (-76.7 dBc in the worst of 40 samp
 
 The primitives are not signed off. `signoff run signoff/primitives.toml` at the same commit ends `SIGNOFF OPEN`: every test cell passes drc, lvs and pex, and `mirror_n_ratio` (0.138% at worst), `mirror_p_ratio` (0.175%) and `pnp_dvbe` (0.229%) hold at tt, `ss_cold` and `ff_cold`, but `cap_ratio` has no cell yet, because the capacitor array is not built.
 
-Outside the specification's corners, every row that the shortest testbenches measure holds at the six corner crossings (`doc/crossings.md`, `make crossings` at commit e19dc0e). The gm-C biquad of release 0.2, its integrator and its capacitor array are not started. `signoff/pending` lists every open item, and the project's own tests list three known misses there (`misses:`), each with its reason.
+Outside the specification's corners, every row that the shortest testbenches measure holds at the six corner crossings (`doc/crossings.md`, `make crossings` at commit 49b67a4). The gm-C biquad of release 0.2, its integrator and its capacitor array are not started. `signoff/pending` lists every open item, and the project's own tests list three known misses there (`misses:`), each with its reason.
 
 ## Drawing a primitive
 

@@ -4,7 +4,7 @@
 
 The specification holds its rows at four corners, and the doublet's configuration adds `ss_hot_low`. The shortest testbench of each block is also run once at the crossings of process, supply, temperature and passives that the ranges allow, on the extracted cells. `make crossings` runs them with `signoff sim`, one crossing at a time, from `signoff/crossings.toml` and `signoff/crossings_primitives.toml`, which add the crossings as corners to the two sign-off configurations. Every verdict below is signoff's own.
 
-The figures come from `make crossings` at commit e19dc0e.
+The figures come from `make crossings` at commit 49b67a4.
 
 | crossing | process | vdd (V) | temperature (C) | passives |
 |---|---|---|---|---|

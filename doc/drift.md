@@ -61,7 +61,7 @@ The two agree within 3.38%. The difference is second order, and the last two col
 
 | figures | command | commit |
 |---|---|---|
-| signoff columns | `signoff sim signoff/doublet.toml drift --corner tt -j 2 --out build/study/drift_tc/signoff`, run by `make drift` | 0e095a8 |
-| columns with tc, probe and hand check | `make drift` | 0e095a8 |
+| signoff columns | `signoff sim signoff/doublet.toml drift --corner tt -j 2 --out build/study/drift_tc/signoff`, run by `make drift` | 49b67a4 |
+| columns with tc, probe and hand check | `make drift` | 49b67a4 |
 
 You can repeat both runs with `make drift`, which takes a few seconds. The own run keeps its files in `build/study/drift_tc`, with `drift.csv` and `run.txt` at its top.
