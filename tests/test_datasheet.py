@@ -591,3 +591,29 @@ def test_picture_limit(root, capsys, monkeypatch, slack, fails):
     else:
         generated(root)
     print(f"datasheet: a {size} byte picture against a limit of {size + slack} {'refused' if fails else 'accepted'}")
+
+
+@pytest.mark.parametrize("depth, fails", [(datasheet.INCLUDE_DEPTH, False), (datasheet.INCLUDE_DEPTH + 1, True)])
+def test_include_depth(tmp_path, depth, fails):
+    # chain the configurations, the deepest holding the corner and the row
+    for level in range(depth):
+        (tmp_path / f"level{level}.toml").write_text(f'include = "level{level + 1}.toml"\n')
+    (tmp_path / f"level{depth}.toml").write_text(
+        '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n'
+        '[[spec]]\nname = "gm_ratio"\nfigure = "dc.gm_ratio"\nmin = 0.55\n'
+        '[library]\nlayout = "build/layout/{cell}.gds"\n')
+    if fails:
+        with pytest.raises(DatasheetError, match="includes nest deeper than"):
+            datasheet.read_config(tmp_path / "level0.toml", tmp_path)
+    else:
+        config = datasheet.read_config(tmp_path / "level0.toml", tmp_path)
+        assert [corner.name for corner in config.corners] == ["tt"]
+        assert [row.name for row in config.rows] == ["gm_ratio"]
+    print(f"datasheet: includes {depth} deep {'refused' if fails else 'read'}")
+
+
+def test_include_loop(tmp_path):
+    (tmp_path / "loop.toml").write_text('include = "loop.toml"\n')
+    with pytest.raises(DatasheetError, match="includes nest deeper than"):
+        datasheet.read_config(tmp_path / "loop.toml", tmp_path)
+    print("datasheet: a configuration that includes itself refused")
