@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from ..analysis.datasheet import DatasheetError, read_config, read_run, read_status, read_values
+from ..analysis.datasheet import DatasheetError, fmt, limit_text, read_config, read_run, read_status, read_values
 
 USAGE = """Writes doc/crossings.md from the signoff sim runs that make crossings leaves, one folder
 for each group of testbenches and crossing. Every verdict is signoff's own, from each run's
@@ -38,15 +38,6 @@ MENDS = [
 
 class CrossingsError(Exception):
     pass
-
-
-def limit_text(row):
-    parts = []
-    if row.minimum is not None:
-        parts.append(f"at least {row.minimum:g}")
-    if row.maximum is not None:
-        parts.append(f"at most {row.maximum:g}")
-    return ", ".join(parts) + (f" {row.unit}" if row.unit else "")
 
 
 def read_group(root, runs, group):
@@ -87,12 +78,8 @@ def cell(value, status):
         return "not measured"
     if value is None:
         raise CrossingsError(f"a row is {status} with no value")
-    text = f"{value:.4g}"
+    text = fmt(value)
     return text if status == "met" else f"**{text} ({status})**"
-
-
-def passives(corner):
-    return "typical" if corner.res == "typical" else corner.res
 
 
 def write_report(root, runs, out):
@@ -119,7 +106,7 @@ def write_report(root, runs, out):
     ]
     for crossing in CROSSINGS:
         corner = corners[crossing]
-        lines.append(f"| `{crossing}` | {corner.process} | {corner.vdd:.2f} | {corner.temp:g} | {passives(corner)} |")
+        lines.append(f"| `{crossing}` | {corner.process} | {corner.vdd:.2f} | {corner.temp:g} | {corner.res} |")
 
     misses, unmeasured = [], []
     for (name, _, benches, _), (rows, _, results) in zip(GROUPS, groups):
@@ -134,7 +121,7 @@ def write_report(root, runs, out):
                 if status.startswith("not measured"):
                     unmeasured.append(f"`{row.name}` at `{crossing}`")
                 elif status != "met":
-                    misses.append(f"`{row.name}` at `{crossing}` ({value:.4g} {row.unit}, {limit_text(row)})")
+                    misses.append(f"`{row.name}` at `{crossing}` ({fmt(value)} {row.unit}, {limit_text(row)})")
             lines.append(f"| `{row.name}` | {limit_text(row)} | " + " | ".join(cells) + " |")
 
     lines += ["", "## Misses", ""]

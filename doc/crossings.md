@@ -19,7 +19,7 @@ The figures come from `make crossings` at commit 49b67a4.
 
 | row | limit | `ff_hot` | `ss_cold_low` | `ss_hot_low` | `ff_cold_high` | `tt_low` | `tt_high` |
 |---|---|---|---|---|---|---|---|
-| `gm_ratio` | at least 0.55, at most 0.75 | 0.6654 | 0.6653 | 0.6656 | 0.6653 | 0.6652 | 0.6652 |
+| `gm_ratio` | 0.55 to 0.75 | 0.6654 | 0.6653 | 0.6656 | 0.6653 | 0.6652 | 0.6652 |
 | `offset_systematic` | at most 1 mV | 6.468e-09 | 1.597e-08 | 7.386e-09 | 4.236e-08 | 1.35e-08 | 1.338e-08 |
 | `startup` | at most 50 us | 0 | 0 | 0 | 0 | 0 | 0 |
 
