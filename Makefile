@@ -15,7 +15,7 @@ LAYOUT_SOURCES := $(wildcard kritanh/layout/*.py)
 # A top netlist carries its blocks, so every schematic and symbol is a source of each
 CELL_SOURCES := $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all build layouts netlists decks characterise doublet-run primitive-benches test unit check-rings signoff lock clean views tail-sweep headroom ptat-loop startup-mismatch ranges drift study crossings
+.PHONY: all build layouts netlists decks characterise doublet-run primitive-benches test unit check-rings signoff lock clean views tail-sweep headroom ptat-loop ptat-split startup-mismatch ranges drift study crossings
 
 # The main job ends by writing the study and the datasheet from the runs that characterise makes
 all: build characterise
@@ -99,16 +99,24 @@ views: build/layout/doublet.gds
 
 # Tail and unit sizing sweep on hand-written schematics, written to doc/tail_sweep.md
 tail-sweep: $(VENV)/stamp
-	$(PY) -m kritanh.analysis.tail_sweep --out doc/tail_sweep.md
+	$(PY) -m kritanh.study.tail_sweep --out doc/tail_sweep.md
 
 # Tail headroom at twice nominal with the resistor's temperature coefficient, written to doc/headroom.md
 headroom: build/xschem/doublet.spice $(VENV)/stamp
-	$(PY) -m kritanh.analysis.headroom --commit $$(git rev-parse --short HEAD)
+	$(PY) -m kritanh.study.headroom --commit $$(git rev-parse --short HEAD)
 
 # Equilibria of the PTAT loop at every corner and in the dc testbench's mismatch samples, written to doc/ptat_loop.md
 ptat-loop: build $(VENV)/stamp
 	signoff sim signoff/doublet.toml dc --samples 40 --out build/study/dc_loop
-	$(PY) -m kritanh.analysis.ptat_loop --runs build/study/dc_loop --out build/study/ptat_loop --report doc/ptat_loop.md
+	$(PY) -m kritanh.study.ptat_loop --runs build/study/dc_loop --out build/study/ptat_loop --report doc/ptat_loop.md
+
+# Split run of the PTAT source on the schematic and on the extracted cell of the last sign-off run, written to doc/ptat_split.md
+PTAT_EXTRACTED := build/signoff/doublet/netlists/ptat.spice
+
+ptat-split: build/xschem/ptat.spice $(VENV)/stamp
+	@test -s $(PTAT_EXTRACTED) || { echo "$(PTAT_EXTRACTED) is missing or empty, so run 'signoff run signoff/doublet.toml' first"; exit 1; }
+	$(PY) -m kritanh.study.ptat_split --netlist schematic=build/xschem/ptat.spice --netlist extracted=$(PTAT_EXTRACTED) \
+	  --out build/study/ptat_split --report doc/ptat_split.md --commit "$$(git describe --always --dirty --abbrev=7)"
 
 # Start-up of both tops in 40 mismatch samples at tt
 startup-mismatch: build
@@ -150,7 +158,7 @@ datasheet: $(VENV)/stamp
 # Gm drift of the extracted doublet with the resistor's temperature coefficient, written to doc/drift.md
 drift: build $(VENV)/stamp
 	signoff sim signoff/doublet.toml drift --corner tt -j 2 --out build/study/drift_tc/signoff
-	$(PY) -m kritanh.analysis.drift_tc --signoff build/study/drift_tc/signoff --out build/study/drift_tc --report doc/drift.md --commit $$(git describe --always --dirty --abbrev=7)
+	$(PY) -m kritanh.study.drift_tc --signoff build/study/drift_tc/signoff --out build/study/drift_tc --report doc/drift.md --commit $$(git describe --always --dirty --abbrev=7)
 
 # The tutorial's figures recomputed beside the last whole sign-off run and the long testbenches, written to doc/study.md
 study: $(VENV)/stamp

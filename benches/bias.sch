@@ -47,6 +47,9 @@ C {devices/lab_pin.sym} -280 -190 0 1 {name=p39 lab=vdd}
 C {devices/lab_pin.sym} -280 -130 0 1 {name=p40 lab=itune_d}
 C {devices/code_shown.sym} -420 20 0 0 {name=control only_toplevel=false value=".control
 set num_threads=1
+* Start every operating point from gmin stepping. A plain Newton start can swing the
+* PTAT amplifier's loop until a res_xhigh_po body overflows or lands on its negative branch.
+option noopiter
 
 * nominal tail and the itune bounds
 op

@@ -96,6 +96,9 @@ C {devices/code_shown.sym} -420 20 0 0 {name=control only_toplevel=false value="
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* Start every operating point from gmin stepping. A plain Newton start can swing the
+* PTAT amplifier's loop until a res_xhigh_po body overflows or lands on its negative branch.
+option noopiter
 
 * Sweep on the sparse solver with no node shunt. The kit's res_xhigh_po body
 * turns into a negative resistance above about 34 V across a segment, and Newton
@@ -127,6 +130,9 @@ echo unit_slope_high = $&slope_high
 let current = @m.xmu2.msky130_fd_pr__nfet_01v8[id] * 1e6
 echo unit_current_ua = $&current
 
+* Gear's method, because the trapezoidal rule rings at the 0.2 us step on a stiff node of the
+* PTAT amplifier, which read as a 1.2% ripple at ss_cold that a 5 ns step does not show
+option method=gear
 * state both tops start into from a 10 us supply ramp, which the post holds the sweep to
 * (run last, because a sweep after a transient can start from its stale state)
 tran 0.1u 40u 0 0.2u

@@ -51,6 +51,9 @@ C {devices/code_shown.sym} -420 -260 0 0 {name=control only_toplevel=false value
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* Start every operating point from gmin stepping. A plain Newton start can swing the
+* PTAT amplifier's loop until a res_xhigh_po body overflows or lands on its negative branch.
+option noopiter
 
 * Sparse solver with no node shunt, as in the dc testbench, because Newton
 * iterates can reach the negative-resistance branch of the res_xhigh_po body
@@ -68,6 +71,9 @@ wrdata sweep_\{$t\}.txt idiff tail celsius
 destroy all
 end
 
+* Gear's method, because the trapezoidal rule rings at the 0.2 us step on a stiff node of the
+* PTAT amplifier, which read as a 1.2% ripple at ss_cold that a 5 ns step does not show
+option method=gear
 * state the loop starts into from a 10 us supply ramp at each temperature
 * (after every sweep, because a sweep after a transient can start from its stale state)
 foreach t -40 0 27 85 125

@@ -53,6 +53,9 @@ C {devices/code_shown.sym} -420 20 0 0 {name=control only_toplevel=false value="
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* Start every operating point from gmin stepping. A plain Newton start can swing the
+* PTAT amplifier's loop until a res_xhigh_po body overflows or lands on its negative branch.
+option noopiter
 
 * Sweep on the sparse solver with no node shunt, for the reason given in the dc testbench
 option sparse
@@ -92,6 +95,9 @@ let source = v(x1.x1.sa)
 wrdata out.txt vid idbl sdbl supply isup source
 destroy all
 
+* Gear's method, because the trapezoidal rule rings at the 0.2 us step on a stiff node of the
+* PTAT amplifier, which read as a 1.2% ripple at ss_cold that a 5 ns step does not show
+option method=gear
 * state the cell starts into from a 10 us supply ramp, which the post holds both sweeps to
 * (run last, because a sweep after a transient can start from its stale state)
 alter Vid dc = 0

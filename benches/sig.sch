@@ -72,6 +72,9 @@ C {devices/code_shown.sym} -420 20 0 0 {name=control only_toplevel=false value="
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* Start every operating point from gmin stepping. A plain Newton start can swing the
+* PTAT amplifier's loop until a res_xhigh_po body overflows or lands on its negative branch.
+option noopiter
 option reltol=1e-5
 
 * small-signal Gm and the mismatch switch

@@ -57,7 +57,13 @@ C {devices/code_shown.sym} -420 20 0 0 {name=control only_toplevel=false value="
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* Start every operating point from gmin stepping. A plain Newton start can swing the
+* PTAT amplifier's loop until a res_xhigh_po body overflows or lands on its negative branch.
+option noopiter
 
+* Gear's method, because the trapezoidal rule rings at the 0.2 us step on a stiff node of the
+* PTAT amplifier, which read as a 1.2% ripple at ss_cold that a 5 ns step does not show
+option method=gear
 * Ramp on the sparse solver, then settle to 300 us. Under KLU a Newton iterate of
 * the operating point at ss, -40 C and low passives overflowed inside the kit's
 * res_xhigh_po body, and that error line voided the run (doc/crossings.md).

@@ -324,7 +324,7 @@ carries its own PTAT source, and every testbench runs it.
      - Find every equilibrium of the loop and its stability, mend the design
        if a third state holds, and make the dc post refuse a sweep whose tail
        sums depart by more than 1%.
-     - ``make ptat-loop`` (``kritanh/analysis/ptat_loop.py``, report in
+     - ``make ptat-loop`` (``kritanh/study/ptat_loop.py``, report in
        ``doc/ptat_loop.md``), the dc testbench's started-state transient and
        tail-sum checks (``kritanh/analysis/dc.py``,
        ``tests/test_dc_post.py``), and ``make startup-mismatch``.

@@ -5,9 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from kritanh.analysis import drift_tc
-from kritanh.analysis.drift_tc import DriftTcError
-from kritanh.analysis.tail_sweep import header
+from kritanh.study import drift_tc
+from kritanh.study.corners import header
+from kritanh.study.drift_tc import DriftTcError
 
 CARD = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/combined/continuous/models_resistors.spice"
 

@@ -1,13 +1,45 @@
 # Headroom run helpers
 
+import os
+import re
+from pathlib import Path
+
 import pytest
 
-from kritanh.analysis import headroom
+from kritanh.study import headroom
 
 NETLIST = """.subckt ptat vdd vss iout
 XR1 rn1 r vss sky130_fd_pr__res_xhigh_po_0p69 L=1.9 mult=1 m=1
 XR2 e8 rn1 vss sky130_fd_pr__res_xhigh_po_0p69 L=1.9 mult=1 m=1
 XM1 ng ng e1 vss sky130_fd_pr__nfet_01v8_lvt L=4 W=6 nf=1 m=1
+.ends
+"""
+
+CASES = Path(__file__).parent / "cases" / "headroom"
+SS_COLD = {"name": "ss_cold", "process": "ss", "vdd": 1.62, "temp": -40}
+
+SELF_BIASED = """.subckt ptat vdd vss iout
+XM3[1] pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=12 nf=1 m=1
+XM4[1] ng pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=12 nf=1 m=1
+XM5[1] iout pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=12 nf=1 m=1
+XM2[1] pg ng r vss sky130_fd_pr__nfet_01v8_lvt L=4 W=6 nf=1 m=1
+XM1[1] ng ng e1 vss sky130_fd_pr__nfet_01v8_lvt L=4 W=6 nf=1 m=1
+XR1 e8 r vss sky130_fd_pr__res_xhigh_po_0p69 L=3.8 mult=1 m=1
+XQ1 vss vss e1 sky130_fd_pr__pnp_05v5_W3p40L3p40 m=1
+.ends
+"""
+
+AMPLIFIER_HELD = """.subckt ptat vdd vss iout
+XM3[1] r pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=12 nf=1 m=1
+XM4[1] e1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=12 nf=1 m=1
+XM5[1] iout pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=12 nf=1 m=1
+XM6 od od vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=12 nf=1 m=1
+XM1[1] od r ot vss sky130_fd_pr__nfet_01v8_lvt L=4 W=6 nf=1 m=1
+XM2[1] pg e1 ot vss
++ sky130_fd_pr__nfet_01v8_lvt L=4 W=6 nf=1 m=1
+XM9 ot nb vss vss sky130_fd_pr__nfet_01v8_lvt L=4 W=6 nf=1 m=1
+XR1 e8 r vss sky130_fd_pr__res_xhigh_po_0p69 L=1.7 mult=1 m=1
+XQ1 vss vss e1 sky130_fd_pr__pnp_05v5_W3p40L3p40 m=1
 .ends
 """
 
@@ -153,3 +185,225 @@ def test_missing_sweep_fails(tmp_path):
     print("headroom: no sweep file")
     with pytest.raises(headroom.HeadroomError, match="cannot read"):
         headroom.read_supply(tmp_path / "supply.txt")
+
+
+def test_self_biased_loop_is_recognised_by_ng():
+    print("headroom: ng marks the self-biased loop")
+    assert headroom.design_of(SELF_BIASED) is headroom.SELF_BIASED
+
+
+def test_amplifier_held_loop_is_recognised_by_od_and_ot():
+    print("headroom: od and ot mark the amplifier-held loop, ot on a continuation line")
+    assert headroom.design_of(AMPLIFIER_HELD) is headroom.AMPLIFIER_HELD
+
+
+def test_nets_of_another_subcircuit_do_not_count():
+    print("headroom: ng outside the ptat subcircuit")
+    other = ".subckt bias a b\nXM1 ng ng a b sky130_fd_pr__nfet_01v8 L=1 W=1\n.ends\n"
+    assert headroom.design_of(other + AMPLIFIER_HELD) is headroom.AMPLIFIER_HELD
+
+
+def renamed(netlist, *nets):
+    for net in nets:
+        netlist = re.sub(rf"\b{net}\b", "x", netlist)
+    return netlist
+
+
+@pytest.mark.parametrize("netlist, words", [
+    (renamed(AMPLIFIER_HELD, "od"), "no net ng .* and no od "),
+    (renamed(AMPLIFIER_HELD, "ot"), "no net ng .* and no ot "),
+    (renamed(AMPLIFIER_HELD, "od", "ot"), "no od and ot"),
+])
+def test_a_loop_of_neither_kind_fails_naming_what_is_missing(netlist, words):
+    print(f"headroom: neither loop ({words})")
+    with pytest.raises(headroom.HeadroomError, match=words):
+        headroom.design_of(netlist)
+
+
+def test_both_markers_fail():
+    print("headroom: ng beside od and ot")
+    with pytest.raises(headroom.HeadroomError, match="not recognised"):
+        headroom.design_of(AMPLIFIER_HELD.replace("XM9 ot nb", "XM9 ot ng"))
+
+
+@pytest.mark.parametrize("netlist, words", [
+    (SELF_BIASED.replace(".subckt ptat", ".subckt other"), "no subcircuit ptat"),
+    (SELF_BIASED.replace(".ends", ""), "no .ends"),
+])
+def test_a_netlist_without_the_ptat_subcircuit_fails(netlist, words):
+    print(f"headroom: {words}")
+    with pytest.raises(headroom.HeadroomError, match=words):
+        headroom.design_of(netlist)
+
+
+def test_bus_instances_lose_their_brackets():
+    print("headroom: XM5[1] becomes XM5_1")
+    named = headroom.plain_names(AMPLIFIER_HELD)
+    assert "XM5_1 iout pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=12" in named
+    assert "[" not in named
+    assert "XM6 od od vdd vdd" in named
+
+
+def test_a_renamed_instance_that_exists_fails():
+    print("headroom: XM5[1] beside an XM5_1")
+    with pytest.raises(headroom.HeadroomError, match="already holds"):
+        headroom.plain_names(AMPLIFIER_HELD.replace("XM6 od od", "XM5_1 od od"))
+
+
+def test_the_same_name_in_another_subcircuit_is_no_clash():
+    print("headroom: XM5_1 in another subcircuit")
+    named = headroom.plain_names(".subckt other a b\nXM5_1 a b a a sky130_fd_pr__pfet_01v8 L=1 W=1\n.ends\n" + AMPLIFIER_HELD)
+    assert "XM5_1 iout pg" in named
+
+
+@pytest.mark.parametrize("design, drains", [
+    (headroom.SELF_BIASED, ["let vsd_m4 = 1.62 - v(x1.x2.ng)", "let vds_m2 = v(x1.x2.pg) - v(x1.x2.r)"]),
+    (headroom.AMPLIFIER_HELD, ["let vsd_m3 = 1.62 - v(x1.x2.r)", "let vsd_m4 = 1.62 - v(x1.x2.e1)"]),
+])
+def test_tc_deck_probes_both_points(design, drains):
+    print(f"headroom: tc deck of the {design.name} loop")
+    deck = headroom.tc_deck(SS_COLD, "* netlist", 6000.0, design)
+    for line in drains + ["let vsg_m3 = 1.62 - v(x1.x2.pg)", "let reference = v(itune)",
+                          "let m5_vdsat = @m.x1.x2.xm5_1.msky130_fd_pr__pfet_01v8_lvt[vdsat]",
+                          "let tail_vds = @m.x1.x1.xmma.msky130_fd_pr__nfet_01v8[vds]"]:
+        assert line in deck
+    for key in headroom.headroom_keys(design, "nominal") + headroom.headroom_keys(design, "double"):
+        assert f"echo {key} = $&" in deck
+    assert deck.index("echo nominal_reference") < deck.index("dc Vid") < deck.index("echo double_reference")
+
+
+def test_supply_deck_of_the_amplifier_loop_reads_m5():
+    print("headroom: supply deck of the amplifier-held loop")
+    deck = headroom.supply_deck(SS_COLD, "* netlist", headroom.AMPLIFIER_HELD)
+    for line in ["let vds_m9 = v(x1.ot)", "let vds_m2 = v(x1.pg) - v(x1.ot)", "let vsd_m5 = 1.62 - v(out)",
+                 "let vdsat_m5 = @m.x1.xm5_1.msky130_fd_pr__pfet_01v8_lvt[vdsat]", "echo vsd_m3 = $&vsd_m3"]:
+        assert line in deck
+
+
+def test_supply_deck_of_the_self_biased_loop_is_as_before():
+    print("headroom: supply deck of the self-biased loop")
+    deck = headroom.supply_deck(SS_COLD, "* netlist", headroom.SELF_BIASED)
+    assert "let vgs_m1 = v(x1.ng) - v(x1.e1)" in deck
+    assert "ot)" not in deck and "vdsat" not in deck
+
+
+def canned(name):
+    return (CASES / name).read_text()
+
+
+def tc_names(design):
+    return headroom.NEEDED + headroom.headroom_keys(design, "nominal") + headroom.headroom_keys(design, "double")
+
+
+def test_headroom_table_of_the_amplifier_loop_from_a_log():
+    print("headroom: table rows from a canned ss_cold log of the amplifier-held loop")
+    design = headroom.AMPLIFIER_HELD
+    values = headroom.parse(canned("tc_ss_cold_amplifier.log"), tc_names(design))
+    nominal, double = headroom.headroom_rows(values, design, SS_COLD)
+    assert nominal["point"] == "nominal" and double["point"] == "double"
+    assert nominal["tail"] == pytest.approx(5.77079e-6)
+    assert double["tail"] == pytest.approx(1.15434e-5)
+    assert nominal["room"] == pytest.approx(1.62 - 0.810656)
+    assert double["room"] == pytest.approx(1.62 - 0.900838)
+    assert double["vsd_m3"] == pytest.approx(0.804961)
+    assert double["vsd_m4"] == pytest.approx(0.804934)
+    assert nominal["m5_vdsat"] == pytest.approx(0.0694339)
+    assert double["tail_vdsat"] == pytest.approx(0.245352)
+    assert nominal["four_ut"] == pytest.approx(4 * 8.617333e-5 * 233.15)
+    lines = headroom.headroom_report([("ss_cold", [nominal, double])], design)
+    assert "| ss_cold | 2x | 11.54 | 0.901 | 0.719 | 0.069 | 0.080 | 0.712 | 0.805 | 0.805 | 0.543 | 0.245 |" in lines
+
+
+def test_headroom_table_of_the_self_biased_loop_from_a_log():
+    print("headroom: table rows from a canned ss_cold log of the self-biased loop")
+    design = headroom.SELF_BIASED
+    values = headroom.parse(canned("tc_ss_cold_self_biased.log"), tc_names(design))
+    nominal, double = headroom.headroom_rows(values, design, SS_COLD)
+    assert nominal["vsd_m4"] == pytest.approx(0.237996)
+    assert double["vds_m2"] == pytest.approx(0.196871)
+    lines = headroom.headroom_report([("ss_cold", [nominal, double])], design)
+    assert any("VSD of M4 (V) | VDS of M2 (V)" in line for line in lines)
+
+
+@pytest.mark.parametrize("key", ["nominal_m5_vdsat", "double_vsd_m4", "nominal_tc"])
+def test_a_missing_table_figure_fails(key):
+    print(f"headroom: canned log without {key}")
+    design = headroom.AMPLIFIER_HELD
+    log = "\n".join(line for line in canned("tc_ss_cold_amplifier.log").splitlines()
+                    if not line.startswith(f"{key} = "))
+    values = headroom.parse(log, tc_names(design))
+    with pytest.raises(headroom.HeadroomError, match=f"printed no {key}"):
+        headroom.headroom_rows(values, design, SS_COLD)
+
+
+def test_the_other_loop_figures_are_missing_from_a_log():
+    print("headroom: a self-biased log read as the amplifier-held loop")
+    design = headroom.AMPLIFIER_HELD
+    values = headroom.parse(canned("tc_ss_cold_self_biased.log"), tc_names(design))
+    with pytest.raises(headroom.HeadroomError, match="printed no nominal_vsd_m3"):
+        headroom.headroom_rows(values, design, SS_COLD)
+
+
+@pytest.mark.parametrize("garbled", [".msky130_fd_pr__pfet_01v8_lvt[vdsat]", "0.8x", ""])
+def test_a_garbled_table_figure_fails(garbled):
+    print(f"headroom: double_m5_vdsat = '{garbled}'")
+    design = headroom.AMPLIFIER_HELD
+    log = canned("tc_ss_cold_amplifier.log").replace("double_m5_vdsat = 0.0694339", f"double_m5_vdsat = {garbled}")
+    with pytest.raises(headroom.HeadroomError, match="double_m5_vdsat is not a number"):
+        headroom.parse(log, tc_names(design))
+
+
+def fake_ngspice(tmp_path, monkeypatch, output, code=0):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text(f"#!/bin/sh\ncat <<'END'\n{output}\nEND\nexit {code}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+def test_a_run_that_prints_its_figures_passes(tmp_path, monkeypatch):
+    print("headroom: a clean run")
+    fake_ngspice(tmp_path, monkeypatch, "Note: Dynamic gmin stepping completed\nveb = 0.5")
+    assert headroom.run(tmp_path / "run", "* deck\n", ["veb"]) == {"veb": 0.5}
+    assert (tmp_path / "run" / "run.log").exists()
+
+
+@pytest.mark.parametrize("line", [
+    "Error: no such device or model name m.x1.x2.xm5",
+    " Reference value :  0.00000e+00Error: &@m.x1.x2.xm5[1]: no such variable.",
+    "doAnalyses: TRAN:  Timestep too small",
+    "simulation(s) aborted",
+])
+def test_an_error_line_fails_the_run(tmp_path, monkeypatch, line):
+    print(f"headroom: error line '{line.strip()}'")
+    fake_ngspice(tmp_path, monkeypatch, f"{line}\nveb = 0.5")
+    with pytest.raises(headroom.HeadroomError):
+        headroom.run(tmp_path / "run", "* deck\n", ["veb"])
+
+
+def test_a_failed_exit_fails_the_run(tmp_path, monkeypatch):
+    print("headroom: ngspice exits 1")
+    fake_ngspice(tmp_path, monkeypatch, "veb = 0.5", code=1)
+    with pytest.raises(headroom.HeadroomError, match="exited 1"):
+        headroom.run(tmp_path / "run", "* deck\n", ["veb"])
+
+
+def test_a_garbled_figure_fails_the_run(tmp_path, monkeypatch):
+    print("headroom: run log with vsd_m5 = nan-ish text")
+    fake_ngspice(tmp_path, monkeypatch, "vsd_m5 = v(out)")
+    with pytest.raises(headroom.HeadroomError, match="vsd_m5 is not a number"):
+        headroom.run(tmp_path / "run", "* deck\n", ["vsd_m5"])
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    print("headroom: no ngspice on PATH")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(headroom.HeadroomError, match="not on PATH"):
+        headroom.run(tmp_path / "run", "* deck\n")
+
+
+@pytest.mark.parametrize("temp, expected", [(-40, 0.0804), (125, 0.1372)])
+def test_four_ut(temp, expected):
+    print(f"headroom: 4 UT at {temp} C")
+    assert headroom.four_ut(temp) == pytest.approx(expected, abs=1e-4)

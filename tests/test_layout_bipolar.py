@@ -88,7 +88,7 @@ def nets_of(groups, prefix):
 
 
 def test_ptat_mirror_ratio_and_nets():
-    print("ptat: M3 and M4 three units each, M5 twenty-four onto the output")
+    print("ptat: M3 and M4 three units each, M5 twelve onto the output, M8 two onto the bias diodes")
     core, pfets = cells.ptat_groups(out="itune")
     mirror = nets_of([pfets], "MP")
     by_drain = {}
@@ -96,32 +96,50 @@ def test_ptat_mirror_ratio_and_nets():
         if finger.gate == "pg":
             by_drain[finger.right] = by_drain.get(finger.right, 0) + 1
             assert finger.left == "vdd"
-    assert by_drain == {"pg": 3, "ng": 3, "itune": 24}
+    assert by_drain == {"r": 3, "e1": 3, "itune": 12, "nb2": 2}
+    loads = sorted((finger.gate, finger.right) for finger in mirror if finger.gate == "od")
+    assert loads == [("od", "od"), ("od", "pg")]
     assert pfets.ring_kind == "n" and pfets.ring_net == "vdd"
 
 
 def test_ptat_mirror_units_are_centred():
-    print("ptat: each mirror device within a third of a slot of the row centre")
+    print("ptat: M3, M4, M5 and the load pair each within a sixth of a slot of the row centre")
     order = cells.PTAT_P_ORDER
     centre = (len(order) - 1) / 2
-    for slot in "345":
-        places = [index for index, name in enumerate(order) if name == slot]
-        assert abs(sum(places) / len(places) - centre) <= 1 / 3 + 1e-9
+    for slots in ("3", "4", "5", "67", "8"):
+        places = [index for index, name in enumerate(order) if name in slots]
+        assert abs(sum(places) / len(places) - centre) <= 1 / 6 + 1e-9, slots
 
 
-def test_ptat_loop_pair_is_common_centroid():
-    print("ptat: M1 and M2 share one centroid")
+def test_ptat_amplifier_pair_is_common_centroid():
+    print("ptat: M1 and M2 share one centroid in each of their two rows, about a tap in the middle")
     core, _ = cells.ptat_groups()
-    pair = [finger for row in core.rows for finger in row.fingers if finger.name.startswith("MN1") or finger.name.startswith("MN2")]
-    places = {"1": [], "2": []}
-    for index, finger in enumerate(pair):
-        places[finger.name[2]].append(index)
-        assert finger.gate == "ng"
-    assert len(places["1"]) == len(places["2"]) == 4
-    assert sum(places["1"]) == sum(places["2"])
-    for finger in pair:
-        expected = ("e1", "ng") if finger.name[2] == "1" else ("r", "pg")
-        assert (finger.left, finger.right) == expected
+    units = {"1": 0, "2": 0}
+    for number in (1, 2):
+        row = [finger for row in core.rows for finger in row.fingers
+               if finger.name.startswith((f"MN1_{number}", f"MN2_{number}", f"MNTAP{number}M"))]
+        places = {"1": [], "2": []}
+        for index, finger in enumerate(row):
+            if finger.name.startswith("MNTAP"):
+                assert index == len(row) // 2
+                continue
+            places[finger.name[2]].append(index)
+            expected = ("r", "ot", "od") if finger.name[2] == "1" else ("e1", "ot", "pg")
+            assert (finger.gate, finger.left, finger.right) == expected
+        assert len(places["1"]) == len(places["2"]) == 4
+        assert sum(places["1"]) == sum(places["2"])
+        for slot in units:
+            units[slot] += len(places[slot])
+    assert units == {"1": 8, "2": 8}
+
+
+def test_ptat_amplifier_bias_is_wired():
+    print("ptat: M9 mirrors the diode M10, M11 stacks on it for the start-up sense")
+    core, _ = cells.ptat_groups()
+    fingers = {finger.name: finger for row in core.rows for finger in row.fingers}
+    assert (fingers["MN9"].gate, fingers["MN9"].left, fingers["MN9"].right) == ("nb", "vss", "ot")
+    assert (fingers["MN10"].gate, fingers["MN10"].left, fingers["MN10"].right) == ("nb", "vss", "nb")
+    assert (fingers["MN11"].gate, fingers["MN11"].left, fingers["MN11"].right) == ("nb2", "nb", "nb2")
 
 
 def test_top_holds_its_tails_and_its_own_ptat():
@@ -139,10 +157,10 @@ def test_top_holds_its_tails_and_its_own_ptat():
 
 
 def test_start_up_devices_are_wired():
-    print("ptat: MPU pulls st up until ng rises, MSD pulls it down, MST kicks pg")
+    print("ptat: MPU pulls st up until nb2 rises, MSD pulls it down, MST kicks pg")
     core, pfets = cells.ptat_groups()
     fingers = {finger.name: finger for group in (core, pfets) for row in group.rows for finger in row.fingers}
-    assert (fingers["MPU"].gate, fingers["MPU"].left, fingers["MPU"].right) == ("ng", "vdd", "st")
-    assert (fingers["MSD"].gate, fingers["MSD"].left, fingers["MSD"].right) == ("ng", "vss", "st")
+    assert (fingers["MPU"].gate, fingers["MPU"].left, fingers["MPU"].right) == ("nb2", "vdd", "st")
+    assert (fingers["MSD"].gate, fingers["MSD"].left, fingers["MSD"].right) == ("nb2", "vss", "st")
     assert (fingers["MST"].gate, fingers["MST"].left, fingers["MST"].right) == ("st", "vss", "pg")
     assert isinstance(fingers["MPU"], Finger)

@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 COMMANDS = ["kritanh.layout", "kritanh.checks.rings", "kritanh.analysis.dc", "kritanh.analysis.sig",
             "kritanh.analysis.noise", "kritanh.analysis.bias", "kritanh.analysis.mirror", "kritanh.analysis.pnp",
             "kritanh.analysis.startup", "kritanh.analysis.model_check", "kritanh.analysis.model",
-            "kritanh.analysis.tail_sweep", "kritanh.analysis.headroom", "kritanh.analysis.ptat_loop"]
+            "kritanh.study.tail_sweep", "kritanh.study.headroom", "kritanh.study.ptat_loop"]
 
 
 def run_module(module, arguments, cwd):

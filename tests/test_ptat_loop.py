@@ -6,15 +6,18 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kritanh.analysis import ptat_loop
-from kritanh.analysis.ptat_loop import (
-    RATIO_FLOOR, RATIO_HIGH, RATIO_LOW, RATIO_POINTS, LoopError, crossings, describe, kick_settles,
-    metered_netlist, ptat_segments, read_table, report, return_ratio, split_run, supply, worst_segment,
+from kritanh.study import ptat_loop
+from kritanh.study.ptat_loop import (
+    ALONE_NAMES, BOLTZMANN_OVER_CHARGE, LOOP_FLOOR, LOOP_HIGH, LOOP_LOW, LOOP_POINTS, METER_LINES,
+    METER_TOLERANCE, LoopError, alone_deck, alone_results, amplifier_table, crossings, describe, hand_figures,
+    judge, kick_settles, meter_balance, metered_netlist, ptat_segments, read_table, report, split_run, supply,
+    worst_segment,
 )
 
 CASES = Path(__file__).parent / "cases" / "ptat_loop"
 NAMES = ["v-sweep", "loop", "tail"]
-METER_LINES = ["Vm3 vdd vdd_Vm3 0", "Vm2 pg pg_Vm2 0", "Vst pg pg_Vst 0"]
+TT = {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27}
+THERMAL = BOLTZMANN_OVER_CHARGE * 300.15
 
 
 def write_text(tmp_path, text, name="sweep.txt"):
@@ -28,9 +31,23 @@ def descending(count, first=1.0, step=0.1):
 
 
 def log_sweep(low, high, count=1101):
-    # order the mirror currents as the study sweeps, high gate voltage first
-    mirror = np.logspace(np.log10(low), np.log10(high), count)
-    return descending(count, 1.8, 1.8 / count), mirror
+    # order the loop currents as the study sweeps, high gate voltage first
+    loop = np.logspace(np.log10(low), np.log10(high), count)
+    return descending(count, 1.8, 1.8 / count), loop
+
+
+def crossing_volts(volts, loop, current):
+    # the gate voltage at which the linear interpolation of the loop current gives current
+    return float(np.interp(current, loop, volts))
+
+
+def alone_table(crossing=2.5e-6, resistance=20e3, sign=1.0, low=1e-12, high=5e-5):
+    # a loop alone whose amplifier crosses zero at the given loop current
+    volts, loop = log_sweep(low, high)
+    amplifier = sign * 0.5 * (loop - crossing)
+    return {"v-sweep": volts, "loop": loop, "amplifier": amplifier, "startup": np.zeros_like(loop),
+            "force": amplifier.copy(), "vr": 0.6 + loop * resistance, "ve1": 0.6 + 1e3 * (loop - crossing),
+            "ve8": np.full_like(loop, 0.6)}
 
 
 # read data files
@@ -195,91 +212,189 @@ def test_crossing_point_count(count, fails):
     print(f"ptat_loop: {count} points {'rejected' if fails else 'accepted'}")
 
 
-# measure the return ratio
-def test_return_ratio_constant():
-    volts, mirror = log_sweep(1e-13, 1e-2)
-    rows = return_ratio(volts, mirror, 0.7 * mirror)
-    assert [row["current"] for row in rows] == RATIO_POINTS
-    for row in rows:
-        assert row["ratio"] == pytest.approx(0.7, rel=1e-9)
-        assert row["return_ratio"] == pytest.approx(0.7, rel=1e-3)
-    print("ptat_loop: returned current of 0.7 times the mirror gives 0.7 at every point")
+# tabulate the amplifier against the loop current
+def test_amplifier_table_hand_values():
+    volts, loop = log_sweep(1e-12, 5e-5)
+    rows = amplifier_table(volts, loop, 1e3 * (loop - 2e-6), -0.5 * loop)
+    assert [row["current"] for row in rows] == LOOP_POINTS
+    row = rows[LOOP_POINTS.index(1e-6)]
+    assert row["difference"] == pytest.approx(-1e-3, rel=1e-3)
+    assert row["amplifier"] == pytest.approx(-0.5e-6, rel=1e-3)
+    assert rows[LOOP_POINTS.index(1e-5)]["difference"] == pytest.approx(8e-3, rel=1e-3)
+    print(f"ptat_loop: at 1 uA the table gives {row['difference'] * 1e3:.4g} mV and {row['amplifier']:.4g} A")
 
 
-def test_return_ratio_power_law():
-    scale, power = 3.0, 1.1
-    volts, mirror = log_sweep(1e-13, 1e-2)
-    rows = return_ratio(volts, mirror, scale * mirror ** power)
-    row = rows[RATIO_POINTS.index(1e-6)]
-    expected = scale * power * 1e-6 ** (power - 1)
-    assert row["ratio"] == pytest.approx(scale * 1e-6 ** (power - 1), rel=1e-3)
-    assert row["return_ratio"] == pytest.approx(expected, rel=1e-3)
-    print(f"ptat_loop: return ratio at 1 uA is {row['return_ratio']:.6g}, hand value {expected:.6g}")
+def test_amplifier_table_ends_not_reached():
+    # a hot sweep starts over 1 nA and a resistor-bound one ends under 100 uA
+    volts, loop = log_sweep(2e-9, 5e-5)
+    rows = amplifier_table(volts, loop, np.zeros_like(loop), np.ones_like(loop))
+    reached = {row["current"]: row["difference"] is not None for row in rows}
+    assert reached == {point: 1e-8 <= point <= 1e-5 for point in LOOP_POINTS}
+    assert rows[0] == {"current": 1e-9, "difference": None, "amplifier": None}
+    assert rows[-1] == {"current": 1e-3, "difference": None, "amplifier": None}
+    print("ptat_loop: 1 nA, 100 uA and 1 mA outside a sweep of 2 nA to 50 uA come back as None")
 
 
 @pytest.mark.parametrize("low, high, fails", [
-    (1.01 * RATIO_LOW, 1e-2, True),
-    (0.99 * RATIO_LOW, 1e-2, False),
-    (1e-10, 0.99 * RATIO_HIGH, True),
-    (1e-10, 1.01 * RATIO_HIGH, False),
+    (1.01 * LOOP_LOW, 1e-3, True),
+    (0.99 * LOOP_LOW, 1e-3, False),
+    (1e-10, 0.99 * LOOP_HIGH, True),
+    (1e-10, 1.01 * LOOP_HIGH, False),
 ])
-def test_return_ratio_span(low, high, fails):
-    volts, mirror = log_sweep(low, high)
+def test_amplifier_table_span(low, high, fails):
+    volts, loop = log_sweep(low, high)
     if fails:
-        with pytest.raises(LoopError, match=f"spans {low:.3g} to {high:.3g} A, short of 1e-09 to 0.0001 A"):
-            return_ratio(volts, mirror, 0.5 * mirror)
+        with pytest.raises(LoopError, match=f"spans {low:.3g} to {high:.3g} A, short of 1e-08 to 1e-05 A"):
+            amplifier_table(volts, loop, loop, loop)
     else:
-        assert return_ratio(volts, mirror, 0.5 * mirror)[0]["ratio"] == pytest.approx(0.5)
-    print(f"ptat_loop: mirror span {low:.3g} to {high:.3g} A {'rejected' if fails else 'accepted'}")
+        assert len(amplifier_table(volts, loop, loop, loop)) == len(LOOP_POINTS)
+    print(f"ptat_loop: loop span {low:.3g} to {high:.3g} A {'rejected' if fails else 'accepted'}")
 
 
-def test_return_ratio_above_sweep():
-    volts, mirror = log_sweep(1e-13, 5e-4)
-    rows = return_ratio(volts, mirror, 0.5 * mirror)
-    reached = {row["current"]: row["ratio"] is not None for row in rows}
-    assert reached == {point: point < 1e-3 for point in RATIO_POINTS}
-    assert rows[-1] == {"current": 1e-3, "ratio": None, "return_ratio": None}
-    print("ptat_loop: 1 mA above a sweep that ends at 0.5 mA comes back as None")
-
-
-def test_return_ratio_floor_left_out():
-    # the low end of the sweep sits at the solver's resolution and repeats
-    volts, mirror = log_sweep(1e-12, 1e-2)
-    plain = return_ratio(volts, mirror, 0.6 * mirror ** 1.05)
-    mirror = np.concatenate((mirror[::-1], np.full(20, 1e-17), [-3e-18, 0.0]))[::-1]
-    volts = descending(mirror.size, 1.8, 1.8 / mirror.size)
-    floored = return_ratio(volts, mirror, 0.6 * np.abs(mirror) ** 1.05)
-    assert floored == plain
+def test_amplifier_table_floor_left_out():
+    # the top of the sweep sits at the solver's resolution and repeats
+    volts, loop = log_sweep(1e-11, 5e-5)
+    plain = amplifier_table(volts, loop, 2 * loop, -loop)
+    padded = np.concatenate(([0.0, -3e-18], np.full(20, 1e-17), loop))
+    volts = descending(padded.size, 1.8, 1.8 / padded.size)
+    assert amplifier_table(volts, padded, 2 * padded, -padded) == plain
     print("ptat_loop: 22 points under the floor left out, rows unchanged")
 
 
-@pytest.mark.parametrize("repeat, fails", [(1.01 * RATIO_FLOOR, True), (0.99 * RATIO_FLOOR, False)])
-def test_return_ratio_repeat(repeat, fails):
-    volts, mirror = log_sweep(1e-10, 1e-2)
-    mirror = np.concatenate((mirror, [repeat, repeat]))
-    volts = descending(mirror.size, 1.8, 1.8 / mirror.size)
+@pytest.mark.parametrize("repeat, fails", [(1.01 * LOOP_FLOOR, True), (0.99 * LOOP_FLOOR, False)])
+def test_amplifier_table_repeat(repeat, fails):
+    volts, loop = log_sweep(1e-10, 5e-5)
+    loop = np.concatenate(([repeat, repeat], loop))
+    volts = descending(loop.size, 1.8, 1.8 / loop.size)
     if fails:
-        with pytest.raises(LoopError, match="repeats a value|does not rise steadily"):
-            return_ratio(volts, mirror, 0.5 * mirror)
+        with pytest.raises(LoopError, match="does not rise steadily"):
+            amplifier_table(volts, loop, loop, loop)
     else:
-        return_ratio(volts, mirror, 0.5 * mirror)
-    print(f"ptat_loop: mirror current repeated at {repeat:.3g} A {'rejected' if fails else 'accepted'}")
+        amplifier_table(volts, loop, loop, loop)
+    print(f"ptat_loop: loop current repeated at {repeat:.3g} A {'rejected' if fails else 'accepted'}")
 
 
-def test_return_ratio_bad_columns():
-    volts, mirror = log_sweep(1e-13, 1e-2)
+def test_amplifier_table_fold_refused():
+    # a loop current that falls back while the gate keeps falling is a fold in the sweep
+    volts, loop = log_sweep(1e-10, 5e-5)
+    loop = loop.copy()
+    loop[600], loop[601] = loop[601], loop[600]
+    with pytest.raises(LoopError, match="does not rise steadily as the gate falls"):
+        amplifier_table(volts, loop, loop, loop)
+    print("ptat_loop: folded loop current rejected")
+
+
+def test_amplifier_table_bad_columns():
+    volts, loop = log_sweep(1e-12, 5e-5)
     with pytest.raises(LoopError, match="differ in shape"):
-        return_ratio(volts, mirror[:-1], 0.5 * mirror[:-1])
+        amplifier_table(volts, loop[:-1], loop[:-1], loop[:-1])
     with pytest.raises(LoopError, match="differ in shape"):
-        return_ratio(volts, mirror, 0.5 * mirror[:-1])
-    with pytest.raises(LoopError, match="under 3 points"):
-        return_ratio(volts[:2], mirror[:2], mirror[:2])
+        amplifier_table(volts, loop, loop, loop[:-1])
     low = np.full(volts.shape, 1e-12)
-    low[:2] = [1e-4, 1e-5]
-    with pytest.raises(LoopError, match="under 3 points carry a mirror current of 1e-11 A or more"):
-        return_ratio(volts, low, low)
+    low[-2:] = [1e-5, 1e-4]
+    with pytest.raises(LoopError, match="under 3 points carry a loop current of 1e-11 A or more"):
+        amplifier_table(volts, low, low, low)
     print("ptat_loop: unequal columns and too few points over the floor rejected")
 
+
+# check the hand figures
+def hand_case(deviation, sign=1.0):
+    resistance = 20e3
+    current = (1 + deviation) * THERMAL * np.log(8) / resistance
+    table = alone_table(current, resistance, sign)
+    volts = crossing_volts(table["v-sweep"], table["loop"], current)
+    figures = hand_figures(table["v-sweep"], table["loop"], table["vr"] - table["ve8"], table["amplifier"], volts, 27)
+    return current, resistance, figures
+
+
+def test_hand_figures_values():
+    current, resistance, figures = hand_case(0.0)
+    assert figures["current"] == pytest.approx(current, rel=1e-9)
+    assert figures["resistance"] == pytest.approx(resistance, rel=1e-9)
+    assert figures["expected"] == pytest.approx(0.025865 * np.log(8) / 20e3, rel=1e-4)
+    assert figures["deviation"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["below"] == pytest.approx(-0.25 * current, rel=1e-3)
+    assert figures["above"] == pytest.approx(0.5 * current, rel=1e-3)
+    assert figures["within"] and figures["signs"]
+    print(f"ptat_loop: hand current {figures['expected'] * 1e6:.4g} uA over 20 kohm at 27 C")
+
+
+@pytest.mark.parametrize("deviation, within", [(0.049, True), (-0.049, True), (0.051, False), (-0.051, False)])
+def test_hand_figures_limit(deviation, within):
+    _, _, figures = hand_case(deviation)
+    assert figures["deviation"] == pytest.approx(deviation, abs=1e-9)
+    assert figures["within"] is within
+    print(f"ptat_loop: crossing {deviation * 100:+.1f}% from UT ln 8 / R, within {within}")
+
+
+def test_hand_figures_sign_reversed():
+    _, _, figures = hand_case(0.0, sign=-1.0)
+    assert figures["below"] > 0 > figures["above"]
+    assert figures["signs"] is False
+    print("ptat_loop: an amplifier that pushes the wrong way fails the sign figure")
+
+
+def test_hand_figures_outside_sweep():
+    table = alone_table()
+    with pytest.raises(LoopError, match="the crossing at 1.9 V lies outside the swept gate voltages"):
+        hand_figures(table["v-sweep"], table["loop"], table["vr"] - table["ve8"], table["amplifier"], 1.9, 27)
+    print("ptat_loop: crossing above the sweep rejected")
+
+
+@pytest.mark.parametrize("low, high", [(1.5e-6, 5e-5), (1e-12, 4e-6)])
+def test_hand_figures_short_sweep(low, high):
+    # the amplifier is read at half and twice the 2.5 uA crossing, both of which must lie in the sweep
+    table = alone_table(2.5e-6, 20e3, 1.0, low, high)
+    volts = crossing_volts(table["v-sweep"], table["loop"], 2.5e-6)
+    with pytest.raises(LoopError, match="short of 1.25e-06 to 5e-06 A"):
+        hand_figures(table["v-sweep"], table["loop"], table["vr"] - table["ve8"], table["amplifier"], volts, 27)
+    print(f"ptat_loop: sweep of {low:.3g} to {high:.3g} A too short for the sign figures")
+
+
+def test_hand_figures_no_drop():
+    table = alone_table()
+    volts = crossing_volts(table["v-sweep"], table["loop"], 2.5e-6)
+    with pytest.raises(LoopError, match="carries -0.001 V at the crossing, it must be positive"):
+        hand_figures(table["v-sweep"], table["loop"], np.full_like(table["loop"], -1e-3), table["amplifier"],
+                     volts, 27)
+    print("ptat_loop: negative resistor drop rejected")
+
+
+# balance the meters
+@pytest.mark.parametrize("departure, fails", [(1.01 * METER_TOLERANCE, True), (0.99 * METER_TOLERANCE, False)])
+def test_meter_balance_limit(departure, fails):
+    amplifier = np.array([1e-6, -2e-6, 3e-6])
+    startup = np.array([1e-4, 0.0, 0.0])
+    force = amplifier - startup
+    force[1] += departure
+    if fails:
+        with pytest.raises(LoopError, match="departs 1.01e-12 A from the amplifier's less the start-up device's "
+                                            "at row 2, over 1e-12 A"):
+            meter_balance(force, amplifier, startup)
+    else:
+        assert meter_balance(force, amplifier, startup) == (pytest.approx(departure, rel=1e-3), 1)
+    print(f"ptat_loop: meters off by {departure:.3g} A {'rejected' if fails else 'accepted'}")
+
+
+@pytest.mark.parametrize("order", ["first", "last"])
+def test_meter_balance_worst(order):
+    amplifier = np.zeros(4)
+    startup = np.zeros(4)
+    force = np.array([0.9e-12, 0.0, 0.0, -0.5e-12])
+    if order == "last":
+        force = force[::-1]
+    worst, row = meter_balance(force, amplifier, startup)
+    assert worst == pytest.approx(0.9e-12)
+    assert row == (0 if order == "first" else 3)
+    print(f"ptat_loop: larger meter departure picked with it {order}")
+
+
+def test_meter_balance_bad_columns():
+    with pytest.raises(LoopError, match="differ in shape or are empty"):
+        meter_balance([1.0, 2.0], [1.0], [0.0, 0.0])
+    with pytest.raises(LoopError, match="differ in shape or are empty"):
+        meter_balance([], [], [])
+    print("ptat_loop: unequal and empty meter columns rejected")
 
 # judge the kicks
 @pytest.mark.parametrize("departure, settled", [(0.0099, True), (-0.0099, True), (0.0101, False), (-0.0101, False)])
@@ -384,26 +499,58 @@ def test_metered_netlist():
     lines = metered_netlist(text).splitlines()
     original = text.splitlines()
     assert lines[:-4] == [
-        line.replace("pg pg vdd vdd", "pg pg vdd_Vm3 vdd") if line.startswith("XM3")
-        else line.replace("pg ng r", "pg_Vm2 ng r") if line.startswith("XM2")
+        line.replace(" pg vdd vdd ", " pg vdd_Vm3 vdd ") if line.startswith("XM3")
+        else line.replace(" pg ", " pg_Vamp ", 1) if line.startswith(("XM7 ", "XM2"))
         else line.replace("XMST pg", "XMST pg_Vst") if line.startswith("XMST")
         else line
         for line in original[:-1]
     ]
-    assert "XM3[1] pg pg vdd_Vm3 vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=12 nf=1 m=1" in lines
-    assert "XM2[2] pg_Vm2 ng r vss sky130_fd_pr__nfet_01v8_lvt L=4 W=6 nf=1 m=1" in lines
-    assert "XM4[1] ng pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=12 nf=1 m=1" in lines
-    assert lines[-4:] == METER_LINES + [".ends"]
-    print("ptat_loop: three meters placed before .ends")
+    assert "XM3[1] r pg vdd_Vm3 vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=12 nf=1 m=1" in lines
+    assert "XM7 pg_Vamp od vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=12 nf=1 m=1" in lines
+    assert "XM2[2] pg_Vamp e1 ot vss sky130_fd_pr__nfet_01v8_lvt L=4 W=6 nf=1 m=1" in lines
+    assert "XMST pg_Vst st vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 m=1" in lines
+    assert "XM4[1] e1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=12 nf=1 m=1" in lines
+    assert lines[-4:] == ["Vm3 vdd vdd_Vm3 0", "Vamp pg_Vamp pg 0", "Vst pg pg_Vst 0", ".ends"]
+    assert METER_LINES == lines[-4:-1]
+    print("ptat_loop: meters placed in M3, in the amplifier's output and in MST")
 
 
-@pytest.mark.parametrize("device", ["XM3", "XM2", "XMST"])
+def test_metered_netlist_self_biased_refused():
+    with pytest.raises(LoopError, match=r"is the self-biased loop \(XM3 is a diode on pg\), "
+                                        "and this study supports only the amplifier-held loop"):
+        metered_netlist((CASES / "ptat_self_biased.spice").read_text())
+    print("ptat_loop: netlist of the self-biased loop refused")
+
+
+@pytest.mark.parametrize("device", ["XM3", "XM7", "XM2", "XMST"])
 def test_metered_netlist_missing_device(device):
     text = "\n".join(line for line in (CASES / "ptat.spice").read_text().splitlines()
                      if line.split("[")[0].split(" ")[0] != device)
     with pytest.raises(LoopError, match=f"the PTAT netlist has no {device}$"):
         metered_netlist(text)
     print(f"ptat_loop: netlist without {device} rejected")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XM2[1] pg e1", "XM2[1] od e1", "has XM2[1] with drain od, expected pg"),
+    ("XM7 pg od", "XM7 od od", "has XM7 with drain od, expected pg"),
+    ("XMST pg st", "XMST st st", "has XMST with drain st, expected pg"),
+    ("XM3[2] r pg vdd", "XM3[2] r pg nb2", "has XM3[2] with source nb2, expected vdd"),
+    ("XM3[1] r pg vdd vdd", "XM3[1] r pg", "has XM3[1] with source nothing, expected vdd"),
+])
+def test_metered_netlist_wrong_terminal(old, new, message):
+    text = (CASES / "ptat.spice").read_text()
+    assert old in text
+    with pytest.raises(LoopError, match=re.escape(message)):
+        metered_netlist(text.replace(old, new))
+    print(f"ptat_loop: {message} rejected")
+
+
+def test_metered_netlist_missing_net():
+    text = (CASES / "ptat.spice").read_text().replace(" e8 ", " e9 ")
+    with pytest.raises(LoopError, match="the PTAT netlist has no net e8$"):
+        metered_netlist(text)
+    print("ptat_loop: netlist without e8 rejected")
 
 
 def test_metered_netlist_no_ends():
@@ -413,38 +560,137 @@ def test_metered_netlist_no_ends():
     print("ptat_loop: netlist without .ends rejected")
 
 
+def test_alone_deck():
+    deck = alone_deck(TT, "* netlist\n")
+    assert deck.startswith("* PTAT loop alone at tt\n")
+    assert "set num_threads=1" in deck
+    assert "Vforce x1.pg 0 1.3" in deck
+    assert "dc Vforce 1.8 0 -0.001" in deck
+    assert "wrdata alone.txt " + " ".join(ALONE_NAMES[1:]) in deck
+    assert "let vr = v(x1.r)" in deck and "let amplifier = i(v.x1.vamp)" in deck
+    print("ptat_loop: deck of the loop alone forces pg and writes the named columns")
+
+
+# judge the loop alone
+def test_alone_results_one_crossing():
+    results = alone_results(TT, alone_table(), "alone tt")
+    assert [state["stable"] for state in results["with_startup"]] == [True]
+    assert results["with_startup"][0]["tail"] == pytest.approx(2.5e-6, rel=1e-3)
+    assert [state["stable"] for state in results["amplifier_only"]] == [True]
+    assert results["hand"]["signs"]
+    rows = {row["current"]: row["amplifier"] for row in results["rows"]}
+    assert rows[1e-6] < 0 < rows[1e-5]
+    print(f"ptat_loop: synthetic loop alone crosses once at {results['with_startup'][0]['tail'] * 1e6:.3g} uA")
+
+
+def test_alone_results_second_crossing():
+    # an amplifier whose bias collapses under 10 nA gives a second state below the designed one
+    table = alone_table()
+    low = table["loop"] < 1e-8
+    table["amplifier"][low] = 1e-10
+    table["force"] = table["amplifier"] - table["startup"]
+    results = alone_results(TT, table, "alone tt")
+    assert [state["stable"] for state in results["with_startup"]] == [False, True]
+    assert results["hand"] is None
+    assert len(judge([results], [])) == 2
+    print("ptat_loop: collapsed amplifier bias found as a second, unstable crossing")
+
+
+def test_alone_results_unbalanced_meters():
+    table = alone_table()
+    table["force"] = table["force"] + 1e-9
+    with pytest.raises(LoopError, match="alone tt: the forcing current departs"):
+        alone_results(TT, table, "alone tt")
+    print("ptat_loop: a meter on the wrong terminal rejected")
+
+
+def test_alone_record_garbled(tmp_path):
+    # a record without the start-up column and a missing record must both fail
+    lines = [" ".join(name for name in ALONE_NAMES if name != "startup")] + ["1 2 3 4 5 6 7"] * 3
+    with pytest.raises(LoopError, match="expected v-sweep loop amplifier startup force vr ve1 ve8"):
+        read_table(write_text(tmp_path, "\n".join(lines) + "\n", "alone.txt"), ALONE_NAMES)
+    with pytest.raises(LoopError, match="alone.txt: file not found"):
+        read_table(tmp_path / "absent" / "alone.txt", ALONE_NAMES)
+    print("ptat_loop: garbled and missing records of the loop alone rejected")
+
+
+def good_alone(corner="tt", **hand):
+    figures = {"current": 2.5e-6, "resistance": 21e3, "expected": 2.48e-6, "deviation": 0.008, "within": True,
+               "below": -2e-7, "above": 2e-6, "signs": True}
+    figures.update(hand)
+    state = {"volts": 1.25, "tail": 2.5e-6, "stable": True}
+    return {"corner": corner, "with_startup": [state], "amplifier_only": [state],
+            "rows": [{"current": point, "difference": -0.05, "amplifier": -1e-9} for point in LOOP_POINTS],
+            "hand": figures if corner == "tt" else None}
+
+
+def good_top():
+    state = {"volts": 1.25, "tail": 20e-6, "stable": True, "kicks": [(20e-6, True), (20e-6, True)]}
+    return {"run": "tt", "top": "doublet", "states": [state],
+            "previous": {"departure": 0.002, "input": 0.3, "segment": (0.01, "a", "b")}}
+
+
+def test_judge_passes():
+    assert judge([good_alone(), good_alone("ss_hot")], [good_top()]) == []
+    print("ptat_loop: one held state everywhere and hand figures within the limit pass")
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"deviation": 0.051, "within": False}, "departs +5.10% from UT ln 8 / R = 2.48 uA, over 5%"),
+    ({"deviation": -0.051, "within": False}, "departs -5.10% from UT ln 8 / R"),
+    ({"below": 2e-7, "signs": False}, "drives 2e-07 A below the crossing and 2e-06 A above it"),
+    ({"above": -2e-6, "signs": False}, "drives -2e-07 A below the crossing and -2e-06 A above it"),
+])
+def test_judge_hand_fails(change, message):
+    problems = judge([good_alone(**change)], [good_top()])
+    assert len(problems) == 1 and message in problems[0]
+    print(f"ptat_loop: judge flags '{problems[0]}'")
+
+
+def test_judge_states_fail():
+    unstable = good_alone("ss_cold")
+    unstable["with_startup"] = [dict(unstable["with_startup"][0], stable=False)]
+    none = good_alone("ff_cold")
+    none["with_startup"] = []
+    undecided = good_alone()
+    undecided["hand"] = None
+    top = good_top()
+    top["states"][0]["kicks"][1] = (25e-6, False)
+    problems = judge([undecided, unstable, none], [top])
+    assert problems == ["alone tt: hand figures undecided", "alone ss_cold: 2.5 uA at 1.250 V, unstable",
+                        "alone ff_cold: none", "tt doublet: 20 uA at 1.250 V, stable"]
+    assert judge([good_alone("ss_hot")], []) == ["no run of the loop alone at tt, so the hand figures are undecided"]
+    print(f"ptat_loop: judge flags {len(problems)} problems and a missing tt run")
+
+
 # render the report
 def test_report_smoke():
-    held = {"volts": 1.234, "tail": 10e-6, "stable": True}
-    rows = [{"current": point, "ratio": 1.0, "return_ratio": 0.5} for point in RATIO_POINTS[:-1]]
-    rows.append({"current": RATIO_POINTS[-1], "ratio": None, "return_ratio": None})
-    alone = [{"corner": "tt", "with_startup": [held], "loop_only": [], "rows": rows, "rows_startup": rows}]
-    state = {"volts": 0.8, "tail": 20e-6, "stable": True, "kicks": [(20.1e-6, True), (19.9e-6, True)]}
-    tops = [{"run": "tt", "top": "doublet", "states": [state], "start_current": -1e-6,
-             "previous": {"departure": 0.003, "tail": 20e-6, "input": -0.3, "segment": (0.42, "net_a", "net_b")}}]
-    lines = report(alone, tops, "python -m kritanh.analysis.ptat_loop --runs runs").splitlines()
-    assert "| tt | 10 uA at 1.234 V, stable | none |" in lines
-    assert "| tt | " + " | ".join(["1 / 0.5"] * 6 + ["not reached"]) + " |" in lines
-    assert "| tt | doublet | 20 uA at 0.800 V, stable | yes | 0.3% | -300 mV | 0.42 V |" in lines
+    alone = [good_alone()]
+    alone[0]["rows"][0] = {"current": 1e-9, "difference": None, "amplifier": None}
+    alone[0]["rows"][-1] = {"current": 1e-3, "difference": None, "amplifier": None}
+    lines = report(alone, [good_top()], "python -m kritanh.study.ptat_loop --runs runs").splitlines()
     assert lines[0] == "# PTAT loop equilibria"
-    print("ptat_loop: report rows rendered, 1 mA shown as not reached")
+    assert "| tt | 2.5 uA at 1.250 V, stable | 2.5 uA at 1.250 V, stable |" in lines
+    assert "| tt | not reached | " + " | ".join(["-50 mV / -1e-09 A"] * 5) + " | not reached |" in lines
+    assert "| loop current at the crossing | 2.5 uA | 2.48 uA (R = 21 kohm) | 5% | yes (+0.80%) |" in lines
+    assert "| amplifier current below the crossing | -2e-07 A | negative | sign | yes |" in lines
+    assert "| amplifier current above the crossing | 2e-06 A | positive | sign | yes |" in lines
+    assert "| tt | doublet | 20 uA at 1.250 V, stable | yes | 0.2% | 300 mV | 0.01 V |" in lines
+    print("ptat_loop: report rows rendered, ends of the table shown as not reached")
 
+
+def test_report_hand_undecided():
+    alone = [good_alone()]
+    alone[0]["hand"] = None
+    text = report(alone, [], "python -m kritanh.study.ptat_loop --runs runs")
+    assert "The hand figures are undecided, because tt has not exactly one equilibrium" in text
+    print("ptat_loop: report says when the hand figures are undecided")
 
 def test_describe():
     states = [{"volts": 1.5, "tail": 1e-9, "stable": False}, {"volts": 0.8, "tail": 20e-6, "stable": True}]
     assert describe(states) == "0.001 uA at 1.500 V, unstable, 20 uA at 0.800 V, stable"
     assert describe([]) == "none"
     print(f"ptat_loop: two states described as '{describe(states)}'")
-
-
-def test_return_ratio_fold_refused():
-    # a mirror current that falls back while the gate keeps falling is a fold in the sweep
-    volts, mirror = log_sweep(1e-10, 1e-2)
-    mirror = mirror.copy()
-    mirror[600], mirror[601] = mirror[601], mirror[600]
-    with pytest.raises(LoopError, match="does not rise steadily"):
-        return_ratio(volts, mirror, 0.5 * mirror)
-    print("ptat_loop: folded mirror current rejected")
 
 
 def test_ptat_segments_missing(tmp_path):

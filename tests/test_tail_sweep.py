@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from kritanh.analysis import tail_sweep
+from kritanh.study import tail_sweep
 
 
 def test_stand_in_current_hand_values():
@@ -56,20 +56,20 @@ def test_parse_ignores_garbled_lines_and_run_counts_them(tmp_path, monkeypatch):
 # run line of the report
 def test_report_names_command_and_commit():
     print("tail sweep: the report names its command and commit")
-    line = tail_sweep.run_line("python -m kritanh.analysis.tail_sweep --out doc/tail_sweep.md", "c30ea0c", [])
+    line = tail_sweep.run_line("python -m kritanh.study.tail_sweep --out doc/tail_sweep.md", "c30ea0c", [])
     lines = tail_sweep.report({}, {}, line)
-    assert "Run: `python -m kritanh.analysis.tail_sweep --out doc/tail_sweep.md` (`make tail-sweep`) at commit c30ea0c." in lines
+    assert "Run: `python -m kritanh.study.tail_sweep --out doc/tail_sweep.md` (`make tail-sweep`) at commit c30ea0c." in lines
 
 
 def test_run_line_names_uncommitted_inputs():
     print("tail sweep: uncommitted inputs are named in the run line")
-    line = tail_sweep.run_line("python -m kritanh.analysis.tail_sweep", "c30ea0c", ["signoff/doublet.toml"])
+    line = tail_sweep.run_line("python -m kritanh.study.tail_sweep", "c30ea0c", ["signoff/doublet.toml"])
     assert line.endswith("at commit c30ea0c, with uncommitted changes to `signoff/doublet.toml`.")
 
 
 def test_commit_of_reads_git(monkeypatch):
     print("tail sweep: commit and changed inputs read from git")
-    answers = {"rev-parse": "c30ea0c\n", "status": " M kritanh/analysis/tail_sweep.py\n?? other\n"}
+    answers = {"rev-parse": "c30ea0c\n", "status": " M kritanh/study/tail_sweep.py\n?? other\n"}
 
     class Result:
         def __init__(self, stdout):
@@ -78,7 +78,7 @@ def test_commit_of_reads_git(monkeypatch):
     monkeypatch.setattr(tail_sweep.subprocess, "run", lambda command, **kwargs: Result(answers[command[1]]))
     commit, changed = tail_sweep.commit_of()
     assert commit == "c30ea0c"
-    assert changed == ["kritanh/analysis/tail_sweep.py", "other"]
+    assert changed == ["kritanh/study/tail_sweep.py", "other"]
 
 
 @pytest.mark.parametrize("failure", ["exit", "empty", "missing"])

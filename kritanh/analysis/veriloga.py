@@ -8,10 +8,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+from ..study.corners import corners, header
 from . import model
 from .model_check import CheckError, read_figure
 from .runs import read_columns
-from .tail_sweep import corners, header
 from .va import VaPostError, read_capacitance
 
 CORNER = "tt"

@@ -11,7 +11,7 @@ from .netlist import netlist
 from .nets import check_name
 from .passives import ResistorArray
 from .primitives import CascodeMirror, CascodeMirrorP, Doublet, RatioedPair, SimpleMirror
-from .rows import Finger, Group, Plan, Row, draw
+from .rows import Finger, Group, Plan, Row, draw, tap
 
 # Core unit finger: W/L of 80 keeps the pairs in weak inversion at twice the nominal tail
 UNIT = Mos("nfet_01v8", 40, 0.5)
@@ -76,50 +76,74 @@ def gm_pair(reference="iref"):
     return Plan(groups=[tail, Group([core])], ports=["vss", "inp", "inn", "outp", "outn", reference])
 
 
-# PTAT source: low-threshold loop devices, so that the loop fits under 1.62 V at ss and -40 C
-PTAT_P = Mos("pfet_01v8_lvt", 12, 2)
+# PTAT source: low-threshold devices, so that the loop and its amplifier fit under 1.62 V at ss and -40 C.
+# L of 4 um on every pfet holds the output copy within 2% over temperature, although its drain
+# sits at the tail reference while the loop's drains sit at the pnp emitters.
+PTAT_P = Mos("pfet_01v8_lvt", 12, 4)
 PTAT_N = Mos("nfet_01v8_lvt", 6, 4)
 START_P = Mos("pfet_01v8", 0.42, 2)
 START_N = Mos("nfet_01v8", 1, 1)
-PTAT_R = Resistor("res_xhigh_po_0p69", 3.8)
+PTAT_R = Resistor("res_xhigh_po_0p69", 1.7)
 PTAT_SEGMENTS = 4
 
-# Loop mirror order: M3 and M4 each about the centre within a third of a slot, 24 output units around them
-PTAT_P_ORDER = "555553455555554355555553455555"
+# pfet row: M3 and M4 about the centre within a sixth of a slot, the amplifier's loads M6 and M7
+# side by side between them and the output M5 symmetric about them. The bias copy M8 takes the
+# dummies' place at the ends, because its current only biases the amplifier.
+PTAT_P_ORDER = "8555555344673345555558"
+PTAT_P_NETS = {"3": ("pg", "r"), "4": ("pg", "e1"), "5": ("pg", None), "6": ("od", "od"), "7": ("od", "pg"),
+               "8": ("pg", "nb2")}
+
+# Amplifier pair in common centroid over two rows: M1 senses r, M2 senses e1. Eight units a side
+# keep its gate-source voltage low enough that the tail M9 holds over 4 UT at ss and 125 C.
+PTAT_PAIR_ORDER = "21211212"
+PTAT_PAIR_NETS = {"1": ("r", "od"), "2": ("e1", "pg")}
+
+
+def amplifier_pair(row, order):
+    """Half the amplifier pair between dummies, with a substrate tap at each end and in its middle."""
+    fingers = [tap(f"MNTAP{row}L", "vss"), Finger(PTAT_N, f"MND{row}L", gate="vss", left="vss", right="vss")]
+    for index, slot in enumerate(order):
+        if index == len(order) // 2:
+            fingers.append(tap(f"MNTAP{row}M", "vss"))
+        gate, drain = PTAT_PAIR_NETS[slot]
+        fingers.append(Finger(PTAT_N, f"MN{slot}_{row}{index}", gate=gate, left="ot", right=drain))
+    return fingers + [Finger(PTAT_N, f"MND{row}R", gate="vss", left="vss", right="vss"), tap(f"MNTAP{row}R", "vss")]
 
 
 def ptat_groups(out="iout", tails=()):
     """The PTAT source as two groups, with room for the tail mirror on its bottom row.
 
-    The pnp array, the resistor array and the loop pair share three rows of about
+    The pnp array, the resistor array and the amplifier share three rows of about
     the pnp's height, which keeps the source short enough to sit under the core.
     """
-    # loop pair in common centroid, start-up sense and kick at the ends
-    pair = [Finger(START_N, "MSD", gate="ng", left="vss", right="st"),
-            Finger(PTAT_N, "MNDL", gate="vss", left="vss", right="vss")]
-    for index, slot in enumerate("21211212"):
-        source, drain = ("e1", "ng") if slot == "1" else ("r", "pg")
-        pair.append(Finger(PTAT_N, f"MN{slot}_{index}", gate="ng", left=source, right=drain))
-    pair += [Finger(PTAT_N, "MNDR", gate="vss", left="vss", right="vss"),
-             Finger(START_N, "MST", gate="st", left="vss", right="pg")]
+    # Substrate taps stand in the amplifier's rows, because their routing channels push the ring past LU.2's 15 um.
+    # amplifier tail and bias diodes, then half the pair
+    middle = [tap("MNTAPB", "vss"), Finger(PTAT_N, "MN9", gate="nb", left="vss", right="ot"),
+              Finger(PTAT_N, "MN10", gate="nb", left="vss", right="nb"),
+              Finger(PTAT_N, "MN11", gate="nb2", left="nb", right="nb2")]
+    middle += amplifier_pair(1, PTAT_PAIR_ORDER[::-1].translate(str.maketrans("12", "21")))
+
+    # other half of the pair, start-up sense and kick
+    top = amplifier_pair(2, PTAT_PAIR_ORDER)
+    top += [Finger(START_N, "MSD", gate="nb2", left="vss", right="st"),
+            Finger(START_N, "MST", gate="st", left="vss", right="pg")]
 
     # pnp 1:8 array and the resistor array with its dummy ring, row by row
     pnps = PnpArray(emitter_one="e1", emitter_eight="e8").rows()
     resistors = ResistorArray(PTAT_SEGMENTS, PTAT_R, ends=("r", "e8"), prefix="RP").rows()
     rows = [Row(a.fingers + b.fingers) for a, b in zip(pnps, resistors)]
     rows[0].fingers += list(tails)
-    rows[2].fingers += pair
+    rows[1].fingers += middle
+    rows[2].fingers += top
     core = Group(rows=rows)
 
-    # pfet mirror in its well, the start-up pull-up at its end
-    drains = {"3": "pg", "4": "ng", "5": out}
+    # pfet row in its well, the start-up pull-up at its end
     counts = {}
-    mirror = [Finger(START_P, "MPU", gate="ng", left="vdd", right="st"),
-              Finger(PTAT_P, "MPDL", gate="vdd", left="vdd", right="vdd")]
+    mirror = [Finger(START_P, "MPU", gate="nb2", left="vdd", right="st")]
     for slot in PTAT_P_ORDER:
         counts[slot] = counts.get(slot, 0) + 1
-        mirror.append(Finger(PTAT_P, f"MP{slot}_{counts[slot]}", gate="pg", left="vdd", right=drains[slot]))
-    mirror.append(Finger(PTAT_P, "MPDR", gate="vdd", left="vdd", right="vdd"))
+        gate, drain = PTAT_P_NETS[slot]
+        mirror.append(Finger(PTAT_P, f"MP{slot}_{counts[slot]}", gate=gate, left="vdd", right=drain or out))
     pfets = Group(rows=[Row(mirror)], ring_kind="n", ring_net="vdd")
     return core, pfets
 

@@ -1,1 +1,1 @@
-"""Studies and one-off runs: the tutorial recomputed and the corner crossings."""
+"""Studies and one-off runs: the bias studies, the tutorial recomputed and the corner crossings."""

@@ -11,8 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .runs import read_columns
-from .tail_sweep import corners, header
+from ..analysis.runs import read_columns
+from .corners import corners, header
 
 TOPS = {"doublet": ("x1", "Vdp", "Vdn"), "refpair": ("x2", "Vrp", "Vrn")}
 CORNER_ORDER = ["tt", "ss_hot", "ss_cold", "ff_cold", "ss_hot_low"]
@@ -21,13 +21,25 @@ KICK = 0.02
 KICK_TIME = 20e-6
 SETTLE_TOLERANCE = 0.01
 TAIL_TOLERANCE = 0.01
-RATIO_LOW = 1e-9
-RATIO_FLOOR = 1e-11
-RATIO_HIGH = 1e-4
-RATIO_POINTS = [1e-9, 1e-8, 1e-7, 1e-6, 1e-5, 1e-4, 1e-3]
+LOOP_FLOOR = 1e-11
+LOOP_POINTS = [1e-9, 1e-8, 1e-7, 1e-6, 1e-5, 1e-4, 1e-3]
 SEGMENT_LIMIT = 5.0
 RESISTOR = re.compile(r"^X\S+\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__res_xhigh_po_0p69\b", re.I)
-METERS = {"XM3": ("source", "Vm3"), "XM2": ("drain", "Vm2"), "XMST": ("drain", "Vst")}
+METERS = {"XM3": ("source", "vdd", "Vm3"), "XM7": ("drain", "pg", "Vamp"), "XM2": ("drain", "pg", "Vamp"),
+          "XMST": ("drain", "pg", "Vst")}
+METER_LINES = ["Vm3 vdd vdd_Vm3 0", "Vamp pg_Vamp pg 0", "Vst pg pg_Vst 0"]
+PROBED_NETS = ["r", "e1", "e8"]
+METER_TOLERANCE = 1e-12
+HAND_CORNER = "tt"
+HAND_LIMIT = 0.05
+HAND_FACTOR = 2.0
+PNP_RATIO = 8
+BOLTZMANN_OVER_CHARGE = 8.617333262e-5
+
+# The loop current at the top of the sweep is the leakage of M3, about 1 nA at 125 C, and at the bottom
+# the resistor chain holds it to tens of uA, so the table asks for this much of the span only.
+LOOP_LOW = 1e-8
+LOOP_HIGH = 1e-5
 
 
 class LoopError(Exception):
@@ -94,50 +106,107 @@ def crossings(volts, current, tails, source="sweep"):
     return result
 
 
-# Return ratio of the loop alone
+# The amplifier across the loop current
 
-def return_ratio(volts, mirror, returned, source="sweep"):
-    """Current ratio and incremental return ratio of the loop, against the mirror diode's current.
+def loop_axis(volts, loop, columns, source="sweep"):
+    """The loop current in rising order, over the floor, with the other columns in the same order."""
+    volts, loop = np.asarray(volts, dtype=float), np.asarray(loop, dtype=float)
+    columns = [np.asarray(column, dtype=float) for column in columns]
+    if volts.ndim != 1 or loop.shape != volts.shape or any(column.shape != volts.shape for column in columns):
+        raise LoopError(f"{source}: the sweep columns differ in shape")
 
-    mirror is the current of the pfet diode that the forced gate sets, and returned is the current
-    that the loop sends back into it. The ratio of the two is 1 at an equilibrium, and the
-    incremental return ratio d(returned)/d(mirror) must be below 1 there for the state to hold.
-    """
-    volts, mirror, returned = (np.asarray(values, dtype=float) for values in (volts, mirror, returned))
-    if volts.shape != mirror.shape or volts.shape != returned.shape or volts.size < 3:
-        raise LoopError(f"{source}: the sweep columns differ in shape or hold under 3 points")
     # leave out the points under the floor, where the currents are at the solver's resolution
-    keep = mirror >= RATIO_FLOOR
+    keep = loop >= LOOP_FLOOR
     if np.count_nonzero(keep) < 3:
-        raise LoopError(f"{source}: under 3 points carry a mirror current of {RATIO_FLOOR:g} A or more")
-    volts, mirror, returned = volts[keep], mirror[keep], returned[keep]
-    rising = np.diff(mirror) * np.sign(volts[0] - volts[-1])
+        raise LoopError(f"{source}: under 3 points carry a loop current of {LOOP_FLOOR:g} A or more")
+    volts, loop = volts[keep], loop[keep]
+    columns = [column[keep] for column in columns]
+    rising = np.diff(loop) * np.sign(volts[0] - volts[-1])
     if np.any(rising <= 0):
         index = int(np.argmax(rising <= 0))
         raise LoopError(
-            f"{source}: the mirror current does not rise steadily as the gate falls, at {volts[index + 1]:.6g} V"
+            f"{source}: the loop current does not rise steadily as the gate falls, at {volts[index + 1]:.6g} V"
         )
-    order = np.argsort(mirror)
-    mirror, returned = mirror[order], returned[order]
-    if np.any(np.diff(mirror) <= 0):
-        raise LoopError(f"{source}: the mirror current repeats a value, so the ratio is undecided")
-    if mirror[0] > RATIO_LOW or mirror[-1] < RATIO_HIGH:
+    order = np.argsort(loop)
+    return loop[order], [column[order] for column in columns]
+
+
+def amplifier_table(volts, loop, difference, amplifier, source="sweep"):
+    """V(r) - V(e1) and the amplifier's output current at each of LOOP_POINTS, None where the sweep does not reach."""
+    loop, (difference, amplifier) = loop_axis(volts, loop, [difference, amplifier], source)
+    if loop[0] > LOOP_LOW or loop[-1] < LOOP_HIGH:
         raise LoopError(
-            f"{source}: the mirror current spans {mirror[0]:.3g} to {mirror[-1]:.3g} A, "
-            f"short of {RATIO_LOW:g} to {RATIO_HIGH:g} A"
+            f"{source}: the loop current spans {loop[0]:.3g} to {loop[-1]:.3g} A, "
+            f"short of {LOOP_LOW:g} to {LOOP_HIGH:g} A"
         )
-    incremental = np.gradient(returned, np.log(mirror)) / mirror
     rows = []
-    for point in RATIO_POINTS:
-        if point > mirror[-1]:
-            rows.append({"current": point, "ratio": None, "return_ratio": None})
+    for point in LOOP_POINTS:
+        if point < loop[0] or point > loop[-1]:
+            rows.append({"current": point, "difference": None, "amplifier": None})
             continue
         rows.append({
             "current": point,
-            "ratio": float(np.interp(np.log(point), np.log(mirror), returned / mirror)),
-            "return_ratio": float(np.interp(np.log(point), np.log(mirror), incremental)),
+            "difference": float(np.interp(np.log(point), np.log(loop), difference)),
+            "amplifier": float(np.interp(np.log(point), np.log(loop), amplifier)),
         })
     return rows
+
+
+def hand_figures(volts, loop, resistor, amplifier, crossing, temperature, source="sweep"):
+    """The crossing's loop current against UT ln 8 / R, and the amplifier's current on either side of it.
+
+    resistor is the voltage across the four segments, V(r) - V(e8), so R is taken from the run at the
+    crossing itself. Below the crossing the amplifier must pull the gate down (a negative current into
+    it), and above it must push the gate up.
+    """
+    volts = np.asarray(volts, dtype=float)
+    loop, (resistor, amplifier, swept) = loop_axis(volts, loop, [resistor, amplifier, volts], source)
+    if not swept[-1] <= crossing <= swept[0]:
+        raise LoopError(f"{source}: the crossing at {crossing:.6g} V lies outside the swept gate voltages")
+
+    # take the current and the resistor's drop at the crossing
+    ascending = np.argsort(swept)
+    current = float(np.interp(crossing, swept[ascending], loop[ascending]))
+    drop = float(np.interp(crossing, swept[ascending], resistor[ascending]))
+    if not drop > 0:
+        raise LoopError(f"{source}: the resistor chain carries {drop:.6g} V at the crossing, it must be positive")
+    resistance = drop / current
+    thermal = BOLTZMANN_OVER_CHARGE * (temperature + 273.15)
+    expected = thermal * np.log(PNP_RATIO) / resistance
+    deviation = current / expected - 1
+
+    # read the amplifier a factor below and above the crossing
+    below, above = current / HAND_FACTOR, current * HAND_FACTOR
+    if below < loop[0] or above > loop[-1]:
+        raise LoopError(
+            f"{source}: the sweep spans {loop[0]:.3g} to {loop[-1]:.3g} A, short of {below:.3g} to {above:.3g} A"
+        )
+    below_current = float(np.interp(np.log(below), np.log(loop), amplifier))
+    above_current = float(np.interp(np.log(above), np.log(loop), amplifier))
+    return {
+        "current": current, "resistance": float(resistance), "expected": float(expected),
+        "deviation": float(deviation), "within": bool(abs(deviation) <= HAND_LIMIT),
+        "below": below_current, "above": above_current, "signs": bool(below_current < 0 < above_current),
+    }
+
+
+def meter_balance(force, amplifier, startup, source="sweep"):
+    """The largest departure of the forcing current from the amplifier's less the start-up device's.
+
+    The gates on pg draw no current, so the two meters must account for all of it. A larger departure
+    means a meter sits on the wrong terminal.
+    """
+    force, amplifier, startup = (np.asarray(values, dtype=float) for values in (force, amplifier, startup))
+    if force.size == 0 or force.shape != amplifier.shape or force.shape != startup.shape:
+        raise LoopError(f"{source}: the meter columns differ in shape or are empty")
+    departure = np.abs(force - (amplifier - startup))
+    worst = int(np.argmax(departure))
+    if departure[worst] > METER_TOLERANCE:
+        raise LoopError(
+            f"{source}: the forcing current departs {departure[worst]:.3g} A from the amplifier's less the "
+            f"start-up device's at row {worst + 1}, over {METER_TOLERANCE:g} A"
+        )
+    return float(departure[worst]), worst
 
 
 def kick_settles(tails, target, tolerance=SETTLE_TOLERANCE, source="kick"):
@@ -297,35 +366,74 @@ def study_top(run, top, work, spiceinit):
 
 # The loop alone, on the schematic
 
+def device_nets(fields):
+    """The nets of one X line of the netlist, up to its model name."""
+    nets = []
+    for field in fields[1:]:
+        if field.lower().startswith("sky130_fd_pr__") or "=" in field:
+            break
+        nets.append(field)
+    return nets
+
+
 def metered_netlist(netlist):
-    """The PTAT netlist with zero-volt meters in the mirror diode, the loop pair and the start-up device."""
+    """The PTAT netlist with zero-volt meters in M3, in the amplifier's output and in the start-up device.
+
+    Only the amplifier-held loop is supported. The self-biased loop that came before it, with M3 a diode
+    on pg and no amplifier, is refused.
+    """
+    devices = {}
+    for line in netlist.splitlines():
+        fields = line.split()
+        if fields and fields[0].upper().startswith("X"):
+            devices.setdefault(fields[0].split("[")[0].upper(), []).append((fields[0], device_nets(fields)))
+
+    # refuse the self-biased loop
+    if any(len(nets) >= 2 and nets[0] == nets[1] == "pg" for _, nets in devices.get("XM3", [])):
+        raise LoopError("the PTAT netlist is the self-biased loop (XM3 is a diode on pg), "
+                        "and this study supports only the amplifier-held loop")
+    missing = sorted(set(METERS) - set(devices))
+    if missing:
+        raise LoopError(f"the PTAT netlist has no {', '.join(missing)}")
+
+    # check the terminals that carry a meter and the nets that are probed
+    for name, (terminal, net, _) in METERS.items():
+        position = 0 if terminal == "drain" else 2
+        for instance, nets in devices[name]:
+            if len(nets) < 4 or nets[position] != net:
+                found = nets[position] if len(nets) > position else "nothing"
+                raise LoopError(f"the PTAT netlist has {instance} with {terminal} {found}, expected {net}")
+    known = {net for group in devices.values() for _, nets in group for net in nets}
+    absent = [net for net in PROBED_NETS if net not in known]
+    if absent:
+        raise LoopError(f"the PTAT netlist has no net {', '.join(absent)}")
+
+    # place the meters before .ends
     lines = []
-    meters = set()
     for line in netlist.splitlines():
         fields = line.split()
         name = fields[0].split("[")[0].upper() if fields else ""
         if name in METERS:
-            terminal, meter = METERS[name]
-            if terminal == "source":
-                fields[3] = f"{fields[3]}_{meter}"
-            else:
-                fields[1] = f"{fields[1]}_{meter}"
-            meters.add(name)
+            terminal, net, meter = METERS[name]
+            fields[1 if terminal == "drain" else 3] = f"{net}_{meter}"
             line = " ".join(fields)
         if line.lower().startswith(".ends"):
-            lines += ["Vm3 vdd vdd_Vm3 0", "Vm2 pg pg_Vm2 0", "Vst pg pg_Vst 0"]
+            lines += METER_LINES
         lines.append(line)
-    missing = sorted(set(METERS) - meters)
-    if missing:
-        raise LoopError(f"the PTAT netlist has no {', '.join(missing)}")
-    if "Vm3 vdd vdd_Vm3 0" not in lines:
+    if METER_LINES[0] not in lines:
         raise LoopError("the PTAT netlist has no .ends, so no meter was placed")
     return "\n".join(lines) + "\n"
 
 
-def study_alone(corner, netlist, work, spiceinit):
-    folder = fresh_folder(work / f"alone_{corner['name']}", spiceinit)
-    deck = f"""* PTAT loop alone at {corner['name']}
+ALONE_NAMES = ["v-sweep", "loop", "amplifier", "startup", "force", "vr", "ve1", "ve8"]
+
+
+def alone_deck(corner, netlist):
+    probes = [f"let v{net} = v(x1.{net})" for net in PROBED_NETS]
+    body = control(f"dc Vforce {corner['vdd']} 0 -{SWEEP_STEP}", "let loop = i(v.x1.vm3)",
+                   "let amplifier = i(v.x1.vamp)", "let startup = i(v.x1.vst)", "let force = i(Vforce)",
+                   *probes, "wrdata alone.txt " + " ".join(ALONE_NAMES[1:]))
+    return f"""* PTAT loop alone at {corner['name']}
 {header(corner)}
 .param vdd={corner['vdd']}
 {netlist}
@@ -334,19 +442,33 @@ x1 vdd 0 iout ptat
 Vout iout 0 0.9
 Vforce x1.pg 0 1.3
 .option klu
-{control(f"dc Vforce {corner['vdd']} 0 -{SWEEP_STEP}", "let mirror = i(v.x1.vm3)", "let loop = i(v.x1.vm2)",
-         "let force = i(Vforce)", "wrdata alone.txt mirror loop force")}
+{body}
 .end
 """
-    run_ngspice(folder, deck, "alone.sp")
-    table = read_table(folder / "alone.txt", ["v-sweep", "mirror", "loop", "force"])
-    source = f"alone {corner['name']}"
-    with_startup = crossings(table["v-sweep"], table["force"], table["mirror"], source)
 
-    # the loop pair alone gives the equilibria without the start-up device, zero among them
-    loop_only = crossings(table["v-sweep"], table["mirror"] - table["loop"], table["mirror"], source)
-    rows = return_ratio(table["v-sweep"], table["mirror"], table["loop"], source)
-    return {"corner": corner["name"], "with_startup": with_startup, "loop_only": loop_only, "rows": rows}
+
+def alone_results(corner, table, source):
+    """Equilibria, amplifier table and, at the hand corner, the hand figures of one sweep of the loop alone."""
+    volts, loop = table["v-sweep"], table["loop"]
+    meter_balance(table["force"], table["amplifier"], table["startup"], source)
+    with_startup = crossings(volts, table["force"], loop, source)
+
+    # the amplifier's output alone gives the equilibria without the start-up device
+    amplifier_only = crossings(volts, table["amplifier"], loop, source)
+    rows = amplifier_table(volts, loop, table["vr"] - table["ve1"], table["amplifier"], source)
+    hand = None
+    if corner["name"] == HAND_CORNER and len(with_startup) == 1:
+        hand = hand_figures(volts, loop, table["vr"] - table["ve8"], table["amplifier"],
+                            with_startup[0]["volts"], corner["temp"], source)
+    return {"corner": corner["name"], "with_startup": with_startup, "amplifier_only": amplifier_only,
+            "rows": rows, "hand": hand}
+
+
+def study_alone(corner, netlist, work, spiceinit):
+    folder = fresh_folder(work / f"alone_{corner['name']}", spiceinit)
+    run_ngspice(folder, alone_deck(corner, netlist), "alone.sp")
+    table = read_table(folder / "alone.txt", ALONE_NAMES)
+    return alone_results(corner, table, f"alone {corner['name']}")
 
 
 # Report
@@ -358,24 +480,53 @@ def describe(states):
                      f"{'stable' if state['stable'] else 'unstable'}" for state in states)
 
 
+def hand_lines(alone):
+    study = next((study for study in alone if study["corner"] == HAND_CORNER), None)
+    if study is None or study["hand"] is None:
+        return [f"The hand figures are undecided, because {HAND_CORNER} has not exactly one equilibrium with "
+                "the start-up device."]
+    hand = study["hand"]
+    return [f"Two hand figures check the sweep at {HAND_CORNER}. The amplifier holds V(r) equal to V(e1), so the "
+            f"four segments carry UT ln {PNP_RATIO} and the loop current is that over their resistance R, which "
+            "is taken from the run at the crossing. The amplifier must pull `pg` down below the crossing and "
+            f"push it up above, and it is read at 1/{HAND_FACTOR:g} and {HAND_FACTOR:g} times the crossing's "
+            "current.", "",
+            "| figure | run | hand | limit | holds |",
+            "|---|---|---|---|---|",
+            f"| loop current at the crossing | {hand['current'] * 1e6:.4g} uA | "
+            f"{hand['expected'] * 1e6:.4g} uA (R = {hand['resistance'] / 1e3:.4g} kohm) | "
+            f"{HAND_LIMIT * 100:g}% | {'yes' if hand['within'] else 'no'} ({hand['deviation'] * 100:+.2f}%) |",
+            f"| amplifier current below the crossing | {hand['below']:.3g} A | negative | sign | "
+            f"{'yes' if hand['below'] < 0 else 'no'} |",
+            f"| amplifier current above the crossing | {hand['above']:.3g} A | positive | sign | "
+            f"{'yes' if hand['above'] > 0 else 'no'} |"]
+
+
 def report(alone, tops, command):
     lines = ["# PTAT loop equilibria", "",
-             f"Generated by `{command}` (`kritanh/analysis/ptat_loop.py`). Do not edit it by hand.", "",
+             f"Generated by `{command}` (`kritanh/study/ptat_loop.py`). Do not edit it by hand.", "",
              "## The loop alone", "",
-             "The mirror gate `pg` of the schematic `ptat` is forced from the supply to ground. The current that "
-             "the loop pair sends back is compared with the mirror diode's. An equilibrium lies where they are "
-             "equal, and it holds where the incremental return ratio is below 1.", "",
-             "| corner | equilibria with the start-up device (mirror current) | loop pair alone |",
+             "The mirror gate `pg` of the schematic `ptat` is forced from the supply to ground in "
+             f"{SWEEP_STEP * 1e3:g} mV steps. Zero-volt meters sit in the sources of M3 (the loop current), in the "
+             "drains of M7 and M2 (the amplifier's output into `pg`) and in the drain of MST. An equilibrium lies "
+             "where the current into `pg` crosses zero, and it holds where that current falls as `pg` rises. "
+             "The amplifier alone leaves MST out, and its equilibria are those the loop has without the start-up "
+             "device. The current given for each is the loop current.", "",
+             "| corner | equilibria with the start-up device | amplifier alone |",
              "|---|---|---|"]
     for study in alone:
-        lines.append(f"| {study['corner']} | {describe(study['with_startup'])} | {describe(study['loop_only'])} |")
-    lines += ["", "Current ratio and incremental return ratio of the loop pair alone, against the mirror current:", "",
-              "| corner | " + " | ".join(f"{point:.0e} A" for point in RATIO_POINTS) + " |",
-              "|---|" + "---|" * len(RATIO_POINTS)]
+        lines.append(f"| {study['corner']} | {describe(study['with_startup'])} | "
+                     f"{describe(study['amplifier_only'])} |")
+    lines += ["", "V(r) - V(e1) and the amplifier's output current into `pg`, against the loop current. A negative "
+              "current pulls `pg` down and raises the loop current.", "",
+              "| corner | " + " | ".join(f"{point:.0e} A" for point in LOOP_POINTS) + " |",
+              "|---|" + "---|" * len(LOOP_POINTS)]
     for study in alone:
-        cells = ["not reached" if row["ratio"] is None else f"{row['ratio']:.3g} / {row['return_ratio']:.3g}"
+        cells = ["not reached" if row["difference"] is None
+                 else f"{row['difference'] * 1e3:.3g} mV / {row['amplifier']:.3g} A"
                  for row in study["rows"]]
         lines.append(f"| {study['corner']} | " + " | ".join(cells) + " |")
+    lines += [""] + hand_lines(alone)
     lines += ["", "## Inside the tops", "",
               "The same gate is forced inside each extracted top of the dc testbench's run folders, and the tail "
               "current given is the sum of the top's two output currents, 20 uA at tt. Each "
@@ -396,6 +547,38 @@ def report(alone, tops, command):
     return "\n".join(lines) + "\n"
 
 
+def judge(alone, tops):
+    """Every corner alone and every top must hold exactly one equilibrium, and the hand figures must hold."""
+    problems = []
+    for study in alone:
+        if [state["stable"] for state in study["with_startup"]] != [True]:
+            problems.append(f"alone {study['corner']}: {describe(study['with_startup'])}")
+        if study["corner"] != HAND_CORNER:
+            continue
+        hand = study["hand"]
+        if hand is None:
+            problems.append(f"alone {study['corner']}: hand figures undecided")
+            continue
+        if not hand["within"]:
+            problems.append(
+                f"alone {study['corner']}: the loop current {hand['current'] * 1e6:.4g} uA departs "
+                f"{hand['deviation'] * 100:+.2f}% from UT ln {PNP_RATIO} / R = {hand['expected'] * 1e6:.4g} uA, "
+                f"over {HAND_LIMIT * 100:g}%"
+            )
+        if not hand["signs"]:
+            problems.append(
+                f"alone {study['corner']}: the amplifier drives {hand['below']:.3g} A below the crossing and "
+                f"{hand['above']:.3g} A above it, expected negative and positive"
+            )
+    if not any(study["corner"] == HAND_CORNER for study in alone):
+        problems.append(f"no run of the loop alone at {HAND_CORNER}, so the hand figures are undecided")
+    for study in tops:
+        states = study["states"]
+        if len(states) != 1 or not states[0]["stable"] or not all(settled for _, settled in states[0]["kicks"]):
+            problems.append(f"{study['run']} {study['top']}: {describe(states)}")
+    return problems
+
+
 def order_key(run):
     name = run.name
     if name in CORNER_ORDER:
@@ -405,7 +588,7 @@ def order_key(run):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m kritanh.analysis.ptat_loop",
+    parser = argparse.ArgumentParser(prog="python -m kritanh.study.ptat_loop",
                                      description="Find the equilibria of the PTAT loop and whether each holds.")
     parser.add_argument("--runs", required=True, help="signoff sim output folder of the dc testbench")
     parser.add_argument("--netlist", default="build/xschem/ptat.spice", help="schematic netlist of ptat")
@@ -441,7 +624,8 @@ def main(argv=None):
             alone = []
             for job in alone_jobs:
                 alone.append(job.result())
-                print(f"ptat_loop: alone {alone[-1]['corner']}: {describe(alone[-1]['with_startup'])}")
+                print(f"ptat_loop: alone {alone[-1]['corner']}: {describe(alone[-1]['with_startup'])}; "
+                      f"amplifier alone {describe(alone[-1]['amplifier_only'])}")
             tops = []
             for job in top_jobs:
                 tops.append(job.result())
@@ -453,23 +637,17 @@ def main(argv=None):
         return 2
 
     # judge the runs
-    problems = []
-    for study in alone:
-        if [state["stable"] for state in study["with_startup"]] != [True]:
-            problems.append(f"alone {study['corner']}: {describe(study['with_startup'])}")
-    for study in tops:
-        states = study["states"]
-        if len(states) != 1 or not states[0]["stable"] or not all(settled for _, settled in states[0]["kicks"]):
-            problems.append(f"{study['run']} {study['top']}: {describe(states)}")
+    problems = judge(alone, tops)
 
     if args.report:
-        command = "python -m kritanh.analysis.ptat_loop " + " ".join(argv if argv is not None else sys.argv[1:])
+        command = "python -m kritanh.study.ptat_loop " + " ".join(argv if argv is not None else sys.argv[1:])
         Path(args.report).write_text(report(alone, tops, command))
         print(f"ptat_loop: wrote {args.report}")
     if problems:
-        print("ptat_loop: more or fewer than one held equilibrium: " + "; ".join(problems), file=sys.stderr)
+        print("ptat_loop: failed: " + "; ".join(problems), file=sys.stderr)
         return 1
-    print(f"ptat_loop: one held equilibrium in {len(alone)} corners alone and {len(tops)} tops")
+    print(f"ptat_loop: one held equilibrium in {len(alone)} corners alone and {len(tops)} tops, "
+          f"hand figures hold at {HAND_CORNER}")
     return 0
 
 

@@ -251,8 +251,8 @@ The Verilog-A model has the doublet's ports in the same order (`vdd vss inp inn 
 | folder | holds |
 |---|---|
 | `kritanh/layout` | the Tcl writer, primitives and cells |
-| `kritanh/analysis` | testbench post-processing, the sum-of-tanh model and its check, the datasheet generator, and the bias studies (tail sweep, headroom, PTAT loop, drift) |
-| `kritanh/study` | the tutorial recomputed and the corner crossings report |
+| `kritanh/analysis` | testbench post-processing, the sum-of-tanh model and its check, and the datasheet generator |
+| `kritanh/study` | the bias studies (tail sweep, headroom, PTAT loop, drift), the tutorial recomputed and the corner crossings report |
 | `kritanh/checks` | the guard-ring check |
 | `xschem` | cell schematics and symbols, and the project's `xschemrc` |
 | `benches` | xschem testbenches |
