@@ -6,13 +6,26 @@ ngspice simulates the kit's res_xhigh_po without the tc1 and tc2 of its model ca
 gives less current at 125 C than the silicon would. This run replaces every res_xhigh_po_0p69 of the
 PTAT source in `build/xschem/doublet.spice` by a plain resistor of the kit's 25 C value that carries the card's
 tc1 = -1.47e-3 - 5e-7 rs and tc2 = 2.7e-6, then raises `itune` until the tail is twice that nominal.
+The netlist's `ptat` is the amplifier-held loop, recognised by its nets od and ot.
 
-Run: `make headroom` at commit d6c6983.
+Run: `make headroom` at commit 445632b.
 
 | corner | segment (kohm) | nominal tail, kit resistor (uA) | nominal tail, with tc (uA) | ratio | tail at 2x (uA) | reference node (V) | PTAT output vsd (V) | tail vds (V) | tail vdsat (V) | Gm/I departure at 2x (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_hot | 13.742 | 11.55 | 14.76 | 1.277 | 29.56 | 1.224 | 0.396 | 0.644 | 0.647 | -2.04 |
-| ss_hot_low | 10.163 | 15.25 | 18.80 | 1.233 | 37.63 | 1.348 | 0.272 | 0.633 | 0.746 | -1.60 |
+| ss_hot | 6.123 | 11.61 | 15.15 | 1.305 | 30.30 | 1.236 | 0.384 | 0.643 | 0.656 | -2.00 |
+| ss_hot_low | 4.532 | 15.64 | 19.61 | 1.254 | 39.05 | 1.371 | 0.249 | 0.632 | 0.763 | -1.54 |
+| ss_cold | 6.153 | 6.81 | 5.77 | 0.847 | 11.54 | 0.901 | 0.719 | 0.543 | 0.245 | -3.47 |
+
+## Headroom at the nominal and twice the nominal tail
+
+The same tc runs read the doublet's own PTAT source (`x1.x2`) at the nominal tail, with `itune` open, and at twice it. The output copy M5 drives the reference node, so its VSD is vdd less that node. The model's vdsat of one M5 unit is given beside 4 UT at the corner's temperature, because in weak inversion the device saturates near 4 UT rather than at that vdsat. The tail device is the doublet's MMA.
+
+| corner | point | tail (uA) | reference node (V) | M5 VSD, vdd less reference (V) | M5 vdsat (V) | 4 UT (V) | VSG of M3 and M4 (V) | VSD of M3 (V) | VSD of M4 (V) | tail vds (V) | tail vdsat (V) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_hot_low | nominal | 19.61 | 1.067 | 0.553 | 0.171 | 0.137 | 0.528 | 1.085 | 1.085 | 0.661 | 0.523 |
+| ss_hot_low | 2x | 39.05 | 1.371 | 0.249 | 0.171 | 0.137 | 0.528 | 1.085 | 1.085 | 0.632 | 0.763 |
+| ss_cold | nominal | 5.77 | 0.811 | 0.809 | 0.069 | 0.080 | 0.712 | 0.805 | 0.805 | 0.561 | 0.177 |
+| ss_cold | 2x | 11.54 | 0.901 | 0.719 | 0.069 | 0.080 | 0.712 | 0.805 | 0.805 | 0.543 | 0.245 |
 
 ## PTAT output against supply
 
@@ -20,18 +33,18 @@ The same netlist's `ptat` alone drives a 6/8 um nfet diode like the tail referen
 
 | corner | supply (V) | output (uA) | gives out at (V) | margin under 1.62 V (mV) | slope from 1.62 to 1.98 V (%/V) |
 |---|---|---|---|---|---|
-| tt | 1.80 | 10.07 | 1.18 | 440 | 37.6 |
-| ss_hot | 1.62 | 11.60 | 0.94 | 680 | 27.8 |
-| ss_cold | 1.62 | 5.18 | 1.40 | 220 | 73.5 |
-| ff_cold | 1.98 | 9.55 | 1.34 | 280 | 48.7 |
-| ss_hot_low | 1.62 | 15.34 | 0.96 | 660 | 26.6 |
+| tt | 1.80 | 10.09 | 0.84 | 780 | 0.1 |
+| ss_hot | 1.62 | 11.66 | 0.82 | 800 | 0.3 |
+| ss_cold | 1.62 | 6.86 | 1.02 | 600 | 0.1 |
+| ff_cold | 1.98 | 9.27 | 0.92 | 700 | 0.1 |
+| ss_hot_low | 1.62 | 15.74 | 0.88 | 740 | 0.4 |
 
 The loop's voltages at each corner's own supply, from an operating point before the sweep:
 
-| corner | VEB of Q1 (V) | VSG of M3 (V) | VDS of M2 (V) | VGS of M1 (V) | VSD of M4 (V) |
-|---|---|---|---|---|---|
-| tt | 0.684 | 0.457 | 0.657 | 0.541 | 0.575 |
-| ss_hot | 0.503 | 0.370 | 0.744 | 0.481 | 0.637 |
-| ss_cold | 0.796 | 0.644 | 0.186 | 0.595 | 0.229 |
-| ff_cold | 0.802 | 0.503 | 0.673 | 0.581 | 0.597 |
-| ss_hot_low | 0.502 | 0.390 | 0.726 | 0.496 | 0.622 |
+| corner | VEB of Q1 (V) | VSG of M3 and M4 (V) | VSD of M3 (V) | VSD of M4 (V) | VDS of the tail M9 (V) | VDS of M2 (V) | VSD of M5 (V) | vdsat of M5 (V) | 4 UT (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.704 | 0.547 | 1.096 | 1.096 | 0.277 | 0.975 | 0.936 | 0.111 | 0.103 |
+| ss_hot | 0.528 | 0.476 | 1.092 | 1.092 | 0.169 | 0.975 | 0.702 | 0.138 | 0.137 |
+| ss_cold | 0.818 | 0.722 | 0.802 | 0.802 | 0.321 | 0.577 | 0.791 | 0.074 | 0.080 |
+| ff_cold | 0.817 | 0.578 | 1.163 | 1.163 | 0.347 | 1.054 | 1.146 | 0.094 | 0.080 |
+| ss_hot_low | 0.527 | 0.505 | 1.093 | 1.093 | 0.157 | 0.959 | 0.623 | 0.156 | 0.137 |
