@@ -7,7 +7,9 @@ raised by a second review of the same plan, with the state of each in this
 repository. The ids L1, L2, R1 to R8 and B1 to B4 are the design review's own.
 The second review worked from the plan alone and simulated nothing, and its
 cases are numbered S1 and S2 here. D1 was found at the review of release 0.1
-(the design review, "Found at the review of release 0.1"). The figures in the failing cases come from
+(the design review, "Found at the review of release 0.1"), and D3, M1 and M2 at the
+review of the plan's section "Bias held over temperature and supply" (the design
+review, "Bias held over temperature and supply"). The figures in the failing cases come from
 the plan of record ("Bias" and "Design-time estimates") and from the runs named
 in the design review, except those of S2, which describe an example and not a
 result. None of them was made by a run in this repository.
@@ -343,6 +345,69 @@ carries its own PTAT source, and every testbench runs it.
        within 0.23% along its sweep. The remaining spread is the PTAT
        source's own mismatch (sigma 5.4% of the tail), so 15 doublet
        samples and 11 reference samples lie more than 5% from tt.
+   * - D3. Gm drifts with temperature far past the stretch row
+     - serious
+     - Gm spreads by 57.2% from -40 to 125 C with the card's coefficients on
+       res_xhigh_po and by 20.0% in the signoff drift testbench, against
+       10%. With a flat resistor the tail rose 2.01 times against 1.71 times
+       in absolute temperature. A split trial put the excess in the loop's
+       copies M4 to M3 and M2 to M1, and found the pnp core PTAT to 0.2% once
+       every drain was matched.
+     - Make the split a run of the project, then mend the loop and its
+       output from it (the plan of record, "Bias held over temperature and
+       supply"). The resistor's own coefficient is the next step.
+     - ``make ptat-split`` (``kritanh/study/ptat_split.py``, report in
+       ``doc/ptat_split.md``), ``make drift`` and the drift testbench of
+       ``signoff run signoff/doublet.toml``.
+     - Partly covered. ``make ptat-split`` on the self-biased source of commit
+       49b67a4 reproduced the trial, schematic and extracted alike: M4 as an
+       ideal copy took 64 to 71% of the temperature excess, M2's held drain
+       34%, and all three copies together left an output ratio of 1.715
+       against 1.708. The loop is now held by an amplifier, which matches the
+       drains of M3 and M4 (``doc/ptat.md``). The flat-resistor output now
+       rises 1.701 to 1.702 times at 1.62, 1.80 and 1.98 V, within the
+       1.66 to 1.76 target, and the extracted doublet's tail 1.708 times in
+       the drift testbench, whose Gm spread fell from 20.0% to 4.6%
+       (``make ptat-split`` and ``signoff run signoff/doublet.toml`` at
+       commit COMMIT_MAKE). With the card's coefficients ``make drift`` still
+       reads more than 10%, because the resistor's -2.47e-3 per kelvin is
+       left for the composite resistor, so ``misses:gm_drift`` stays listed.
+   * - M1. The fixes named for lowering the reference diode cannot lower it
+     - serious
+     - At ``ss_hot_low`` with twice the nominal tail the reference node is the
+       tails' own gate, 1.35 V, and a wider diode fed more current sits at
+       the same voltage. A copy that stacks over that node has only 0.27 to
+       0.35 V.
+     - Drop those fixes, fill in the headroom table by run at ``ss_hot_low``
+       and ``ss_cold``, nominal and twice nominal, and use only a copy that
+       fits.
+     - ``make headroom`` (``doc/headroom.md``) and row 5 at ``ss_hot_low``.
+     - Covered. Nothing stacks over the reference node. The amplifier holds
+       the loop's own drains, and the output M5 stays a single device whose
+       drain is the reference node. ``make headroom`` gives the table for the
+       source before and after (``doc/ptat.md``, "Headroom"). At
+       ``ss_hot_low`` and twice the tail the reference node is 1.371 V and
+       M5 has 0.249 V against a model vdsat of 0.171 V (before 1.348 and
+       0.272 V). Row 5 holds at 3.78% at its worst corner.
+   * - M2. Mending M5 alone leaves the loop's own supply sensitivity
+     - serious
+     - M4's and M2's drains follow the supply (at ``ss_cold`` 0.23 to 0.59 V
+       and 0.19 to 0.55 V from 1.62 to 1.98 V), so an output-only mend leaves
+       the tails moving 5 to 14% over the supply.
+     - Split the sensitivity by run before changing anything, then equalise
+       the loop's drains (an amplifier-held loop or longer devices) and show
+       the equilibria again.
+     - ``make ptat-split``, the supply sweep of ``make headroom`` at every
+       corner, ``python -m kritanh.study.supply_hand`` and ``make ptat-loop``.
+     - Covered. The split of the self-biased source gave M4's copy 38 to 51%
+       of the supply change, M2's held drain 19 to 29% and M5's held drain 28
+       to 39%, so M5 alone could not have met the 5% target. With the
+       amplifier-held loop the output moves by 0.03 to 0.14% from 1.62 to
+       1.98 V (before 9.6 to 26.5%). ``python -m kritanh.study.supply_hand``
+       gives 0.762 %/V at ``ss_hot_low`` against 0.766 %/V by hand from the
+       operating point, and a loop gain of 38.6 dB with 70.8 degrees of phase
+       margin. ``make ptat-loop`` finds one held equilibrium at every corner
+       and in every top (``doc/ptat_loop.md``).
 
 Checking the table
 ------------------

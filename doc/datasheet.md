@@ -40,15 +40,15 @@ The doublet works from 1.62 to 1.98 V and from -40 to 125 C. The specification h
 
 | corner | process | vdd | temperature | resistors and capacitors | nominal tail | held by |
 |---|---|---|---|---|---|---|
-| `tt` | tt | 1.80 V | 27 C | typical | 10.07 uA | the specification |
-| `ss_hot` | ss | 1.62 V | 125 C | high | 14.99 uA | the specification |
-| `ss_cold` | ss | 1.62 V | -40 C | high | 4.13 uA | the specification |
-| `ff_cold` | ff | 1.98 V | -40 C | low | 8.25 uA | the specification |
-| `ss_hot_low` | ss | 1.62 V | 125 C | low | 19.11 uA | the project |
+| `tt` | tt | 1.80 V | 27 C | typical | 10.09 uA | the specification |
+| `ss_hot` | ss | 1.62 V | 125 C | high | 15.10 uA | the specification |
+| `ss_cold` | ss | 1.62 V | -40 C | high | 5.79 uA | the specification |
+| `ff_cold` | ff | 1.98 V | -40 C | low | 7.95 uA | the specification |
+| `ss_hot_low` | ss | 1.62 V | 125 C | low | 19.56 uA | the project |
 
 Every testbench drives both cells from one differential source at an input common mode of 1.2 V and holds every output at 1.2 V. ngspice drops the temperature coefficient of res_xhigh_po, so the dc, sig, noise and bias testbenches add to `itune` the current that the model card's coefficients would add.
 
-Run: `signoff run signoff/doublet.toml` at commit `49b67a4`, verdict PASS.
+Run: `signoff run signoff/doublet.toml` at commit `0a679e4-dirty`, verdict PASS.
 
 ## Specification
 
@@ -56,25 +56,25 @@ Each cell gives the value and, in parentheses, its margin: the distance to the n
 
 | row | about | limit | tt | ss_hot | ss_cold | ff_cold | ss_hot_low | least margin | status |
 |---|---|---|---|---|---|---|---|---|---|
-| `gm_ratio` | Gm at zero input over the reference pair's Gm | 0.55 to 0.75 | 0.6652 (+0.08479) | 0.6653 (+0.08466) | 0.6653 (+0.08467) | 0.6653 (+0.08473) | 0.6656 (+0.08438) | +0.08438 at ss_hot_low | met |
-| `p1db_ratio` | input amplitude at 1-dB Gm compression over the reference pair's | at least 1.6 | 1.981 (+0.3807) | 1.986 (+0.3859) | 1.996 (+0.3959) | 1.979 (+0.3788) | 1.981 (+0.3814) | +0.3788 at ff_cold | met |
-| `hd3` | HD3 at 10 mV peak differential input, coherent FFT | at most -60 dBc | -83.17 (+23.17) | -89.86 (+29.86) | -77.4 (+17.4) | -76.42 (+16.42) | -89.72 (+29.72) | +16.42 at ff_cold | met |
-| `noise_excess` | input noise density at 1 MHz over the reference pair's | at most 3 dB | 2.487 (+0.5134) | 2.361 (+0.6395) | 2.799 (+0.2008) | 2.58 (+0.4196) | 2.28 (+0.7203) | +0.2008 at ss_cold | met |
-| `gm_tracking` | largest departure of Gm per tail current from its value at the nominal tail, over 0.5 to 2 times that tail | at most 5 % | 2.818 (+2.182) | 2.087 (+2.913) | 3.115 (+1.885) | 3.835 (+1.165) | 2.187 (+2.813) | +1.165 at ff_cold | met |
-| `offset_systematic` | magnitude of the input offset without mismatch | at most 1 mV | 9.343e-09 (+1) | 8.245e-09 (+1) | 6.622e-08 (+1) | 6.101e-10 (+1) | 7.386e-09 (+1) | +1 at ss_cold | met |
-| `startup` | from the end of a 10 us supply ramp until both tails hold 90% of their final current | at most 50 us | 0 (+50) | 0 (+50) | 0 (+50) | 0 (+50) | 0 (+50) | +50 at tt | met |
-| `gm_drift` (stretch) | Gm spread from -40 to 125 C over Gm at 27 C | at most 10 % | 20.03 (-10.03) | held at tt only | held at tt only | held at tt only | held at tt only | -10.03 at tt | missed (stretch) |
+| `gm_ratio` | Gm at zero input over the reference pair's Gm | 0.55 to 0.75 | 0.6652 (+0.08479) | 0.6653 (+0.08466) | 0.6653 (+0.0847) | 0.6653 (+0.08473) | 0.6657 (+0.08434) | +0.08434 at ss_hot_low | met |
+| `p1db_ratio` | input amplitude at 1-dB Gm compression over the reference pair's | at least 1.6 | 1.981 (+0.3807) | 1.986 (+0.3858) | 1.988 (+0.3876) | 1.98 (+0.3798) | 1.981 (+0.3809) | +0.3798 at ff_cold | met |
+| `hd3` | HD3 at 10 mV peak differential input, coherent FFT | at most -60 dBc | -83.17 (+23.17) | -89.86 (+29.86) | -76.87 (+16.87) | -76.46 (+16.46) | -89.7 (+29.7) | +16.46 at ff_cold | met |
+| `noise_excess` | input noise density at 1 MHz over the reference pair's | at most 3 dB | 2.486 (+0.5144) | 2.358 (+0.642) | 2.684 (+0.3164) | 2.592 (+0.4078) | 2.272 (+0.7281) | +0.3164 at ss_cold | met |
+| `gm_tracking` | largest departure of Gm per tail current from its value at the nominal tail, over 0.5 to 2 times that tail | at most 5 % | 2.809 (+2.191) | 2.089 (+2.911) | 3.455 (+1.545) | 3.779 (+1.221) | 2.196 (+2.804) | +1.221 at ff_cold | met |
+| `offset_systematic` | magnitude of the input offset without mismatch | at most 1 mV | 1.242e-09 (+1) | 2.729e-09 (+1) | 2.082e-13 (+1) | 2.082e-13 (+1) | 8.492e-10 (+1) | +1 at ss_hot | met |
+| `startup` | from the end of a 10 us supply ramp until both tails hold 90% of their final current | at most 50 us | 0 (+50) | 1.785 (+48.21) | 0.287 (+49.71) | 0 (+50) | 1.864 (+48.14) | +48.14 at ss_hot_low | met |
+| `gm_drift` (stretch) | Gm spread from -40 to 125 C over Gm at 27 C | at most 10 % | 4.567 (+5.433) | held at tt only | held at tt only | held at tt only | held at tt only | +5.433 at tt | met (stretch) |
 
 The row `gm_drift` is held at fewer corners, because the bench itself sweeps temperature from -40 to 125 C.
 
 | row | about | limit | measured at | value | least margin | status |
 |---|---|---|---|---|---|---|
-| `width` | width | at most 150 um | the bounding box of doublet | 120.4 | +29.58 | met |
-| `height` | height | at most 150 um | the bounding box of doublet | 138.9 | +11.06 | met |
-| `hd2_mismatch` (stretch) | HD2 at 10 mV peak differential input, every mismatch sample | at most -60 dBc | 40 mismatch samples at tt | -76.7, the worst of 40 (tt sample 10) | +16.7 | met (stretch) |
-| `offset_mismatch` (stretch) | input offset under mismatch | -6 to 6 mV | tt, 3sigma of 40 samples | -0.9977 to 1.019 | +4.981 | met (stretch) |
+| `width` | width | at most 150 um | the bounding box of doublet | 139.8 | +10.22 | met |
+| `height` | height | at most 150 um | the bounding box of doublet | 145.7 | +4.34 | met |
+| `hd2_mismatch` (stretch) | HD2 at 10 mV peak differential input, every mismatch sample | at most -60 dBc | 40 mismatch samples at tt | -74.84, the worst of 40 (tt sample 26) | +14.84 | met (stretch) |
+| `offset_mismatch` (stretch) | input offset under mismatch | -6 to 6 mV | tt, 3sigma of 40 samples | -0.941 to 0.9865 | +5.013 | met (stretch) |
 
-Run: `signoff run signoff/doublet.toml` at commit `49b67a4`.
+Run: `signoff run signoff/doublet.toml` at commit `0a679e4-dirty`.
 
 ## Long testbenches
 
@@ -82,18 +82,18 @@ The long forms of the dc, sig and noise testbenches run the same decks with fine
 
 | row | form | tt | ss_hot | ss_cold | ff_cold | ss_hot_low |
 |---|---|---|---|---|---|---|
-| `gm_ratio` | short (sign-off) | 0.6652 | 0.6653 | 0.6653 | 0.6653 | 0.6656 |
-| `gm_ratio` | long | 0.6651 | 0.6653 | 0.6651 | 0.6651 | 0.6655 |
-| `p1db_ratio` | short (sign-off) | 1.981 | 1.986 | 1.996 | 1.979 | 1.981 |
-| `p1db_ratio` | long | 1.988 | 1.996 | 1.983 | 1.969 | 1.993 |
-| `hd3` (dBc) | short (sign-off) | -83.17 | -89.86 | -77.4 | -76.42 | -89.72 |
-| `hd3` (dBc) | long | -83.17 | -89.86 | -77.4 | -76.42 | -89.72 |
-| `noise_excess` (dB) | short (sign-off) | 2.487 | 2.361 | 2.799 | 2.58 | 2.28 |
-| `noise_excess` (dB) | long | 2.487 | 2.361 | 2.799 | 2.58 | 2.28 |
-| `offset_systematic` (mV) | short (sign-off) | 9.343e-09 | 8.245e-09 | 6.622e-08 | 6.101e-10 | 7.386e-09 |
-| `offset_systematic` (mV) | long | 1.619e-08 | 8.245e-09 | 4.848e-08 | 2.186e-13 | 7.386e-09 |
+| `gm_ratio` | short (sign-off) | 0.6652 | 0.6653 | 0.6653 | 0.6653 | 0.6657 |
+| `gm_ratio` | long | 0.6651 | 0.6653 | 0.6651 | 0.6651 | 0.6656 |
+| `p1db_ratio` | short (sign-off) | 1.981 | 1.986 | 1.988 | 1.98 | 1.981 |
+| `p1db_ratio` | long | 1.988 | 1.996 | 1.976 | 1.97 | 1.993 |
+| `hd3` (dBc) | short (sign-off) | -83.17 | -89.86 | -76.87 | -76.46 | -89.7 |
+| `hd3` (dBc) | long | -83.17 | -89.86 | -76.87 | -76.46 | -89.7 |
+| `noise_excess` (dB) | short (sign-off) | 2.486 | 2.358 | 2.684 | 2.592 | 2.272 |
+| `noise_excess` (dB) | long | 2.486 | 2.358 | 2.684 | 2.592 | 2.272 |
+| `offset_systematic` (mV) | short (sign-off) | 1.242e-09 | 2.729e-09 | 2.082e-13 | 2.082e-13 | 8.492e-10 |
+| `offset_systematic` (mV) | long | 1.242e-09 | 2.729e-09 | 2.186e-13 | 2.186e-13 | 8.492e-10 |
 
-Runs: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4 --out build/study/long` at commit `49b67a4` (long), and `signoff run signoff/doublet.toml` at commit `49b67a4` (short).
+Runs: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4 --out build/study/long` at commit `0a679e4-dirty` (long), and `signoff run signoff/doublet.toml` at commit `0a679e4-dirty` (short).
 
 ### Gm against input
 
@@ -101,7 +101,7 @@ Runs: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 
 
 Gm is the derivative of the differential output current of each cell in a dc sweep of plus and minus 300 mV in 0.5 mV steps. The right panel divides each curve by its value at zero input.
 
-Run: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4 --out build/study/long` at commit `49b67a4`.
+Run: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4 --out build/study/long` at commit `0a679e4-dirty`.
 
 ### Harmonic signature
 
@@ -109,15 +109,15 @@ Run: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4
 
 Each point is a coherent transient at 100 kHz (32 amplitudes, -50 to -10 dBV peak differential). Compression is the fundamental output against Gm(0) times the amplitude, and the 1-dB point is where it crosses -1 dB. A harmonic under the floor of the method is drawn at the floor.
 
-Run: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4 --out build/study/long` at commit `49b67a4`.
+Run: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4 --out build/study/long` at commit `0a679e4-dirty`.
 
 ### Noise
 
 ![Input-referred noise density](datasheet/noise.svg)
 
-The density is referred to the differential input of each cell. Its ratio at 1 MHz matches the spot analysis of the same run within 0.01 dB. Above about 10 MHz the input reaches the held outputs through capacitance (gate to drain, and the wiring's) as well as through Gm, so the gain from input to output rises (the doublet's from 178.3 uS at 1 MHz to 348.1 uS at 100 MHz at tt, onoise over inoise in the same run), and the density referred to the input falls there.
+The density is referred to the differential input of each cell. Its ratio at 1 MHz matches the spot analysis of the same run within 0.01 dB. Above about 10 MHz the input reaches the held outputs through capacitance (gate to drain, and the wiring's) as well as through Gm, so the gain from input to output rises (the doublet's from 178.7 uS at 1 MHz to 348.6 uS at 100 MHz at tt, onoise over inoise in the same run), and the density referred to the input falls there.
 
-Run: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4 --out build/study/long` at commit `49b67a4`.
+Run: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4 --out build/study/long` at commit `0a679e4-dirty`.
 
 ## Gm over the bias range
 
@@ -125,15 +125,15 @@ Run: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4
 
 The bias testbench sets each tail by bisecting `itune` to 0.5, 0.71, 1, 1.41 and 2 times its nominal value, and measures Gm from a sweep of plus and minus 1 mV. The right panel gives the departure of Gm per tail current from the nominal point, which the row `gm_tracking` holds within 5%.
 
-Run: `signoff run signoff/doublet.toml` at commit `49b67a4`.
+Run: `signoff run signoff/doublet.toml` at commit `0a679e4-dirty`.
 
 ## Drift over temperature
 
 ![Gm against temperature](datasheet/drift.svg)
 
-The drift of Gm from -40 to 125 C at tt is 57.22% of Gm at 27 C, the spread of Gm over the temperatures of a run in which the PTAT resistor is replaced by a plain one that carries the model card's tc1 and tc2. This is the drift you can expect. The sign-off run's drift testbench gives 20.03% by the same measure (the row `gm_drift`). It differs because ngspice drops the temperature coefficient of res_xhigh_po (design review, finding R7), so in that run the PTAT resistor keeps its value at every temperature. The real resistor falls in value as it warms, which raises the tails at 125 C and lowers them at -40 C.
+The drift of Gm from -40 to 125 C at tt is 44.70% of Gm at 27 C, the spread of Gm over the temperatures of a run in which the PTAT resistor is replaced by a plain one that carries the model card's tc1 and tc2. This is the drift you can expect. The sign-off run's drift testbench gives 4.57% by the same measure (the row `gm_drift`). It differs because ngspice drops the temperature coefficient of res_xhigh_po (design review, finding R7), so in that run the PTAT resistor keeps its value at every temperature. The real resistor falls in value as it warms, which raises the tails at 125 C and lowers them at -40 C.
 
-Runs: `make drift` at commit `49b67a4` (with the coefficient), and `signoff run signoff/doublet.toml` at commit `49b67a4` (sign-off drift testbench).
+Runs: `make drift` at commit `0a679e4-dirty` (with the coefficient), and `signoff run signoff/doublet.toml` at commit `0a679e4-dirty` (sign-off drift testbench).
 
 ## Verilog-A model
 
@@ -141,20 +141,20 @@ The Verilog-A view is compared with the extracted doublet as follows.
 
 | figure | extracted | model | difference | unit | tolerance | result |
 |---|---|---|---|---|---|---|
-| gm0 | 178.247 | 178.231 | -0.009% | uS | 5% | pass |
-| p1db | 108.578 | 108.766 | +0.173% | mV | 5% | pass |
-| hd3_50mv | -46.1378 | -47.4493 | -1.312 dB | dBc | 3 dB | pass |
-| cin | 1300.54 | 1300.09 | -0.035% | fF | 5% | pass |
-| cincm | 699.26 | 699.258 | -0.000% | fF | 5% | pass |
+| gm0 | 178.7 | 178.231 | -0.262% | uS | 5% | pass |
+| p1db | 108.591 | 108.766 | +0.161% | mV | 5% | pass |
+| hd3_50mv | -46.1404 | -47.4493 | -1.309 dB | dBc | 3 dB | pass |
+| cin | 1305.02 | 1300.09 | -0.378% | fF | 5% | pass |
+| cincm | 700.746 | 699.258 | -0.212% | fF | 5% | pass |
 
 At 10 mV the extracted doublet's HD3 is -83.2 dBc and the model's -125.1 dBc, so the model is no guide to the cell's distortion at small inputs. With a constant slope factor the doublet's cubic term nearly cancels there, and the model gives a notch. The cell's slope factor rises with its current, which leaves a residual; the sum-of-tanh model with that rise comes within 2.7 dB of the cell (the characterisation report, section Model comparison). The comparison therefore judges HD3 at 50 mV, where the tanh terms dominate.
 
-Run: `make va-check` at commit `49b67a4`, simulation `signoff sim signoff/doublet.toml va --corner tt -j 2 --out build/study/va`.
+Run: `make va-check` at commit `0a679e4-dirty`, simulation `signoff sim signoff/doublet.toml va --corner tt -j 2 --out build/study/va`.
 
 ## Size and layout
 
-The doublet with its PTAT source measures 120.42 x 138.945 um (16732 um2), the bounding box of the GDS that `signoff` measures in the rows `width` and `height`.
+The doublet with its PTAT source measures 139.785 x 145.66 um (20361 um2), the bounding box of the GDS that `signoff` measures in the rows `width` and `height`.
 
 ![Layout of the doublet](datasheet/layout.png)
 
-Run: `signoff run signoff/doublet.toml` at commit `49b67a4`, which judged this layout.
+Run: `signoff run signoff/doublet.toml` at commit `0a679e4-dirty`, which judged this layout.

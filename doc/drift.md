@@ -6,8 +6,8 @@ The doublet's Gm follows its tails, which the PTAT source sets to the delta-VBE 
 
 | run | gm_drift_pct (%) | limit (%) |
 |---|---|---|
-| with the card's tc1 and tc2 (`make drift`), the datasheet figure | 57.22 | at most 10 (stretch) |
-| `signoff` drift testbench, kit resistor without its coefficient | 20.03 | at most 10 (stretch) |
+| with the card's tc1 and tc2 (`make drift`), the datasheet figure | 44.70 | at most 10 (stretch) |
+| `signoff` drift testbench, kit resistor without its coefficient | 4.57 | at most 10 (stretch) |
 
 `gm_drift_pct` is the spread of Gm over -40, 0, 27, 85 and 125 C (the largest less the smallest) over Gm at 27 C. Gm is d(I(outp) - I(outn))/d(V(inp) - V(inn)) at zero input, with currents into the pins, the inputs at a 1.2 V common mode and the outputs held at 1.2 V, as in the dc testbench. `itune` carries no current in either run.
 
@@ -17,28 +17,28 @@ The tail is the current of one tail, half the sum of the currents into `outp` an
 
 | temperature (C) | Gm, signoff (uS) | tail, signoff (uA) | Gm, with tc (uS) | tail, with tc (uA) | R(T)/R(25 C) |
 |---|---|---|---|---|---|
-| -40 | 157.16 | 7.080 | 136.75 | 6.118 | 1.1720 |
-| 0 | 170.97 | 8.854 | 161.96 | 8.368 | 1.0634 |
-| 27 | 177.43 | 10.018 | 178.15 | 10.061 | 0.9951 |
-| 85 | 187.18 | 12.493 | 213.05 | 14.285 | 0.8615 |
-| 125 | 192.70 | 14.260 | 238.69 | 17.790 | 0.7800 |
+| -40 | 173.03 | 7.833 | 148.78 | 6.683 | 1.1720 |
+| 0 | 176.43 | 9.149 | 166.36 | 8.605 | 1.0634 |
+| 27 | 177.87 | 10.044 | 178.67 | 10.091 | 0.9951 |
+| 85 | 179.95 | 11.994 | 207.15 | 13.875 | 0.8615 |
+| 125 | 181.15 | 13.379 | 228.64 | 17.017 | 0.7800 |
 
-Even without the coefficient, Gm is not flat. The tail rises 2.014 times from -40 to 125 C while absolute temperature rises 1.708 times, so the source is more than proportional to absolute temperature in this netlist.
+Even without the coefficient, Gm is not flat. The tail rises 1.708 times from -40 to 125 C while absolute temperature rises 1.708 times, so the source is more than proportional to absolute temperature in this netlist.
 
 ## Why the two runs differ
 
 The card ($PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice, `.model resbody` inside `sky130_fd_pr__res_xhigh_po`) gives the body tc1 = `{-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs}`, which is -0.00247 per kelvin at the typical sheet resistance, tc2 = 2.7e-06 per square kelvin and tnom = 25 C. The body's value is an expression of its own voltage, and ngspice applies none of the model's coefficients to it, so only the two small heads of each segment move with temperature. The probe run reads one kit segment alone at 0.1 V, a plain resistor with the card's coefficients, and one kit unit finger of the pairs at VGS = 0.6 V:
 
-| temperature (C) | kit segment, l = 3.8 um (kohm) | plain resistor, R(T)/R(25 C) | vth of the unit finger (V) |
+| temperature (C) | kit segment, l = 1.7 um (kohm) | plain resistor, R(T)/R(25 C) | vth of the unit finger (V) |
 |---|---|---|---|
-| -40 | 11.9793 | 1.1720 | 0.6837 |
-| 0 | 11.9848 | 1.0634 | 0.6472 |
-| 25 | 11.9843 | 1.0000 | 0.6244 |
-| 27 | 11.9841 | 0.9951 | 0.6225 |
-| 85 | 11.9709 | 0.8615 | 0.5696 |
-| 125 | 11.9524 | 0.7800 | 0.5331 |
+| -40 | 5.3544 | 1.1720 | 0.6837 |
+| 0 | 5.3598 | 1.0634 | 0.6472 |
+| 25 | 5.3593 | 1.0000 | 0.6244 |
+| 27 | 5.3592 | 0.9951 | 0.6225 |
+| 85 | 5.3459 | 0.8615 | 0.5696 |
+| 125 | 5.3275 | 0.7800 | 0.5331 |
 
-The own run replaces each of the 4 res_xhigh_po segments of the PTAT source that carry current (X4, X5, X53, X85 in the extracted netlist) by a plain resistor of the kit segment's value at 25 C (11984.3 ohm for l = 3.8 um) that carries the card's tc1, tc2 and tnom. The shorted dummy segments stay as they are. The kit segment moves by -0.27% from 25 to 125 C in the table above, which is its heads' own coefficient. The plain resistor gives the heads the body's coefficient in place of that, and it has no capacitance to the substrate, which no dc point sees. Everything else is the signoff run's own: its deck, its extracted netlist of `doublet`, and its `.spiceinit` (`set ngbehavior=hsa`, `set numdgt=10`).
+The own run replaces each of the 4 res_xhigh_po segments of the PTAT source that carry current (X0, X1, X47, X90 in the extracted netlist) by a plain resistor of the kit segment's value at 25 C (5359.3 ohm for l = 1.7 um) that carries the card's tc1, tc2 and tnom. The shorted dummy segments stay as they are. The kit segment moves by -0.59% from 25 to 125 C in the table above, which is its heads' own coefficient. The plain resistor gives the heads the body's coefficient in place of that, and it has no capacitance to the substrate, which no dc point sees. Everything else is the signoff run's own: its deck, its extracted netlist of `doublet`, and its `.spiceinit` (`set ngbehavior=hsa`, `set numdgt=10`).
 
 ## How temperature is set
 
@@ -52,16 +52,16 @@ The PTAT current is delta-VBE over R, so Gm with the coefficient is expected to 
 
 | temperature (C) | Gm, signoff (uS) | R(25 C)/R(T) | expected (uS) | Gm, with tc (uS) | difference (%) | of which the tail (%) | of which Gm per tail (%) |
 |---|---|---|---|---|---|---|---|
-| -40 | 157.16 | 0.8533 | 134.10 | 136.75 | +1.97 | +1.27 | +0.69 |
-| 125 | 192.70 | 1.2821 | 247.05 | 238.69 | -3.38 | -2.69 | -0.71 |
+| -40 | 173.03 | 0.8533 | 147.64 | 148.78 | +0.77 | -0.01 | +0.77 |
+| 125 | 181.15 | 1.2821 | 232.25 | 228.64 | -1.55 | -0.79 | -0.77 |
 
-The two agree within 3.38%. The difference is second order, and the last two columns split it. The tail does not follow 1/R exactly, for a cause this run does not establish, and Gm per tail current falls as the tail grows, which the bias testbench's `gm_tracking_pct` also measures. `tests/test_drift_hand.py` repeats the check on the figures of one run, copied into `tests/cases/drift_hand/`, with a tolerance of 5%, and shows that a coefficient of the wrong sign or of twice its size misses by far more.
+The two agree within 1.55%. The difference is second order, and the last two columns split it. The tail does not follow 1/R exactly, for a cause this run does not establish, and Gm per tail current falls as the tail grows, which the bias testbench's `gm_tracking_pct` also measures. `tests/test_drift_hand.py` repeats the check on the figures of one run, copied into `tests/cases/drift_hand/`, with a tolerance of 5%, and shows that a coefficient of the wrong sign or of twice its size misses by far more.
 
 ## Runs
 
 | figures | command | commit |
 |---|---|---|
-| signoff columns | `signoff sim signoff/doublet.toml drift --corner tt -j 2 --out build/study/drift_tc/signoff`, run by `make drift` | 49b67a4 |
-| columns with tc, probe and hand check | `make drift` | 49b67a4 |
+| signoff columns | `signoff sim signoff/doublet.toml drift --corner tt -j 2 --out build/study/drift_tc/signoff`, run by `make drift` | 0a679e4-dirty |
+| columns with tc, probe and hand check | `make drift` | 0a679e4-dirty |
 
 You can repeat both runs with `make drift`, which takes a few seconds. The own run keeps its files in `build/study/drift_tc`, with `drift.csv` and `run.txt` at its top.
