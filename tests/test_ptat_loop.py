@@ -697,3 +697,29 @@ def test_ptat_segments_missing(tmp_path):
     with pytest.raises(LoopError, match="cells.spice: file not found"):
         ptat_segments(tmp_path / "cells.spice", "doublet")
     print("ptat_loop: missing cell netlist rejected")
+
+
+# Kick deck
+
+HEAD = """* run at tt
+.param vdd=1.8
+Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+x2 vdd 0 inp inn outp outn itune refpair
+"""
+
+
+def test_kick_holds_the_supply():
+    print("ptat_loop: the kick deck drops the supply ramp, so the gate is released at full supply")
+    deck = ptat_loop.kick_deck(HEAD, ".end\n", "x2", "Vrp", "Vrn", 1.235)
+    assert "Vdd vdd 0 dc {vdd}\n" in deck
+    assert "pwl" not in deck
+    assert ".ic v(x2.x2_pg)=1.235000" in deck
+    assert "option method=gear" in deck
+
+
+@pytest.mark.parametrize("head", [HEAD.replace(" pwl(0 0 10u {vdd})", ""),
+                                  HEAD + "Vdd2 vdd2 0 dc 1 pwl(0 0 1u 1)\nVdd vdd3 0 dc {vdd} pwl(0 0 1u 1)\n"])
+def test_kick_needs_one_supply_ramp(head):
+    print("ptat_loop: a head without a ramped supply, or with two, is refused")
+    with pytest.raises(ptat_loop.LoopError, match="Vdd"):
+        ptat_loop.held_supply(head)

@@ -290,11 +290,20 @@ def sweep_deck(head, rest, instance, plus, minus):
     return f"{head}Vforce {instance}.x2_pg 0 1.3\n{body}\n{rest}"
 
 
+def held_supply(head, source="deck"):
+    """The deck's head with its supply ramp taken out, so that vdd holds its dc value from the start."""
+    held, count = re.subn(r"^(Vdd\s+\S+\s+\S+\s+dc\s+\S+)\s+pwl\([^)]*\)\s*$", r"\1", head, flags=re.M | re.I)
+    if count != 1:
+        raise LoopError(f"{source}: no single 'Vdd ... dc ... pwl(...)' line to hold")
+    return held
+
+
 def kick_deck(head, rest, instance, plus, minus, start):
-    # release the mirror gate from a kicked state and watch the tail
-    body = control("option sparse", f"tran 10n {KICK_TIME} 0 0.1u",
+    # Release the mirror gate from a kicked state with the supply held, and watch the tail.
+    # Gear's method, because the trapezoidal rule rings at the 0.1 us step on a stiff node of the amplifier.
+    body = control("option sparse", "option method=gear", f"tran 10n {KICK_TIME} 0 0.1u",
                    f"let tail = -(i({plus}) + i({minus}))", "wrdata kick.txt tail")
-    return f"{head}.ic v({instance}.x2_pg)={start:.6f}\n{body}\n{rest}"
+    return f"{held_supply(head)}.ic v({instance}.x2_pg)={start:.6f}\n{body}\n{rest}"
 
 
 def previous_sweep_deck(head, rest, instance, plus, minus, nets):

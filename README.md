@@ -23,22 +23,22 @@ If you develop here, copy the locked specification files once with `make lock`, 
 
 ## What is signed off
 
-The doublet and its reference pair are signed off. `signoff run signoff/doublet.toml` at commit 49b67a4 ends `SIGNOFF PASS doublet: 8 passed; not applicable: goals`: drc, lvs and pex pass for `doublet`, `refpair` and `ptat`, the doublet's LEF passes and equals the rebuilt one, every binding row holds at the four corners of the specification and at `ss_hot_low`, and all five planted faults are caught. The worst figure of each row in that run is:
+The doublet and its reference pair are signed off. `signoff run signoff/doublet.toml` at commit FINAL ends `SIGNOFF PASS doublet: 8 passed; not applicable: goals`: drc, lvs and pex pass for `doublet`, `refpair` and `ptat`, the doublet's LEF passes and equals the rebuilt one, every binding row holds at the four corners of the specification and at `ss_hot_low`, and all five planted faults are caught. The worst figure of each row in that run is:
 
 | row | limit | worst | at |
 |---|---|---|---|
-| `gm_ratio` | 0.55 to 0.75 | 0.6656 | `ss_hot_low` |
-| `p1db_ratio` | at least 1.6 | 1.979 | `ff_cold` |
-| `hd3` | at most -60 dBc | -76.4 dBc | `ff_cold` |
-| `noise_excess` | at most 3 dB | 2.80 dB | `ss_cold` |
-| `gm_tracking` | at most 5% | 3.83% | `ff_cold` |
-| `width`, `height` | at most 150 um | 120.42, 138.94 um | the GDS |
-| `offset_systematic` | at most 1 mV | 6.6e-8 mV | `ss_cold` |
-| `startup` | at most 50 us | 0 us | every corner |
+| `gm_ratio` | 0.55 to 0.75 | 0.6657 | `ss_hot_low` |
+| `p1db_ratio` | at least 1.6 | 1.980 | `ff_cold` |
+| `hd3` | at most -60 dBc | -76.5 dBc | `ff_cold` |
+| `noise_excess` | at most 3 dB | 2.68 dB | `ss_cold` |
+| `gm_tracking` | at most 5% | 3.78% | `ff_cold` |
+| `width`, `height` | at most 150 um | 139.79, 145.66 um | the GDS |
+| `offset_systematic` | at most 1 mV | 2.7e-9 mV | `ss_hot` |
+| `startup` | at most 50 us | 1.86 us | `ss_hot_low` |
 
-The stretch rows gate nothing. `hd2_mismatch` (-76.7 dBc in the worst of 40 samples) and `offset_mismatch` (1.02 mV at 3 sigma) are met in the same run. `gm_drift` is missed, at 20.0% against 10%, and `make drift` gives 57.2% once the resistor's temperature coefficient is put back (`doc/drift.md`).
+The stretch rows gate nothing. `hd2_mismatch` (-74.8 dBc in the worst of 40 samples), `offset_mismatch` (0.99 mV at 3 sigma) and `gm_drift` (4.57%) are met in the same run. The drift testbench sees the PTAT resistor without its temperature coefficient, which ngspice drops, and `make drift` gives 44.7% once the coefficient is put back (`doc/drift.md`), so the project lists `gm_drift` as a miss until the resistor cancels it.
 
-The primitives are not signed off. `signoff run signoff/primitives.toml` at the same commit ends `SIGNOFF OPEN`: every test cell passes drc, lvs and pex, and `mirror_n_ratio` (0.138% at worst), `mirror_p_ratio` (0.175%) and `pnp_dvbe` (0.229%) hold at tt, `ss_cold` and `ff_cold`, but `cap_ratio` has no cell yet, because the capacitor array is not built.
+The primitives are not signed off. `signoff run signoff/primitives.toml` at commit 445632b ends `SIGNOFF OPEN`: every test cell passes drc, lvs and pex, and `mirror_n_ratio` (0.138% at worst), `mirror_p_ratio` (0.175%) and `pnp_dvbe` (0.229%) hold at tt, `ss_cold` and `ff_cold`, but `cap_ratio` has no cell yet, because the capacitor array is not built.
 
 Outside the specification's corners, every row that the shortest testbenches measure holds at the six corner crossings (`doc/crossings.md`, `make crossings` at commit 49b67a4). The gm-C biquad of release 0.2, its integrator and its capacitor array are not started. `signoff/pending` lists every open item, and the project's own tests list three known misses there (`misses:`), each with its reason.
 
@@ -140,7 +140,7 @@ The figures were checked at one point each. Gm at tt agrees with 4A/(1+A)^2 x I/
 |---|---|---|
 | `doublet` | the doublet core (15:4 and 4:15 on a W/L = 40/0.5 um unit) inside a p+ guard ring, two 10 uA tails of one 6/8 um device each, and its own PTAT source | vdd vss inp inn outp outn itune |
 | `refpair` | the 19:19 reference pair inside a p+ guard ring, one 20 uA tail from the same mirror design, and its own PTAT source | vdd vss inp inn outp outn itune |
-| `ptat` | the PTAT source alone: a pnp_05v5 1:8 array, four res_xhigh_po segments, a low-threshold loop and its start-up | vdd vss iout |
+| `ptat` | the PTAT source alone: a pnp_05v5 1:8 array, four res_xhigh_po segments, a low-threshold loop held by an amplifier, and its start-up | vdd vss iout |
 | `gm_doublet`, `gm_pair` | the transconductor blocks of the two tops, drawn alone | vss inp inn outp outn iref |
 | `pair_15x4`, `pair_19x19` | test cells of the ratioed common-centroid pair | inp inn outp outn s vss |
 | `mirror_n` | test cell of the cascoded nfet mirror, ratios 1 and 2, on 9/8 um mirror devices, 10/1 um cascodes and a 4.25 um res_xhigh_po bias resistor, which hold its ratio down to 0.5 V at 125 C | iin out1 out2 vss |
@@ -151,7 +151,7 @@ The figures were checked at one point each. Gm at tt agrees with 4A/(1+A)^2 x I/
 
 The PTAT source in each top sets the tail reference, 10 uA per tail at tt and 27 C. Current into `itune` adds to it. `doc/ptat.md` describes the source and its figures.
 
-The doublet with its PTAT source is 120.42 x 138.945 um (16732 um2) in the rows `width` and `height` of `signoff run signoff/doublet.toml` at commit c30ea0c, which measure the bounding box of the GDS. Its LEF abstract (`views/doublet.lef`) is 120.42 x 138.82 um, because it leaves out the n+ implant that reaches 0.125 um below the cell's lower edge.
+The doublet with its PTAT source is 139.785 x 145.66 um (20361 um2) in the rows `width` and `height` of `signoff run signoff/doublet.toml` at commit FINAL, which measure the bounding box of the GDS. Its LEF abstract (`views/doublet.lef`) is 139.66 x 145.535 um, because it leaves out the n+ implant that reaches 0.125 um past the cell's left and lower edges.
 
 You can draw any cell alone with `python -m kritanh.layout CELL --out build/layout`. For each cell the folder receives the `.mag` with the `.mag` of every device cell that the kit's generators drew for it, so that the cell opens in Magic by itself, the GDS, a SPICE netlist of the cell for LVS (`CELL.spice`, every device but the shorted dummies) and, for `doublet`, the LEF. They land there only when Magic has drawn the whole cell, and a failed build writes nothing, not even the device cache `devices.json`. The size the command prints is the bounding box of the GDS, which is what `signoff` measures. An unknown cell name lists the known cells and primitives.
 
@@ -196,7 +196,9 @@ Besides the two commands, the Makefile has runs that you start when you need the
 
 `make tail-sweep` runs the tail and unit sizing sweep on hand-written schematics and rewrites `doc/tail_sweep.md`. `make headroom` runs the PTAT source outside `signoff` with a resistor that carries its temperature coefficient and over the supply range, and rewrites `doc/headroom.md`.
 
-`make ptat-loop` finds every equilibrium of the PTAT loop, alone and inside both extracted tops at every corner and in 40 mismatch samples, and rewrites `doc/ptat_loop.md` (about 20 minutes on 8 cores). `make startup-mismatch` runs the startup testbench on 40 mismatch samples at tt.
+`make ptat-split` replaces each copy of the PTAT source by an ideal one, alone and together, on the schematic and on the extracted `ptat` of the last whole sign-off run, and rewrites `doc/ptat_split.md` with the output over the supply at every corner and over temperature at tt at three supplies (about 1 minute on 3 cores). `python -m kritanh.study.supply_hand --corner tt ss_cold` compares the source's supply sensitivity with a hand estimate from its operating point and measures its loop gain and phase margin.
+
+`make ptat-loop` finds every equilibrium of the PTAT loop, alone and inside both extracted tops at every corner and in 40 mismatch samples, and rewrites `doc/ptat_loop.md` (about 20 minutes on 8 cores). `make startup-mismatch` runs the startup testbench on 40 mismatch samples at tt. `python -m kritanh.study.spread build/study/startup_mismatch/spec/startup startup_tail_dbl_ua` prints the mean, sigma and range of any figure over the samples of such a run.
 
 The characterisation that `make` runs is the whole `signoff run signoff/doublet.toml` with the model check, the testbenches of the mirrors and the pnp array, and four more runs, each of which you can start alone:
 
@@ -252,11 +254,11 @@ The Verilog-A model has the doublet's ports in the same order (`vdd vss inp inn 
 |---|---|
 | `kritanh/layout` | the Tcl writer, primitives and cells |
 | `kritanh/analysis` | testbench post-processing, the sum-of-tanh model and its check, and the datasheet generator |
-| `kritanh/study` | the bias studies (tail sweep, headroom, PTAT loop, drift), the tutorial recomputed and the corner crossings report |
+| `kritanh/study` | the bias studies (tail sweep, headroom, PTAT loop, PTAT split, supply hand check, drift, spread over mismatch), the tutorial recomputed and the corner crossings report |
 | `kritanh/checks` | the guard-ring check |
 | `xschem` | cell schematics and symbols, and the project's `xschemrc` |
 | `benches` | xschem testbenches |
 | `signoff` | sign-off configurations, the locked specification copies and the pending list |
 | `views` | hand-over views: `doublet.lef`, rebuilt from the layout by `make views`, and the generated Verilog-A model `doublet.va` |
-| `doc` | the generated datasheet and its plots, the characterisation report, the PTAT source, the drift run, the headroom run, the PTAT loop study, the tail sweep, the tutorial study, the corner crossings and the design review table |
+| `doc` | the generated datasheet and its plots, the characterisation report, the PTAT source, the drift run, the headroom run, the PTAT loop study, the PTAT split, the tail sweep, the tutorial study, the corner crossings and the design review table |
 | `tests` | pytest cases, with their inputs in `tests/cases` and the planted faults in `tests/faults` |

@@ -22,13 +22,13 @@ The transient runs with `reltol=1e-5` and a largest step equal to the record's s
 
 The bias testbench bisects `itune` between -0.9 and 4 times the nominal tail in at most 24 steps. Its post-processing refuses a point that stopped at a bound of `itune`, a tail that is not within 1% of its target, and end points that are not within 2% of 0.5 and 2 times nominal, so a tail that runs out of headroom cannot shrink the span and pass.
 
-ngspice has no noise analysis under KLU, so the noise deck switches to `option sparse` first. The dc deck runs on the sparse solver too, without a node shunt, and so does the startup deck, because at the crossing of ss, -40 C and low passives a Newton iterate of its first operating point overflowed inside the res_xhigh_po model under KLU (`doc/crossings.md`). The kit's res_xhigh_po body turns into a negative resistance above about 34 V across one segment, and a Newton iterate can reach that branch. Until commit 280a8da the dc deck shunted every node with 1 Tohm (`option rshunt`), and under mismatch 5 samples of 40 then settled on states in which one segment of a PTAT resistor carried about 3.6 GV and a top carried 0.1 or about 195 uA (`make ptat-loop` at commit f1d7a3b, which repeats that sweep). With KLU and no shunt the model overflowed in one sample of 40. `doc/ptat.md` ("Equilibria") gives the cause and the runs.
+ngspice has no noise analysis under KLU, so the noise deck switches to `option sparse` first. The dc deck runs on the sparse solver too, without a node shunt, and so does the startup deck, because at the crossing of ss, -40 C and low passives a Newton iterate of its first operating point overflowed inside the res_xhigh_po model under KLU (`doc/crossings.md`). The kit's res_xhigh_po body turns into a negative resistance above about 34 V across one segment, and a Newton iterate can reach that branch. Until commit 280a8da the dc deck shunted every node with 1 Tohm (`option rshunt`), and under mismatch 5 samples of 40 then settled on states in which one segment of a PTAT resistor carried about 3.6 GV and a top carried 0.1 or about 195 uA (`make ptat-loop` at commit f1d7a3b, which repeats that sweep). With KLU and no shunt the model overflowed in one sample of 40. Since the PTAT loop is held by an amplifier, every testbench that runs the tops starts each operating point with gmin stepping (`option noopiter`), because a plain Newton start swung the loop until a segment's body overflowed in 4 of 40 dc samples of a draft. The settling transients of the dc, drift, ranges and startup decks use Gear's integration, because the trapezoidal rule rang at their 0.2 us step on a stiff node of the amplifier. `doc/ptat.md` ("Equilibria" and "Start-up") gives the cause and the runs.
 
 The dc deck therefore holds its sweep to the state the circuit starts into. After the sweep it runs both tops for 40 us from a 10 us supply ramp, and its post-processing refuses the run when either cell's tail sum (the sum of its two output currents) departs by more than 1% from its zero-input value anywhere in the sweep, or when the zero-input sum departs by more than 1% from the sum at the end of the transient. A refused sample is a failed run and gives no value. The transient runs after the sweep, because a `.dc` that follows a transient in the same deck can start from the transient's state and land elsewhere.
 
 ## Tail current
 
-The PTAT source of each top sets its tails, 10 uA each at tt and 27 C. ngspice drops the temperature coefficient of res_xhigh_po, so the dc, sig, noise and bias testbenches add to `itune` the current that the card's tc1 and tc2 would add (`benches/tc_makeup.sch`). The nominal tails below are those the bias testbench measured with that make-up current. `make headroom` checks the make-up against plain resistors that carry the coefficients, and the two agree within 1.6% at `ss_hot` and `ss_hot_low` (`doc/ptat.md`).
+The PTAT source of each top sets its tails, 10 uA each at tt and 27 C. ngspice drops the temperature coefficient of res_xhigh_po, so the dc, sig, noise and bias testbenches add to `itune` the current that the card's tc1 and tc2 would add (`benches/tc_makeup.sch`). The nominal tails below are those the bias testbench measured with that make-up current. `make headroom` checks the make-up against plain resistors that carry the coefficients, and for the amplifier-held source the two agree within 0.4% at `ss_hot`, `ss_hot_low` and `ss_cold` (`doc/ptat.md`, "Headroom"). The table below is from the self-biased source of commit c30ea0c.
 
 | corner | nominal tail | twice nominal |
 |---|---|---|
