@@ -48,7 +48,7 @@ The doublet works from 1.62 to 1.98 V and from -40 to 125 C. The specification h
 
 Every testbench drives both cells from one differential source at an input common mode of 1.2 V and holds every output at 1.2 V. ngspice drops the temperature coefficient of res_xhigh_po, so the dc, sig, noise and bias testbenches add to `itune` the current that the model card's coefficients would add.
 
-Run: `signoff run signoff/doublet.toml` at commit `0a679e4-dirty`, verdict PASS.
+Run: `signoff run signoff/doublet.toml` at commit `97cc1d0`, verdict PASS.
 
 ## Specification
 
@@ -74,7 +74,7 @@ The row `gm_drift` is held at fewer corners, because the bench itself sweeps tem
 | `hd2_mismatch` (stretch) | HD2 at 10 mV peak differential input, every mismatch sample | at most -60 dBc | 40 mismatch samples at tt | -74.84, the worst of 40 (tt sample 26) | +14.84 | met (stretch) |
 | `offset_mismatch` (stretch) | input offset under mismatch | -6 to 6 mV | tt, 3sigma of 40 samples | -0.941 to 0.9865 | +5.013 | met (stretch) |
 
-Run: `signoff run signoff/doublet.toml` at commit `0a679e4-dirty`.
+Run: `signoff run signoff/doublet.toml` at commit `97cc1d0`.
 
 ## Long testbenches
 
@@ -93,7 +93,7 @@ The long forms of the dc, sig and noise testbenches run the same decks with fine
 | `offset_systematic` (mV) | short (sign-off) | 1.242e-09 | 2.729e-09 | 2.082e-13 | 2.082e-13 | 8.492e-10 |
 | `offset_systematic` (mV) | long | 1.242e-09 | 2.729e-09 | 2.186e-13 | 2.186e-13 | 8.492e-10 |
 
-Runs: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4 --out build/study/long` at commit `0a679e4-dirty` (long), and `signoff run signoff/doublet.toml` at commit `0a679e4-dirty` (short).
+Runs: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4 --out build/study/long` at commit `97cc1d0` (long), and `signoff run signoff/doublet.toml` at commit `97cc1d0` (short).
 
 ### Gm against input
 
@@ -101,7 +101,7 @@ Runs: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 
 
 Gm is the derivative of the differential output current of each cell in a dc sweep of plus and minus 300 mV in 0.5 mV steps. The right panel divides each curve by its value at zero input.
 
-Run: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4 --out build/study/long` at commit `0a679e4-dirty`.
+Run: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4 --out build/study/long` at commit `97cc1d0`.
 
 ### Harmonic signature
 
@@ -109,7 +109,7 @@ Run: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4
 
 Each point is a coherent transient at 100 kHz (32 amplitudes, -50 to -10 dBV peak differential). Compression is the fundamental output against Gm(0) times the amplitude, and the 1-dB point is where it crosses -1 dB. A harmonic under the floor of the method is drawn at the floor.
 
-Run: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4 --out build/study/long` at commit `0a679e4-dirty`.
+Run: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4 --out build/study/long` at commit `97cc1d0`.
 
 ### Noise
 
@@ -117,7 +117,7 @@ Run: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4
 
 The density is referred to the differential input of each cell. Its ratio at 1 MHz matches the spot analysis of the same run within 0.01 dB. Above about 10 MHz the input reaches the held outputs through capacitance (gate to drain, and the wiring's) as well as through Gm, so the gain from input to output rises (the doublet's from 178.7 uS at 1 MHz to 348.6 uS at 100 MHz at tt, onoise over inoise in the same run), and the density referred to the input falls there.
 
-Run: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4 --out build/study/long` at commit `0a679e4-dirty`.
+Run: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4 --out build/study/long` at commit `97cc1d0`.
 
 ## Gm over the bias range
 
@@ -125,7 +125,7 @@ Run: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4
 
 The bias testbench sets each tail by bisecting `itune` to 0.5, 0.71, 1, 1.41 and 2 times its nominal value, and measures Gm from a sweep of plus and minus 1 mV. The right panel gives the departure of Gm per tail current from the nominal point, which the row `gm_tracking` holds within 5%.
 
-Run: `signoff run signoff/doublet.toml` at commit `0a679e4-dirty`.
+Run: `signoff run signoff/doublet.toml` at commit `97cc1d0`.
 
 ## Drift over temperature
 
@@ -133,7 +133,7 @@ Run: `signoff run signoff/doublet.toml` at commit `0a679e4-dirty`.
 
 The drift of Gm from -40 to 125 C at tt is 44.70% of Gm at 27 C, the spread of Gm over the temperatures of a run in which the PTAT resistor is replaced by a plain one that carries the model card's tc1 and tc2. This is the drift you can expect. The sign-off run's drift testbench gives 4.57% by the same measure (the row `gm_drift`). It differs because ngspice drops the temperature coefficient of res_xhigh_po (design review, finding R7), so in that run the PTAT resistor keeps its value at every temperature. The real resistor falls in value as it warms, which raises the tails at 125 C and lowers them at -40 C.
 
-Runs: `make drift` at commit `0a679e4-dirty` (with the coefficient), and `signoff run signoff/doublet.toml` at commit `0a679e4-dirty` (sign-off drift testbench).
+Runs: `make drift` at commit `97cc1d0` (with the coefficient), and `signoff run signoff/doublet.toml` at commit `97cc1d0` (sign-off drift testbench).
 
 ## Verilog-A model
 
@@ -149,7 +149,7 @@ The Verilog-A view is compared with the extracted doublet as follows.
 
 At 10 mV the extracted doublet's HD3 is -83.2 dBc and the model's -125.1 dBc, so the model is no guide to the cell's distortion at small inputs. With a constant slope factor the doublet's cubic term nearly cancels there, and the model gives a notch. The cell's slope factor rises with its current, which leaves a residual; the sum-of-tanh model with that rise comes within 2.7 dB of the cell (the characterisation report, section Model comparison). The comparison therefore judges HD3 at 50 mV, where the tanh terms dominate.
 
-Run: `make va-check` at commit `0a679e4-dirty`, simulation `signoff sim signoff/doublet.toml va --corner tt -j 2 --out build/study/va`.
+Run: `make va-check` at commit `97cc1d0`, simulation `signoff sim signoff/doublet.toml va --corner tt -j 2 --out build/study/va`.
 
 ## Size and layout
 
@@ -157,4 +157,4 @@ The doublet with its PTAT source measures 139.785 x 145.66 um (20361 um2), the b
 
 ![Layout of the doublet](datasheet/layout.png)
 
-Run: `signoff run signoff/doublet.toml` at commit `0a679e4-dirty`, which judged this layout.
+Run: `signoff run signoff/doublet.toml` at commit `97cc1d0`, which judged this layout.

@@ -61,7 +61,7 @@ The two agree within 1.55%. The difference is second order, and the last two col
 
 | figures | command | commit |
 |---|---|---|
-| signoff columns | `signoff sim signoff/doublet.toml drift --corner tt -j 2 --out build/study/drift_tc/signoff`, run by `make drift` | 0a679e4-dirty |
-| columns with tc, probe and hand check | `make drift` | 0a679e4-dirty |
+| signoff columns | `signoff sim signoff/doublet.toml drift --corner tt -j 2 --out build/study/drift_tc/signoff`, run by `make drift` | 97cc1d0 |
+| columns with tc, probe and hand check | `make drift` | 97cc1d0 |
 
 You can repeat both runs with `make drift`, which takes a few seconds. The own run keeps its files in `build/study/drift_tc`, with `drift.csv` and `run.txt` at its top.

@@ -4,7 +4,7 @@
 
 This page recomputes the doublet figures of "The Multi-tanh Principle: A Tutorial Overview" (Sections II to IV) in code, once for the bipolar cell with VT at 300 K and once for the project's MOS doublet, where n UT takes the place of VT. No figure here is a pass mark. The recomputation is the sum-of-tanh model of `kritanh/analysis/model.py`, with every device's shot noise for the noise figures, and `kritanh/study/paper.py` holds it.
 
-The measured figures come from `signoff run signoff/doublet.toml` at commit 0a679e4-dirty, whose logs the study reads. At each corner n is the slope factor of a unit finger at its share of the nominal tail (`unit_slope` of the dc testbench), at the corner's temperature. HD3 at the tutorial's -50 dBV test level comes from the long form of the sig testbench, `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4 --out build/study/long` at commit 0a679e4-dirty, because the short form that CI runs starts at 10 mV. Where no testbench measures a figure, the table says so.
+The measured figures come from `signoff run signoff/doublet.toml` at commit 97cc1d0, whose logs the study reads. At each corner n is the slope factor of a unit finger at its share of the nominal tail (`unit_slope` of the dc testbench), at the corner's temperature. HD3 at the tutorial's -50 dBV test level comes from the long form of the sig testbench, `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4 --out build/study/long` at commit 97cc1d0, because the short form that CI runs starts at 10 mV. Where no testbench measures a figure, the table says so.
 
 A figure differs when its amplitude differs by more than 10 %, which is 0.83 dB for the figures given in dB.
 
