@@ -369,7 +369,7 @@ carries its own PTAT source, and every testbench runs it.
        1.66 to 1.76 target, and the extracted doublet's tail 1.708 times in
        the drift testbench, whose Gm spread fell from 20.0% to 4.6%
        (``make ptat-split`` and ``signoff run signoff/doublet.toml`` at
-       commit COMMIT_MAKE). With the card's coefficients ``make drift`` still
+       commits 445632b and 97cc1d0). With the card's coefficients ``make drift`` still
        reads more than 10%, because the resistor's -2.47e-3 per kelvin is
        left for the composite resistor, so ``misses:gm_drift`` stays listed.
    * - M1. The fixes named for lowering the reference diode cannot lower it

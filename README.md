@@ -23,7 +23,7 @@ If you develop here, copy the locked specification files once with `make lock`, 
 
 ## What is signed off
 
-The doublet and its reference pair are signed off. `signoff run signoff/doublet.toml` at commit FINAL ends `SIGNOFF PASS doublet: 8 passed; not applicable: goals`: drc, lvs and pex pass for `doublet`, `refpair` and `ptat`, the doublet's LEF passes and equals the rebuilt one, every binding row holds at the four corners of the specification and at `ss_hot_low`, and all five planted faults are caught. The worst figure of each row in that run is:
+The doublet and its reference pair are signed off. `signoff run signoff/doublet.toml` at commit 97cc1d0 ends `SIGNOFF PASS doublet: 8 passed; not applicable: goals`: drc, lvs and pex pass for `doublet`, `refpair` and `ptat`, the doublet's LEF passes and equals the rebuilt one, every binding row holds at the four corners of the specification and at `ss_hot_low`, and all five planted faults are caught. The worst figure of each row in that run is:
 
 | row | limit | worst | at |
 |---|---|---|---|
@@ -40,7 +40,7 @@ The stretch rows gate nothing. `hd2_mismatch` (-74.8 dBc in the worst of 40 samp
 
 The primitives are not signed off. `signoff run signoff/primitives.toml` at commit 445632b ends `SIGNOFF OPEN`: every test cell passes drc, lvs and pex, and `mirror_n_ratio` (0.138% at worst), `mirror_p_ratio` (0.175%) and `pnp_dvbe` (0.229%) hold at tt, `ss_cold` and `ff_cold`, but `cap_ratio` has no cell yet, because the capacitor array is not built.
 
-Outside the specification's corners, every row that the shortest testbenches measure holds at the six corner crossings (`doc/crossings.md`, `make crossings` at commit 49b67a4). The gm-C biquad of release 0.2, its integrator and its capacitor array are not started. `signoff/pending` lists every open item, and the project's own tests list three known misses there (`misses:`), each with its reason.
+Outside the specification's corners, every row that the shortest testbenches measure holds at the six corner crossings (`doc/crossings.md`, `make crossings` at commit b7919eb). The gm-C biquad of release 0.2, its integrator and its capacitor array are not started. `signoff/pending` lists every open item, and the project's own tests list three known misses there (`misses:`), each with its reason.
 
 ## Drawing a primitive
 
@@ -110,15 +110,15 @@ The sections after it compare the long forms of the testbenches with the short o
 
 The doublet takes a differential voltage on `inp` and `inn` and sinks a differential current from `outp` and `outn`. Both outputs also sink the two tail currents, so the load must supply them and hold the output common mode. Leave `itune` open for the nominal tail, which the PTAT source sets to 10 uA per tail at tt and 27 C.
 
-The figures below are those of the extracted cell at each corner's supply, with the inputs at a 1.2 V common mode and the outputs at 1.2 V. As in the dc, sig, noise and bias testbenches, `itune` carries the make-up current for the resistor's missing temperature coefficient (`benches/tc_makeup.sch`). Gm and the tail current come from the dc testbench of `signoff run signoff/doublet.toml` at commit c30ea0c. The ranges and the current into `vdd` come from `signoff sim signoff/doublet.toml ranges` on the cells of that commit.
+The figures below are those of the extracted cell at each corner's supply, with the inputs at a 1.2 V common mode and the outputs at 1.2 V. As in the dc, sig, noise and bias testbenches, `itune` carries the make-up current for the resistor's missing temperature coefficient (`benches/tc_makeup.sch`). Every figure comes from `signoff sim signoff/doublet.toml ranges` (`make ranges`) on the cells of commit 97cc1d0.
 
 | corner | Gm (uS) | tails (uA) | into `vdd` (uA) | supply current (uA) | input common mode, Gm within 1% (V) | input common mode, tails within 1% (V) | output compliance (V) |
 |---|---|---|---|---|---|---|---|
-| tt | 178.2 | 20.13 | 12.43 | 32.6 | 1.080 to 1.337 | 0.923 to 1.80 | 0.675 to 1.80 |
-| ss_hot | 202.0 | 29.97 | 14.35 | 44.3 | 1.094 to 1.331 | 1.017 to 1.62 | 0.736 to 1.62 |
-| ss_cold | 93.9 | 8.27 | 6.39 | 14.7 | 1.085 to 1.326 | 0.909 to 1.567 | 0.629 to 1.62 |
-| ff_cold | 181.9 | 16.50 | 11.74 | 28.2 | 1.069 to 1.352 | 0.908 to 1.680 | 0.662 to 1.98 |
-| ss_hot_low | 255.5 | 38.21 | 19.01 | 57.2 | 1.110 to 1.319 | 1.074 to 1.62 | 0.730 to 1.62 |
+| tt | 178.7 | 20.19 | 18.47 | 38.7 | 1.080 to 1.337 | 0.923 to 1.80 | 0.675 to 1.80 |
+| ss_hot | 203.5 | 30.20 | 21.33 | 51.5 | 1.094 to 1.330 | 1.019 to 1.62 | 0.735 to 1.62 |
+| ss_cold | 129.6 | 11.58 | 12.50 | 24.1 | 1.079 to 1.336 | 0.913 to 1.619 | 0.632 to 1.62 |
+| ff_cold | 175.7 | 15.90 | 16.92 | 32.8 | 1.070 to 1.350 | 0.906 to 1.673 | 0.662 to 1.98 |
+| ss_hot_low | 261.4 | 39.12 | 28.75 | 67.9 | 1.112 to 1.318 | 1.079 to 1.62 | 0.730 to 1.62 |
 
 Gm is the slope of the differential output current at zero input. The tails are the sum of the currents into `outp` and `outn`, and the supply current adds the PTAT source's own current into `vdd` to them. The ranges are defined as follows, and none reaches past the supply.
 
@@ -130,9 +130,9 @@ Gm is the slope of the differential output current at zero input. The tails are 
 
 Gm moves with the input common mode by about 0.8% per 100 mV at tt. Most of that is the body effect, because the pairs' sources follow the common mode and the slope factor of their devices falls as the sources rise. The rest is the tails' current, which rises with their drain voltage. A 1% band therefore spans only about 0.13 V either side of 1.2 V, while the tails hold their current from about 0.92 V up. At `ss_cold` the tails' current rises by 1% at 1.57 V, below the supply. The lower end of the output compliance is where the pair devices leave saturation, about 56 mV above the pairs' source node (0.620 V at tt), and every upper end is the supply.
 
-At tt and 27 C the make-up current is 0.5% of the tail. At the other corners it stands in for current that the PTAT source of the silicon would carry, and the testbench supplies it outside `vdd`. The source's own current into `vdd` will therefore differ from the table in the ratio of the tails with the make-up current to the startup testbench's tails without it: 1.30 at `ss_hot`, 0.80 at `ss_cold`, 0.87 at `ff_cold` and 1.25 at `ss_hot_low`.
+At tt and 27 C the make-up current is 0.5% of the tail. At the other corners it stands in for current that the PTAT source of the silicon would carry, and the testbench supplies it outside `vdd`. The source's own current into `vdd` will therefore differ from the table in the ratio of the tails with the make-up current to the startup testbench's tails without it: 1.30 at `ss_hot`, 0.85 at `ss_cold`, 0.86 at `ff_cold` and 1.25 at `ss_hot_low`. The current into `vdd` includes the PTAT source's output into the tail reference, so at `ss_hot_low` the silicon would draw about 28.75 / 1.25 + 2 x 15.66 = 54.3 uA. The plan of record budgets about 50 uA for the doublet without naming a corner ("Budgets"), and the doublet draws 38.6 uA at tt. The amplifier-held source draws 6 uA more than the self-biased one did at tt, because its core carries 2.5 uA per branch and its amplifier a further 1.7 uA.
 
-The figures were checked at one point each. Gm at tt agrees with 4A/(1+A)^2 x I/(n UT), which the model check of `doc/characterisation.md` gives as 17.706 uS per uA of tail, 178.2 uS for the 10.07 uA tail. The supply current at tt agrees with the startup testbench, which runs the source without the make-up current (12.43 uA into `vdd` and 10.02 uA per tail, 32.5 uA). `tests/test_ranges_hand.py` predicts the Gm band at tt from one kit unit finger and one 6/8 um tail at the same currents, 1.082 to 1.335 V. The output compliance has no check by hand.
+The figures were checked at one point each. Gm at tt agrees with 4A/(1+A)^2 x I/(n UT), which the model check of `doc/characterisation.md` gives as 17.706 uS per uA of tail, 178.7 uS for the 10.09 uA tail. The supply current at tt agrees with the startup testbench, which runs the source without the make-up current (18.47 uA into `vdd` and 10.04 uA per tail, 38.6 uA). `tests/test_ranges_hand.py` predicts the Gm band at tt from one kit unit finger and one 6/8 um tail at the same currents, 1.082 to 1.335 V. The output compliance has no check by hand.
 
 ## Cells
 
@@ -151,7 +151,7 @@ The figures were checked at one point each. Gm at tt agrees with 4A/(1+A)^2 x I/
 
 The PTAT source in each top sets the tail reference, 10 uA per tail at tt and 27 C. Current into `itune` adds to it. `doc/ptat.md` describes the source and its figures.
 
-The doublet with its PTAT source is 139.785 x 145.66 um (20361 um2) in the rows `width` and `height` of `signoff run signoff/doublet.toml` at commit FINAL, which measure the bounding box of the GDS. Its LEF abstract (`views/doublet.lef`) is 139.66 x 145.535 um, because it leaves out the n+ implant that reaches 0.125 um past the cell's left and lower edges.
+The doublet with its PTAT source is 139.785 x 145.66 um (20361 um2) in the rows `width` and `height` of `signoff run signoff/doublet.toml` at commit 97cc1d0, which measure the bounding box of the GDS. Its LEF abstract (`views/doublet.lef`) is 139.66 x 145.535 um, because it leaves out the n+ implant that reaches 0.125 um past the cell's left and lower edges.
 
 You can draw any cell alone with `python -m kritanh.layout CELL --out build/layout`. For each cell the folder receives the `.mag` with the `.mag` of every device cell that the kit's generators drew for it, so that the cell opens in Magic by itself, the GDS, a SPICE netlist of the cell for LVS (`CELL.spice`, every device but the shorted dummies) and, for `doublet`, the LEF. They land there only when Magic has drawn the whole cell, and a failed build writes nothing, not even the device cache `devices.json`. The size the command prints is the bounding box of the GDS, which is what `signoff` measures. An unknown cell name lists the known cells and primitives.
 
@@ -198,7 +198,7 @@ Besides the two commands, the Makefile has runs that you start when you need the
 
 `make ptat-split` replaces each copy of the PTAT source by an ideal one, alone and together, on the schematic and on the extracted `ptat` of the last whole sign-off run, and rewrites `doc/ptat_split.md` with the output over the supply at every corner and over temperature at tt at three supplies (about 1 minute on 3 cores). `python -m kritanh.study.supply_hand --corner tt ss_cold` compares the source's supply sensitivity with a hand estimate from its operating point and measures its loop gain and phase margin.
 
-`make ptat-loop` finds every equilibrium of the PTAT loop, alone and inside both extracted tops at every corner and in 40 mismatch samples, and rewrites `doc/ptat_loop.md` (about 20 minutes on 8 cores). `make startup-mismatch` runs the startup testbench on 40 mismatch samples at tt. `python -m kritanh.study.spread build/study/startup_mismatch/spec/startup startup_tail_dbl_ua` prints the mean, sigma and range of any figure over the samples of such a run.
+`make ptat-loop` finds every equilibrium of the PTAT loop, alone and inside both extracted tops at every corner and in 40 mismatch samples, and rewrites `doc/ptat_loop.md` (about an hour on 8 cores). `make startup-mismatch` runs the startup testbench on 40 mismatch samples at tt. `python -m kritanh.study.spread build/study/startup_mismatch/spec/startup startup_tail_dbl_ua` prints the mean, sigma and range of any figure over the samples of such a run.
 
 The characterisation that `make` runs is the whole `signoff run signoff/doublet.toml` with the model check, the testbenches of the mirrors and the pnp array, and four more runs, each of which you can start alone:
 

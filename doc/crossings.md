@@ -4,7 +4,7 @@
 
 The specification holds its rows at four corners, and the doublet's configuration adds `ss_hot_low`. The shortest testbench of each block is also run once at the crossings of process, supply, temperature and passives that the ranges allow, on the extracted cells. `make crossings` runs them with `signoff sim`, one crossing at a time, from `signoff/crossings.toml` and `signoff/crossings_primitives.toml`, which add the crossings as corners to the two sign-off configurations. Every verdict below is signoff's own.
 
-The figures come from `make crossings` at commit 49b67a4.
+The figures come from `make crossings` at commit b7919eb.
 
 | crossing | process | vdd (V) | temperature (C) | passives |
 |---|---|---|---|---|
@@ -19,9 +19,9 @@ The figures come from `make crossings` at commit 49b67a4.
 
 | row | limit | `ff_hot` | `ss_cold_low` | `ss_hot_low` | `ff_cold_high` | `tt_low` | `tt_high` |
 |---|---|---|---|---|---|---|---|
-| `gm_ratio` | 0.55 to 0.75 | 0.6654 | 0.6653 | 0.6656 | 0.6653 | 0.6652 | 0.6652 |
-| `offset_systematic` | at most 1 mV | 6.468e-09 | 1.597e-08 | 7.386e-09 | 4.236e-08 | 1.35e-08 | 1.338e-08 |
-| `startup` | at most 50 us | 0 | 0 | 0 | 0 | 0 | 0 |
+| `gm_ratio` | 0.55 to 0.75 | 0.6653 | 0.6653 | 0.6657 | 0.6653 | 0.6652 | 0.6652 |
+| `offset_systematic` | at most 1 mV | 9.677e-10 | 5.086e-09 | 8.492e-10 | 2.082e-13 | 1.598e-08 | 4.256e-09 |
+| `startup` | at most 50 us | 2.49 | 0.367 | 1.864 | 0 | 0 | 0 |
 
 ## Primitives (mirror_n, mirror_p and pnp testbenches)
 

@@ -1,6 +1,6 @@
 # PTAT source
 
-Each top (`doublet`, `refpair`) carries its own PTAT source, which sets the tail reference so that Gm = I/(2 n UT) holds over temperature to first order. The same source is signed off alone as the cell `ptat`. Every figure on this page comes from `signoff run signoff/doublet.toml` at commit 0a679e4 (the run of `make` there) unless its paragraph or table names another run.
+Each top (`doublet`, `refpair`) carries its own PTAT source, which sets the tail reference so that Gm = I/(2 n UT) holds over temperature to first order. The same source is signed off alone as the cell `ptat`. Every figure on this page comes from `signoff run signoff/doublet.toml` at commit 97cc1d0 (the run of `make` there) unless its paragraph or table names another run.
 
 ## Circuit
 
@@ -121,7 +121,7 @@ Under mismatch the start-up holds as well. `make startup-mismatch` (commit 44563
 
 ## Mismatch
 
-The amplifier's offset adds to the 53.8 mV, so it counts in the tail's spread. The amplifier-held loop is still less sensitive to mismatch than the self-biased one was, because an error e between M3 and M4 now moves the core by e / ln 8 rather than (1 + n) e / ln 8, and the pair of eight units a side gives a small offset. `python -m kritanh.study.spread` reads the tails and Gm of each sample from the post logs of a testbench's mismatch run. The after figures are from the dc testbench's 40 samples at tt in the sign-off run of commit 0a679e4, and the before figures from the same testbench's samples in the sign-off run of commit 49b67a4.
+The amplifier's offset adds to the 53.8 mV, so it counts in the tail's spread. The amplifier-held loop is still less sensitive to mismatch than the self-biased one was, because an error e between M3 and M4 now moves the core by e / ln 8 rather than (1 + n) e / ln 8, and the pair of eight units a side gives a small offset. `python -m kritanh.study.spread` reads the tails and Gm of each sample from the post logs of a testbench's mismatch run. The after figures are from the dc testbench's 40 samples at tt in the sign-off run of commit 97cc1d0, and the before figures from the same testbench's samples in the sign-off run of commit 49b67a4.
 
 | figure | sigma over mean, before | after | range after |
 |---|---|---|---|
