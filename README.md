@@ -130,7 +130,7 @@ Gm is the slope of the differential output current at zero input. The tails are 
 
 Gm moves with the input common mode by about 0.8% per 100 mV at tt. Most of that is the body effect, because the pairs' sources follow the common mode and the slope factor of their devices falls as the sources rise. The rest is the tails' current, which rises with their drain voltage. A 1% band therefore spans only about 0.13 V either side of 1.2 V, while the tails hold their current from about 0.92 V up. At `ss_cold` the tails' current rises by 1% at 1.57 V, below the supply. The lower end of the output compliance is where the pair devices leave saturation, about 56 mV above the pairs' source node (0.620 V at tt), and every upper end is the supply.
 
-At tt and 27 C the make-up current is 0.5% of the tail. At the other corners it stands in for current that the PTAT source of the silicon would carry, and the testbench supplies it outside `vdd`. The source's own current into `vdd` will therefore differ from the table in the ratio of the tails with the make-up current to the startup testbench's tails without it: 1.30 at `ss_hot`, 0.85 at `ss_cold`, 0.86 at `ff_cold` and 1.25 at `ss_hot_low`. The current into `vdd` includes the PTAT source's output into the tail reference, so at `ss_hot_low` the silicon would draw about 28.75 / 1.25 + 2 x 15.66 = 54.3 uA. The plan of record budgets about 50 uA for the doublet without naming a corner ("Budgets"), and the doublet draws 38.6 uA at tt. The amplifier-held source draws 6 uA more than the self-biased one did at tt, because its core carries 2.5 uA per branch and its amplifier a further 1.7 uA.
+At tt and 27 C the make-up current is 0.5% of the tail. At the other corners it stands in for current that the PTAT source of the silicon would carry, and the testbench supplies it outside `vdd`. The source's own current into `vdd` will therefore differ from the table in the ratio of the tails with the make-up current to the startup testbench's tails without it: 1.30 at `ss_hot`, 0.85 at `ss_cold`, 0.86 at `ff_cold` and 1.25 at `ss_hot_low`. The current into `vdd` includes the PTAT source's output into the tail reference, so at `ss_hot_low` the silicon would draw about 28.75 / 1.25 + 2 x 15.66 = 54.3 uA. The plan of record budgets about 50 uA for the doublet without naming a corner ("Budgets"), and the doublet draws 38.6 uA at tt. The amplifier-held source draws 6 uA more than the self-biased one did at tt, because its core carries 2.5 uA per branch and its amplifier with its bias diodes a further 3.4 uA.
 
 The figures were checked at one point each. Gm at tt agrees with 4A/(1+A)^2 x I/(n UT), which the model check of `doc/characterisation.md` gives as 17.706 uS per uA of tail, 178.7 uS for the 10.09 uA tail. The supply current at tt agrees with the startup testbench, which runs the source without the make-up current (18.47 uA into `vdd` and 10.04 uA per tail, 38.6 uA). `tests/test_ranges_hand.py` predicts the Gm band at tt from one kit unit finger and one 6/8 um tail at the same currents, 1.082 to 1.335 V. The output compliance has no check by hand.
 

@@ -80,7 +80,7 @@ Both targets hold with margin: the tails within 5% over the supply at every corn
 | ff_cold | 0.081 | 0.076 | 37.3 | 37.1 | 0.69 | 70.8 |
 | ss_hot_low | 0.762 | 0.766 | 38.8 | 38.6 | 0.74 | 70.8 |
 
-The estimate is within 5% at four corners. At `ss_cold` the two copy terms nearly cancel and the estimate falls 24% short. `tests/test_supply_hand.py` checks `ss_hot_low` within 20% and the loop gain within 3 dB, both tight enough to catch a factor of 2 or a swapped sign. The loop needs no compensation capacitor, because the mirror gate `pg` with its 17 pfet gates is the dominant pole.
+The estimate is within 5% at four corners. At `ss_cold` the two copy terms nearly cancel and the estimate falls 24% short. `tests/test_supply_hand.py` checks `ss_hot_low` within 20% and the loop gain within 3 dB, both tight enough to catch a factor of 2 or a swapped sign. The loop needs no compensation capacitor, because the mirror gate `pg` with its 20 pfet gates is the dominant pole.
 
 ## Headroom
 
@@ -115,7 +115,7 @@ The startup testbench (`benches/startup.sch`) ramps vdd from 0 in 10 us with `it
 
 At tt and `ff_cold` both tails hold 90% of their final current before the ramp ends. At the other corners the amplifier's loop takes up to 1.86 us more, against the row's 50 us.
 
-The current into `vdd` is the PTAT source's own, because the tails draw their current through `outp` and `outn`. The doublet therefore draws the figure in the table plus its two tails, 18.47 + 2 x 10.04 = 38.6 uA at tt, against the budget of about 50 uA (the plan of record, "Budgets"). The source draws 6 uA more than the self-biased one did (12.43 uA at tt), because its core carries 2.5 uA per branch instead of 1.2 uA and the amplifier a further 1.7 uA.
+The current into `vdd` is the PTAT source's own, because the tails draw their current through `outp` and `outn`. The doublet therefore draws the figure in the table plus its two tails, 18.47 + 2 x 10.04 = 38.6 uA at tt, against the budget of about 50 uA (the plan of record, "Budgets"). The source draws 6 uA more than the self-biased one did (12.43 uA at tt), because its core carries 2.5 uA per branch instead of 1.2 uA, and the amplifier with its bias diodes takes a further 3.4 uA.
 
 Under mismatch the start-up holds as well. `make startup-mismatch` (commit 445632b) runs the startup testbench on 40 mismatch samples at tt with the settings that `signoff` gives ngspice. `startup_us` is at most 0.06 us in every sample, and the final tails range from 9.45 to 10.68 uA in the doublet (sigma 0.300 uA) and from 9.59 to 10.76 uA in the reference pair (sigma 0.283 uA).
 
@@ -136,11 +136,18 @@ The startup testbench's samples give 2.96% (doublet) and 2.81% (reference pair) 
 
 `make ptat-loop` (`kritanh/study/ptat_loop.py`, report in `doc/ptat_loop.md`) finds every equilibrium of the loop. The mirror gate `pg` is forced by a voltage source and swept from the supply to ground in 1 mV steps. With `pg` forced, every other node follows in one way only: M3, M4 and M8 set their currents, the pnps and the resistor set `e1` and `r`, the bias diodes set the amplifier's tail, and the amplifier, with its output held, sets `od`. So every equilibrium of the whole loop is a zero of the current that the amplifier and MST drive into the forcing source, and it holds when that current falls as the gate rises. An amplifier-held loop can have a state of its own where the amplifier's bias or its input common mode collapses at low currents, which is why the sweep covers the whole range.
 
-EQUILIBRIA
+The figures below are from `make ptat-loop` at commit a816763 (`doc/ptat_loop.md`), which took 66 minutes on 8 cores.
+
+- On the schematic of `ptat` alone the sweep finds one crossing at every corner, stable, at a loop current of 1.72 uA (`ss_cold`) to 4.00 uA (`ss_hot_low`), and the same crossing without the start-up device. No other crossing lies between the supply and ground. Below the crossing the amplifier pulls `pg` down at every loop current down to 1 nA, where V(r) - V(e1) is -45 to -72 mV, so the loop leaves any current above that by itself. Near the supply the amplifier's current is only the leakage of its devices, so the start-up device is what makes the start certain. Two hand figures check the sweep at tt. The crossing lies at 2.541 uA, against UT ln 8 over the 21.43 kohm of the segments, 2.509 uA (+1.25%). The amplifier's current is negative at half that current and positive at twice it.
+- Inside the extracted `doublet` and `refpair`, in the run folders of the dc testbench at the five corners and in its 40 mismatch samples at tt, each top has one crossing, stable, with a tail sum of 19.2 to 21.9 uA in the samples. Released from 20 mV above and below it with the supply held, every top came back within 1% of its tail in 20 us.
+
+No third state was found, in the schematic or in any of the 90 tops.
+
+Until this source, the study released each kick with the dc testbench's supply ramp still in its deck, so each kick was in fact a restart from 0 V, and its trapezoidal integration rang at the 0.1 us step. A first run of the study on this source with that deck found the reference pair of samples 19 and 28 more than 1% off its tail after 20 us (22% in sample 19). The same deck with Gear's method settled by 10.6 us, and with the supply held it settles within 2 us.
 
 ### The states the earlier dc sweep found
 
-Until commit 280a8da the dc testbench swept with a 1 Tohm shunt on every node and the sparse solver, and in mismatch samples 9, 19, 23, 38 and 40 of the self-biased source that sweep left one top at 0.1 uA or at about 195 uA. None of these states was a state of the circuit. In each of those five sweeps one res_xhigh_po segment carried 3.5 to 3.7 GV at some point. The kit's model of the resistor body scales its value by 1.1228 - 0.1228 sqrt(1 + (1.304 Efac V)^2), where V is the voltage across the body and Efac is about 0.20 for a 3.8 um segment, so a segment turns into a negative resistance above about 34 V, and a simulator that reaches that branch in a Newton iterate can settle there. `make ptat-loop` still repeats that sweep on every top (`doc/ptat_loop.md`).
+Until commit 280a8da the dc testbench swept with a 1 Tohm shunt on every node and the sparse solver, and in mismatch samples 9, 19, 23, 38 and 40 of the self-biased source that sweep left one top at 0.1 uA or at about 195 uA. None of these states was a state of the circuit. In each of those five sweeps one res_xhigh_po segment carried 3.5 to 3.7 GV at some point. The kit's model of the resistor body scales its value by 1.1228 - 0.1228 sqrt(1 + (1.304 Efac V)^2), where V is the voltage across the body and Efac is about 0.20 for a 3.8 um segment, so a segment turns into a negative resistance above about 34 V, and a simulator that reaches that branch in a Newton iterate can settle there. `make ptat-loop` still repeats that sweep on every top (`doc/ptat_loop.md`). On the amplifier-held source it lands on such a state in one top of the 90, the reference pair of sample 26, with 3.9 GV on one segment, where the self-biased source gave five. The dc testbench has not used that sweep since commit 280a8da.
 
 The amplifier-held loop made such iterates more likely. A sign-off run on a draft of this source voided 4 of 40 dc samples, one sig sample and the drift testbench on error lines from the resistor's body (for example "2.867e+217, 2 out of range for ^"), and one sig sample started its transient from a state with 1e14 V on a segment. Every testbench that runs the tops now starts each operating point with gmin stepping (`option noopiter`). The same three runs then converged without an error line, and so did every run of the sign-off of this page.
 

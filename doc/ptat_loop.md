@@ -85,7 +85,7 @@ The same gate is forced inside each extracted top of the dc testbench's run fold
 | tt_sample_18 | doublet | 19.9 uA at 1.253 V, stable | yes | 0.207% | -300 mV | 0.0145 V |
 | tt_sample_18 | refpair | 20.1 uA at 1.252 V, stable | yes | 0.221% | 300 mV | 0.014 V |
 | tt_sample_19 | doublet | 19.7 uA at 1.254 V, stable | yes | 0.207% | -300 mV | 0.0137 V |
-| tt_sample_19 | refpair | 19.5 uA at 1.255 V, stable | no | 0.222% | -300 mV | 0.0133 V |
+| tt_sample_19 | refpair | 19.5 uA at 1.255 V, stable | yes | 0.222% | -300 mV | 0.0133 V |
 | tt_sample_20 | doublet | 19.3 uA at 1.256 V, stable | yes | 0.208% | 300 mV | 0.0136 V |
 | tt_sample_20 | refpair | 21.8 uA at 1.246 V, stable | yes | 0.221% | -300 mV | 0.0151 V |
 | tt_sample_21 | doublet | 19.8 uA at 1.254 V, stable | yes | 0.207% | 300 mV | 0.0141 V |
@@ -103,7 +103,7 @@ The same gate is forced inside each extracted top of the dc testbench's run fold
 | tt_sample_27 | doublet | 20.6 uA at 1.251 V, stable | yes | 0.206% | 300 mV | 0.0144 V |
 | tt_sample_27 | refpair | 19.7 uA at 1.255 V, stable | yes | 0.222% | -300 mV | 0.0141 V |
 | tt_sample_28 | doublet | 20.9 uA at 1.250 V, stable | yes | 0.206% | -300 mV | 0.0143 V |
-| tt_sample_28 | refpair | 19.6 uA at 1.254 V, stable | no | 0.222% | -300 mV | 0.0141 V |
+| tt_sample_28 | refpair | 19.6 uA at 1.254 V, stable | yes | 0.222% | -300 mV | 0.0141 V |
 | tt_sample_29 | doublet | 20.7 uA at 1.251 V, stable | yes | 0.207% | 300 mV | 0.0144 V |
 | tt_sample_29 | refpair | 20.7 uA at 1.250 V, stable | yes | 0.221% | -300 mV | 0.0145 V |
 | tt_sample_30 | doublet | 21.1 uA at 1.249 V, stable | yes | 0.207% | -300 mV | 0.0151 V |
