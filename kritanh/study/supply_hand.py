@@ -124,19 +124,24 @@ def estimate(values, counts):
             "loop_gain": loop_gain, "resistance": resistance}
 
 
-def measure(corner, netlist, folder):
+def run_deck(folder, name, text):
+    """Run one deck in its folder and return ngspice's output; an error line or a failed measure fails."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "hand.sp").write_text(deck(corner, flat_names(netlist)))
+    (folder / f"{name}.sp").write_text(text)
     try:
-        result = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, capture_output=True, text=True)
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     except FileNotFoundError as error:
         raise HandError("ngspice is not on PATH") from error
-    (folder / "hand.log").write_text(result.stdout + result.stderr)
-    errors = [line for line in result.stdout.splitlines() if line.startswith("Error")]
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    errors = [line for line in result.stdout.splitlines() if line.startswith("Error") or "failed" in line]
     if result.returncode != 0 or errors:
-        raise HandError(f"ngspice failed ({errors[0] if errors else result.returncode}); see {folder / 'hand.log'}")
-    return estimate(parse(result.stdout), units(netlist))
+        raise HandError(f"ngspice failed ({errors[0] if errors else result.returncode}); see {folder / name}.log")
+    return result.stdout
+
+
+def measure(corner, netlist, folder):
+    return estimate(parse(run_deck(folder, "hand", deck(corner, flat_names(netlist)))), units(netlist))
 
 
 def loop_deck(corner, netlist):
@@ -184,19 +189,9 @@ echo low = $&low
 
 def measure_loop(corner, netlist, folder):
     """Loop gain at 10 Hz in dB, its crossover in Hz and the phase margin in degrees."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "loop.sp").write_text(loop_deck(corner, flat_names(netlist)))
-    try:
-        result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError as error:
-        raise HandError("ngspice is not on PATH") from error
-    (folder / "loop.log").write_text(result.stdout + result.stderr)
-    errors = [line for line in result.stdout.splitlines() if line.startswith("Error") or "failed" in line]
-    if result.returncode != 0 or errors:
-        raise HandError(f"ngspice failed ({errors[0] if errors else result.returncode}); see {folder / 'loop.log'}")
+    output = run_deck(folder, "loop", loop_deck(corner, flat_names(netlist)))
     values = {}
-    for line in result.stdout.splitlines():
+    for line in output.splitlines():
         match = FIGURE.match(line.strip())
         if match:
             values[match.group(1)] = float(match.group(2))

@@ -66,7 +66,7 @@ The same split run on the amplifier-held source (`make ptat-split` at commit 445
 | 1.80 V | 1.973 / 2.541 / 3.401 | 7.886 / 10.092 / 13.421 | 2.008 | 1.702 |
 | 1.98 V | 1.973 / 2.541 / 3.401 | 7.887 / 10.095 / 13.426 | 1.903 | 1.702 |
 
-Both targets hold with margin: the tails within 5% over the supply at every corner, and a flat-resistor ratio within 1.66 to 1.76 at each supply. The core itself rises 1.724 times, 0.9% over absolute temperature, and the copy into the reference diode gives back 1.3% of that. In the split of the new source, M4 as an ideal copy changes nothing, because the amplifier already holds its drain at M3's. Holding M5's drain at M3's removes the 1.3% and most of the supply change that is left, and the ideal amplifier moves no figure by more than 0.03 points. The extracted doublet's tail in the drift testbench of the sign-off run rises from 7.833 uA at -40 C to 13.379 uA at 125 C, 1.708 times (before 7.080 to 14.260 uA, 2.014 times), and its Gm spread fell from 20.03% to 4.57%.
+Both targets hold with margin. The tails copy this output through the 6/8 um mirror, whose devices do not see the supply, so they stay well within 5% over the supply at every corner, and the flat-resistor ratio lies within 1.66 to 1.76 at each supply. The core itself rises 1.724 times, 0.9% over absolute temperature, and the copy into the reference diode gives back 1.3% of that. In the split of the new source, M4 as an ideal copy changes nothing, because the amplifier already holds its drain at M3's. Holding M5's drain at M3's removes the 1.3% and most of the supply change that is left, and the ideal amplifier moves no figure by more than 0.03 points. The extracted doublet's tail in the drift testbench of the sign-off run rises from 7.833 uA at -40 C to 13.379 uA at 125 C, 1.708 times (before 7.080 to 14.260 uA, 2.014 times), and its Gm spread fell from 20.03% to 4.57%.
 
 ### Supply sensitivity by hand
 
