@@ -70,7 +70,7 @@ Both targets hold with margin. The tails copy this output through the 6/8 um mir
 
 ### Supply sensitivity by hand
 
-`python -m kritanh.study.supply_hand --corner tt ss_hot ss_cold ff_cold ss_hot_low` (commit 0a679e4) compares the output's supply sensitivity with an estimate from one operating point. The loop holds M3's current, so the gate voltage steps by gds3/gm3 for each volt of supply and M5 moves by gds5/I5 - gds3/I3. What the loop gain T0 leaves of M3's own step, (gds3/I3)/(1 + T0), adds to that. T0 is the amplifier's gm over its output conductance, times the resistor and M3's gm, because the pnps' emitter resistances cancel between the two branches. The same run measures the loop gain with Middlebrook's voltage and current injections at the amplifier's output.
+`python -m kritanh.study.supply_hand --corner tt ss_hot ss_cold ff_cold ss_hot_low` (commit fa6ee9a) compares the output's supply sensitivity with an estimate from one operating point. The loop holds M3's current, so the gate voltage steps by gds3/gm3 for each volt of supply and M5 moves by gds5/I5 - gds3/I3. What the loop gain T0 leaves of M3's own step, (gds3/I3)/(1 + T0), adds to that. T0 is the amplifier's gm over its output conductance, times the resistor and M3's gm, because the pnps' emitter resistances cancel between the two branches. The same run measures the loop gain with Middlebrook's voltage and current injections at the amplifier's output.
 
 | corner | sensitivity, run (%/V) | by hand (%/V) | loop gain by hand (dB) | loop gain at 10 Hz, run (dB) | crossover (MHz) | phase margin (degrees) |
 |---|---|---|---|---|---|---|
