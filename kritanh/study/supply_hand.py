@@ -41,6 +41,19 @@ def units(netlist):
     return counts
 
 
+def bench(netlist, vdd):
+    """The source into a 6/8 um diode like the tail reference, up to the control block's opening lines."""
+    return f"""{netlist}
+Vdd vdd 0 {vdd}
+x1 vdd 0 out ptat
+Vout out ref 0
+xref ref ref 0 0 sky130_fd_pr__nfet_01v8 w=6 l=8
+.option klu
+.control
+set num_threads=1
+option noopiter"""
+
+
 def deck(corner, netlist):
     vdd = corner["vdd"]
     probes = []
@@ -49,15 +62,7 @@ def deck(corner, netlist):
             probes.append(f"echo {short}_{quantity} = $&@m.x1.{device}.{model}[{quantity}]")
     return f"""* PTAT supply sensitivity at {corner['name']}
 {header(corner)}
-{netlist}
-Vdd vdd 0 {vdd}
-x1 vdd 0 out ptat
-Vout out ref 0
-xref ref ref 0 0 sky130_fd_pr__nfet_01v8 w=6 l=8
-.option klu
-.control
-set num_threads=1
-option noopiter
+{bench(netlist, vdd)}
 
 * operating point and the small-signal figures of one unit of each device
 op
@@ -153,15 +158,7 @@ def loop_deck(corner, netlist):
     return f"""* PTAT loop gain at {corner['name']}
 {header(corner)}
 .param vac=1 iac=0
-{broken}
-Vdd vdd 0 {corner['vdd']}
-x1 vdd 0 out ptat
-Vout out ref 0
-xref ref ref 0 0 sky130_fd_pr__nfet_01v8 w=6 l=8
-.option klu
-.control
-set num_threads=1
-option noopiter
+{bench(broken, corner['vdd'])}
 
 * Middlebrook's two injections, combined into the loop gain
 ac dec 20 10 1e9
