@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
-CELLS := pair_15x4 pair_19x19 mirror_n mirror_p guard_p res_array pnp_1x8 gm_doublet gm_pair ptat doublet refpair
+CELLS := pair_15x4 pair_19x19 mirror_n mirror_p guard_p res_array res_composite pnp_1x8 gm_doublet gm_pair ptat doublet refpair
 BENCHES := dc sig noise bias startup ranges tb_mirror_n tb_mirror_p tb_pnp drift va
 
 LAYOUTS := $(CELLS:%=build/layout/%.gds)

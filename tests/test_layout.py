@@ -88,10 +88,12 @@ def test_unknown_model_is_refused():
         Mos("nokit_nfet", 1, 1)
 
 
-def test_resistor_length_check():
-    print("layout: resistor under its minimum length refused")
-    with pytest.raises(LayoutError, match="resistor L"):
-        Resistor("res_xhigh_po_0p35", 0.4)
+@pytest.mark.parametrize("model", ["res_xhigh_po_0p35", "res_xhigh_po_0p69", "res_high_po_0p35"])
+def test_resistor_length_check(model):
+    print(f"layout: {model} at 0.5 um refused, because the generator draws its body 0.34 um long")
+    with pytest.raises(LayoutError, match=r"resistor L = 0.5 um is under the generator's clean minimum of 0.52 um"):
+        Resistor(model, 0.5)
+    assert Resistor(model, 0.52).l == 0.52
 
 
 @pytest.mark.parametrize("m, n, name", [(15, 0, "n"), (0, 4, "m"), (15.5, 4, "m"), ("15", 4, "m"),

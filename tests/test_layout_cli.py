@@ -81,6 +81,10 @@ def test_unknown_cell_lists_the_known_ones(capsys):
     (["mirror", "--ratios", "1,2", "--outputs", "a"], "--outputs takes 2"),
     (["cascode-mirror", "--outputs", "t_gate,b"], "inner net 't_gate'"),
     (["resistors", "--segments", "0"], "segments must be a positive"),
+    (["resistors", "--parts", "2res_high_po_0p35:2"], "--parts takes COUNTxMODEL:LENGTH"),
+    (["resistors", "--parts", "2xres_high_po_0p35"], "--parts takes COUNTxMODEL:LENGTH"),
+    (["resistors", "--parts", "2xres_high_po_0p35:2,1xnokit_res:1"], "--parts names 'nokit_res'"),
+    (["resistors", "--parts", "0xres_high_po_0p35:2"], "segments[0] count must be a positive"),
     (["pnp-array", "--emitters", "e1,e1"], "must be different nets"),
 ])
 def test_bad_primitive_parameters_write_nothing(tmp_path, capsys, arguments, word):

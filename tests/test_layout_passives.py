@@ -40,11 +40,62 @@ def test_one_segment_is_accepted():
     assert array.inner_nets() == []
 
 
-@pytest.mark.parametrize("unit", [Resistor("res_high_po_0p35", 2), Mos("nfet_01v8", 4, 1), None, "res_xhigh_po_0p69"])
-def test_unit_must_be_an_xhigh_po_resistor(unit):
+@pytest.mark.parametrize("unit", [Mos("nfet_01v8", 4, 1), None, "res_xhigh_po_0p69"])
+def test_unit_must_be_a_poly_resistor(unit):
     print(f"passives: unit {unit!r} refused")
-    with pytest.raises(LayoutError, match="^unit must be a res_xhigh_po Resistor"):
+    with pytest.raises(LayoutError, match="^unit must be a res_xhigh_po or res_high_po Resistor"):
         ResistorArray(4, unit)
+
+
+@pytest.mark.parametrize("unit", [Resistor("res_high_po_0p35", 2), Resistor("res_xhigh_po_0p35", 2)])
+def test_either_poly_kind_is_accepted(unit):
+    print(f"passives: equal {unit.model} segments accepted")
+    assert ResistorArray(2, unit).units == [unit, unit]
+
+
+# Composite chains
+
+HIGH = Resistor("res_high_po_0p35", 2.3)
+XHIGH = Resistor("res_xhigh_po_0p69", 0.7)
+PARTS = [(2, HIGH), (1, XHIGH), (2, HIGH)]
+
+
+@pytest.mark.parametrize("segments, unit, word", [
+    ([], None, r"^segments must hold at least one \(count, unit\) part"),
+    ([(2, HIGH), HIGH], None, r"^segments\[1\] must be a \(count, unit\) pair"),
+    ([(2, HIGH, 1)], None, r"^segments\[0\] must be a \(count, unit\) pair"),
+    ([(0, HIGH)], None, r"^segments\[0\] count must be a positive whole number, got 0"),
+    ([(1, HIGH), (1.5, XHIGH)], None, r"^segments\[1\] count must be a positive whole number"),
+    ([(1, HIGH), (True, XHIGH)], None, r"^segments\[1\] count must be a positive whole number"),
+    ([(1, Mos("nfet_01v8", 4, 1))], None, r"^segments\[0\] unit must be a res_xhigh_po or res_high_po"),
+    ([(1, HIGH)], HIGH, r"^unit must be left out when segments lists"),
+])
+def test_bad_parts_are_refused(segments, unit, word):
+    print(f"passives: parts {segments!r} with unit {unit!r} refused")
+    with pytest.raises(LayoutError, match=word):
+        ResistorArray(segments, unit)
+
+
+def test_parts_chain_in_their_order():
+    print("passives: 2 res_high_po, 1 res_xhigh_po, 2 res_high_po in series, in that order")
+    array = ResistorArray(PARTS, prefix="RP")
+    active = rows_of(array)[1].fingers[1:-1]
+    assert [f.device for f in active] == [HIGH, HIGH, XHIGH, HIGH, HIGH]
+    assert walk(active, "ra") == ["ra", "rp_1", "rp_2", "rp_3", "rp_4", "rb"]
+
+
+def test_dummies_take_their_column_kind():
+    print("passives: each dummy column repeats its segment, each end dummy its neighbour")
+    parts = [(1, XHIGH), (2, HIGH)]
+    bottom, middle, top = rows_of(ResistorArray(parts))
+    expected = [XHIGH, XHIGH, HIGH, HIGH, HIGH]
+    assert [f.device for f in middle.fingers] == expected
+    assert [f.device for f in bottom.fingers] == expected
+    assert [f.device for f in top.fingers] == expected
+    reversed_parts = [(2, HIGH), (1, XHIGH)]
+    bottom, middle, _ = rows_of(ResistorArray(reversed_parts))
+    assert [f.device for f in middle.fingers] == expected[::-1]
+    assert [f.device for f in bottom.fingers] == expected[::-1]
 
 
 @pytest.mark.parametrize("keywords, word", [
@@ -154,7 +205,28 @@ def test_dummy_columns_stand_over_every_segment(monkeypatch):
     assert all(b > a for a, b in zip(xs, xs[1:]))
 
 
+def test_composite_columns_line_up(monkeypatch):
+    print("passives: drawn rows of res_composite line up in columns of mixed widths")
+    monkeypatch.setattr(rows, "probe", fake_probe)
+    script = MagicScript("res_composite")
+    _, ports, _ = rows.draw(cells.res_composite(), script)
+    assert sorted(ports) == ["ra", "rb", "vss"]
+    spots = placed(script)
+    middle = ["RDL0", "R0", "R1", "R2", "R3", "R4", "RDR0"]
+    for column, name in enumerate(middle):
+        assert spots[f"RDB{column}"][0] == spots[name][0] == spots[f"RDT{column}"][0], name
+
+
 # Magic
+
+def test_res_composite_builds(tmp_path):
+    print("passives: res_composite drawn by Magic")
+    width, height = cells.build("res_composite", tmp_path)
+    assert (tmp_path / "res_composite.gds").stat().st_size > 0
+    assert 10 < width < 40 and 20 < height < 60
+    netlist = (tmp_path / "res_composite.spice").read_text()
+    assert "sky130_fd_pr__res_high_po_0p35" in netlist and "sky130_fd_pr__res_xhigh_po_0p69" in netlist
+
 
 def test_res_array_builds(tmp_path):
     print("passives: res_array drawn by Magic")

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {PTAT source: delta-VBE of a 1:8 pnp array across 4 res_xhigh_po segments, 10 uA out at tt and 27 C} -300 -900 0 0 0.4 0.4 {}
+T {PTAT source: delta-VBE of a 1:8 pnp array across one res_xhigh_po and six res_high_po segments, 10 uA out at tt and 27 C} -300 -900 0 0 0.4 0.4 {}
 T {An amplifier holds e1 and r equal, so M3 and M4 see the same drain voltage at every supply and temperature.} -300 -850 0 0 0.25 0.25 {}
 T {The amplifier is biased from the loop (M8 into M10 and M11). MPU, MSD and MST start it from the zero-current state.} -300 -820 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -760 0 0 {name=p1 lab=vdd}
@@ -65,22 +65,34 @@ C {lab_pin.sym} 1020 -230 0 1 {name=l41 lab=nb}
 C {lab_pin.sym} 980 -200 0 0 {name=l42 lab=nb}
 C {lab_pin.sym} 1020 -170 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1020 -200 0 1 {name=l44 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} -200 0 0 0 {name=R1 L=1.7 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} -200 -30 0 1 {name=l45 lab=r}
-C {lab_pin.sym} -200 30 0 1 {name=l46 lab=rn1}
-C {lab_pin.sym} -220 0 0 0 {name=l47 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} -100 0 0 0 {name=R2 L=1.7 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} -100 -30 0 1 {name=l48 lab=rn1}
-C {lab_pin.sym} -100 30 0 1 {name=l49 lab=rn2}
-C {lab_pin.sym} -120 0 0 0 {name=l50 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 0 0 0 0 {name=R3 L=1.7 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 -30 0 1 {name=l51 lab=rn2}
-C {lab_pin.sym} 0 30 0 1 {name=l52 lab=rn3}
-C {lab_pin.sym} -20 0 0 0 {name=l53 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 100 0 0 0 {name=R4 L=1.7 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 100 -30 0 1 {name=l54 lab=rn3}
-C {lab_pin.sym} 100 30 0 1 {name=l55 lab=e8}
-C {lab_pin.sym} 80 0 0 0 {name=l56 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} -400 0 0 0 {name=R1 L=2.35 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -400 -30 0 1 {name=l75 lab=r}
+C {lab_pin.sym} -400 30 0 1 {name=l76 lab=rn1}
+C {lab_pin.sym} -420 0 0 0 {name=l77 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} -300 0 0 0 {name=R2 L=2.35 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -300 -30 0 1 {name=l78 lab=rn1}
+C {lab_pin.sym} -300 30 0 1 {name=l79 lab=rn2}
+C {lab_pin.sym} -320 0 0 0 {name=l80 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} -200 0 0 0 {name=R3 L=2.35 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -200 -30 0 1 {name=l81 lab=rn2}
+C {lab_pin.sym} -200 30 0 1 {name=l82 lab=rn3}
+C {lab_pin.sym} -220 0 0 0 {name=l83 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} -100 0 0 0 {name=R4 L=0.52 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} -100 -30 0 1 {name=l84 lab=rn3}
+C {lab_pin.sym} -100 30 0 1 {name=l85 lab=rn4}
+C {lab_pin.sym} -120 0 0 0 {name=l86 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 0 0 0 {name=R5 L=2.35 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 -30 0 1 {name=l87 lab=rn4}
+C {lab_pin.sym} 0 30 0 1 {name=l88 lab=rn5}
+C {lab_pin.sym} -20 0 0 0 {name=l89 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 0 0 0 {name=R6 L=2.35 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 100 -30 0 1 {name=l90 lab=rn5}
+C {lab_pin.sym} 100 30 0 1 {name=l91 lab=rn6}
+C {lab_pin.sym} 80 0 0 0 {name=l92 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 0 0 0 {name=R7 L=2.35 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 200 -30 0 1 {name=l93 lab=rn6}
+C {lab_pin.sym} 200 30 0 1 {name=l94 lab=e8}
+C {lab_pin.sym} 180 0 0 0 {name=l95 lab=vss}
 C {sky130_fd_pr/pnp_05v5.sym} 0 200 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} -20 200 0 0 {name=l58 lab=vss}

@@ -122,11 +122,33 @@ def cascode_plan(args):
     return Plan(groups=[mirror.group()], ports=ports, ring_net=args.vss), f"cascode_mirror_{tag}"
 
 
+def resistor_parts(text):
+    """Read COUNTxMODEL:LENGTH parts, comma-separated, in chain order."""
+    parts = []
+    for item in text.split(","):
+        try:
+            count, rest = item.strip().split("x", 1)
+            model, length = rest.split(":")
+            count, length = int(count), float(length)
+        except ValueError as error:
+            raise CommandError(f"--parts takes COUNTxMODEL:LENGTH items, got {item.strip()!r}") from error
+        if model not in RES_WIDTHS:
+            raise CommandError(f"--parts names {model!r}, which is not one of {', '.join(sorted(RES_WIDTHS))}")
+        parts.append((count, Resistor(model, length)))
+    return parts
+
+
 def resistors_plan(args):
     ends = names(args.ends, 2, "--ends")
-    array = ResistorArray(args.segments, Resistor(args.model, args.length), ends=tuple(ends), dummy_net=args.vss)
+    if args.parts:
+        parts = resistor_parts(args.parts)
+        array = ResistorArray(parts, ends=tuple(ends), dummy_net=args.vss)
+        name = f"resistors_{array.segments}"
+    else:
+        array = ResistorArray(args.segments, Resistor(args.model, args.length), ends=tuple(ends), dummy_net=args.vss)
+        name = f"resistors_{args.segments}"
     ports = ends + [args.vss]
-    return Plan(groups=[array.group()], ports=ports, ring_net=args.vss), f"resistors_{args.segments}"
+    return Plan(groups=[array.group()], ports=ports, ring_net=args.vss), name
 
 
 def pnp_plan(args):
@@ -216,12 +238,14 @@ def primitive_parsers():
     parser.add_argument("--vdd", default="vdd", help="supply net, also the n-ring's (default: vdd)")
     common(parser)
 
-    parser = new("resistors", "Equal res_xhigh_po segments in series, ringed by dummy segments.", resistors_plan)
-    parser.add_argument("--segments", type=int, default=4, help="segments in series (default: 4)")
-    parser.add_argument("--model", default="res_xhigh_po_0p69",
-                        choices=sorted(m for m in RES_WIDTHS if m.startswith("res_xhigh_po")),
-                        help="resistor (default: res_xhigh_po_0p69)")
+    parser = new("resistors", "Kit resistor segments in series, ringed by dummy segments of each column's kind.",
+                 resistors_plan)
+    parser.add_argument("--segments", type=int, default=4, help="equal segments in series (default: 4)")
+    parser.add_argument("--model", default="res_xhigh_po_0p69", choices=sorted(RES_WIDTHS),
+                        help="resistor of the equal segments (default: res_xhigh_po_0p69)")
     parser.add_argument("--length", type=float, default=2.0, help="segment length in um (default: 2)")
+    parser.add_argument("--parts", help="a composite chain in place of equal segments, as COUNTxMODEL:LENGTH items "
+                        "in chain order, for example 2xres_high_po_0p35:2.3,1xres_xhigh_po_0p69:0.7")
     parser.add_argument("--ends", default="ra,rb", help="end nets of the chain (default: ra,rb)")
     common(parser)
 

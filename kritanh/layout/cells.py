@@ -83,8 +83,11 @@ PTAT_P = Mos("pfet_01v8_lvt", 12, 4)
 PTAT_N = Mos("nfet_01v8_lvt", 6, 4)
 START_P = Mos("pfet_01v8", 0.42, 2)
 START_N = Mos("nfet_01v8", 1, 1)
-PTAT_R = Resistor("res_xhigh_po_0p69", 1.7)
-PTAT_SEGMENTS = 4
+# Composite PTAT resistor: one res_xhigh_po segment amid six res_high_po, whose positive
+# coefficient cancels the rest of the drift (fraction chosen by make drift, doc/drift.md)
+PTAT_XHIGH = Resistor("res_xhigh_po_0p69", 0.52)
+PTAT_HIGH = Resistor("res_high_po_0p35", 2.35)
+PTAT_PARTS = [(3, PTAT_HIGH), (1, PTAT_XHIGH), (3, PTAT_HIGH)]
 
 # pfet row: M3 and M4 about the centre within a sixth of a slot, the amplifier's loads M6 and M7
 # side by side between them and the output M5 symmetric about them. The bias copy M8 takes the
@@ -130,7 +133,7 @@ def ptat_groups(out="iout", tails=()):
 
     # pnp 1:8 array and the resistor array with its dummy ring, row by row
     pnps = PnpArray(emitter_one="e1", emitter_eight="e8").rows()
-    resistors = ResistorArray(PTAT_SEGMENTS, PTAT_R, ends=("r", "e8"), prefix="RP").rows()
+    resistors = ResistorArray(PTAT_PARTS, ends=("r", "e8"), prefix="RP").rows()
     rows = [Row(a.fingers + b.fingers) for a, b in zip(pnps, resistors)]
     rows[0].fingers += list(tails)
     rows[1].fingers += middle
@@ -175,6 +178,16 @@ def res_array():
     return Plan(groups=[group], ports=["ra", "rb", "vss"])
 
 
+# Composite resistor test cell: res_high_po either side of one res_xhigh_po segment
+COMPOSITE_PARTS = [(2, Resistor("res_high_po_0p35", 2.3)), (1, Resistor("res_xhigh_po_0p69", 0.7)),
+                   (2, Resistor("res_high_po_0p35", 2.3))]
+
+
+def res_composite():
+    group = ResistorArray(COMPOSITE_PARTS).group()
+    return Plan(groups=[group], ports=["ra", "rb", "vss"])
+
+
 def pnp_1x8():
     group = PnpArray().group()
     return Plan(groups=[group], ports=["e1", "e8", "vss"])
@@ -197,6 +210,7 @@ CELLS = {
     "refpair": refpair,
     "pnp_1x8": pnp_1x8,
     "res_array": res_array,
+    "res_composite": res_composite,
 }
 
 

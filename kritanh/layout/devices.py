@@ -19,15 +19,18 @@ RES_WIDTHS = {
     "res_xhigh_po_0p35": 0.35,
     "res_xhigh_po_0p69": 0.69,
     "res_high_po_0p35": 0.35,
+    "res_high_po_0p69": 0.69,
 }
-RES_MIN_LENGTH = 0.5
+# Magic's generators draw the poly body 0.16 um shorter than L, so the kit's 0.5 um would leave
+# a 0.34 um body under P+poly.1a's 0.35 um
+RES_MIN_LENGTH = 0.52
 
 
-def check_size(name, value, minimum):
+def check_size(name, value, minimum, which="the kit's minimum"):
     if not isinstance(value, (int, float)) or isinstance(value, bool):
         raise LayoutError(f"{name} must be a number in um, got {value!r}")
     if value < minimum - 1e-9:
-        raise LayoutError(f"{name} = {value} um is under the kit's minimum of {minimum} um")
+        raise LayoutError(f"{name} = {value} um is under {which} of {minimum} um")
     if abs(round(value / GRID_UM) * GRID_UM - value) > 1e-9:
         raise LayoutError(f"{name} = {value} um is off the {GRID_UM} um grid")
 
@@ -70,7 +73,7 @@ class Resistor:
     def __post_init__(self):
         if self.model not in RES_WIDTHS:
             raise LayoutError(f"model {self.model!r} is not a resistor this library draws")
-        check_size("resistor L", self.l, RES_MIN_LENGTH)
+        check_size("resistor L", self.l, RES_MIN_LENGTH, "the generator's clean minimum")
 
     @property
     def w(self):

@@ -455,6 +455,8 @@ def report(rows, netlist, command, design):
         "gives less current at 125 C than the silicon would. This run replaces every res_xhigh_po_0p69 of the",
         f"PTAT source in `{netlist}` by a plain resistor of the kit's 25 C value that carries the card's",
         "tc1 = -1.47e-3 - 5e-7 rs and tc2 = 2.7e-6, then raises `itune` until the tail is twice that nominal.",
+        "The res_high_po segments of the composite resistor stay as the kit gives them, because ngspice applies",
+        "their body's coefficient.",
         f"The netlist's `ptat` is the {design.name} loop, recognised by its nets {design.nets}.",
         "",
         f"Run: {command}.",

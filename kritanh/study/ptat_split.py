@@ -43,6 +43,7 @@ KINDS = {
     "sky130_fd_pr__pfet_01v8": "pfet",
     "sky130_fd_pr__nfet_01v8": "nfet",
     "sky130_fd_pr__res_xhigh_po_0p69": "res",
+    "sky130_fd_pr__res_high_po_0p35": "res",
 }
 MOSFETS = {"pfet_lvt", "nfet_lvt", "pfet", "nfet"}
 
@@ -200,7 +201,7 @@ def mosfet(kind, drain=None, gate=None, source=None):
 
 
 COMMON = [
-    Role("R", "res_xhigh_po_0p69 segment on r", lambda device: device.kind == "res" and "r" in device.nodes[:2]),
+    Role("R", "resistor segment on r", lambda device: device.kind == "res" and "r" in device.nodes[:2]),
     Role("Q1", "pnp with its emitter on e1", lambda device: device.kind == "pnp" and device.nodes[2:3] == ["e1"]),
     Role("Q8", "pnp with its emitter on e8", lambda device: device.kind == "pnp" and device.nodes[2:3] == ["e8"]),
     Role("MST", "nfet_01v8 start-up device, drain pg, gate st", mosfet("nfet", "pg", "st")),
