@@ -155,9 +155,9 @@ long: build
 datasheet: $(VENV)/stamp
 	$(PY) -m kritanh.analysis.datasheet
 
-# Gm drift of the extracted doublet with the resistor's temperature coefficient, written to doc/drift.md
+# Gm drift of the extracted doublet at three supplies with the resistor's temperature coefficient, written to doc/drift.md
 drift: build $(VENV)/stamp
-	signoff sim signoff/doublet.toml drift --corner tt -j 2 --out build/study/drift_tc/signoff
+	signoff sim signoff/doublet.toml drift --corner tt --at vdd=1.62,1.8,1.98 -j 3 --out build/study/drift_tc/signoff
 	$(PY) -m kritanh.study.drift_tc --signoff build/study/drift_tc/signoff --out build/study/drift_tc --report doc/drift.md --commit $$(git describe --always --dirty --abbrev=7)
 
 # The tutorial's figures recomputed beside the last whole sign-off run and the long testbenches, written to doc/study.md

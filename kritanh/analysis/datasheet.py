@@ -44,6 +44,8 @@ OUTPUT_SOURCES = ["Vdp", "Vdn", "Vrp", "Vrn"]
 DRIFT_ROW = "gm_drift"
 DRIFT_SPAN = (-40.0, 125.0)
 DRIFT_REFERENCE_C = 27.0
+DRIFT_SUPPLIES = ("1.62", "1.8", "1.98")
+DRIFT_LIMIT_PCT = 10.0
 DENSITY_SPAN = (1e3, 100e6)
 SPOT_FREQUENCY = 1e6
 FREQUENCY_TOLERANCE = 1e-6
@@ -803,6 +805,7 @@ class Inputs:
     noise_gain: tuple
     drift_signoff: np.ndarray
     drift_study: np.ndarray
+    drift_supplies: dict
     va: Run
     compare: list
     hd3_10mv: tuple
@@ -864,6 +867,8 @@ def gather(root):
     check_drift_row(drift_signoff, values, signoff.folder)
     drift = read_run(root / DRIFT_RUN, "the drift study with the resistor's coefficient")
     drift_study = read_drift(drift.folder / "drift.csv", "the drift study with the resistor's coefficient")
+    drift_supplies = {supply: read_drift(drift.folder / f"drift_{supply}.csv", f"the drift study at {supply} V")
+                      for supply in DRIFT_SUPPLIES}
     va = read_run(root / VA_RUN, "the Verilog-A comparison")
     compare = read_compare(va.folder / "compare.csv")
     hd3_10mv = read_va_hd3(va.folder / VA_LOG)
@@ -872,7 +877,8 @@ def gather(root):
     gds = check_layout(root, config, report, signoff)
     return Inputs(
         config, report, signoff, long, drift, values, status, long_values, common_mode, output_voltage,
-        sweeps, gm, signature, noise, noise_gain, drift_signoff, drift_study, va, compare, hd3_10mv, gds, layer_properties(),
+        sweeps, gm, signature, noise, noise_gain, drift_signoff, drift_study, drift_supplies, va, compare, hd3_10mv,
+        gds, layer_properties(),
     )
 
 
@@ -889,9 +895,15 @@ Overview" (Section IV), moved to MOS transistors in weak inversion. At zero inpu
 from a width ratio, it tracks n UT at every corner without trim.
 
 Each pair has its own tail, one 6/8 um nfet that mirrors a diode of the same size. A PTAT
-source inside the cell (a pnp_05v5 1:8 array across res_xhigh_po) sets each tail to 10 uA at
-tt and 27 C, so Gm = I/(2 n UT) holds over temperature to first order. Current into `itune`
-adds to the PTAT current and scales both tails together, so you can tune Gm by up to 2:1.
+source inside the cell (a pnp_05v5 1:8 array across a composite resistor) sets each tail to
+10 uA at tt and 27 C, so Gm = I/(2 n UT) holds over temperature to first order. Current into
+`itune` adds to the PTAT current and scales both tails together, so you can tune Gm by up to 2:1.
+
+The resistor is one res_xhigh_po segment in series with six res_high_po segments, so
+res_xhigh_po carries only about 8% of the delta-VBE, where the specification describes the
+source with res_xhigh_po alone. The res_high_po part rises with temperature (+0.514e-3 per
+kelvin on its body) and cancels what is left of the drift of Gm, which the res_xhigh_po part
+(-2.47e-3 per kelvin) and the slope factor would otherwise give.
 
 The reference pair (`refpair`) is a plain 19:19 pair on the same unit finger, at the same
 total current and with its own PTAT source. Every ratio in the specification compares the two
@@ -913,16 +925,37 @@ The load must supply the tail currents and hold the output common mode.
 
 def corner_table(inputs):
     lines = [
-        "| corner | process | vdd | temperature | resistors and capacitors | nominal tail | held by |",
-        "|---|---|---|---|---|---|---|",
+        "| corner | process | vdd | temperature | resistors and capacitors | nominal tail | Gm at the nominal tail | held by |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for corner in inputs.config.corners:
         passives = corner.res if corner.res == corner.cap else f"{corner.res} resistors, {corner.cap} capacitors"
-        tail = inputs.sweeps[corner.name].nominal_tail * 1e6
+        sweep = inputs.sweeps[corner.name]
+        tail = sweep.nominal_tail * 1e6
+        gm = nominal_gm(sweep) * 1e6
         lines.append(
             f"| `{corner.name}` | {corner.process} | {corner.vdd:.2f} V | {corner.temp:g} C | {passives} | "
-            f"{tail:.2f} uA | {'the project' if corner.own else 'the specification'} |"
+            f"{tail:.2f} uA | {gm:.1f} uS | {'the project' if corner.own else 'the specification'} |"
         )
+    return lines
+
+
+def nominal_gm(sweep):
+    """Gm of the bias testbench's point at the nominal tail."""
+    points = [point for point in sweep.points if point.ratio == 1.0]
+    if len(points) != 1:
+        raise DatasheetError(f"{sweep.path}: {len(points)} points at the nominal tail, expected 1")
+    return points[0].gm
+
+
+def drift_supply_table(supplies):
+    lines = ["| supply | Gm at -40 C (uS) | Gm at 27 C (uS) | Gm at 125 C (uS) | drift (%) | within 10% |",
+             "|---|---|---|---|---|---|"]
+    for supply, table in supplies.items():
+        spread = drift_spread(table)
+        gm = {float(row[0]): row[1] for row in table}
+        lines.append(f"| {float(supply):.2f} V | {gm[DRIFT_SPAN[0]]:.2f} | {gm[DRIFT_REFERENCE_C]:.2f} | "
+                     f"{gm[DRIFT_SPAN[1]]:.2f} | {spread:.2f} | {'yes' if spread <= DRIFT_LIMIT_PCT else 'no'} |")
     return lines
 
 
@@ -1062,14 +1095,17 @@ def write_markdown(inputs, plots):
         "",
         plot_line(plots["drift"], "Gm against temperature"),
         "",
-        f"The drift of Gm from -40 to 125 C at tt is {study:.2f}% of Gm at 27 C, the spread of "
-        "Gm over the temperatures of a run in which the PTAT resistor is replaced by a plain one "
-        "that carries the model card's tc1 and tc2. This is the drift you can expect. The sign-off "
-        f"run's drift testbench gives {bench:.2f}% by the same measure (the row `{DRIFT_ROW}`). It "
-        "differs because ngspice drops the temperature coefficient of res_xhigh_po (design review, "
-        "finding R7), so in that run the PTAT resistor keeps its value at every temperature. The "
-        "real resistor falls in value as it warms, which raises the tails at 125 C and lowers them "
-        "at -40 C.",
+        f"The drift of Gm from -40 to 125 C at tt and 1.80 V is {study:.2f}% of Gm at 27 C, the spread of "
+        "Gm over the temperatures of a run in which the res_xhigh_po segment of the PTAT resistor "
+        "is replaced by a plain resistor that carries the model card's tc1 and tc2. This is the drift "
+        "you can expect. The same run at each supply gives:",
+        "",
+        *drift_supply_table(inputs.drift_supplies),
+        "",
+        f"The sign-off run's drift testbench gives {bench:.2f}% at 1.80 V by the same measure (the row "
+        f"`{DRIFT_ROW}`). It differs because ngspice drops the temperature coefficient of res_xhigh_po "
+        "(design review, finding R7), so in that run the res_xhigh_po segment keeps its value at every "
+        "temperature while the res_high_po segments follow their own coefficient.",
         "",
         f"Runs: {inputs.drift.cite()} (with the coefficient), and {signoff} (sign-off drift testbench).",
         "",

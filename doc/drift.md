@@ -2,43 +2,50 @@
 
 # Gm drift over temperature
 
-The doublet's Gm follows its tails, which the PTAT source sets to the delta-VBE of its pnp pair over a chain of res_xhigh_po segments. The kit's card gives the body of that resistor a temperature coefficient that ngspice drops, so a simulation of the extracted cell holds each segment near its value at the card's 25 C at every temperature. The datasheet's drift is therefore the figure of `make drift`, which runs the same testbench with the coefficient put back.
+The doublet's Gm follows its tails, which the PTAT source sets to the delta-VBE of its pnp pair over a chain of 7 resistor segments in series between `x2_e8` and `x2_r`, one segment of res_xhigh_po and 6 segments of res_high_po. The kit's card gives the res_xhigh_po body a temperature coefficient that ngspice drops, so a simulation of the extracted cell holds those segments near their value at the card's 25 C at every temperature. The res_high_po body's coefficient is applied by ngspice. The datasheet's drift is therefore the figure of `make drift`, which runs the sign-off drift testbench again with the res_xhigh_po coefficient put back.
 
-| run | gm_drift_pct (%) | limit (%) |
-|---|---|---|
-| with the card's tc1 and tc2 (`make drift`), the datasheet figure | 44.70 | at most 10 (stretch) |
-| `signoff` drift testbench, kit resistor without its coefficient | 4.57 | at most 10 (stretch) |
+`make drift` runs the testbench at tt and at each of three supplies. The stretch row `gm_drift` allows at most 10%. A figure over it is a finding of the study, which still writes its tables and this page.
 
-`gm_drift_pct` is the spread of Gm over -40, 0, 27, 85 and 125 C (the largest less the smallest) over Gm at 27 C. Gm is d(I(outp) - I(outn))/d(V(inp) - V(inn)) at zero input, with currents into the pins, the inputs at a 1.2 V common mode and the outputs held at 1.2 V, as in the dc testbench. `itune` carries no current in either run.
+| vdd (V) | gm_drift_pct with the cards' coefficients (%) | against 10% | gm_drift_pct, `signoff` testbench (%) | against 10% |
+|---|---|---|---|---|
+| 1.62 | 2.14 | within | 2.86 | within |
+| 1.8 | 2.15 | within | 2.83 | within |
+| 1.98 | 2.16 | within | 2.81 | within |
 
-## Figures at each temperature
+The datasheet reads the figure at 1.8 V, with the cards' coefficients. `gm_drift_pct` is the spread of Gm over -40, 0, 27, 85 and 125 C (the largest less the smallest) over Gm at 27 C. Gm is d(I(outp) - I(outn))/d(V(inp) - V(inn)) at zero input, with currents into the pins, the inputs at a 1.2 V common mode and the outputs held at 1.2 V, as in the dc testbench. `itune` carries no current in either run.
 
-The tail is the current of one tail, half the sum of the currents into `outp` and `outn` at zero input. R(T)/R(25 C) is the value of the plain resistor that ngspice gave in the probe run described below.
+## Figures at each temperature at 1.8 V
 
-| temperature (C) | Gm, signoff (uS) | tail, signoff (uA) | Gm, with tc (uS) | tail, with tc (uA) | R(T)/R(25 C) |
-|---|---|---|---|---|---|
-| -40 | 173.03 | 7.833 | 148.78 | 6.683 | 1.1720 |
-| 0 | 176.43 | 9.149 | 166.36 | 8.605 | 1.0634 |
-| 27 | 177.87 | 10.044 | 178.67 | 10.091 | 0.9951 |
-| 85 | 179.95 | 11.994 | 207.15 | 13.875 | 0.8615 |
-| 125 | 181.15 | 13.379 | 228.64 | 17.017 | 0.7800 |
+The tail is the current of one tail, half the sum of the currents into `outp` and `outn` at zero input. The chain columns give the resistance of the whole chain, measured by ngspice in each netlist as described under "Hand checks".
 
-Even without the coefficient, Gm is not flat. The tail rises 1.708 times from -40 to 125 C while absolute temperature rises 1.708 times, so the source is more than proportional to absolute temperature in this netlist.
+| temperature (C) | Gm, signoff (uS) | tail, signoff (uA) | Gm, with tc (uS) | tail, with tc (uA) | chain, signoff (kohm) | chain, with tc (kohm) |
+|---|---|---|---|---|---|---|
+| -40 | 176.24 | 7.986 | 174.02 | 7.880 | 20.9993 | 21.2836 |
+| 0 | 177.91 | 9.229 | 177.10 | 9.185 | 21.2482 | 21.3496 |
+| 27 | 177.76 | 10.038 | 177.84 | 10.042 | 21.4461 | 21.4363 |
+| 85 | 175.44 | 11.683 | 177.11 | 11.798 | 21.9530 | 21.7379 |
+| 125 | 172.89 | 12.749 | 175.38 | 12.939 | 22.3674 | 22.0374 |
+
+In the signoff run the tail rises 1.596 times from -40 to 125 C while absolute temperature rises 1.708 times, so the source is less than proportional to absolute temperature in that netlist.
 
 ## Why the two runs differ
 
-The card ($PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice, `.model resbody` inside `sky130_fd_pr__res_xhigh_po`) gives the body tc1 = `{-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs}`, which is -0.00247 per kelvin at the typical sheet resistance, tc2 = 2.7e-06 per square kelvin and tnom = 25 C. The body's value is an expression of its own voltage, and ngspice applies none of the model's coefficients to it, so only the two small heads of each segment move with temperature. The probe run reads one kit segment alone at 0.1 V, a plain resistor with the card's coefficients, and one kit unit finger of the pairs at VGS = 0.6 V:
+The card ($PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice, `.model resbody` inside `sky130_fd_pr__res_xhigh_po`) gives the body tc1 = `{-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs}`, which is -0.00247 per kelvin at the typical sheet resistance, tc2 = 2.7e-06 per square kelvin and tnom = 25 C. The body's value is an expression of its own voltage, and ngspice applies none of the model's coefficients to it, so only the two small heads of each segment move with temperature.
 
-| temperature (C) | kit segment, l = 1.7 um (kohm) | plain resistor, R(T)/R(25 C) | vth of the unit finger (V) |
+The same card gives the body of `sky130_fd_pr__res_high_po` (`.model rbody_model`) tc1 = `{tc1sky130_fd_pr__res_generic_pobody}` = 0.000514 per kelvin, tc2 = `{tc2sky130_fd_pr__res_generic_pobody}` = 1.22e-06 per square kelvin and tnom = 30 C. That body is a plain resistor of sheet resistance, so ngspice applies them. The head carries no coefficient.
+
+The probe run reads one res_xhigh_po segment alone at 0.1 V (and at 0.01 V for the hand check), a plain resistor with the card's coefficients, and one kit unit finger of the pairs at VGS = 0.6 V:
+
+| temperature (C) | res_xhigh_po, l = 0.52 um (kohm) | plain resistor, R(T)/R(25 C) | vth of the unit finger (V) |
 |---|---|---|---|
-| -40 | 5.3544 | 1.1720 | 0.6837 |
-| 0 | 5.3598 | 1.0634 | 0.6472 |
-| 25 | 5.3593 | 1.0000 | 0.6244 |
-| 27 | 5.3592 | 0.9951 | 0.6225 |
-| 85 | 5.3459 | 0.8615 | 0.5696 |
-| 125 | 5.3275 | 0.7800 | 0.5331 |
+| -40 | 1.6308 | 1.1720 | 0.6837 |
+| 0 | 1.6363 | 1.0634 | 0.6472 |
+| 25 | 1.6358 | 1.0000 | 0.6244 |
+| 27 | 1.6356 | 0.9951 | 0.6225 |
+| 85 | 1.6224 | 0.8615 | 0.5696 |
+| 125 | 1.6039 | 0.7800 | 0.5331 |
 
-The own run replaces each of the 4 res_xhigh_po segments of the PTAT source that carry current (X0, X1, X47, X90 in the extracted netlist) by a plain resistor of the kit segment's value at 25 C (5359.3 ohm for l = 1.7 um) that carries the card's tc1, tc2 and tnom. The shorted dummy segments stay as they are. The kit segment moves by -0.59% from 25 to 125 C in the table above, which is its heads' own coefficient. The plain resistor gives the heads the body's coefficient in place of that, and it has no capacitance to the substrate, which no dc point sees. Everything else is the signoff run's own: its deck, its extracted netlist of `doublet`, and its `.spiceinit` (`set ngbehavior=hsa`, `set numdgt=10`).
+The own run replaces the res_xhigh_po segment that carries current (X120 in the extracted netlist) by a plain resistor (RtcX120) of the kit segment's value at 25 C (1635.8 ohm for l = 0.52 um) that carries the card's tc1, tc2 and tnom. The shorted dummy segments stay as they are, and so do the 6 res_high_po segments that carry current (X116, X10, X121, X114, X92, X72), whose coefficient ngspice applies. The kit segment moves by -1.95% from 25 to 125 C in the table above, which is its heads' own coefficient. The plain resistor gives the heads the body's coefficient in place of that, and it has no capacitance to the substrate, which no dc point sees. Everything else is the signoff run's own: its deck, its extracted netlist of `doublet`, and its `.spiceinit` (`set ngbehavior=hsa`, `set numdgt=10`). Each supply is run from its own signoff folder in the same way.
 
 ## How temperature is set
 
@@ -46,22 +53,60 @@ Both runs set the temperature inside the control block with `option temp=T` befo
 
 Each temperature first runs a sweep of plus and minus 1 mV. After the five sweeps, each temperature runs a transient from a 10 us supply ramp to 40 us, which gives the state the PTAT source starts into. The post-processing refuses a run in which the tail sum at zero input departs by more than 1% from that state or along the sweep, or in which a tail carries less than half its nominal 10 uA.
 
-## Hand check
+## Hand checks
 
-The PTAT current is delta-VBE over R, so Gm with the coefficient is expected to be the signoff Gm times R(25 C)/R(T), from tc1 and tc2.
+### Resistance of the chain
 
-| temperature (C) | Gm, signoff (uS) | R(25 C)/R(T) | expected (uS) | Gm, with tc (uS) | difference (%) | of which the tail (%) | of which Gm per tail (%) |
+The study checks that the resistors of `doublet` that carry current form one series path, with no other element on its inner nets, and fails otherwise. Each chain is measured by ngspice alone: its own elements, copied from each netlist with their nets renamed, between 0.1 V and ground with the substrate at ground, on the run's model header and `.spiceinit`. The hand value adds up the segments from the cards. A res_high_po segment is its head plus its body, each from the card's own equations at tt (sheet resistance times squares, at the wrapper's width), the body times 1 + tc1 dT + tc2 dT^2 about its tnom. A plain resistor is its value times the res_xhigh_po body's 1 + tc1 dT + tc2 dT^2 about 25 C. A kit res_xhigh_po segment is its heads from the card's equations, each with the head model's own coefficients, plus a body without coefficient, the kit segment's value at 25 C less the heads. Every coefficient is the card's expression as ngspice evaluates it.
+
+Two comparisons are made, each of R(T)/R(27 C) - 1 at -40 and at 125 C:
+
+- (a) the chain from the cards against the chain of the `make drift` netlist (plain resistors),
+- (b) the chain from the cards with the res_xhigh_po body's coefficient set to zero against the chain of the kit's own netlist (the signoff run's cells).
+
+A comparison fails the study when the measured deviation differs from the hand one by more than 1% of the hand deviation. The hand value and ngspice evaluate the same equations of the cards, except for the res_xhigh_po body, whose value is the kit segment's read alone at 0.1 V less its heads. The body's voltage term lowers that reading, while a segment in the chain sees less voltage. The probe reads no segment more than 0.119% apart at 0.1 and 0.01 V, which bounds what this leaves in (b) to about that share of the deviation, and it moves neither the plain resistors nor (a). The limit is 8 times that bound, and far under what a wrong body coefficient gives (next table). A hand deviation under 1e-05 fails as undecided. The figures at 1.8 V:
+
+| comparison | temperature (C) | hand (kohm) | measured (kohm) | hand, R(T)/R(27 C) - 1 (%) | measured (%) | difference, of the hand deviation (%) |
+|---|---|---|---|---|---|---|
+| (a) with plain resistors | -40 | 21.2836 | 21.2836 | -0.7124 | -0.7124 | +0.000 |
+| (a) with plain resistors | 125 | 22.0374 | 22.0374 | +2.8041 | +2.8041 | -0.000 |
+| (b) the kit's netlist | -40 | 20.9974 | 20.9993 | -2.0839 | -2.0837 | -0.009 |
+| (b) the kit's netlist | 125 | 22.3654 | 22.3674 | +4.2959 | +4.2955 | -0.009 |
+
+At 27 C the hand chains are 21.4363 and 21.4442 kohm against 21.4363 and 21.4461 kohm measured. Over the three supplies, the largest difference is 0.000% of the hand deviation in (a) and 0.009% in (b).
+
+The hand chain was also computed with one tc1 of the cards changed at a time, against the same measured chains. Each entry is the smaller difference of the two temperatures, and a coefficient that a netlist does not use is left out:
+
+| changed coefficient | (a), difference (%) | (b), difference (%) |
+|---|---|---|
+| sky130_fd_pr__res_xhigh_po body, tc1 twice its size | 192.9 | not used |
+| sky130_fd_pr__res_xhigh_po body, tc1 of the wrong sign | 56.8 | not used |
+| sky130_fd_pr__res_xhigh_po heads, tc1 twice its size | not used | 0.8 |
+| sky130_fd_pr__res_xhigh_po heads, tc1 of the wrong sign | not used | 1.7 |
+| sky130_fd_pr__res_high_po body, tc1 twice its size | 56.6 | 46.0 |
+| sky130_fd_pr__res_high_po body, tc1 of the wrong sign | 116.7 | 171.9 |
+
+These changes are not held by far, because the part carries a small share of the chain:
+
+- tc1 of the sky130_fd_pr__res_xhigh_po heads of the wrong sign in (b) misses by 1.7%, just outside the limit (that part is 0.9% of the chain at 27 C),
+- tc1 of the sky130_fd_pr__res_xhigh_po heads twice its size in (b) misses by 0.8%, inside the limit, so it is not caught (that part is 0.9% of the chain at 27 C).
+
+### Gm against the chain
+
+The PTAT current is delta-VBE over R, so Gm with the coefficient is expected to be the signoff Gm times R_kit(T)/R_tc(T), the hand chain of the kit's netlist over the hand chain with plain resistors. The ratio is the composite's, because only part of the chain carries the res_xhigh_po coefficient.
+
+| temperature (C) | Gm, signoff (uS) | R_kit(T)/R_tc(T) | expected (uS) | Gm, with tc (uS) | difference (%) | of which the tail (%) | of which Gm per tail (%) |
 |---|---|---|---|---|---|---|---|
-| -40 | 173.03 | 0.8533 | 147.64 | 148.78 | +0.77 | -0.01 | +0.77 |
-| 125 | 181.15 | 1.2821 | 232.25 | 228.64 | -1.55 | -0.79 | -0.77 |
+| -40 | 176.24 | 0.9866 | 173.87 | 174.02 | +0.08 | +0.02 | +0.07 |
+| 125 | 172.89 | 1.0149 | 175.46 | 175.38 | -0.05 | -0.00 | -0.05 |
 
-The two agree within 1.55%. The difference is second order, and the last two columns split it. The tail does not follow 1/R exactly, for a cause this run does not establish, and Gm per tail current falls as the tail grows, which the bias testbench's `gm_tracking_pct` also measures. `tests/test_drift_hand.py` repeats the check on the figures of one run, copied into `tests/cases/drift_hand/`, with a tolerance of 5%, and shows that a coefficient of the wrong sign or of twice its size misses by far more.
+The two agree within 0.08% at 1.8 V. The last two columns split the difference into the tail's departure from 1/R and the change of Gm per tail current as the tail moves, which the bias testbench's `gm_tracking_pct` also measures. A res_xhigh_po tc1 of the wrong sign would move the expected Gm by up to 3.54% and one of twice its size by up to 1.87%, because only that part of the chain differs between the two runs. The coefficients themselves are held by the chain comparisons above. `tests/test_drift_hand.py` repeats both checks on the figures of two runs, copied into `tests/cases/drift_hand/`, with a tolerance of 5% on Gm.
 
 ## Runs
 
 | figures | command | commit |
 |---|---|---|
-| signoff columns | `signoff sim signoff/doublet.toml drift --corner tt -j 2 --out build/study/drift_tc/signoff`, run by `make drift` | 97cc1d0 |
-| columns with tc, probe and hand check | `make drift` | 97cc1d0 |
+| signoff columns | `signoff sim signoff/doublet.toml drift --corner tt --at vdd=1.62,1.8,1.98 -j 3 --out build/study/drift_tc/signoff`, run by `make drift` | b71364a-dirty |
+| columns with tc, probes and hand checks | `make drift` | b71364a-dirty |
 
-You can repeat both runs with `make drift`, which takes a few seconds. The own run keeps its files in `build/study/drift_tc`, with `drift.csv` and `run.txt` at its top.
+You can repeat both runs with `make drift`. The own run keeps the files of each supply in `build/study/drift_tc/tt_vdd_V`, with `drift.csv` (the figures at 1.8 V), `drift_V.csv` of each supply and `run.txt` at its top.

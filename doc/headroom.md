@@ -6,15 +6,17 @@ ngspice simulates the kit's res_xhigh_po without the tc1 and tc2 of its model ca
 gives less current at 125 C than the silicon would. This run replaces every res_xhigh_po_0p69 of the
 PTAT source in `build/xschem/doublet.spice` by a plain resistor of the kit's 25 C value that carries the card's
 tc1 = -1.47e-3 - 5e-7 rs and tc2 = 2.7e-6, then raises `itune` until the tail is twice that nominal.
+The res_high_po segments of the composite resistor stay as the kit gives them, because ngspice applies
+their body's coefficient.
 The netlist's `ptat` is the amplifier-held loop, recognised by its nets od and ot.
 
-Run: `make headroom` at commit 445632b.
+Run: `make headroom` at commit b71364a.
 
 | corner | segment (kohm) | nominal tail, kit resistor (uA) | nominal tail, with tc (uA) | ratio | tail at 2x (uA) | reference node (V) | PTAT output vsd (V) | tail vds (V) | tail vdsat (V) | Gm/I departure at 2x (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_hot | 6.123 | 11.61 | 15.15 | 1.305 | 30.30 | 1.236 | 0.384 | 0.643 | 0.656 | -2.00 |
-| ss_hot_low | 4.532 | 15.64 | 19.61 | 1.254 | 39.05 | 1.371 | 0.249 | 0.632 | 0.763 | -1.54 |
-| ss_cold | 6.153 | 6.81 | 5.77 | 0.847 | 11.54 | 0.901 | 0.719 | 0.543 | 0.245 | -3.47 |
+| ss_hot | 1.841 | 11.51 | 11.72 | 1.018 | 23.44 | 1.129 | 0.491 | 0.654 | 0.572 | -2.18 |
+| ss_hot_low | 1.367 | 15.23 | 15.46 | 1.015 | 30.86 | 1.244 | 0.376 | 0.642 | 0.663 | -1.96 |
+| ss_cold | 1.871 | 7.22 | 7.12 | 0.986 | 14.24 | 0.935 | 0.685 | 0.537 | 0.272 | -3.69 |
 
 ## Headroom at the nominal and twice the nominal tail
 
@@ -22,10 +24,10 @@ The same tc runs read the doublet's own PTAT source (`x1.x2`) at the nominal tai
 
 | corner | point | tail (uA) | reference node (V) | M5 VSD, vdd less reference (V) | M5 vdsat (V) | 4 UT (V) | VSG of M3 and M4 (V) | VSD of M3 (V) | VSD of M4 (V) | tail vds (V) | tail vdsat (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_hot_low | nominal | 19.61 | 1.067 | 0.553 | 0.171 | 0.137 | 0.528 | 1.085 | 1.085 | 0.661 | 0.523 |
-| ss_hot_low | 2x | 39.05 | 1.371 | 0.249 | 0.171 | 0.137 | 0.528 | 1.085 | 1.085 | 0.632 | 0.763 |
-| ss_cold | nominal | 5.77 | 0.811 | 0.809 | 0.069 | 0.080 | 0.712 | 0.805 | 0.805 | 0.561 | 0.177 |
-| ss_cold | 2x | 11.54 | 0.901 | 0.719 | 0.069 | 0.080 | 0.712 | 0.805 | 0.805 | 0.543 | 0.245 |
+| ss_hot_low | nominal | 15.46 | 0.993 | 0.627 | 0.155 | 0.137 | 0.503 | 1.093 | 1.093 | 0.671 | 0.465 |
+| ss_hot_low | 2x | 30.86 | 1.244 | 0.376 | 0.155 | 0.137 | 0.503 | 1.093 | 1.093 | 0.642 | 0.663 |
+| ss_cold | nominal | 7.12 | 0.835 | 0.785 | 0.075 | 0.080 | 0.724 | 0.801 | 0.801 | 0.555 | 0.195 |
+| ss_cold | 2x | 14.24 | 0.935 | 0.685 | 0.075 | 0.080 | 0.724 | 0.801 | 0.801 | 0.537 | 0.272 |
 
 ## PTAT output against supply
 
@@ -34,17 +36,17 @@ The same netlist's `ptat` alone drives a 6/8 um nfet diode like the tail referen
 | corner | supply (V) | output (uA) | gives out at (V) | margin under 1.62 V (mV) | slope from 1.62 to 1.98 V (%/V) |
 |---|---|---|---|---|---|
 | tt | 1.80 | 10.09 | 0.84 | 780 | 0.1 |
-| ss_hot | 1.62 | 11.66 | 0.82 | 800 | 0.3 |
-| ss_cold | 1.62 | 6.86 | 1.02 | 600 | 0.1 |
-| ff_cold | 1.98 | 9.27 | 0.92 | 700 | 0.1 |
-| ss_hot_low | 1.62 | 15.74 | 0.88 | 740 | 0.4 |
+| ss_hot | 1.62 | 11.56 | 0.82 | 800 | 0.3 |
+| ss_cold | 1.62 | 7.28 | 1.02 | 600 | 0.1 |
+| ff_cold | 1.98 | 9.11 | 0.92 | 700 | 0.1 |
+| ss_hot_low | 1.62 | 15.32 | 0.88 | 740 | 0.4 |
 
 The loop's voltages at each corner's own supply, from an operating point before the sweep:
 
 | corner | VEB of Q1 (V) | VSG of M3 and M4 (V) | VSD of M3 (V) | VSD of M4 (V) | VDS of the tail M9 (V) | VDS of M2 (V) | VSD of M5 (V) | vdsat of M5 (V) | 4 UT (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.704 | 0.547 | 1.096 | 1.096 | 0.277 | 0.975 | 0.936 | 0.111 | 0.103 |
-| ss_hot | 0.528 | 0.476 | 1.092 | 1.092 | 0.169 | 0.975 | 0.702 | 0.138 | 0.137 |
-| ss_cold | 0.818 | 0.722 | 0.802 | 0.802 | 0.321 | 0.577 | 0.791 | 0.074 | 0.080 |
-| ff_cold | 0.817 | 0.578 | 1.163 | 1.163 | 0.347 | 1.054 | 1.146 | 0.094 | 0.080 |
-| ss_hot_low | 0.527 | 0.505 | 1.093 | 1.093 | 0.157 | 0.959 | 0.623 | 0.156 | 0.137 |
+| tt | 0.704 | 0.547 | 1.096 | 1.096 | 0.277 | 0.976 | 0.936 | 0.110 | 0.103 |
+| ss_hot | 0.527 | 0.475 | 1.093 | 1.093 | 0.169 | 0.976 | 0.704 | 0.138 | 0.137 |
+| ss_cold | 0.820 | 0.725 | 0.800 | 0.800 | 0.320 | 0.575 | 0.784 | 0.076 | 0.080 |
+| ff_cold | 0.817 | 0.577 | 1.163 | 1.163 | 0.348 | 1.055 | 1.148 | 0.093 | 0.080 |
+| ss_hot_low | 0.526 | 0.502 | 1.094 | 1.094 | 0.157 | 0.961 | 0.631 | 0.154 | 0.137 |
