@@ -9,7 +9,7 @@ import pytest
 from kritanh.study import ptat_split
 from kritanh.study.ptat_split import (
     ABSOLUTE_RATIO, STOP, SUPPLY_CORNERS, SUPPLIES, Netlist, SplitError, judge_supply, judge_temperature,
-    near_as_built, read_point, recognise, share, split_netlist, supply_change, units,
+    near_as_built, read_point, recognise, resistance, share, split_netlist, supply_change, units,
 )
 
 CASES = Path(__file__).parent / "cases" / "ptat_split"
@@ -243,41 +243,87 @@ def test_a_bad_supply_point_fails(low, high):
 
 # judge the temperature figures
 
+FLAT = dict.fromkeys(SUPPLIES, 1.0)
+
+
 @pytest.mark.parametrize("ratio, passes", [(1.659, False), (1.661, True), (1.759, True), (1.761, False)])
-def test_temperature_window_edges(ratio, passes):
-    print(f"ptat_split: output ratio {ratio}")
+def test_temperature_window_edges_with_a_flat_resistor(ratio, passes):
+    print(f"ptat_split: output ratio {ratio}, flat resistor")
     ratios = dict.fromkeys(SUPPLIES, 1.71)
     ratios[1.80] = ratio
-    judged = judge_temperature(ratios)
+    judged = judge_temperature(ratios, FLAT)
     assert judged["passes"] is passes
     assert dict((row[0], row[2]) for row in judged["rows"])[1.80] is passes
+
+
+@pytest.mark.parametrize("raw", [1.60, 1.80])
+@pytest.mark.parametrize("target, passes", [(1.659, False), (1.661, True), (1.759, True), (1.761, False)])
+def test_resistor_ratio_edges(raw, target, passes):
+    # a raw ratio of 1.60 needs a rising resistor and one of 1.80 a falling one
+    resistor_ratio = target / raw
+    print(f"ptat_split: output ratio {raw} times resistor ratio {resistor_ratio:.5f}")
+    outputs = dict.fromkeys(SUPPLIES, 1.71)
+    outputs[1.80] = raw
+    resistors = dict(FLAT)
+    resistors[1.80] = resistor_ratio
+    judged = judge_temperature(outputs, resistors)
+    assert judged["passes"] is passes
+    row = next(row for row in judged["rows"] if row[0] == 1.80)
+    assert row[1] == pytest.approx(target)
+    assert row[2] is passes
+    assert row[3] == raw and row[4] == resistor_ratio
 
 
 @pytest.mark.parametrize("first, second", [(1.80, 1.64), (1.64, 1.80)])
 def test_worst_supply_in_both_orders(first, second):
     print(f"ptat_split: worst supply of ratios {first} and {second}")
     ratios = {1.62: first, 1.80: second, 1.98: 1.71}
-    worst = judge_temperature(ratios)["worst"]
+    worst = judge_temperature(ratios, FLAT)["worst"]
     assert worst == (1.62 if first == 1.80 else 1.80)
+
+
+@pytest.mark.parametrize("first, second", [(1.06, 1.00), (1.00, 1.06)])
+def test_worst_supply_follows_the_judged_ratio_in_both_orders(first, second):
+    print(f"ptat_split: equal output ratios of 1.6, resistor ratios {first} and {second}")
+    judged = judge_temperature(dict.fromkeys(SUPPLIES, 1.6), {1.62: first, 1.80: second, 1.98: 1.06})
+    assert judged["worst"] == (1.80 if second == 1.00 else 1.62)
 
 
 @pytest.mark.parametrize("first, second", [(1.70, 1.74), (1.74, 1.70)])
 def test_worst_supply_inside_the_window_is_the_nearest_edge(first, second):
     print(f"ptat_split: worst supply of ratios {first} and {second}, both inside")
-    worst = judge_temperature({1.62: first, 1.80: second, 1.98: 1.71})["worst"]
+    worst = judge_temperature({1.62: first, 1.80: second, 1.98: 1.71}, FLAT)["worst"]
     assert worst == (1.80 if second == 1.74 else 1.62)
 
 
 def test_missing_supply_fails():
-    print("ptat_split: no ratio at 1.98 V")
-    with pytest.raises(SplitError, match="no temperature ratio at 1.98 V"):
-        judge_temperature({1.62: 1.7, 1.80: 1.7})
+    print("ptat_split: no output ratio at 1.98 V")
+    with pytest.raises(SplitError, match="no output ratio at 1.98 V"):
+        judge_temperature({1.62: 1.7, 1.80: 1.7}, FLAT)
 
 
-def test_a_ratio_that_is_not_a_number_fails():
-    print("ptat_split: ratio of 'high'")
-    with pytest.raises(SplitError, match="not a number"):
-        judge_temperature({1.62: 1.7, 1.80: "high", 1.98: 1.7})
+def test_missing_resistor_ratio_fails():
+    print("ptat_split: no resistor ratio at 1.62 V")
+    with pytest.raises(SplitError, match="no resistor ratio at 1.62 V"):
+        judge_temperature(dict.fromkeys(SUPPLIES, 1.7), {1.80: 1.0, 1.98: 1.0})
+
+
+@pytest.mark.parametrize("outputs, resistors", [
+    ({1.62: 1.7, 1.80: "high", 1.98: 1.7}, FLAT),
+    (dict.fromkeys(SUPPLIES, 1.7), {1.62: 1.0, 1.80: float("nan"), 1.98: 1.0}),
+    (dict.fromkeys(SUPPLIES, 1.7), {1.62: 1.0, 1.80: None, 1.98: 1.0}),
+])
+def test_a_ratio_that_is_not_a_number_fails(outputs, resistors):
+    print(f"ptat_split: ratios {outputs[1.80]!r} and {resistors[1.80]!r} at 1.80 V")
+    with pytest.raises(SplitError, match="at 1.80 V is .*not a number"):
+        judge_temperature(outputs, resistors)
+
+
+@pytest.mark.parametrize("value", [0.0, -1.06])
+def test_a_resistor_ratio_that_is_not_positive_fails(value):
+    print(f"ptat_split: resistor ratio {value}")
+    with pytest.raises(SplitError, match="resistor ratio at 1.80 V is .* it must be positive"):
+        judge_temperature(dict.fromkeys(SUPPLIES, 1.7), {1.62: 1.0, 1.80: value, 1.98: 1.0})
 
 
 def test_shares():
@@ -293,15 +339,15 @@ def test_shares():
 
 # read a point's record
 
-NETS = ["pg", "r"]
-HEADER = ["time", "out", "core", "v(x1.pg)", "v(x1.r)", "v(iout)", "v(ref)"]
+NETS = ["e8", "pg", "r", "r_core"]
+HEADER = ["time", "out", "core", "v(x1.e8)", "v(x1.pg)", "v(x1.r)", "v(x1.r_core)", "v(iout)", "v(ref)"]
 
 
-def record(tmp_path, out_tail, core=2e-6, stop=STOP, pg=1.2, name="ramp_1p62.txt"):
+def record(tmp_path, out_tail, core=2e-6, stop=STOP, pg=1.2, e8=0.66, name="ramp_1p62.txt"):
     times = np.linspace(0, stop, 601)
     out = np.full(times.size, 10e-6)
     out[times >= stop - 10e-6] = out_tail
-    rows = [" ".join(f"{value:.8e}" for value in (time, current, core, pg, 0.7, 0.8, 0.8))
+    rows = [" ".join(f"{value:.8e}" for value in (time, current, core, e8, pg, 0.7, 0.7, 0.8, 0.8))
             for time, current in zip(times, out)]
     path = tmp_path / name
     path.write_text(" " + " ".join(HEADER) + "\n" + "\n".join(rows) + "\n")
@@ -314,6 +360,36 @@ def test_a_settled_point_is_read(tmp_path):
     assert result["output"] == pytest.approx(10e-6)
     assert result["core"] == pytest.approx(2e-6)
     assert result["state"]["v(x1.pg)"] == pytest.approx(1.2)
+    assert result["resistor"] == pytest.approx((0.7 - 0.66) / 2e-6)
+
+
+@pytest.mark.parametrize("e8", [0.7, 0.74])
+def test_a_resistor_that_is_not_positive_fails(tmp_path, e8):
+    print(f"ptat_split: e8 at {e8} V under r_core at 0.7 V")
+    with pytest.raises(SplitError, match=r"nonpositive: the resistor is -?[0-9.e+-]+ ohm, it must be positive"):
+        read_point(record(tmp_path, 10e-6, e8=e8), NETS, 1.62, "nonpositive")
+
+
+def test_a_record_without_the_resistor_nets_fails(tmp_path):
+    print("ptat_split: record without r_core")
+    path = record(tmp_path, 10e-6)
+    lines = path.read_text().splitlines()
+    keep = [index for index, name in enumerate(HEADER) if name != "v(x1.r_core)"]
+    path.write_text("\n".join(" ".join(line.split()[index] for index in keep) for line in lines) + "\n")
+    with pytest.raises(SplitError, match=r"unprobed: no v\(x1.r_core\) in the record"):
+        read_point(path, ["e8", "pg", "r"], 1.62, "unprobed")
+
+
+@pytest.mark.parametrize("state, core, message", [
+    ({"v(x1.e8)": 0.66}, 2e-6, r"no v\(x1.r_core\)"),
+    ({"v(x1.r_core)": 0.7}, 2e-6, r"no v\(x1.e8\)"),
+    ({"v(x1.r_core)": float("inf"), "v(x1.e8)": 0.66}, 2e-6, "not a number"),
+    ({"v(x1.r_core)": 0.7, "v(x1.e8)": 0.66}, 0.0, "core current is 0"),
+])
+def test_a_resistor_that_cannot_be_taken_fails(state, core, message):
+    print(f"ptat_split: resistor from {state} and {core} A")
+    with pytest.raises(SplitError, match=message):
+        resistance(core, state, "point")
 
 
 @pytest.mark.parametrize("tail, passes", [(10.009e-6, True), (10.011e-6, False)])
@@ -400,7 +476,12 @@ def test_netlist_names_must_be_well_formed():
 
 # sum up and write the report
 
+def synthetic_resistor(temp):
+    return 21e3 * (1 + 0.4e-3 * (temp - 27))
+
+
 def synthetic_results(case_names, missing=None):
+    """Points of an ideal core, delta-VBE over a resistor that rises 0.4e-3 per kelvin."""
     results = {}
     for case in case_names:
         for run, temp in (("tt", 27), ("ss_hot", 125), ("ss_cold", -40), ("ff_cold", -40), ("ss_hot_low", 125),
@@ -408,9 +489,10 @@ def synthetic_results(case_names, missing=None):
             for supply in SUPPLIES:
                 if (case, run, supply) == missing:
                     continue
-                core = 1e-6 * (temp + 273.15) / 300.15
+                resistor = synthetic_resistor(temp)
+                core = 0.05 * (temp + 273.15) / 300.15 / resistor
                 results[(case, run, supply)] = {"output": 8 * core * (1 + 0.01 * (supply - 1.62)), "core": core,
-                                                "start": "ramp"}
+                                                "resistor": resistor, "start": "ramp"}
     return results
 
 
@@ -419,7 +501,12 @@ def test_figures_and_report():
     cases = [case for case, _, _ in ptat_split.CASES["self-biased"]]
     found = ptat_split.figures(synthetic_results(cases), cases)
     assert found["as_built"]["changes"]["tt"] == pytest.approx(0.36 / 1.0, rel=1e-6)
-    assert found["all"]["temperature"][1.80]["output_ratio"] == pytest.approx(ABSOLUTE_RATIO)
+    rise = synthetic_resistor(125) / synthetic_resistor(-40)
+    temperature = found["all"]["temperature"][1.80]
+    assert temperature["resistor_ratio"] == pytest.approx(rise)
+    assert temperature["output_ratio"] == pytest.approx(ABSOLUTE_RATIO / rise)
+    assert temperature["output_ratio"] < ptat_split.RATIO_LOW
+    assert temperature["judged_ratio"] == pytest.approx(ABSOLUTE_RATIO)
     assert found["all"]["judged"]["passes"]
     _, roles = recognise(load("self_biased_sch.spice"))
     study = {"name": "schematic", "path": "ptat.spice", "design": "self-biased", "roles": roles,
@@ -432,6 +519,10 @@ def test_figures_and_report():
     assert "| schematic | all | tt | 1.62 | the output moved 3% in the last 10 us |" in lines
     assert "## Shares of the self-biased source" in lines
     assert "ideal amplifier" not in text
+    assert "flat resistor" in text
+    row = next(line for line in lines if line.startswith("| all | 1.80 | "))
+    assert f"| {ABSOLUTE_RATIO / rise:.4f} | {rise:.4f} | {ABSOLUTE_RATIO:.4f} pass |" in row
+    assert "| 20.437/21.000/21.823 |" in row
 
 
 def test_a_missing_point_fails():
@@ -439,3 +530,73 @@ def test_a_missing_point_fails():
     cases = [case for case, _, _ in ptat_split.CASES["self-biased"]]
     with pytest.raises(SplitError, match="no point for held_m2 ff_cold at 1.98 V"):
         ptat_split.figures(synthetic_results(cases, missing=("held_m2", "ff_cold", 1.98)), cases)
+
+
+@pytest.mark.parametrize("value, message", [
+    (None, "no resistor value"),
+    (0.0, "the resistor is 0 ohm, it must be positive"),
+    (-21e3, "the resistor is -2.1e\\+04 ohm, it must be positive"),
+    (float("nan"), "not a number"),
+])
+def test_a_bad_resistor_value_fails_and_names_its_point(value, message):
+    print(f"ptat_split: resistor of held_m2 tt_125 at 1.80 V is {value!r}")
+    cases = [case for case, _, _ in ptat_split.CASES["self-biased"]]
+    results = synthetic_results(cases)
+    if value is None:
+        del results[("held_m2", "tt_125", 1.80)]["resistor"]
+    else:
+        results[("held_m2", "tt_125", 1.80)]["resistor"] = value
+    with pytest.raises(SplitError, match=f"held_m2 tt_125 at 1.80 V: .*{message}"):
+        ptat_split.figures(results, cases)
+
+
+# hand check of the resistor against the kit cards
+
+HIGH_PO_HEAD = 717.56
+HIGH_PO_BODY = 2587.83
+HIGH_PO_TC1 = 0.514e-3
+HIGH_PO_TC2 = 1.22e-6
+HIGH_PO_TNOM = 30
+HIGH_PO_SEGMENTS = 6
+XHIGH_PO = 1637.6
+DEVIATION_TOLERANCE = 0.05
+
+
+def hand_chain(temp, tc1=HIGH_PO_TC1, tc2=HIGH_PO_TC2):
+    """The chain from the cards: the res_xhigh_po segment flat and only the res_high_po bodies moving."""
+    step = temp - HIGH_PO_TNOM
+    body = HIGH_PO_BODY * (1 + tc1 * step + tc2 * step ** 2)
+    return XHIGH_PO + HIGH_PO_SEGMENTS * (HIGH_PO_HEAD + body)
+
+
+def hand_deviation(tc1=HIGH_PO_TC1, tc2=HIGH_PO_TC2):
+    return hand_chain(125, tc1, tc2) / hand_chain(-40, tc1, tc2) - 1
+
+
+def test_the_resistor_of_a_real_run_matches_the_cards():
+    print("ptat_split: schematic as_built tt at 1.80 V against the res_high_po and res_xhigh_po cards")
+    rows = (CASES / "resistor_hand.csv").read_text().splitlines()
+    header = rows[0].split(",")
+    resistor = {}
+    for row in rows[1:]:
+        values = dict(zip(header, row.split(",")))
+        state = {column: float(values[column]) for column in ("v(x1.r_core)", "v(x1.e8)")}
+        resistor[int(values["temp"])] = resistance(float(values["core"]), state, values["run"])
+    assert sorted(resistor) == [-40, 27, 125]
+
+    # compare the value at 27 C
+    print(f"ptat_split: R(27 C) {resistor[27]:.1f} ohm from the run, {hand_chain(27):.1f} ohm from the cards")
+    assert resistor[27] == pytest.approx(hand_chain(27), rel=1e-3)
+
+    # compare the change from -40 to 125 C
+    deviation = resistor[125] / resistor[-40] - 1
+    expected = hand_deviation()
+    print(f"ptat_split: R(125)/R(-40) - 1 is {deviation:.5f} from the run, {expected:.5f} from the cards")
+    assert deviation == pytest.approx(expected, rel=DEVIATION_TOLERANCE)
+
+    # the band must reject a coefficient twice or half too large, or of the wrong sign
+    for tc1, tc2 in ((2 * HIGH_PO_TC1, 2 * HIGH_PO_TC2), (HIGH_PO_TC1 / 2, HIGH_PO_TC2 / 2),
+                     (-HIGH_PO_TC1, HIGH_PO_TC2), (-HIGH_PO_TC1, -HIGH_PO_TC2)):
+        wrong = hand_deviation(tc1, tc2)
+        print(f"ptat_split: tc1 {tc1:.3g} and tc2 {tc2:.3g} would give {wrong:.5f}")
+        assert deviation != pytest.approx(wrong, rel=DEVIATION_TOLERANCE)

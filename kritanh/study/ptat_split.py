@@ -36,6 +36,8 @@ AMPLIFIER_GAIN = 1e5
 AMPLIFIER_RESISTANCE = 1e9
 AMPLIFIER_CAPACITANCE = 10e-12
 PORTS = ["vdd", "vss", "iout"]
+CORE_NET = "r_core"
+RESISTOR_BOTTOM = "e8"
 KIT = "sky130_fd_pr__"
 KINDS = {
     "sky130_fd_pr__pfet_01v8_lvt": "pfet_lvt",
@@ -321,7 +323,7 @@ class Edit:
 
     def meter_core(self):
         # measure the core current in a zero-volt source at the top of the resistor
-        core = self.new_net("r_core")
+        core = self.new_net(CORE_NET)
         for device in self.role("R"):
             device.nodes[device.nodes.index("r")] = core
         self.add(f"Vcore r {core} 0")
@@ -495,7 +497,32 @@ def read_point(path, nets, supply, source):
         if not -RAIL_MARGIN <= value <= supply + RAIL_MARGIN:
             raise SplitError(f"{source}: {column} ends at {value:.4g} V, outside the rails by more than "
                              f"{RAIL_MARGIN:g} V")
+
+    result["resistor"] = resistance(result["core"], result["state"], source)
     return result
+
+
+def resistance(core, state, source):
+    """The resistor's value from its voltage, V(r_core) - V(e8), and the core current through it."""
+    columns = [f"v(x1.{net})" for net in (CORE_NET, RESISTOR_BOTTOM)]
+    missing = [column for column in columns if column not in state]
+    if missing:
+        raise SplitError(f"{source}: no {' or '.join(missing)} in the record, so the resistor cannot be taken")
+    top, bottom = (number(state[column], f"{source}: {column}") for column in columns)
+    core = number(core, f"{source}: the core current")
+    if core <= 0:
+        raise SplitError(f"{source}: the core current is {core:.4g} A, so the resistor cannot be taken")
+    return resistor_value((top - bottom) / core, source)
+
+
+def resistor_value(value, source):
+    """A resistor value that is present, finite and positive."""
+    if value is None:
+        raise SplitError(f"{source}: no resistor value")
+    value = number(value, f"{source}: the resistor")
+    if value <= 0:
+        raise SplitError(f"{source}: the resistor is {value:.4g} ohm, it must be positive")
+    return value
 
 
 def run_ngspice(folder, name, deck_text, nets, supply, source):
@@ -614,14 +641,22 @@ def outside(ratio):
     return max(RATIO_LOW - ratio, ratio - RATIO_HIGH)
 
 
-def judge_temperature(ratios, supplies=SUPPLIES):
-    """Each supply's output ratio against the window, and the supply whose ratio lies furthest from it."""
+def judge_temperature(output_ratios, resistor_ratios, supplies=SUPPLIES):
+    """Each supply's output ratio times its resistor ratio against the window, and the supply furthest from it.
+
+    Rows hold the supply, the judged ratio, whether it passes, the raw output ratio and the resistor ratio.
+    """
     rows = []
     for supply in supplies:
-        if supply not in ratios:
-            raise SplitError(f"no temperature ratio at {supply:.2f} V")
-        ratio = number(ratios[supply], f"the temperature ratio at {supply:.2f} V")
-        rows.append((supply, ratio, RATIO_LOW <= ratio <= RATIO_HIGH))
+        ratios = {}
+        for what, given in (("output", output_ratios), ("resistor", resistor_ratios)):
+            if supply not in given:
+                raise SplitError(f"no {what} ratio at {supply:.2f} V")
+            ratios[what] = number(given[supply], f"the {what} ratio at {supply:.2f} V")
+            if ratios[what] <= 0:
+                raise SplitError(f"the {what} ratio at {supply:.2f} V is {ratios[what]:.4g}, it must be positive")
+        judged = ratios["output"] * ratios["resistor"]
+        rows.append((supply, judged, RATIO_LOW <= judged <= RATIO_HIGH, ratios["output"], ratios["resistor"]))
     if not rows:
         raise SplitError("no supply to judge")
     worst = max(rows, key=lambda row: outside(row[1]))[0]
@@ -652,19 +687,27 @@ def figures(results, case_names):
         temperature = {}
         for supply in SUPPLIES:
             cold, hot = point(TEMPERATURE_RUNS[-40], supply), point(TEMPERATURE_RUNS[125], supply)
+            resistor = {temp: resistor_value(point(TEMPERATURE_RUNS[temp], supply).get("resistor"),
+                                             f"{case} {TEMPERATURE_RUNS[temp]} at {supply:.2f} V")
+                        for temp in TEMPERATURES}
             temperature[supply] = {
                 "core": {temp: point(TEMPERATURE_RUNS[temp], supply)["core"] for temp in TEMPERATURES},
                 "output": {temp: point(TEMPERATURE_RUNS[temp], supply)["output"] for temp in TEMPERATURES},
+                "resistor": resistor,
                 "core_ratio": hot["core"] / cold["core"],
                 "output_ratio": hot["output"] / cold["output"],
+                "resistor_ratio": resistor[125] / resistor[-40],
             }
         found[case] = {
             "changes": changes,
             "supply": judge_supply(changes),
             "low": {corner: point(corner, SUPPLY_LOW)["output"] for corner in SUPPLY_CORNERS},
             "temperature": temperature,
-            "judged": judge_temperature({supply: temperature[supply]["output_ratio"] for supply in SUPPLIES}),
+            "judged": judge_temperature({supply: temperature[supply]["output_ratio"] for supply in SUPPLIES},
+                                        {supply: temperature[supply]["resistor_ratio"] for supply in SUPPLIES}),
         }
+        for supply, judged, _, _, _ in found[case]["judged"]["rows"]:
+            temperature[supply]["judged_ratio"] = judged
     return found
 
 
@@ -740,11 +783,15 @@ def report(studies, command, commit):
               "states of the ideal copies, such as `pg` hundreds of volts below ground or a source left nearly off, "
               "which a bare voltage-source amplifier reached from a ramp. If the ramp of an ideal copy fails, the point is taken again "
               "from the as-built operating point at the same corner and supply, with a .nodeset on every net the "
-              "copy keeps. The kit's res_xhigh_po runs without its card's temperature coefficient here, as in the "
-              "headroom study.", "",
+              "copy keeps. Each point also gives the resistor's value, V(r_core) - V(e8) over the core current, "
+              "which spans the whole chain from `r` to `e8`.", "",
               f"The targets are an output within {SUPPLY_TARGET:g}% from {SUPPLY_LOW} to {SUPPLY_HIGH} V at every "
-              f"corner, and an output ratio from -40 to 125 C within {RATIO_LOW} to {RATIO_HIGH} at tt at each "
-              f"supply. The ratio of absolute temperatures is {ABSOLUTE_RATIO:.4f}."]
+              f"corner, and a judged ratio from -40 to 125 C within {RATIO_LOW} to {RATIO_HIGH} at tt at each "
+              "supply. The judged ratio is output(125) / output(-40) times R(125) / R(-40), the ratio that the "
+              "loop would give with a flat resistor, because an ideal PTAT core carries delta-VBE / R. The "
+              "resistor is divided out because ngspice applies the temperature coefficient of the res_high_po "
+              "body, while the window is the loop's target with a flat resistor. The ratio of absolute "
+              f"temperatures is {ABSOLUTE_RATIO:.4f}."]
     started = [f"| {study['name']} | {case} | {run} | {supply:.2f} | {reason} |"
                for study in studies for case, run, supply, reason in study["starts"]]
     if started:
@@ -775,22 +822,27 @@ def report(studies, command, commit):
 
     # temperature
     lines += ["", "## Output against temperature at tt", "",
-              f"The core and output currents at -40, 27 and 125 C, their ratios from -40 to 125 C, and the output "
-              f"over the core at each temperature. The output ratio is marked against the {RATIO_LOW} to {RATIO_HIGH} "
-              "window, and the worst supply has the ratio furthest from it."]
+              f"The core and output currents and the resistor at -40, 27 and 125 C, their ratios from -40 to 125 C, "
+              f"and the output over the core at each temperature. The judged ratio, the output ratio times the "
+              f"resistor ratio, is marked against the {RATIO_LOW} to {RATIO_HIGH} window, and the worst supply has "
+              "the judged ratio furthest from it. The output ratio is the raw one, with the resistor's own change "
+              "left in."]
     for study in studies:
         lines += ["", f"### {study['name']}", "",
-                  "| case | supply (V) | core at -40/27/125 C (uA) | output at -40/27/125 C (uA) | core ratio | "
-                  "output ratio | output/core at -40/27/125 C |",
-                  "|---|---|---|---|---|---|---|"]
+                  "| case | supply (V) | core at -40/27/125 C (uA) | output at -40/27/125 C (uA) | "
+                  "resistor at -40/27/125 C (kohm) | core ratio | output ratio | resistor ratio | judged ratio | "
+                  "output/core at -40/27/125 C |",
+                  "|---|---|---|---|---|---|---|---|---|---|"]
         for case, _, _ in CASES[study["design"]]:
             found = study["figures"][case]
-            for supply, ratio, passes in found["judged"]["rows"]:
+            for supply, ratio, passes, raw, resistor_ratio in found["judged"]["rows"]:
                 values = found["temperature"][supply]
                 core = "/".join(f"{values['core'][temp] * 1e6:.3f}" for temp in TEMPERATURES)
                 output = "/".join(f"{values['output'][temp] * 1e6:.3f}" for temp in TEMPERATURES)
+                resistor = "/".join(f"{values['resistor'][temp] * 1e-3:.3f}" for temp in TEMPERATURES)
                 gain = "/".join(f"{values['output'][temp] / values['core'][temp]:.3f}" for temp in TEMPERATURES)
-                lines.append(f"| {case} | {supply:.2f} | {core} | {output} | {values['core_ratio']:.4f} | "
+                lines.append(f"| {case} | {supply:.2f} | {core} | {output} | {resistor} | "
+                             f"{values['core_ratio']:.4f} | {raw:.4f} | {resistor_ratio:.4f} | "
                              f"{ratio:.4f} {mark(passes)} | {gain} |")
         lines += ["", "| case | worst supply (V) | all supplies |", "|---|---|---|"]
         for case, _, _ in CASES[study["design"]]:
@@ -802,7 +854,7 @@ def report(studies, command, commit):
     if biased:
         lines += ["", "## Shares of the self-biased source", "",
                   "Read each share as the fraction of the as-built figure that the ideal copy removes, 1 - ideal / as built. "
-                  f"The supply share uses the supply change, and the temperature share uses the excess of the output "
+                  f"The supply share uses the supply change, and the temperature share uses the excess of the judged "
                   f"ratio over {ABSOLUTE_RATIO:.4f}. A share over 100% overshoots, and a negative one makes the figure "
                   "worse."]
         for study in biased:
@@ -815,8 +867,8 @@ def report(studies, command, commit):
                 found = study["figures"][case]
                 supply_cells = [percent(share(built["changes"][corner], found["changes"][corner]))
                                 for corner in SUPPLY_CORNERS]
-                temperature_cells = [percent(share(built["temperature"][supply]["output_ratio"] - ABSOLUTE_RATIO,
-                                                   found["temperature"][supply]["output_ratio"] - ABSOLUTE_RATIO))
+                temperature_cells = [percent(share(built["temperature"][supply]["judged_ratio"] - ABSOLUTE_RATIO,
+                                                   found["temperature"][supply]["judged_ratio"] - ABSOLUTE_RATIO))
                                      for supply in SUPPLIES]
                 lines.append(f"| {case} | " + " | ".join(supply_cells + temperature_cells) + " |")
     return "\n".join(lines) + "\n"
