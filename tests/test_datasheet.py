@@ -167,6 +167,40 @@ def test_figures_by_hand(root):
     print("datasheet: drift spreads, margins and size agree with the hand figures")
 
 
+def test_drift_at_three_supplies(root):
+    text = generated(root)
+    for supply in datasheet.DRIFT_SUPPLIES:
+        gm = drift_table(root / f"build/study/drift_tc/drift_{supply}.csv")
+        spread = (max(gm.values()) - min(gm.values())) / gm[27.0] * 100
+        row = [line for line in text.splitlines() if line.startswith(f"| {float(supply):.2f} V |")]
+        assert len(row) == 1 and f"| {spread:.2f} | yes |" in row[0], row
+    print("datasheet: the drift at each supply prints with its spread by hand")
+
+
+@pytest.mark.parametrize("gm_hot, verdict", [(180.0, "| 10.04 | no |"), (179.9, "| 9.98 | yes |")])
+def test_drift_supply_just_past_the_limit(root, gm_hot, verdict):
+    # a table whose spread lies just past or just inside 10% of Gm at 27 C
+    table = "temp_c,gm_us,tail_ua\n-40,162.0,8.0\n27,179.3,10.0\n125,{hot},13.0\n"
+    lines = datasheet.drift_supply_table({"1.62": datasheet.read_drift(write_table(root, table.format(hot=gm_hot)), "a")})
+    print(f"datasheet: Gm from 162.0 to {gm_hot} uS prints {verdict}")
+    assert verdict in lines[-1]
+
+
+def write_table(root, text):
+    path = root / "table.csv"
+    path.write_text(text)
+    return path
+
+
+def test_drift_tables_from_two_runs_are_refused(root, capsys):
+    path = root / "build/study/drift_tc/drift_1.8.csv"
+    lines = path.read_text().splitlines()
+    temp, gm, tail = lines[1].split(",")
+    lines[1] = f"{temp},{float(gm) + 0.01:g},{tail}"
+    path.write_text("\n".join(lines) + "\n")
+    refused(root, capsys, "drift.csv and drift_1.8.csv differ")
+
+
 def test_same_output_twice(root):
     first = generated(root)
     plots = {path.name: path.read_bytes() for path in (root / datasheet.PLOTS).iterdir()}
@@ -320,6 +354,8 @@ def test_corner_not_measured(root):
         "build/study/drift_tc",
         "build/study/drift_tc/run.txt",
         "build/study/drift_tc/drift.csv",
+        "build/study/drift_tc/drift_1.62.csv",
+        "build/study/drift_tc/drift_1.98.csv",
         "build/study/va/run.txt",
         "build/study/va/compare.csv",
         "build/study/va/spec/va/tt/post.log",

@@ -869,6 +869,8 @@ def gather(root):
     drift_study = read_drift(drift.folder / "drift.csv", "the drift study with the resistor's coefficient")
     drift_supplies = {supply: read_drift(drift.folder / f"drift_{supply}.csv", f"the drift study at {supply} V")
                       for supply in DRIFT_SUPPLIES}
+    if not np.array_equal(drift_supplies["1.8"], drift_study):
+        raise DatasheetError(f"{drift.folder}: drift.csv and drift_1.8.csv differ, so they are not from one run")
     va = read_run(root / VA_RUN, "the Verilog-A comparison")
     compare = read_compare(va.folder / "compare.csv")
     hd3_10mv = read_va_hd3(va.folder / VA_LOG)

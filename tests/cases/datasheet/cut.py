@@ -122,7 +122,8 @@ def main():
     corners = cut_signoff(ROOT / SIGNOFF, CASE / SIGNOFF)
     drift = cut_drift_bench(CASE / SIGNOFF)
     cut_long(ROOT / LONG, CASE / LONG, corners)
-    for run, names in ((DRIFT_STUDY, ["run.txt", "drift.csv"]), (VA, ["run.txt", "compare.csv"])):
+    drift_tables = ["run.txt", "drift.csv", "drift_1.62.csv", "drift_1.8.csv", "drift_1.98.csv"]
+    for run, names in ((DRIFT_STUDY, drift_tables), (VA, ["run.txt", "compare.csv"])):
         for name in names:
             write(CASE / run / name, (ROOT / run / name).read_text())
     write(CASE / VA / VA_LOG, (ROOT / VA / VA_LOG).read_text())

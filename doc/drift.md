@@ -106,7 +106,7 @@ The two agree within 0.08% at 1.8 V. The last two columns split the difference i
 
 | figures | command | commit |
 |---|---|---|
-| signoff columns | `signoff sim signoff/doublet.toml drift --corner tt --at vdd=1.62,1.8,1.98 -j 3 --out build/study/drift_tc/signoff`, run by `make drift` | b71364a-dirty |
-| columns with tc, probes and hand checks | `make drift` | b71364a-dirty |
+| signoff columns | `signoff sim signoff/doublet.toml drift --corner tt --at vdd=1.62,1.8,1.98 -j 3 --out build/study/drift_tc/signoff`, run by `make drift` | 5513bd6 |
+| columns with tc, probes and hand checks | `make drift` | 5513bd6 |
 
 You can repeat both runs with `make drift`. The own run keeps the files of each supply in `build/study/drift_tc/tt_vdd_V`, with `drift.csv` (the figures at 1.8 V), `drift_V.csv` of each supply and `run.txt` at its top.
