@@ -7,7 +7,7 @@ raised by a second review of the same plan, with the state of each in this
 repository. The ids L1, L2, R1 to R8 and B1 to B4 are the design review's own.
 The second review worked from the plan alone and simulated nothing, and its
 cases are numbered S1 and S2 here. D1 was found at the review of release 0.1
-(the design review, "Found at the review of release 0.1"), and D3, M1 and M2 at the
+(the design review, "Found at the review of release 0.1"), and D3 and M1 to M4 at the
 review of the plan's section "Bias held over temperature and supply" (the design
 review, "Bias held over temperature and supply"). The figures in the failing cases come from
 the plan of record ("Bias" and "Design-time estimates") and from the runs named
@@ -181,11 +181,14 @@ carries its own PTAT source, and every testbench runs it.
        record, "Bias").
      - The drift testbench, and a headroom run at ``ss_hot`` with the
        corrected current.
-     - Partly covered. ``make headroom`` (``doc/headroom.md``) replaces
-       every res_xhigh_po of the PTAT source by a plain resistor of the kit's
-       25 C value with the card's tc1 and tc2 and drives the doublet's tails
-       to twice that nominal at ``ss_hot`` and ``ss_hot_low``. The drift
-       testbench is not built yet.
+     - Covered. ``make drift`` (``doc/drift.md``) reruns the drift testbench
+       at 1.62, 1.80 and 1.98 V with the res_xhigh_po segment of the PTAT
+       resistor replaced by a plain resistor of the kit's 25 C value that
+       carries the card's tc1 and tc2, and its figure is the datasheet's.
+       ``make headroom`` (``doc/headroom.md``) makes the same replacement and
+       drives the doublet's tails to twice that nominal at ``ss_hot`` and
+       ``ss_hot_low``. The resistor is now a composite whose res_high_po part
+       cancels the drift (M3).
    * - R8. The release rule and the pending list
      - minor
      - The pending list names parts of later releases and a miss that can
@@ -359,7 +362,7 @@ carries its own PTAT source, and every testbench runs it.
      - ``make ptat-split`` (``kritanh/study/ptat_split.py``, report in
        ``doc/ptat_split.md``), ``make drift`` and the drift testbench of
        ``signoff run signoff/doublet.toml``.
-     - Partly covered. ``make ptat-split`` on the self-biased source of commit
+     - Covered. ``make ptat-split`` on the self-biased source of commit
        49b67a4 reproduced the trial, schematic and extracted alike: M4 as an
        ideal copy took 64 to 71% of the temperature excess, M2's held drain
        34%, and all three copies together left an output ratio of 1.715
@@ -369,9 +372,12 @@ carries its own PTAT source, and every testbench runs it.
        1.66 to 1.76 target, and the extracted doublet's tail 1.708 times in
        the drift testbench, whose Gm spread fell from 20.0% to 4.6%
        (``make ptat-split`` and ``signoff run signoff/doublet.toml`` at
-       commits 445632b and 97cc1d0). With the card's coefficients ``make drift`` still
-       reads more than 10%, because the resistor's -2.47e-3 per kelvin is
-       left for the composite resistor, so ``misses:gm_drift`` stays listed.
+       commits 445632b and 97cc1d0). The composite resistor of M3 then
+       cancels the rest: ``make drift`` gives 2.14, 2.15 and 2.16% at 1.62,
+       1.80 and 1.98 V with the card's coefficients (before 44.6, 44.7 and
+       44.7%), and the signoff drift testbench 2.83% at 1.80 V, so
+       ``misses:gm_drift`` has left ``signoff/pending`` (``make drift`` at
+       commit 5513bd6).
    * - M1. The fixes named for lowering the reference diode cannot lower it
      - serious
      - At ``ss_hot_low`` with twice the nominal tail the reference node is the
@@ -386,9 +392,12 @@ carries its own PTAT source, and every testbench runs it.
        the loop's own drains, and the output M5 stays a single device whose
        drain is the reference node. ``make headroom`` gives the table for the
        source before and after (``doc/ptat.md``, "Headroom"). At
-       ``ss_hot_low`` and twice the tail the reference node is 1.371 V and
-       M5 has 0.249 V against a model vdsat of 0.171 V (before 1.348 and
-       0.272 V). Row 5 holds at 3.78% at its worst corner.
+       ``ss_hot_low`` and twice the tail the reference node is 1.244 V and
+       M5 has 0.376 V against a model vdsat of 0.155 V with the composite
+       resistor (``make headroom`` at commit d9dcf5b), against 1.371 and
+       0.249 V with four res_xhigh_po segments and 1.348 and 0.272 V with
+       the self-biased source. Row 5 holds at 3.90% at its worst corner
+       (``signoff run signoff/doublet.toml`` at commit 5513bd6).
    * - M2. Mending M5 alone leaves the loop's own supply sensitivity
      - serious
      - M4's and M2's drains follow the supply (at ``ss_cold`` 0.23 to 0.59 V
@@ -402,12 +411,57 @@ carries its own PTAT source, and every testbench runs it.
      - Covered. The split of the self-biased source gave M4's copy 38 to 51%
        of the supply change, M2's held drain 19 to 29% and M5's held drain 28
        to 39%, so M5 alone could not have met the 5% target. With the
-       amplifier-held loop the output moves by 0.03 to 0.14% from 1.62 to
-       1.98 V (before 9.6 to 26.5%). ``python -m kritanh.study.supply_hand``
-       gives 0.762 %/V at ``ss_hot_low`` against 0.766 %/V by hand from the
-       operating point, and a loop gain of 38.6 dB with 70.8 degrees of phase
+       amplifier-held loop the output moves by 0.03 to 0.13% from 1.62 to
+       1.98 V (before 9.6 to 26.5%), with the composite resistor as with four
+       res_xhigh_po segments (``make ptat-split`` at commit d9dcf5b).
+       ``python -m kritanh.study.supply_hand`` at the same commit gives
+       0.751 %/V at ``ss_hot_low`` against 0.726 %/V by hand from the
+       operating point, and a loop gain of 38.7 dB with 70.6 degrees of phase
        margin. ``make ptat-loop`` finds one held equilibrium at every corner
        and in every top (``doc/ptat_loop.md``).
+   * - M3. The composite fraction was misstated, and the signoff figure
+       cannot choose it
+     - minor
+     - -2.47e-3 f + 0.514e-3 (1 - f) is zero at f = 0.17, not at a few
+       tenths, and the signoff drift testbench reads a few percent for every
+       f from 0.1 to 0.4 while silicon would drift by up to 14%.
+     - State f as about 0.10 to 0.17, choose it only by ``make drift`` at
+       three supplies, and name the departure from the specification's
+       description of the source in the datasheet.
+     - ``make drift`` at 1.62, 1.80 and 1.98 V (``doc/drift.md``), and the
+       datasheet's description of the source.
+     - Covered. Four fractions were run with ``make drift``'s study on the
+       extracted doublet (``doc/ptat.md``, "Resistor"): f = 0.073, 0.103,
+       0.147 and, as built, 0.076, one res_xhigh_po_0p69 segment of 0.52 um
+       in series with six res_high_po_0p35 segments of 2.35 um. The drift
+       with the card's coefficients was 2.08 to 2.10%, 2.65 to 2.67% and
+       4.16 to 4.20% for the first three, and is 2.14 to 2.16% as built,
+       while the signoff testbench read 2.3 to 2.9% for all of them. The
+       smallest fraction wins, because Gm now bows over temperature and its
+       ends balance near f = 0.07, under the 0.10 of the plan. The shortest
+       res_xhigh_po_0p69 segment that Magic's generator draws clean, 0.52 um,
+       sets f = 0.076. The datasheet says that res_xhigh_po carries about 8%
+       of the delta-VBE.
+   * - M4. The composite's hand check compared unlike things
+     - minor
+     - At f = 0.17 the cards give R(125)/R(27) = 1.014 while a kit run gives
+       1.051, because ngspice keeps the res_xhigh_po body flat, so a check
+       tight enough to catch a factor of 2 fails or is loosened until it
+       passes.
+     - Compare the cards with the ``make drift`` netlist, and the kit run
+       with the cards when the res_xhigh_po body's coefficient is zero.
+     - The chain hand checks of ``make drift`` (``doc/drift.md``, "Hand
+       checks") and ``tests/test_drift_hand.py``.
+     - Covered. ``make drift`` measures the chain of the extracted doublet
+       in ngspice and adds it up from the cards at -40 and 125 C. Against
+       the ``make drift`` netlist the chain moves by -0.7124% and +2.8041%
+       from 27 C, as the cards give to the digit shown, and the kit's
+       netlist moves by -2.0837% and +4.2955% against -2.0839% and +4.2959%
+       from the cards with the res_xhigh_po body flat. Each must agree
+       within 1% of the hand deviation, and a coefficient of twice its size
+       or of the wrong sign misses by 46 to 193% of it. The res_xhigh_po
+       heads are 0.9% of the chain, so an error in their own coefficient is
+       below what check (b) can resolve.
 
 Checking the table
 ------------------

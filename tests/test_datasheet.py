@@ -161,9 +161,9 @@ def test_figures_by_hand(root):
 
     # margins of the sign-off values, by hand
     assert corner_cell(text, "gm_ratio", "tt") == "0.6652 (+0.08479)"
-    assert corner_cell(text, "noise_excess", "ss_cold") == "2.799 (+0.2008)"
-    assert corner_cell(text, "p1db_ratio", "ff_cold") == "1.979 (+0.3788)"
-    assert "120.42 x 138.945 um" in text
+    assert corner_cell(text, "noise_excess", "ss_cold") == "2.614 (+0.3857)"
+    assert corner_cell(text, "p1db_ratio", "ff_cold") == "1.977 (+0.3765)"
+    assert "139.785 x 148.86 um" in text
     print("datasheet: drift spreads, margins and size agree with the hand figures")
 
 
@@ -283,22 +283,22 @@ def test_least_picks_worst(order):
 
 def test_drift_row(root):
     text = generated(root)
-    assert corner_cell(text, "gm_drift", "tt") == "20.03 (-10.03)"
+    assert corner_cell(text, "gm_drift", "tt") == "2.826 (+7.174)"
     assert corner_cell(text, "gm_drift", "ss_hot") == "held at tt only"
-    assert least_cell(text, "gm_drift") == "-10.03 at tt"
-    assert table_row(text, "gm_drift")[-1] == "missed (stretch)"
+    assert least_cell(text, "gm_drift") == "+7.174 at tt"
+    assert table_row(text, "gm_drift")[-1] == "met (stretch)"
     print("datasheet: gm_drift at tt prints with its margin, the other corners as held at tt only")
 
 
 @pytest.mark.parametrize(
     "new, message",
     [
-        ("gm_drift,tt,20.2,%,layout", "row gm_drift is 20.2 %, the spread of the drift bench's drift.csv is 20.028"),
+        ("gm_drift,tt,2.9,%,layout", "row gm_drift is 2.9 %, the spread of the drift bench's drift.csv is 2.82598"),
         ("", "0 values of row gm_drift, expected 1"),
     ],
 )
 def test_drift_row_differs(root, capsys, new, message):
-    edit(root / VALUES, "gm_drift,tt,20.028,%,layout\n", new + ("\n" if new else ""))
+    edit(root / VALUES, "gm_drift,tt,2.82598,%,layout\n", new + ("\n" if new else ""))
     refused(root, capsys, message)
     print(f"datasheet: drift row refused: {message}")
 
@@ -382,7 +382,7 @@ def test_missing_input(root, capsys, name):
         ("gm_ratio,tt,0.665207,,layout", "gm_ratio,tt,nan,,layout", "line 2 value is not finite"),
         ("gm_ratio,tt,0.665207,,layout", "gm_ration,tt,0.665207,,layout", "unknown row 'gm_ration'"),
         ("gm_ratio,tt,0.665207,,layout", "gm_ratio,,0.665207,,layout", "line 2 names no place"),
-        ("hd3,tt,-83.1713,dBc,layout", "hd3,tt,-83.1713,dB,layout", "gives row hd3 in 'dB'"),
+        ("hd3,tt,-83.175,dBc,layout", "hd3,tt,-83.175,dB,layout", "gives row hd3 in 'dB'"),
         ("row,where,value,unit,netlist", "row,where,value,unit", "header is row,where,value,unit"),
     ],
 )
@@ -397,10 +397,10 @@ def test_garbled_values(root, capsys, old, new, message):
     [
         ("commit = ", "revision = ", "missing key commit"),
         ("commit = ", "the commit = ", "the key 'the commit', which is no plain name"),
-        ("commit = 24dc57b-dirty", "commit = 24dc57b-dirty\ncommand = make", "line 3 repeats the key command"),
-        ("commit = 24dc57b-dirty", "", "missing key commit"),
+        ("commit = 5513bd6", "commit = 5513bd6\ncommand = make", "line 3 repeats the key command"),
+        ("commit = 5513bd6", "", "missing key commit"),
         ("command = ", "command ", "line 1 is not of the form key = value"),
-        ("commit = 24dc57b-dirty", "commit = 24dc57b dirty", "commit is not one word"),
+        ("commit = 5513bd6", "commit = 5513bd6 dirty", "commit is not one word"),
     ],
 )
 def test_garbled_run(root, capsys, old, new, message):
@@ -438,8 +438,8 @@ def test_run_with_more_keys(root):
 @pytest.mark.parametrize(
     "old, new, message",
     [
-        ("-0.009%,uS,5%,pass\n", "-0.009%,uS,5%\n", "line 2 has 6 fields"),
-        ("gm0,178.247,", "gm0,n/a,", "line 2 extracted is not numeric"),
+        ("-0.018%,uS,5%,pass\n", "-0.018%,uS,5%\n", "line 2 has 6 fields"),
+        ("gm0,177.828,", "gm0,n/a,", "line 2 extracted is not numeric"),
         ("figure,extracted,", "figure,simulated,", "header is not figure,extracted"),
     ],
 )
@@ -516,7 +516,7 @@ def test_swapped_densities(root, capsys):
     doublet, reference = (folder / "density_dbl.txt").read_text(), (folder / "density_ref.txt").read_text()
     (folder / "density_dbl.txt").write_text(reference)
     (folder / "density_ref.txt").write_text(doublet)
-    refused(root, capsys, "the densities give -2.5804 dB of excess at 1 MHz, the spot analysis 2.5804 dB")
+    refused(root, capsys, "the densities give -2.5548 dB of excess at 1 MHz, the spot analysis 2.5548 dB")
     print("datasheet: swapped noise densities refused")
 
 
@@ -560,7 +560,7 @@ def test_va_hd3_at_10mv(root):
 
 
 def test_garbled_va_hd3(root, capsys):
-    edit(root / "build/study/va/spec/va/tt/post.log", "hd3_10mv_va_dbc = -125.082", "hd3_10mv_va_dbc = nan")
+    edit(root / "build/study/va/spec/va/tt/post.log", "hd3_10mv_va_dbc = -125.083", "hd3_10mv_va_dbc = nan")
     refused(root, capsys, "hd3_10mv_va_dbc is not finite")
     print("datasheet: a garbled HD3 at 10 mV refused")
 
@@ -582,9 +582,9 @@ def test_spot_tolerance(root, capsys, offset, fails):
     print(f"datasheet: long noise_excess moved by {offset:+g} dB {'refused' if fails else 'accepted'}")
 
 
-@pytest.mark.parametrize("value, fails", [("20.0299", False), ("20.0301", True), ("20.0261", False), ("20.0259", True)])
+@pytest.mark.parametrize("value, fails", [("2.82625", False), ("2.82627", True), ("2.8257", False), ("2.82568", True)])
 def test_drift_row_tolerance(root, capsys, value, fails):
-    edit(root / VALUES, "gm_drift,tt,20.028,", f"gm_drift,tt,{value},")
+    edit(root / VALUES, "gm_drift,tt,2.82598,", f"gm_drift,tt,{value},")
     if fails:
         refused(root, capsys, f"row gm_drift is {value} %")
     else:

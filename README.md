@@ -23,24 +23,24 @@ If you develop here, copy the locked specification files once with `make lock`, 
 
 ## What is signed off
 
-The doublet and its reference pair are signed off. `signoff run signoff/doublet.toml` at commit 97cc1d0 ends `SIGNOFF PASS doublet: 8 passed; not applicable: goals`: drc, lvs and pex pass for `doublet`, `refpair` and `ptat`, the doublet's LEF passes and equals the rebuilt one, every binding row holds at the four corners of the specification and at `ss_hot_low`, and all five planted faults are caught. The worst figure of each row in that run is:
+The doublet and its reference pair are signed off. `signoff run signoff/doublet.toml` at commit 5513bd6 ends `SIGNOFF PASS doublet: 8 passed; not applicable: goals`: drc, lvs and pex pass for `doublet`, `refpair` and `ptat`, the doublet's LEF passes and equals the rebuilt one, every binding row holds at the four corners of the specification and at `ss_hot_low`, and all five planted faults are caught. The worst figure of each row in that run is:
 
 | row | limit | worst | at |
 |---|---|---|---|
-| `gm_ratio` | 0.55 to 0.75 | 0.6657 | `ss_hot_low` |
-| `p1db_ratio` | at least 1.6 | 1.980 | `ff_cold` |
-| `hd3` | at most -60 dBc | -76.5 dBc | `ff_cold` |
-| `noise_excess` | at most 3 dB | 2.68 dB | `ss_cold` |
-| `gm_tracking` | at most 5% | 3.78% | `ff_cold` |
-| `width`, `height` | at most 150 um | 139.79, 145.66 um | the GDS |
-| `offset_systematic` | at most 1 mV | 2.7e-9 mV | `ss_hot` |
-| `startup` | at most 50 us | 1.86 us | `ss_hot_low` |
+| `gm_ratio` | 0.55 to 0.75 | 0.6654 | `ss_hot_low` |
+| `p1db_ratio` | at least 1.6 | 1.977 | `ff_cold` |
+| `hd3` | at most -60 dBc | -76.3 dBc | `ff_cold` |
+| `noise_excess` | at most 3 dB | 2.61 dB | `ss_cold` |
+| `gm_tracking` | at most 5% | 3.90% | `ff_cold` |
+| `width`, `height` | at most 150 um | 139.78, 148.86 um | the GDS |
+| `offset_systematic` | at most 1 mV | 1.6e-8 mV | `ff_cold` |
+| `startup` | at most 50 us | 2.00 us | `ss_hot_low` |
 
-The stretch rows gate nothing. `hd2_mismatch` (-74.8 dBc in the worst of 40 samples), `offset_mismatch` (0.99 mV at 3 sigma) and `gm_drift` (4.57%) are met in the same run. The drift testbench sees the PTAT resistor without its temperature coefficient, which ngspice drops, and `make drift` gives 44.7% once the coefficient is put back (`doc/drift.md`), so the project lists `gm_drift` as a miss until the resistor cancels it.
+The stretch rows gate nothing. `hd2_mismatch` (-76.8 dBc in the worst of 40 samples), `offset_mismatch` (0.97 mV at 3 sigma) and `gm_drift` (2.83%) are met in the same run. The drift testbench sees the res_xhigh_po part of the PTAT resistor without its temperature coefficient, which ngspice drops, and `make drift` gives 2.14, 2.15 and 2.16% at 1.62, 1.80 and 1.98 V once the coefficient is put back (`doc/drift.md`, at commit 5513bd6). The resistor is a composite of res_xhigh_po and res_high_po, whose positive coefficient cancels the drift (`doc/ptat.md`, "Resistor").
 
-The primitives are not signed off. `signoff run signoff/primitives.toml` at commit 445632b ends `SIGNOFF OPEN`: every test cell passes drc, lvs and pex, and `mirror_n_ratio` (0.138% at worst), `mirror_p_ratio` (0.175%) and `pnp_dvbe` (0.229%) hold at tt, `ss_cold` and `ff_cold`, but `cap_ratio` has no cell yet, because the capacitor array is not built.
+The primitives are not signed off. `signoff run signoff/primitives.toml` at commit 5513bd6 ends `SIGNOFF OPEN`: every test cell, the composite resistor's `res_composite` among them, passes drc, lvs and pex, and `mirror_n_ratio` (0.138% at worst), `mirror_p_ratio` (0.175%) and `pnp_dvbe` (0.229%) hold at tt, `ss_cold` and `ff_cold`, but `cap_ratio` has no cell yet, because the capacitor array is not built.
 
-Outside the specification's corners, every row that the shortest testbenches measure holds at the six corner crossings (`doc/crossings.md`, `make crossings` at commit b7919eb). The gm-C biquad of release 0.2, its integrator and its capacitor array are not started. `signoff/pending` lists every open item, and the project's own tests list three known misses there (`misses:`), each with its reason.
+Outside the specification's corners, every row that the shortest testbenches measure holds at the six corner crossings (`doc/crossings.md`, `make crossings` at commit d9dcf5b). The gm-C biquad of release 0.2, its integrator and its capacitor array are not started. `signoff/pending` lists every open item, and the project's own tests list two known misses there (`misses:`), each with its reason.
 
 ## Drawing a primitive
 
@@ -54,7 +54,7 @@ python -m kritanh.layout doublet-core --ratio 6:3 --model nfet_01v8_lvt --unit 1
 python -m kritanh.layout mirror --ratios 1,3 --unit 6/8 --out build/user
 ```
 
-The primitives are `pair`, `doublet-core`, `mirror`, `cascode-mirror`, `cascode-mirror-p`, `resistors` and `pnp-array`, and `python -m kritanh.layout PRIMITIVE --help` lists the options of each, with the net names you can give its terminals. The products are those of a named cell. Each of the examples above, and a pfet cascode mirror, a three-segment resistor chain and a pnp array drawn the same way, matched its own netlist in `signoff extract` and passed Magic's and KLayout's DRC in `signoff run --only drc` at commit a44c6c5.
+The primitives are `pair`, `doublet-core`, `mirror`, `cascode-mirror`, `cascode-mirror-p`, `resistors` and `pnp-array`, and `python -m kritanh.layout PRIMITIVE --help` lists the options of each, with the net names you can give its terminals. `resistors` draws equal segments (`--segments`, `--model`, `--length`) or a composite chain of res_xhigh_po and res_high_po segments in chain order, for example `--parts 3xres_high_po_0p35:2.35,1xres_xhigh_po_0p69:0.52,3xres_high_po_0p35:2.35` for the PTAT source's resistor. Each column's dummies are of that column's kind, and a segment must be at least 0.52 um long, because Magic's generator draws the body 0.16 um shorter than L. The products are those of a named cell. Each of the examples above, and a pfet cascode mirror, a three-segment resistor chain and a pnp array drawn the same way, matched its own netlist in `signoff extract` and passed Magic's and KLayout's DRC in `signoff run --only drc` at commit a44c6c5.
 
 Every net name is checked before anything is drawn. A name must be a plain identifier, a primitive refuses one net given to two of its terminals, and a cell refuses a port that no device or ring reaches, a guard ring on a net that is not a port and a net that is no port and reaches only one kind of terminal (only the drains of like fingers, say) or only shorted dummies. The error names the parameter and the net, and suggests the nearest port, for example `RatioedPair drains[1]: net 'outnn' is no port and reaches only the drain of 4 like finger(s), so it floats; did you mean 'outn'?`.
 
@@ -110,15 +110,15 @@ The sections after it compare the long forms of the testbenches with the short o
 
 The doublet takes a differential voltage on `inp` and `inn` and sinks a differential current from `outp` and `outn`. Both outputs also sink the two tail currents, so the load must supply them and hold the output common mode. Leave `itune` open for the nominal tail, which the PTAT source sets to 10 uA per tail at tt and 27 C.
 
-The figures below are those of the extracted cell at each corner's supply, with the inputs at a 1.2 V common mode and the outputs at 1.2 V. As in the dc, sig, noise and bias testbenches, `itune` carries the make-up current for the resistor's missing temperature coefficient (`benches/tc_makeup.sch`). Every figure comes from `signoff sim signoff/doublet.toml ranges` (`make ranges`) on the cells of commit 97cc1d0.
+The figures below are those of the extracted cell at each corner's supply, with the inputs at a 1.2 V common mode and the outputs at 1.2 V. As in the dc, sig, noise and bias testbenches, `itune` carries the make-up current for the resistor's missing temperature coefficient (`benches/tc_makeup.sch`). Every figure comes from `signoff sim signoff/doublet.toml ranges` (`make ranges`) at commit d9dcf5b, whose cells are those of 5513bd6.
 
 | corner | Gm (uS) | tails (uA) | into `vdd` (uA) | supply current (uA) | input common mode, Gm within 1% (V) | input common mode, tails within 1% (V) | output compliance (V) |
 |---|---|---|---|---|---|---|---|
-| tt | 178.7 | 20.19 | 18.47 | 38.7 | 1.080 to 1.337 | 0.923 to 1.80 | 0.675 to 1.80 |
-| ss_hot | 203.5 | 30.20 | 21.33 | 51.5 | 1.094 to 1.330 | 1.019 to 1.62 | 0.735 to 1.62 |
-| ss_cold | 129.6 | 11.58 | 12.50 | 24.1 | 1.079 to 1.336 | 0.913 to 1.619 | 0.632 to 1.62 |
-| ff_cold | 175.7 | 15.90 | 16.92 | 32.8 | 1.070 to 1.350 | 0.906 to 1.673 | 0.662 to 1.98 |
-| ss_hot_low | 261.4 | 39.12 | 28.75 | 67.9 | 1.112 to 1.318 | 1.079 to 1.62 | 0.730 to 1.62 |
+| tt | 177.8 | 20.08 | 18.45 | 38.5 | 1.080 to 1.337 | 0.922 to 1.80 | 0.675 to 1.80 |
+| ss_hot | 159.2 | 23.45 | 21.17 | 44.6 | 1.084 to 1.335 | 0.963 to 1.62 | 0.741 to 1.62 |
+| ss_cold | 158.0 | 14.26 | 13.25 | 27.5 | 1.075 to 1.343 | 0.922 to 1.62 | 0.634 to 1.62 |
+| ff_cold | 196.4 | 17.88 | 16.63 | 34.5 | 1.068 to 1.355 | 0.914 to 1.694 | 0.663 to 1.98 |
+| ss_hot_low | 208.3 | 30.93 | 28.04 | 59.0 | 1.095 to 1.330 | 1.024 to 1.62 | 0.735 to 1.62 |
 
 Gm is the slope of the differential output current at zero input. The tails are the sum of the currents into `outp` and `outn`, and the supply current adds the PTAT source's own current into `vdd` to them. The ranges are defined as follows, and none reaches past the supply.
 
@@ -128,11 +128,11 @@ Gm is the slope of the differential output current at zero input. The tails are 
 | input common mode, tails within 1% | outputs at 1.2 V | the tails are within 1% of their value at 1.2 V |
 | output compliance | both outputs swept together, 10 mV differential input at a 1.2 V common mode | the differential output current and the tails are each within 1% of their values at 1.2 V |
 
-Gm moves with the input common mode by about 0.8% per 100 mV at tt. Most of that is the body effect, because the pairs' sources follow the common mode and the slope factor of their devices falls as the sources rise. The rest is the tails' current, which rises with their drain voltage. A 1% band therefore spans only about 0.13 V either side of 1.2 V, while the tails hold their current from about 0.92 V up. At `ss_cold` the tails' current rises by 1% at 1.57 V, below the supply. The lower end of the output compliance is where the pair devices leave saturation, about 56 mV above the pairs' source node (0.620 V at tt), and every upper end is the supply.
+Gm moves with the input common mode by about 0.8% per 100 mV at tt. Most of that is the body effect, because the pairs' sources follow the common mode and the slope factor of their devices falls as the sources rise. The rest is the tails' current, which rises with their drain voltage. A 1% band therefore spans only about 0.13 V either side of 1.2 V, while the tails hold their current from about 0.92 V up. At `ff_cold` the tails' current rises by 1% at 1.69 V, below the supply. The lower end of the output compliance is where the pair devices leave saturation, about 56 mV above the pairs' source node (0.620 V at tt), and every upper end is the supply.
 
-At tt and 27 C the make-up current is 0.5% of the tail. At the other corners it stands in for current that the PTAT source of the silicon would carry, and the testbench supplies it outside `vdd`. The source's own current into `vdd` will therefore differ from the table in the ratio of the tails with the make-up current to the startup testbench's tails without it: 1.30 at `ss_hot`, 0.85 at `ss_cold`, 0.86 at `ff_cold` and 1.25 at `ss_hot_low`. The current into `vdd` includes the PTAT source's output into the tail reference, so at `ss_hot_low` the silicon would draw about 28.75 / 1.25 + 2 x 15.66 = 54.3 uA. The plan of record budgets about 50 uA for the doublet without naming a corner ("Budgets"), and the doublet draws 38.6 uA at tt. The amplifier-held source draws 6 uA more than the self-biased one did at tt, because its core carries 2.5 uA per branch and its amplifier with its bias diodes a further 3.4 uA.
+The make-up current stands in for the res_xhigh_po part of the PTAT resistor alone, so it is small: 0.04% of the tail at tt and 27 C, and at the other corners the tails with it differ from the startup testbench's tails without it by 1.016 times at `ss_hot`, 0.987 at `ss_cold`, 0.988 at `ff_cold` and 1.014 at `ss_hot_low`. The testbench supplies it outside `vdd`, and the silicon's own source would carry it, so its current into `vdd` would be higher than the table's by those ratios. At `ss_hot_low` the silicon would therefore draw about 28.04 x 1.014 + 30.93 = 59.4 uA, where the source with four res_xhigh_po segments would have drawn about 28.75 x 1.25 + 39.12 = 75.1 uA. The README up to commit 3093d0e gave 54.3 uA for that source, because it divided by the ratio where it should have multiplied. The plan of record budgets about 50 uA for the doublet without naming a corner ("Budgets"), and the doublet draws 38.5 uA at tt. The amplifier-held source draws 6 uA more than the self-biased one did at tt, because its core carries 2.5 uA per branch and its amplifier with its bias diodes a further 3.4 uA.
 
-The figures were checked at one point each. Gm at tt agrees with 4A/(1+A)^2 x I/(n UT), which the model check of `doc/characterisation.md` gives as 17.706 uS per uA of tail, 178.7 uS for the 10.09 uA tail. The supply current at tt agrees with the startup testbench, which runs the source without the make-up current (18.47 uA into `vdd` and 10.04 uA per tail, 38.6 uA). `tests/test_ranges_hand.py` predicts the Gm band at tt from one kit unit finger and one 6/8 um tail at the same currents, 1.082 to 1.335 V. The output compliance has no check by hand.
+The figures were checked at one point each. Gm at tt agrees with 4A/(1+A)^2 x I/(n UT), which the model check of `doc/characterisation.md` gives as 17.706 uS per uA of tail, 177.8 uS for the 10.04 uA tail. The supply current at tt agrees with the startup testbench, which runs the source without the make-up current (18.45 uA into `vdd` and 10.04 uA per tail, 38.5 uA). `tests/test_ranges_hand.py` predicts the Gm band at tt from one kit unit finger and one 6/8 um tail at the same currents, 1.082 to 1.335 V. The output compliance has no check by hand.
 
 ## Cells
 
@@ -140,18 +140,19 @@ The figures were checked at one point each. Gm at tt agrees with 4A/(1+A)^2 x I/
 |---|---|---|
 | `doublet` | the doublet core (15:4 and 4:15 on a W/L = 40/0.5 um unit) inside a p+ guard ring, two 10 uA tails of one 6/8 um device each, and its own PTAT source | vdd vss inp inn outp outn itune |
 | `refpair` | the 19:19 reference pair inside a p+ guard ring, one 20 uA tail from the same mirror design, and its own PTAT source | vdd vss inp inn outp outn itune |
-| `ptat` | the PTAT source alone: a pnp_05v5 1:8 array, four res_xhigh_po segments, a low-threshold loop held by an amplifier, and its start-up | vdd vss iout |
+| `ptat` | the PTAT source alone: a pnp_05v5 1:8 array, a composite resistor of one res_xhigh_po and six res_high_po segments, a low-threshold loop held by an amplifier, and its start-up | vdd vss iout |
 | `gm_doublet`, `gm_pair` | the transconductor blocks of the two tops, drawn alone | vss inp inn outp outn iref |
 | `pair_15x4`, `pair_19x19` | test cells of the ratioed common-centroid pair | inp inn outp outn s vss |
 | `mirror_n` | test cell of the cascoded nfet mirror, ratios 1 and 2, on 9/8 um mirror devices, 10/1 um cascodes and a 4.25 um res_xhigh_po bias resistor, which hold its ratio down to 0.5 V at 125 C | iin out1 out2 vss |
 | `mirror_p` | test cell of the cascoded pfet_01v8 mirror, ratios 1 and 2 | iin out1 out2 vdd vss |
 | `pnp_1x8` | test cell of the pnp_05v5 1:8 common-centroid array (3 x 3, the single unit in the centre) | e1 e8 vss |
 | `res_array` | test cell of the res_xhigh_po array, four segments in series inside a ring of dummies | ra rb vss |
+| `res_composite` | test cell of a composite chain, two res_high_po segments on each side of one res_xhigh_po, inside a ring of dummies of each column's kind | ra rb vss |
 | `guard_p` | test cell of the p+ guard ring around one nfet | d g s vss |
 
 The PTAT source in each top sets the tail reference, 10 uA per tail at tt and 27 C. Current into `itune` adds to it. `doc/ptat.md` describes the source and its figures.
 
-The doublet with its PTAT source is 139.785 x 145.66 um (20361 um2) in the rows `width` and `height` of `signoff run signoff/doublet.toml` at commit 97cc1d0, which measure the bounding box of the GDS. Its LEF abstract (`views/doublet.lef`) is 139.66 x 145.535 um, because it leaves out the n+ implant that reaches 0.125 um past the cell's left and lower edges.
+The doublet with its PTAT source is 139.785 x 148.86 um (20808 um2) in the rows `width` and `height` of `signoff run signoff/doublet.toml` at commit 5513bd6, which measure the bounding box of the GDS. Its LEF abstract (`views/doublet.lef`) is 139.66 x 148.735 um, because it leaves out the n+ implant that reaches 0.125 um past the cell's left and lower edges.
 
 You can draw any cell alone with `python -m kritanh.layout CELL --out build/layout`. For each cell the folder receives the `.mag` with the `.mag` of every device cell that the kit's generators drew for it, so that the cell opens in Magic by itself, the GDS, a SPICE netlist of the cell for LVS (`CELL.spice`, every device but the shorted dummies) and, for `doublet`, the LEF. They land there only when Magic has drawn the whole cell, and a failed build writes nothing, not even the device cache `devices.json`. The size the command prints is the bounding box of the GDS, which is what `signoff` measures. An unknown cell name lists the known cells and primitives.
 
@@ -180,7 +181,7 @@ Each top is three groups stacked from the bottom. The first holds the pnp array,
 
 `benches/ranges.sch` measures the doublet's input common-mode range, output compliance and current into `vdd` (its post is `kritanh/analysis/ranges.py`). No row of the specification reads it, so `signoff run` leaves it out, and you run it with `signoff sim signoff/doublet.toml ranges` once `make build/benches/ranges.spice` has netlisted it.
 
-ngspice drops the temperature coefficient of res_xhigh_po, so the dc, sig, noise, bias and ranges testbenches add the difference that the card's tc1 and tc2 make to `itune` (`benches/tc_makeup.sch`). The startup testbench runs the sources alone, and so does the drift testbench, whose figure with the coefficient comes from `make drift`.
+ngspice drops the temperature coefficient of res_xhigh_po, so the dc, sig, noise, bias and ranges testbenches add to `itune` the difference that the card's tc1 and tc2 make to the res_xhigh_po part of the PTAT resistor (`benches/tc_makeup.sch`). ngspice applies the coefficient of the res_high_po part itself. The startup testbench runs the sources alone, and so does the drift testbench, whose figure with the coefficient comes from `make drift`.
 
 `signoff run signoff/primitives.toml` runs three more: `benches/tb_mirror_n.sch` and `benches/tb_mirror_p.sch` for the ratio error of the two cascoded mirrors, and `benches/tb_pnp.sch` for the delta-VBE of the pnp array against two kit devices at 8:1.
 
@@ -205,7 +206,7 @@ The characterisation that `make` runs is the whole `signoff run signoff/doublet.
 | command | what it does | time |
 |---|---|---|
 | `make long` | runs the long forms of the dc, sig and noise testbenches at every corner into `build/study/long`: 0.5 mV steps, the tutorial's -50 dBV test level and 31 amplitudes 1 dB apart from 10 mV, and the noise density from 1 kHz to 100 MHz | about 2.5 minutes on 4 cores |
-| `make drift` | runs the drift testbench at tt, then again with every res_xhigh_po segment of the PTAT source replaced by a plain resistor that carries the card's tc1 and tc2, and rewrites `doc/drift.md` | a few seconds |
+| `make drift` | runs the drift testbench at tt at 1.62, 1.80 and 1.98 V, then again with the res_xhigh_po segment of the PTAT source replaced by a plain resistor that carries the card's tc1 and tc2, checks the resistor chain's R(T) against the cards, and rewrites `doc/drift.md` | about 15 seconds |
 | `make va-check` | runs the va testbench at tt and compares the Verilog-A view with the extracted doublet, writing `build/study/va/compare.csv` | under a minute |
 | `make datasheet` | writes `doc/datasheet.md` and its plots in `doc/datasheet/` from the runs above, and stops with the name of the run or file it lacks | seconds |
 

@@ -4,7 +4,7 @@
 
 The specification holds its rows at four corners, and the doublet's configuration adds `ss_hot_low`. The shortest testbench of each block is also run once at the crossings of process, supply, temperature and passives that the ranges allow, on the extracted cells. `make crossings` runs them with `signoff sim`, one crossing at a time, from `signoff/crossings.toml` and `signoff/crossings_primitives.toml`, which add the crossings as corners to the two sign-off configurations. Every verdict below is signoff's own.
 
-The figures come from `make crossings` at commit b7919eb.
+The figures come from `make crossings` at commit d9dcf5b.
 
 | crossing | process | vdd (V) | temperature (C) | passives |
 |---|---|---|---|---|
@@ -19,9 +19,9 @@ The figures come from `make crossings` at commit b7919eb.
 
 | row | limit | `ff_hot` | `ss_cold_low` | `ss_hot_low` | `ff_cold_high` | `tt_low` | `tt_high` |
 |---|---|---|---|---|---|---|---|
-| `gm_ratio` | 0.55 to 0.75 | 0.6653 | 0.6653 | 0.6657 | 0.6653 | 0.6652 | 0.6652 |
-| `offset_systematic` | at most 1 mV | 9.677e-10 | 5.086e-09 | 8.492e-10 | 2.082e-13 | 1.598e-08 | 4.256e-09 |
-| `startup` | at most 50 us | 2.49 | 0.367 | 1.864 | 0 | 0 | 0 |
+| `gm_ratio` | 0.55 to 0.75 | 0.6652 | 0.6653 | 0.6654 | 0.6653 | 0.6652 | 0.6652 |
+| `offset_systematic` | at most 1 mV | 6.493e-10 | 4.306e-09 | 1.066e-09 | 1.92e-08 | 5.388e-09 | 7.054e-09 |
+| `startup` | at most 50 us | 2.492 | 0.3686 | 1.998 | 0 | 0 | 0 |
 
 ## Primitives (mirror_n, mirror_p and pnp testbenches)
 

@@ -14,9 +14,15 @@ Overview" (Section IV), moved to MOS transistors in weak inversion. At zero inpu
 from a width ratio, it tracks n UT at every corner without trim.
 
 Each pair has its own tail, one 6/8 um nfet that mirrors a diode of the same size. A PTAT
-source inside the cell (a pnp_05v5 1:8 array across res_xhigh_po) sets each tail to 10 uA at
-tt and 27 C, so Gm = I/(2 n UT) holds over temperature to first order. Current into `itune`
-adds to the PTAT current and scales both tails together, so you can tune Gm by up to 2:1.
+source inside the cell (a pnp_05v5 1:8 array across a composite resistor) sets each tail to
+10 uA at tt and 27 C, so Gm = I/(2 n UT) holds over temperature to first order. Current into
+`itune` adds to the PTAT current and scales both tails together, so you can tune Gm by up to 2:1.
+
+The resistor is one res_xhigh_po segment in series with six res_high_po segments, so
+res_xhigh_po carries only about 8% of the delta-VBE, where the specification describes the
+source with res_xhigh_po alone. The res_high_po part rises with temperature (+0.514e-3 per
+kelvin on its body) and cancels what is left of the drift of Gm, which the res_xhigh_po part
+(-2.47e-3 per kelvin) and the slope factor would otherwise give.
 
 The reference pair (`refpair`) is a plain 19:19 pair on the same unit finger, at the same
 total current and with its own PTAT source. Every ratio in the specification compares the two
@@ -38,17 +44,17 @@ The load must supply the tail currents and hold the output common mode.
 
 The doublet works from 1.62 to 1.98 V and from -40 to 125 C. The specification holds at the corners below, on the extracted netlists of `doublet` and `refpair`. The project holds it at `ss_hot_low` too. The nominal tail is the one the bias testbench measured at each corner.
 
-| corner | process | vdd | temperature | resistors and capacitors | nominal tail | held by |
-|---|---|---|---|---|---|---|
-| `tt` | tt | 1.80 V | 27 C | typical | 10.09 uA | the specification |
-| `ss_hot` | ss | 1.62 V | 125 C | high | 15.10 uA | the specification |
-| `ss_cold` | ss | 1.62 V | -40 C | high | 5.79 uA | the specification |
-| `ff_cold` | ff | 1.98 V | -40 C | low | 7.95 uA | the specification |
-| `ss_hot_low` | ss | 1.62 V | 125 C | low | 19.56 uA | the project |
+| corner | process | vdd | temperature | resistors and capacitors | nominal tail | Gm at the nominal tail | held by |
+|---|---|---|---|---|---|---|---|
+| `tt` | tt | 1.80 V | 27 C | typical | 10.04 uA | 177.8 uS | the specification |
+| `ss_hot` | ss | 1.62 V | 125 C | high | 11.72 uA | 159.2 uS | the specification |
+| `ss_cold` | ss | 1.62 V | -40 C | high | 7.13 uA | 157.9 uS | the specification |
+| `ff_cold` | ff | 1.98 V | -40 C | low | 8.94 uA | 196.3 uS | the specification |
+| `ss_hot_low` | ss | 1.62 V | 125 C | low | 15.47 uA | 208.2 uS | the project |
 
 Every testbench drives both cells from one differential source at an input common mode of 1.2 V and holds every output at 1.2 V. ngspice drops the temperature coefficient of res_xhigh_po, so the dc, sig, noise and bias testbenches add to `itune` the current that the model card's coefficients would add.
 
-Run: `signoff run signoff/doublet.toml` at commit `97cc1d0`, verdict PASS.
+Run: `signoff run signoff/doublet.toml` at commit `5513bd6`, verdict PASS.
 
 ## Specification
 
@@ -56,25 +62,25 @@ Each cell gives the value and, in parentheses, its margin: the distance to the n
 
 | row | about | limit | tt | ss_hot | ss_cold | ff_cold | ss_hot_low | least margin | status |
 |---|---|---|---|---|---|---|---|---|---|
-| `gm_ratio` | Gm at zero input over the reference pair's Gm | 0.55 to 0.75 | 0.6652 (+0.08479) | 0.6653 (+0.08466) | 0.6653 (+0.0847) | 0.6653 (+0.08473) | 0.6657 (+0.08434) | +0.08434 at ss_hot_low | met |
-| `p1db_ratio` | input amplitude at 1-dB Gm compression over the reference pair's | at least 1.6 | 1.981 (+0.3807) | 1.986 (+0.3858) | 1.988 (+0.3876) | 1.98 (+0.3798) | 1.981 (+0.3809) | +0.3798 at ff_cold | met |
-| `hd3` | HD3 at 10 mV peak differential input, coherent FFT | at most -60 dBc | -83.17 (+23.17) | -89.86 (+29.86) | -76.87 (+16.87) | -76.46 (+16.46) | -89.7 (+29.7) | +16.46 at ff_cold | met |
-| `noise_excess` | input noise density at 1 MHz over the reference pair's | at most 3 dB | 2.486 (+0.5144) | 2.358 (+0.642) | 2.684 (+0.3164) | 2.592 (+0.4078) | 2.272 (+0.7281) | +0.3164 at ss_cold | met |
-| `gm_tracking` | largest departure of Gm per tail current from its value at the nominal tail, over 0.5 to 2 times that tail | at most 5 % | 2.809 (+2.191) | 2.089 (+2.911) | 3.455 (+1.545) | 3.779 (+1.221) | 2.196 (+2.804) | +1.221 at ff_cold | met |
-| `offset_systematic` | magnitude of the input offset without mismatch | at most 1 mV | 1.242e-09 (+1) | 2.729e-09 (+1) | 2.082e-13 (+1) | 2.082e-13 (+1) | 8.492e-10 (+1) | +1 at ss_hot | met |
-| `startup` | from the end of a 10 us supply ramp until both tails hold 90% of their final current | at most 50 us | 0 (+50) | 1.785 (+48.21) | 0.287 (+49.71) | 0 (+50) | 1.864 (+48.14) | +48.14 at ss_hot_low | met |
-| `gm_drift` (stretch) | Gm spread from -40 to 125 C over Gm at 27 C | at most 10 % | 4.567 (+5.433) | held at tt only | held at tt only | held at tt only | held at tt only | +5.433 at tt | met (stretch) |
+| `gm_ratio` | Gm at zero input over the reference pair's Gm | 0.55 to 0.75 | 0.6652 (+0.08479) | 0.6652 (+0.08477) | 0.6653 (+0.08472) | 0.6653 (+0.08474) | 0.6654 (+0.08464) | +0.08464 at ss_hot_low | met |
+| `p1db_ratio` | input amplitude at 1-dB Gm compression over the reference pair's | at least 1.6 | 1.981 (+0.3808) | 1.99 (+0.3896) | 1.982 (+0.3821) | 1.977 (+0.3765) | 1.985 (+0.3854) | +0.3765 at ff_cold | met |
+| `hd3` | HD3 at 10 mV peak differential input, coherent FFT | at most -60 dBc | -83.17 (+23.17) | -90.01 (+30.01) | -76.59 (+16.59) | -76.34 (+16.34) | -89.84 (+29.84) | +16.34 at ff_cold | met |
+| `noise_excess` | input noise density at 1 MHz over the reference pair's | at most 3 dB | 2.487 (+0.5126) | 2.45 (+0.5502) | 2.614 (+0.3857) | 2.555 (+0.4452) | 2.35 (+0.6503) | +0.3857 at ss_cold | met |
+| `gm_tracking` | largest departure of Gm per tail current from its value at the nominal tail, over 0.5 to 2 times that tail | at most 5 % | 2.806 (+2.194) | 2.166 (+2.834) | 3.675 (+1.325) | 3.904 (+1.096) | 2.121 (+2.879) | +1.096 at ff_cold | met |
+| `offset_systematic` | magnitude of the input offset without mismatch | at most 1 mV | 1.249e-09 (+1) | 2.082e-13 (+1) | 8.432e-09 (+1) | 1.583e-08 (+1) | 1.066e-09 (+1) | +1 at ff_cold | met |
+| `startup` | from the end of a 10 us supply ramp until both tails hold 90% of their final current | at most 50 us | 0 (+50) | 1.902 (+48.1) | 0.2934 (+49.71) | 0 (+50) | 1.998 (+48) | +48 at ss_hot_low | met |
+| `gm_drift` (stretch) | Gm spread from -40 to 125 C over Gm at 27 C | at most 10 % | 2.826 (+7.174) | held at tt only | held at tt only | held at tt only | held at tt only | +7.174 at tt | met (stretch) |
 
 The row `gm_drift` is held at fewer corners, because the bench itself sweeps temperature from -40 to 125 C.
 
 | row | about | limit | measured at | value | least margin | status |
 |---|---|---|---|---|---|---|
 | `width` | width | at most 150 um | the bounding box of doublet | 139.8 | +10.22 | met |
-| `height` | height | at most 150 um | the bounding box of doublet | 145.7 | +4.34 | met |
-| `hd2_mismatch` (stretch) | HD2 at 10 mV peak differential input, every mismatch sample | at most -60 dBc | 40 mismatch samples at tt | -74.84, the worst of 40 (tt sample 26) | +14.84 | met (stretch) |
-| `offset_mismatch` (stretch) | input offset under mismatch | -6 to 6 mV | tt, 3sigma of 40 samples | -0.941 to 0.9865 | +5.013 | met (stretch) |
+| `height` | height | at most 150 um | the bounding box of doublet | 148.9 | +1.14 | met |
+| `hd2_mismatch` (stretch) | HD2 at 10 mV peak differential input, every mismatch sample | at most -60 dBc | 40 mismatch samples at tt | -76.76, the worst of 40 (tt sample 10) | +16.76 | met (stretch) |
+| `offset_mismatch` (stretch) | input offset under mismatch | -6 to 6 mV | tt, 3sigma of 40 samples | -0.9621 to 0.9657 | +5.034 | met (stretch) |
 
-Run: `signoff run signoff/doublet.toml` at commit `97cc1d0`.
+Run: `signoff run signoff/doublet.toml` at commit `5513bd6`.
 
 ## Long testbenches
 
@@ -82,18 +88,18 @@ The long forms of the dc, sig and noise testbenches run the same decks with fine
 
 | row | form | tt | ss_hot | ss_cold | ff_cold | ss_hot_low |
 |---|---|---|---|---|---|---|
-| `gm_ratio` | short (sign-off) | 0.6652 | 0.6653 | 0.6653 | 0.6653 | 0.6657 |
-| `gm_ratio` | long | 0.6651 | 0.6653 | 0.6651 | 0.6651 | 0.6656 |
-| `p1db_ratio` | short (sign-off) | 1.981 | 1.986 | 1.988 | 1.98 | 1.981 |
-| `p1db_ratio` | long | 1.988 | 1.996 | 1.976 | 1.97 | 1.993 |
-| `hd3` (dBc) | short (sign-off) | -83.17 | -89.86 | -76.87 | -76.46 | -89.7 |
-| `hd3` (dBc) | long | -83.17 | -89.86 | -76.87 | -76.46 | -89.7 |
-| `noise_excess` (dB) | short (sign-off) | 2.486 | 2.358 | 2.684 | 2.592 | 2.272 |
-| `noise_excess` (dB) | long | 2.486 | 2.358 | 2.684 | 2.592 | 2.272 |
-| `offset_systematic` (mV) | short (sign-off) | 1.242e-09 | 2.729e-09 | 2.082e-13 | 2.082e-13 | 8.492e-10 |
-| `offset_systematic` (mV) | long | 1.242e-09 | 2.729e-09 | 2.186e-13 | 2.186e-13 | 8.492e-10 |
+| `gm_ratio` | short (sign-off) | 0.6652 | 0.6652 | 0.6653 | 0.6653 | 0.6654 |
+| `gm_ratio` | long | 0.6651 | 0.6652 | 0.6651 | 0.6651 | 0.6653 |
+| `p1db_ratio` | short (sign-off) | 1.981 | 1.99 | 1.982 | 1.977 | 1.985 |
+| `p1db_ratio` | long | 1.988 | 1.998 | 1.972 | 1.968 | 1.996 |
+| `hd3` (dBc) | short (sign-off) | -83.17 | -90.01 | -76.59 | -76.34 | -89.84 |
+| `hd3` (dBc) | long | -83.17 | -90.01 | -76.59 | -76.34 | -89.84 |
+| `noise_excess` (dB) | short (sign-off) | 2.487 | 2.45 | 2.614 | 2.555 | 2.35 |
+| `noise_excess` (dB) | long | 2.487 | 2.45 | 2.614 | 2.555 | 2.35 |
+| `offset_systematic` (mV) | short (sign-off) | 1.249e-09 | 2.082e-13 | 8.432e-09 | 1.583e-08 | 1.066e-09 |
+| `offset_systematic` (mV) | long | 1.249e-09 | 2.186e-13 | 8.432e-09 | 1.583e-08 | 1.066e-09 |
 
-Runs: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4 --out build/study/long` at commit `97cc1d0` (long), and `signoff run signoff/doublet.toml` at commit `97cc1d0` (short).
+Runs: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4 --out build/study/long` at commit `5513bd6` (long), and `signoff run signoff/doublet.toml` at commit `5513bd6` (short).
 
 ### Gm against input
 
@@ -101,7 +107,7 @@ Runs: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 
 
 Gm is the derivative of the differential output current of each cell in a dc sweep of plus and minus 300 mV in 0.5 mV steps. The right panel divides each curve by its value at zero input.
 
-Run: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4 --out build/study/long` at commit `97cc1d0`.
+Run: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4 --out build/study/long` at commit `5513bd6`.
 
 ### Harmonic signature
 
@@ -109,15 +115,15 @@ Run: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4
 
 Each point is a coherent transient at 100 kHz (32 amplitudes, -50 to -10 dBV peak differential). Compression is the fundamental output against Gm(0) times the amplitude, and the 1-dB point is where it crosses -1 dB. A harmonic under the floor of the method is drawn at the floor.
 
-Run: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4 --out build/study/long` at commit `97cc1d0`.
+Run: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4 --out build/study/long` at commit `5513bd6`.
 
 ### Noise
 
 ![Input-referred noise density](datasheet/noise.svg)
 
-The density is referred to the differential input of each cell. Its ratio at 1 MHz matches the spot analysis of the same run within 0.01 dB. Above about 10 MHz the input reaches the held outputs through capacitance (gate to drain, and the wiring's) as well as through Gm, so the gain from input to output rises (the doublet's from 178.7 uS at 1 MHz to 348.6 uS at 100 MHz at tt, onoise over inoise in the same run), and the density referred to the input falls there.
+The density is referred to the differential input of each cell. Its ratio at 1 MHz matches the spot analysis of the same run within 0.01 dB. Above about 10 MHz the input reaches the held outputs through capacitance (gate to drain, and the wiring's) as well as through Gm, so the gain from input to output rises (the doublet's from 177.9 uS at 1 MHz to 347.9 uS at 100 MHz at tt, onoise over inoise in the same run), and the density referred to the input falls there.
 
-Run: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4 --out build/study/long` at commit `97cc1d0`.
+Run: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4 --out build/study/long` at commit `5513bd6`.
 
 ## Gm over the bias range
 
@@ -125,15 +131,23 @@ Run: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4
 
 The bias testbench sets each tail by bisecting `itune` to 0.5, 0.71, 1, 1.41 and 2 times its nominal value, and measures Gm from a sweep of plus and minus 1 mV. The right panel gives the departure of Gm per tail current from the nominal point, which the row `gm_tracking` holds within 5%.
 
-Run: `signoff run signoff/doublet.toml` at commit `97cc1d0`.
+Run: `signoff run signoff/doublet.toml` at commit `5513bd6`.
 
 ## Drift over temperature
 
 ![Gm against temperature](datasheet/drift.svg)
 
-The drift of Gm from -40 to 125 C at tt is 44.70% of Gm at 27 C, the spread of Gm over the temperatures of a run in which the PTAT resistor is replaced by a plain one that carries the model card's tc1 and tc2. This is the drift you can expect. The sign-off run's drift testbench gives 4.57% by the same measure (the row `gm_drift`). It differs because ngspice drops the temperature coefficient of res_xhigh_po (design review, finding R7), so in that run the PTAT resistor keeps its value at every temperature. The real resistor falls in value as it warms, which raises the tails at 125 C and lowers them at -40 C.
+The drift of Gm from -40 to 125 C at tt and 1.80 V is 2.15% of Gm at 27 C, the spread of Gm over the temperatures of a run in which the res_xhigh_po segment of the PTAT resistor is replaced by a plain resistor that carries the model card's tc1 and tc2. This is the drift you can expect. The same run at each supply gives:
 
-Runs: `make drift` at commit `97cc1d0` (with the coefficient), and `signoff run signoff/doublet.toml` at commit `97cc1d0` (sign-off drift testbench).
+| supply | Gm at -40 C (uS) | Gm at 27 C (uS) | Gm at 125 C (uS) | drift (%) | within 10% |
+|---|---|---|---|---|---|
+| 1.62 V | 173.98 | 177.78 | 175.27 | 2.14 | yes |
+| 1.80 V | 174.02 | 177.84 | 175.38 | 2.15 | yes |
+| 1.98 V | 174.04 | 177.88 | 175.44 | 2.16 | yes |
+
+The sign-off run's drift testbench gives 2.83% at 1.80 V by the same measure (the row `gm_drift`). It differs because ngspice drops the temperature coefficient of res_xhigh_po (design review, finding R7), so in that run the res_xhigh_po segment keeps its value at every temperature while the res_high_po segments follow their own coefficient.
+
+Runs: `make drift` at commit `5513bd6` (with the coefficient), and `signoff run signoff/doublet.toml` at commit `5513bd6` (sign-off drift testbench).
 
 ## Verilog-A model
 
@@ -141,20 +155,20 @@ The Verilog-A view is compared with the extracted doublet as follows.
 
 | figure | extracted | model | difference | unit | tolerance | result |
 |---|---|---|---|---|---|---|
-| gm0 | 178.7 | 178.231 | -0.262% | uS | 5% | pass |
-| p1db | 108.591 | 108.766 | +0.161% | mV | 5% | pass |
-| hd3_50mv | -46.1404 | -47.4493 | -1.309 dB | dBc | 3 dB | pass |
-| cin | 1305.02 | 1300.09 | -0.378% | fF | 5% | pass |
-| cincm | 700.746 | 699.258 | -0.212% | fF | 5% | pass |
+| gm0 | 177.828 | 177.796 | -0.018% | uS | 5% | pass |
+| p1db | 108.568 | 108.766 | +0.182% | mV | 5% | pass |
+| hd3_50mv | -46.1362 | -47.4493 | -1.313 dB | dBc | 3 dB | pass |
+| cin | 1304.54 | 1304.51 | -0.002% | fF | 5% | pass |
+| cincm | 700.744 | 700.744 | +0.000% | fF | 5% | pass |
 
 At 10 mV the extracted doublet's HD3 is -83.2 dBc and the model's -125.1 dBc, so the model is no guide to the cell's distortion at small inputs. With a constant slope factor the doublet's cubic term nearly cancels there, and the model gives a notch. The cell's slope factor rises with its current, which leaves a residual; the sum-of-tanh model with that rise comes within 2.7 dB of the cell (the characterisation report, section Model comparison). The comparison therefore judges HD3 at 50 mV, where the tanh terms dominate.
 
-Run: `make va-check` at commit `97cc1d0`, simulation `signoff sim signoff/doublet.toml va --corner tt -j 2 --out build/study/va`.
+Run: `make va-check` at commit `d9dcf5b`, simulation `signoff sim signoff/doublet.toml va --corner tt -j 2 --out build/study/va`.
 
 ## Size and layout
 
-The doublet with its PTAT source measures 139.785 x 145.66 um (20361 um2), the bounding box of the GDS that `signoff` measures in the rows `width` and `height`.
+The doublet with its PTAT source measures 139.785 x 148.86 um (20808 um2), the bounding box of the GDS that `signoff` measures in the rows `width` and `height`.
 
 ![Layout of the doublet](datasheet/layout.png)
 
-Run: `signoff run signoff/doublet.toml` at commit `97cc1d0`, which judged this layout.
+Run: `signoff run signoff/doublet.toml` at commit `5513bd6`, which judged this layout.

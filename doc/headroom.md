@@ -10,7 +10,7 @@ The res_high_po segments of the composite resistor stay as the kit gives them, b
 their body's coefficient.
 The netlist's `ptat` is the amplifier-held loop, recognised by its nets od and ot.
 
-Run: `make headroom` at commit b71364a.
+Run: `make headroom` at commit d9dcf5b.
 
 | corner | segment (kohm) | nominal tail, kit resistor (uA) | nominal tail, with tc (uA) | ratio | tail at 2x (uA) | reference node (V) | PTAT output vsd (V) | tail vds (V) | tail vdsat (V) | Gm/I departure at 2x (%) |
 |---|---|---|---|---|---|---|---|---|---|---|

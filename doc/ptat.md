@@ -1,16 +1,17 @@
 # PTAT source
 
-Each top (`doublet`, `refpair`) carries its own PTAT source, which sets the tail reference so that Gm = I/(2 n UT) holds over temperature to first order. The same source is signed off alone as the cell `ptat`. Every figure on this page comes from `signoff run signoff/doublet.toml` at commit 97cc1d0 (the run of `make` there) unless its paragraph or table names another run.
+Each top (`doublet`, `refpair`) carries its own PTAT source, which sets the tail reference so that Gm = I/(2 n UT) holds over temperature to first order. The same source is signed off alone as the cell `ptat`. Every figure on this page comes from `signoff run signoff/doublet.toml` at commit 5513bd6 (the run of `make` there) unless its paragraph or table names another run.
 
 ## Circuit
 
-Two pnp_05v5 groups in a 1:8 ratio develop delta-VBE = UT ln 8 (53.8 mV at 300 K) across a res_xhigh_po resistor. Two equal pfet sources, M3 into the resistor and M4 into the single pnp, carry the core current. An amplifier compares the top of the resistor (`r`) with the emitter of the single unit (`e1`) and drives the pfets' common gate `pg` until the two are equal, so the core current is UT ln 8 over the resistor. M5 copies four times the core current into the tail reference diode.
+Two pnp_05v5 groups in a 1:8 ratio develop delta-VBE = UT ln 8 (53.8 mV at 300 K) across a composite resistor of res_xhigh_po and res_high_po. Two equal pfet sources, M3 into the resistor and M4 into the single pnp, carry the core current. An amplifier compares the top of the resistor (`r`) with the emitter of the single unit (`e1`) and drives the pfets' common gate `pg` until the two are equal, so the core current is UT ln 8 over the resistor. M5 copies four times the core current into the tail reference diode.
 
 | device | type and size | units | drain | gate | source |
 |---|---|---|---|---|---|
 | Q1 | pnp_05v5_W3p40L3p40 | 1 | (collector vss) | (base vss) | (emitter e1) |
 | Q8 | pnp_05v5_W3p40L3p40 | 8 | (collector vss) | (base vss) | (emitter e8) |
-| R1 to R4 | res_xhigh_po_0p69, L = 1.7 um | 4 in series | r to e8 | | |
+| R1 to R3, R5 to R7 | res_high_po_0p35, L = 2.35 um | 6 in series | r to e8, with R4 in the middle | | |
+| R4 | res_xhigh_po_0p69, L = 0.52 um | 1 | | | |
 | M3 | pfet_01v8_lvt, 12/4 um | 3 | r | pg | vdd |
 | M4 | pfet_01v8_lvt, 12/4 um | 3 | e1 | pg | vdd |
 | M5 | pfet_01v8_lvt, 12/4 um | 12 | iout (itune in the tops) | pg | vdd |
@@ -26,7 +27,7 @@ Two pnp_05v5 groups in a 1:8 ratio develop delta-VBE = UT ln 8 (53.8 mV at 300 K
 | MSD | nfet_01v8, 1/1 um | 1 | st | nb2 | vss |
 | MST | nfet_01v8, 1/1 um | 1 | pg | st | vss |
 
-The four segments come to 21.4 kohm at tt, so the core carries 2.54 uA per branch at 27 C and M5 gives 10.09 uA into the 6/8 um diode on `itune`, which each tail mirrors one to one (the reference pair's 20 uA tail is two such units). Current that you drive into `itune` adds to it.
+The seven segments come to 21.44 kohm at tt and 27 C, so the core carries 2.54 uA per branch at 27 C and M5 gives 10.09 uA into the 6/8 um diode on `itune`, which each tail mirrors one to one (the reference pair's 20 uA tail is two such units). Current that you drive into `itune` adds to it.
 
 The amplifier is a five-transistor stage. M1 and M2 are the input pair, M6 and M7 its pfet mirror load, and M9 its tail. M8 copies two thirds of the core current into the stacked diodes M10 and M11, and M9 mirrors M10, so the amplifier carries a third of the core current on each side. M6 and M7 then run at the current density of M3 and M4, so the amplifier's output sits at its mirror's own voltage when `pg` is where the loop needs it, and the amplifier adds no offset of its own design. The sense is set by the pair: when `r` rises above `e1`, M1 takes more of the tail, M7 pulls `pg` up and the core current falls.
 
@@ -50,54 +51,77 @@ A cascode does not fit inside that loop at `ss_cold`, where M2 and M4 had 0.19 a
 
 ## Supply and temperature
 
-The same split run on the amplifier-held source (`make ptat-split` at commit 445632b, `doc/ptat_split.md`) gives the output's change from 1.62 to 1.98 V and its ratio from -40 to 125 C with the kit resistor, which ngspice simulates without its temperature coefficient.
+The same split run on the amplifier-held source (`make ptat-split` at commit d9dcf5b, `doc/ptat_split.md`) gives the output's change from 1.62 to 1.98 V and its ratio from -40 to 125 C. The before columns are those of the self-biased source in the run described above.
 
 | corner | output at 1.62 V (uA) | change from 1.62 to 1.98 V, before | after |
 |---|---|---|---|
-| tt | 10.09 | 14.53% | 0.054% |
-| ss_hot | 11.66 | 10.01% | 0.092% |
-| ss_cold | 6.86 | 26.53% | 0.038% |
-| ff_cold | 9.26 | 21.31% | 0.033% |
-| ss_hot_low | 15.74 | 9.57% | 0.138% |
+| tt | 10.08 | 14.53% | 0.054% |
+| ss_hot | 11.56 | 10.01% | 0.091% |
+| ss_cold | 7.28 | 26.53% | 0.039% |
+| ff_cold | 9.11 | 21.31% | 0.033% |
+| ss_hot_low | 15.32 | 9.57% | 0.133% |
 
-| supply at tt | core at -40 / 27 / 125 C (uA) | output at -40 / 27 / 125 C (uA) | output ratio, before | after |
-|---|---|---|---|---|
-| 1.62 V | 1.972 / 2.541 / 3.400 | 7.884 / 10.089 / 13.412 | 2.154 | 1.701 |
-| 1.80 V | 1.973 / 2.541 / 3.401 | 7.886 / 10.092 / 13.421 | 2.008 | 1.702 |
-| 1.98 V | 1.973 / 2.541 / 3.401 | 7.887 / 10.095 / 13.426 | 1.903 | 1.702 |
+ngspice applies the coefficient of the resistor's res_high_po part, so the simulated resistor rises from 21.00 kohm at -40 C to 22.37 kohm at 125 C, 1.0652 times. The loop's target, a flat-resistor output within 3% of absolute temperature (1.66 to 1.76 times), is therefore judged on the output ratio times that resistor ratio, which is what the loop gives with a flat resistor, because the core carries delta-VBE over the resistor.
 
-Both targets hold with margin. The tails copy this output through the 6/8 um mirror, whose devices do not see the supply, so they stay well within 5% over the supply at every corner, and the flat-resistor ratio lies within 1.66 to 1.76 at each supply. The core itself rises 1.724 times, 0.9% over absolute temperature, and the copy into the reference diode gives back 1.3% of that. In the split of the new source, M4 as an ideal copy changes nothing, because the amplifier already holds its drain at M3's. Holding M5's drain at M3's removes the 1.3% and most of the supply change that is left, and the ideal amplifier moves no figure by more than 0.03 points. The extracted doublet's tail in the drift testbench of the sign-off run rises from 7.833 uA at -40 C to 13.379 uA at 125 C, 1.708 times (before 7.080 to 14.260 uA, 2.014 times), and its Gm spread fell from 20.03% to 4.57%.
+| supply at tt | core at -40 / 27 / 125 C (uA) | output at -40 / 27 / 125 C (uA) | output ratio | judged ratio, before | after |
+|---|---|---|---|---|---|
+| 1.62 V | 2.011 / 2.539 / 3.239 | 8.038 / 10.083 / 12.777 | 1.590 | 2.154 | 1.693 |
+| 1.80 V | 2.012 / 2.539 / 3.239 | 8.040 / 10.086 / 12.785 | 1.590 | 2.008 | 1.694 |
+| 1.98 V | 2.012 / 2.540 / 3.239 | 8.041 / 10.088 / 12.789 | 1.590 | 1.903 | 1.694 |
+
+Both targets hold with margin. The tails copy this output through the 6/8 um mirror, whose devices do not see the supply, so they stay well within 5% over the supply at every corner, and the judged ratio lies within 1.66 to 1.76 at each supply. The core times the resistor ratio rises 1.715 times, 0.4% over absolute temperature, and the copy into the reference diode gives back 1.3% of that (the output over the core falls from 3.997 to 3.945). In the split, M4 as an ideal copy changes nothing, because the amplifier already holds its drain at M3's. Holding M5's drain at M3's removes the 1.3% and most of the supply change that is left, and the ideal amplifier moves no figure by more than 0.03 points. With four res_xhigh_po segments, which ngspice simulates flat, the same run at commit 445632b gave output ratios of 1.701 to 1.702. In the drift testbench of the sign-off run the extracted doublet's tail rises from 7.986 uA at -40 C to 12.749 uA at 125 C (1.596 times, with the res_high_po part's coefficient), and its Gm spreads by 2.83%. `make drift` puts the res_xhigh_po part's coefficient back (see "Resistor").
 
 ### Supply sensitivity by hand
 
-`python -m kritanh.study.supply_hand --corner tt ss_hot ss_cold ff_cold ss_hot_low` (commit fa6ee9a) compares the output's supply sensitivity with an estimate from one operating point. The loop holds M3's current, so the gate voltage steps by gds3/gm3 for each volt of supply and M5 moves by gds5/I5 - gds3/I3. What the loop gain T0 leaves of M3's own step, (gds3/I3)/(1 + T0), adds to that. T0 is the amplifier's gm over its output conductance, times the resistor and M3's gm, because the pnps' emitter resistances cancel between the two branches. The same run measures the loop gain with Middlebrook's voltage and current injections at the amplifier's output.
+`python -m kritanh.study.supply_hand --corner tt ss_hot ss_cold ff_cold ss_hot_low` (commit d9dcf5b) compares the output's supply sensitivity with an estimate from one operating point. The loop holds M3's current, so the gate voltage steps by gds3/gm3 for each volt of supply and M5 moves by gds5/I5 - gds3/I3. What the loop gain T0 leaves of M3's own step, (gds3/I3)/(1 + T0), adds to that. T0 is the amplifier's gm over its output conductance, times the resistor and M3's gm, because the pnps' emitter resistances cancel between the two branches. The same run measures the loop gain with Middlebrook's voltage and current injections at the amplifier's output.
 
 | corner | sensitivity, run (%/V) | by hand (%/V) | loop gain by hand (dB) | loop gain at 10 Hz, run (dB) | crossover (MHz) | phase margin (degrees) |
 |---|---|---|---|---|---|---|
 | tt | 0.149 | 0.144 | 38.5 | 38.3 | 0.69 | 69.5 |
-| ss_hot | 0.472 | 0.456 | 39.2 | 39.0 | 0.66 | 68.8 |
-| ss_cold | 0.131 | 0.099 | 37.6 | 37.4 | 0.68 | 67.6 |
-| ff_cold | 0.081 | 0.076 | 37.3 | 37.1 | 0.69 | 70.8 |
-| ss_hot_low | 0.762 | 0.766 | 38.8 | 38.6 | 0.74 | 70.8 |
+| ss_hot | 0.476 | 0.451 | 39.3 | 39.1 | 0.66 | 68.8 |
+| ss_cold | 0.137 | 0.106 | 37.5 | 37.3 | 0.70 | 67.9 |
+| ff_cold | 0.082 | 0.075 | 37.4 | 37.2 | 0.68 | 70.7 |
+| ss_hot_low | 0.751 | 0.726 | 38.9 | 38.7 | 0.73 | 70.6 |
 
-The estimate is within 5% at four corners. At `ss_cold` the two copy terms nearly cancel and the estimate falls 24% short. `tests/test_supply_hand.py` checks `ss_hot_low` within 20% and the loop gain within 3 dB, both tight enough to catch a factor of 2 or a swapped sign. The loop needs no compensation capacitor, because the mirror gate `pg` with its 20 pfet gates is the dominant pole.
+The estimate is within 9% at four corners. At `ss_cold` the two copy terms nearly cancel and the estimate falls 23% short. `tests/test_supply_hand.py` checks `ss_hot_low` within 20% and the loop gain within 3 dB, both tight enough to catch a factor of 2 or a swapped sign. The loop needs no compensation capacitor, because the mirror gate `pg` with its 20 pfet gates is the dominant pole.
+
+## Resistor
+
+The PTAT current is delta-VBE over the resistor, so the tails follow the resistor's temperature coefficient as well as absolute temperature. With four res_xhigh_po segments, whose body falls by 2.47e-3 per kelvin on the card, Gm spread by 44.7% from -40 to 125 C (`make drift` on the cells of commit 3093d0e), against the 10% of the stretch row `gm_drift`. The resistor is therefore a series composite. One res_xhigh_po_0p69 segment of L = 0.52 um (1.636 kohm at tt and 27 C) stands between three res_high_po_0p35 segments of L = 2.35 um on each side (3.301 kohm each), 21.44 kohm in all. The res_high_po body rises by 0.514e-3 per kelvin, and its heads carry no coefficient. res_xhigh_po thus carries 7.6% of the resistance, and of the delta-VBE, where the specification describes the source with res_xhigh_po alone.
+
+ngspice applies the res_high_po body's coefficient and drops the res_xhigh_po body's, so a simulation sees only the first. `make drift` (`doc/drift.md`) puts the second back. It reruns the drift testbench of the extracted doublet at 1.62, 1.80 and 1.98 V with the res_xhigh_po segment replaced by a plain resistor of its kit value at 25 C that carries the card's tc1 and tc2, and the chain's R(T) is checked against both cards there (M4 of the design review).
+
+The fraction was chosen by that run and not by the estimate of the plan of record. Each attempt below was a copy of the working tree with the two lengths changed, built with `make build`, run with `signoff sim signoff/doublet.toml drift --corner tt --at vdd=1.62,1.8,1.98`, and read with the drift study of commit 3093d0e at each supply. The total stayed within 0.05% of 21.44 kohm, so the tail at 27 C did not move. The fraction is the res_xhigh_po segment's share of the chain at tt and 27 C, from the cards' equations.
+
+| attempt | res_xhigh_po_0p69 | res_high_po_0p35 | fraction | `make drift` at 1.62 / 1.80 / 1.98 V (%) | signoff drift testbench (%) |
+|---|---|---|---|---|---|
+| 1 | L = 0.5 um | 6 x 2.36 um | 0.073 | 2.08 / 2.09 / 2.10 | 2.88 / 2.85 / 2.83 |
+| 2 | L = 0.7 um | 6 x 2.255 um | 0.103 | see below / 2.65 / 2.67 | see below / 2.65 / 2.64 |
+| 3 | L = 1.0 um | 6 x 2.095 um | 0.147 | 4.16 / 4.19 / 4.20 | 2.39 / 2.35 / 2.34 |
+| as built | L = 0.52 um | 6 x 2.35 um | 0.076 | 2.14 / 2.15 / 2.16 | 2.86 / 2.83 / 2.81 |
+
+With the composite, Gm bows over temperature: at 1.80 V it is 174.0, 177.8 and 175.4 uS at -40, 27 and 125 C in `make drift`. A larger fraction lowers the cold end and raises the hot one, and the two ends balance near a fraction of 0.07. That is below the 0.10 to 0.17 of the plan (the design review, M3), because the amplifier-held loop left a flat-resistor drift of 4.6% that bows rather than rises. Attempt 1 had the best figure, but Magic's generator draws a res_xhigh_po or res_high_po body 0.16 um shorter than its L, so the 0.5 um segment had a body of 0.34 um and broke P+poly.1a (0.35 um). The library now refuses a resistor under 0.52 um, and the built fraction of 0.076 is the smallest that it draws. The signoff testbench, which sees the res_xhigh_po segment flat, read 2.3 to 2.9% for every attempt, so it could not have chosen among them.
+
+In attempt 2 the dc sweep at -40 C and 1.62 V settled with V(r) at -484 V and a tail sum of 194 uA, against 15.9 uA after the supply ramp, and the drift testbench's post-processing refused the run. The kit's res_xhigh_po body scales its value by 1.1228 - 0.1228 sqrt(1 + (1.304 Efac V)^2) (see "The states the earlier dc sweep found" below), and Efac grows as the segment gets shorter, about 1.28 at 0.52 um against 0.41 at 1.7 um, so the body turns negative above about 5 V across the segment instead of 17 V. No such state was seen in the sign-off run of the built resistor, nor in attempts 1 and 3, but a short segment makes the artefact easier to reach.
+
+The testbenches' make-up current (`benches/tc_makeup.sch`) now stands in for the res_xhigh_po part alone. It is 10 uA at tt and 27 C, scaled with absolute temperature over the composite as ngspice sees it at the corner, times the change that the res_xhigh_po card's coefficients make to the composite. `tests/test_tc_makeup.py` holds its part values to the layout's parts within 0.5%. At tt and 27 C the make-up is 0.04% of the tail, and at 125 C about 1.5%.
 
 ## Headroom
 
-`make headroom` (`doc/headroom.md`, at commit 445632b) reads the doublet's own source at `ss_hot_low` and `ss_cold`, at the nominal tail with the resistor's card coefficients and at twice it through `itune`. The before columns come from the same study run on the netlist of commit f8a4f21 (`python -m kritanh.study.headroom --netlist` with the `build/xschem/doublet.spice` of that commit).
+`make headroom` (`doc/headroom.md`, at commit d9dcf5b) reads the doublet's own source at `ss_hot_low` and `ss_cold`, at the nominal tail with the resistor's card coefficients and at twice it through `itune`. The before columns come from the same study run on the netlist of commit f8a4f21, the self-biased source with four res_xhigh_po segments, and the amplifier-held source with those segments (commit 445632b) is named where it differs (`python -m kritanh.study.headroom --netlist` with the `build/xschem/doublet.spice` of that commit).
 
 | corner | tail | vdd | reference node | room for M5 (vdd less the reference node) | VSG of M3 | loop drains |
 |---|---|---|---|---|---|---|
-| `ss_hot_low` | twice nominal, 39.05 uA | 1.62 V | 1.371 V (before 1.348 V) | 0.249 V (before 0.272 V) | 0.528 V (before 0.406 V) | VSD of M3 and M4 1.085 V (before: VSD of M4 0.601 V, VDS of M2 0.703 V) |
-| `ss_hot_low` | nominal, 19.61 uA | 1.62 V | 1.067 V | 0.553 V | 0.528 V | 1.085 V |
-| `ss_cold` | nominal, 5.77 uA | 1.62 V | 0.811 V (before 0.783 V) | 0.809 V (before 0.837 V) | 0.712 V (before 0.636 V) | VSD of M3 and M4 0.805 V (before: VSD of M4 0.238 V, VDS of M2 0.197 V) |
-| `ss_cold` | twice nominal, 11.54 uA | 1.62 V | 0.901 V | 0.719 V | 0.712 V | 0.805 V |
+| `ss_hot_low` | twice nominal, 30.86 uA | 1.62 V | 1.244 V (before 1.348 V) | 0.376 V (before 0.272 V) | 0.503 V (before 0.406 V) | VSD of M3 and M4 1.093 V (before: VSD of M4 0.601 V, VDS of M2 0.703 V) |
+| `ss_hot_low` | nominal, 15.46 uA | 1.62 V | 0.993 V | 0.627 V | 0.503 V | 1.093 V |
+| `ss_cold` | nominal, 7.12 uA | 1.62 V | 0.835 V (before 0.783 V) | 0.785 V (before 0.837 V) | 0.724 V (before 0.636 V) | VSD of M3 and M4 0.801 V (before: VSD of M4 0.238 V, VDS of M2 0.197 V) |
+| `ss_cold` | twice nominal, 14.24 uA | 1.62 V | 0.935 V | 0.685 V | 0.724 V | 0.801 V |
 
-At twice the tail on `ss_hot_low`, M5 has 0.249 V against the model's vdsat of 0.171 V, so it stays in saturation with 78 mV to spare, where the self-biased source had 167 mV. The loop's drains have 0.8 V or more at every corner, against 0.19 V before. The tightest device is now the amplifier's tail M9, whose drain sits at V(e1) less the pair's gate-source voltage. At `ss_hot_low` that is 0.157 V, 4.6 UT at 125 C (`doc/headroom.md`, "PTAT output against supply"), where a device in weak inversion gives all but 1% of its saturated current. The pair has eight units a side to keep it there. With four units a side, in a run of the same study on a draft of this source, M9 had 0.129 V. The supply sweep finds the loop giving out at 0.82 to 1.02 V, 600 mV or more under 1.62 V at every corner (before 220 mV at `ss_cold`).
+The composite resistor moves the silicon's tails toward their tt value: with the card's coefficients the nominal tail is 15.46 uA at `ss_hot_low` and 7.12 uA at `ss_cold`, where four res_xhigh_po segments gave 19.61 and 5.77 uA. At twice the tail on `ss_hot_low`, M5 has 0.376 V against the model's vdsat of 0.155 V, so it stays in saturation with 221 mV to spare, where the same loop with four res_xhigh_po segments had 78 mV and the self-biased source 167 mV. The loop's drains have 0.8 V or more at every corner, against 0.19 V before. The tightest device is now the amplifier's tail M9, whose drain sits at V(e1) less the pair's gate-source voltage. At `ss_hot_low` that is 0.157 V, 4.6 UT at 125 C (`doc/headroom.md`, "PTAT output against supply"), where a device in weak inversion gives all but 1% of its saturated current. The pair has eight units a side to keep it there. With four units a side, in a run of the same study on a draft of this source, M9 had 0.129 V. The supply sweep finds the loop giving out at 0.82 to 1.02 V, 600 mV or more under 1.62 V at every corner (before 220 mV at `ss_cold`).
 
-The doublet's tail MMA itself sits about 0.13 V into its linear region at twice nominal on `ss_hot_low` (vds 0.632 V against a model vdsat of 0.763 V), as it did before (0.633 against 0.746 V). Its drain is the pair's source, which the source does not set, and Gm per tail current there still holds within 1.54%.
+The doublet's tail MMA itself sits about 0.02 V into its linear region at twice nominal on `ss_hot_low` (vds 0.642 V against a model vdsat of 0.663 V), where it sat 0.13 V in with four res_xhigh_po segments (0.632 against 0.763 V). Its drain is the pair's source, which the source does not set, and Gm per tail current there holds within 1.96%.
 
-ngspice simulates the kit's res_xhigh_po without its card's tc1 and tc2, so the dc, sig, noise and bias testbenches add the difference to `itune` from `benches/tc_makeup.sch`, estimated as 10 uA at tt and 27 C scaled with absolute temperature over the corner's sheet resistance. `make headroom` checks that estimate against plain resistors of the kit's 25 C value that carry tc1 and tc2 (`doc/headroom.md`). Those give a nominal tail of 15.15 uA at `ss_hot`, 19.61 uA at `ss_hot_low` and 5.77 uA at `ss_cold`, and the bias testbench with the make-up current 15.09, 19.55 and 5.79 uA, within 0.4%. With the self-biased source the make-up overestimated the hot tails by 1.6%.
+`make headroom` also checks the testbenches' make-up current (see "Resistor") against a plain resistor of the kit's 25 C value that carries the card's tc1 and tc2 in place of the res_xhigh_po segment (`doc/headroom.md`). That gives a nominal tail of 11.72 uA at `ss_hot`, 15.46 uA at `ss_hot_low` and 7.12 uA at `ss_cold`, and the bias testbench with the make-up current 11.72, 15.47 and 7.13 uA, within 0.1%. With four res_xhigh_po segments the two agreed within 0.4%, and with the self-biased source the make-up overestimated the hot tails by 1.6%.
 
 ## Start-up
 
@@ -107,30 +131,30 @@ The startup testbench (`benches/startup.sch`) ramps vdd from 0 in 10 us with `it
 
 | corner | tail, doublet (uA) | tail, reference pair (uA) | ripple over the last 100 us (%) | `startup_us` | current into `vdd` of one top (uA) |
 |---|---|---|---|---|---|
-| tt | 10.04 | 10.04 | 1.4e-7 | 0 | 18.47 |
-| ss_hot | 11.63 | 11.63 | 1.0e-7 | 1.79 | 21.36 |
-| ss_cold | 6.81 | 6.81 | 1.5e-7 | 0.29 | 12.50 |
-| ff_cold | 9.21 | 9.21 | 1.3e-7 | 0 | 16.91 |
-| ss_hot_low | 15.66 | 15.66 | 1.7e-7 | 1.86 | 28.80 |
+| tt | 10.04 | 10.04 | 1.7e-7 | 0 | 18.45 |
+| ss_hot | 11.53 | 11.53 | 2.4e-7 | 1.90 | 21.17 |
+| ss_cold | 7.22 | 7.22 | 2.7e-7 | 0.29 | 13.25 |
+| ff_cold | 9.05 | 9.05 | 1.2e-7 | 0 | 16.63 |
+| ss_hot_low | 15.25 | 15.25 | 2.0e-7 | 2.00 | 28.04 |
 
-At tt and `ff_cold` both tails hold 90% of their final current before the ramp ends. At the other corners the amplifier's loop takes up to 1.86 us more, against the row's 50 us.
+At tt and `ff_cold` both tails hold 90% of their final current before the ramp ends. At the other corners the amplifier's loop takes up to 2.00 us more, against the row's 50 us. With the composite resistor the hot tails are lower and the cold tails higher than with four res_xhigh_po segments (15.66 and 6.81 uA at `ss_hot_low` and `ss_cold` in the run of commit 97cc1d0), because ngspice applies the res_high_po part's coefficient.
 
-The current into `vdd` is the PTAT source's own, because the tails draw their current through `outp` and `outn`. The doublet therefore draws the figure in the table plus its two tails, 18.47 + 2 x 10.04 = 38.6 uA at tt, against the budget of about 50 uA (the plan of record, "Budgets"). The source draws 6 uA more than the self-biased one did (12.43 uA at tt), because its core carries 2.5 uA per branch instead of 1.2 uA, and the amplifier with its bias diodes takes a further 3.4 uA.
+The current into `vdd` is the PTAT source's own, because the tails draw their current through `outp` and `outn`. The doublet therefore draws the figure in the table plus its two tails, 18.45 + 2 x 10.04 = 38.5 uA at tt, against the budget of about 50 uA (the plan of record, "Budgets"). The source draws 6 uA more than the self-biased one did (12.43 uA at tt), because its core carries 2.5 uA per branch instead of 1.2 uA, and the amplifier with its bias diodes takes a further 3.4 uA.
 
-Under mismatch the start-up holds as well. `make startup-mismatch` (commit 445632b) runs the startup testbench on 40 mismatch samples at tt with the settings that `signoff` gives ngspice. `startup_us` is at most 0.06 us in every sample, and the final tails range from 9.45 to 10.68 uA in the doublet (sigma 0.300 uA) and from 9.59 to 10.76 uA in the reference pair (sigma 0.283 uA).
+Under mismatch the start-up holds as well. `make startup-mismatch` (commit d9dcf5b, on the cells of 5513bd6) runs the startup testbench on 40 mismatch samples at tt with the settings that `signoff` gives ngspice. `startup_us` is at most 0.04 us in every sample, and the final tails range from 9.29 to 10.80 uA in the doublet (sigma 0.318 uA) and from 9.43 to 10.62 uA in the reference pair (sigma 0.276 uA).
 
 ## Mismatch
 
-The amplifier's offset adds to the 53.8 mV, so it counts in the tail's spread. The amplifier-held loop is still less sensitive to mismatch than the self-biased one was, because an error e between M3 and M4 now moves the core by e / ln 8 rather than (1 + n) e / ln 8, and the pair of eight units a side gives a small offset. `python -m kritanh.study.spread` reads the tails and Gm of each sample from the post logs of a testbench's mismatch run. The after figures are from the dc testbench's 40 samples at tt in the sign-off run of commit 97cc1d0, and the before figures from the same testbench's samples in the sign-off run of commit 49b67a4.
+The amplifier's offset adds to the 53.8 mV, so it counts in the tail's spread. The amplifier-held loop is still less sensitive to mismatch than the self-biased one was, because an error e between M3 and M4 now moves the core by e / ln 8 rather than (1 + n) e / ln 8, and the pair of eight units a side gives a small offset. `python -m kritanh.study.spread` reads the tails and Gm of each sample from the post logs of a testbench's mismatch run. The figures are from the dc testbench's 40 samples at tt in three sign-off runs: the self-biased source of commit 49b67a4, the amplifier-held source with four res_xhigh_po segments of commit 97cc1d0, and the composite resistor of commit 5513bd6.
 
-| figure | sigma over mean, before | after | range after |
-|---|---|---|---|
-| tail sum, doublet | 5.34% | 2.43% | 19.32 to 21.17 uA |
-| tail sum, reference pair | 4.63% | 3.16% | 19.21 to 21.91 uA |
-| Gm at zero input, doublet | 5.19% | 2.55% | 170.8 to 187.2 uS |
-| Gm at zero input, reference pair | 4.45% | 3.03% | 256.2 to 290.6 uS |
+| figure | sigma over mean, self-biased | amplifier-held | composite resistor | range, composite resistor |
+|---|---|---|---|---|
+| tail sum, doublet | 5.34% | 2.43% | 3.16% | 18.49 to 21.61 uA |
+| tail sum, reference pair | 4.63% | 3.16% | 2.90% | 18.85 to 21.39 uA |
+| Gm at zero input, doublet | 5.19% | 2.55% | 3.00% | 165.6 to 191.0 uS |
+| Gm at zero input, reference pair | 4.45% | 3.03% | 2.80% | 251.5 to 284.1 uS |
 
-The startup testbench's samples give 2.96% (doublet) and 2.81% (reference pair) in `make startup-mismatch`, against 5.36% and 4.54% for the self-biased source in the same run on commit f8a4f21 (`signoff sim signoff/doublet.toml startup --corner tt --samples 40`). The study reads the same sigma from those samples as `signoff` prints for them, 0.300 and 0.283 uA. No row of the specification holds the absolute tail under mismatch, and Gm per tail current stays within 0.5%.
+The startup testbench's samples give 3.14% (doublet) and 2.75% (reference pair) in `make startup-mismatch` at commit d9dcf5b, against 2.96% and 2.81% with four res_xhigh_po segments (commit 445632b) and 5.36% and 4.54% for the self-biased source (commit f8a4f21). The study reads the same sigma from those samples as `signoff` prints for them, 0.318 and 0.276 uA. Each top has its own mismatch draw, so the doublet and the reference pair move apart between runs by about as much as they differ, and the composite resistor leaves the spread at about 3%. The short res_high_po segments have the larger mismatch per segment, but six of them average it. No row of the specification holds the absolute tail under mismatch, and Gm per tail current stays within 0.5%.
 
 ## Equilibria
 
@@ -157,20 +181,20 @@ Each top stacks three groups. The bottom group holds the pnp array (3 x 3, the s
 
 | cell | bounding box (um) | area (um2) |
 |---|---|---|
-| `doublet` | 139.785 x 145.66 | 20361 |
-| `refpair` | 138.585 x 144.06 | 19965 |
-| `ptat` | 132.585 x 89.135 | 11818 |
+| `doublet` | 139.785 x 148.86 | 20808 |
+| `refpair` | 138.585 x 147.26 | 20408 |
+| `ptat` | 132.585 x 92.66 | 12285 |
 
-The areas are the figures `doublet.area_um2`, `refpair.area_um2` and `ptat.area_um2` of the run of this page, and the doublet's box is its rows `width` and `height`. The boxes of `refpair` and `ptat` are those that `python -m kritanh.layout` prints for the same build. Before this source the doublet was 120.42 x 138.945 um (16732 um2). Each box includes an n+ implant (nsdm) along the bottom edge, which reaches 0.125 um below the lower edge of the cell's other layers.
+The areas are the figures `doublet.area_um2`, `refpair.area_um2` and `ptat.area_um2` of the run of this page, and the doublet's box is its rows `width` and `height`. The boxes of `refpair` and `ptat` are those that `python -m kritanh.layout` prints for the same build. With four res_xhigh_po segments the doublet was 139.785 x 145.66 um (20361 um2), and with the self-biased source 120.42 x 138.945 um (16732 um2). The composite is 3.2 um taller, because its seven segments put two more joints on each routing channel of the resistor's rows. Each box includes an n+ implant (nsdm) along the bottom edge, which reaches 0.125 um below the lower edge of the cell's other layers.
 
 ## Primitives
 
-The source is built from three primitives of the library, each signed off alone in `signoff/primitives.toml`. The results below are from `signoff run signoff/primitives.toml` on the cells of commit 445632b.
+The source is built from three primitives of the library, each signed off alone in `signoff/primitives.toml`. The results below are from `signoff run signoff/primitives.toml` at commit 5513bd6.
 
 | primitive | test cell | row | result |
 |---|---|---|---|
 | `PnpArray` | `pnp_1x8` | `pnp_dvbe`, at most 1% | 0.019 to 0.229% (worst at ss_cold) |
-| `ResistorArray` | `res_array` (four 2 um segments) | drc, lvs and pex only | clean |
+| `ResistorArray` | `res_array` (four 2 um res_xhigh_po segments) and `res_composite` (two res_high_po_0p35 segments of 2.3 um on each side of one res_xhigh_po_0p69 of 0.7 um) | drc, lvs and pex only | clean |
 | `CascodeMirrorP` | `mirror_p` (1:1:2, pfet_01v8 20/2 um units) | `mirror_p_ratio`, at most 1% | 0.088 to 0.175% (worst at ss_cold) |
 
 The pnp testbench (`benches/tb_pnp.sch`) feeds 300 nA into each half of the array and compares its delta-VBE with two kit devices at 2.4 uA and 300 nA, a current at which the kit's own high-injection and recombination terms leave the two within 0.2% of each other. `tests/test_pnp_hand.py` checks the array's delta-VBE against UT ln 8 at -40, 27 and 125 C (within 1.3%, against a tolerance of 3%, while ln 7 and ln 9 lie 6% away).
@@ -179,6 +203,6 @@ The PTAT source does not use `CascodeMirrorP`, because its loop needs no cascode
 
 ## Not covered here
 
-The resistor's body noise is not simulated, because the kit's res_xhigh_po carries no noise model for its behavioural body. With the card's coefficient on the resistor, Gm still spreads by far more than the 10% of the stretch row `gm_drift` from -40 to 125 C (`doc/drift.md`), because the resistor's -2.47e-3 per kelvin is left for a composite resistor of positive coefficient.
+The res_xhigh_po segment's body noise is not simulated, because the kit's res_xhigh_po carries no noise model for its behavioural body. The res_high_po segments are plain resistors, which ngspice gives their thermal noise.
 
 With the pnps in the tops, Magic's resistance extraction leaves the collector of some pnps on a node of its own, so `signoff/doublet.toml` keeps `parasitics = "c"` for every cell. The extracted netlists then carry no wire resistance, and `vos_mv` is zero to within 1e-7 mV, where the extraction with resistance gave 0.02 to 0.04 mV before the source was added (commit b481a43).

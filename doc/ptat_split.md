@@ -4,7 +4,7 @@
 
 The split run shows you which copy in the PTAT source spoils its output over supply and temperature. Each suspect copy is replaced by an ideal one, alone and then all together, and what is left is compared with the as-built source. You start it with `make ptat-split`, which reads the schematic netlist and the extracted one of the last `signoff run signoff/doublet.toml`. The design is recognised by its labelled nets and its devices by model and terminals, so the same run reads both netlists, and a netlist of neither design stops the run with the devices it lacks.
 
-Run: `python -m kritanh.study.ptat_split --netlist schematic=build/xschem/ptat.spice --netlist extracted=build/signoff/doublet/netlists/ptat.spice --out build/study/ptat_split --report doc/ptat_split.md --commit 445632b` (`make ptat-split`) at commit 445632b.
+Run: `python -m kritanh.study.ptat_split --netlist schematic=build/xschem/ptat.spice --netlist extracted=build/signoff/doublet/netlists/ptat.spice --out build/study/ptat_split --report doc/ptat_split.md --commit d9dcf5b` (`make ptat-split`) at commit d9dcf5b.
 
 ## Netlists
 
@@ -27,38 +27,36 @@ Every case keeps the rest of the netlist as drawn. A held drain is moved to a no
 
 ## How each point is taken
 
-The source drives a 6/8 um nfet_01v8 diode from `iout`, like the tail reference. The supply ramps from 0 V in 10 us and the transient runs to 60 us with steps of at most 100 ns on the sparse solver with Gear integration. A point is taken at the end, and the run fails unless both the output and the core current (the current into the resistor at `r`) stay within 0.1% over the last 10 us and every net ends within 100 mV of the rails. An ideal copy must also end with an output within a factor of 2 of the as-built one at the same corner and supply. These checks reject false states of the ideal copies, such as `pg` hundreds of volts below ground or a source left nearly off, which a bare voltage-source amplifier reached from a ramp. If the ramp of an ideal copy fails, the point is taken again from the as-built operating point at the same corner and supply, with a .nodeset on every net the copy keeps. The kit's res_xhigh_po runs without its card's temperature coefficient here, as in the headroom study.
+The source drives a 6/8 um nfet_01v8 diode from `iout`, like the tail reference. The supply ramps from 0 V in 10 us and the transient runs to 60 us with steps of at most 100 ns on the sparse solver with Gear integration. A point is taken at the end, and the run fails unless both the output and the core current (the current into the resistor at `r`) stay within 0.1% over the last 10 us and every net ends within 100 mV of the rails. An ideal copy must also end with an output within a factor of 2 of the as-built one at the same corner and supply. These checks reject false states of the ideal copies, such as `pg` hundreds of volts below ground or a source left nearly off, which a bare voltage-source amplifier reached from a ramp. If the ramp of an ideal copy fails, the point is taken again from the as-built operating point at the same corner and supply, with a .nodeset on every net the copy keeps. Each point also gives the resistor's value, V(r_core) - V(e8) over the core current, which spans the whole chain from `r` to `e8`.
 
-The targets are an output within 5% from 1.62 to 1.98 V at every corner, and an output ratio from -40 to 125 C within 1.66 to 1.76 at tt at each supply. The ratio of absolute temperatures is 1.7077.
+The targets are an output within 5% from 1.62 to 1.98 V at every corner, and a judged ratio from -40 to 125 C within 1.66 to 1.76 at tt at each supply. The judged ratio is output(125) / output(-40) times R(125) / R(-40), the ratio that the loop would give with a flat resistor, because an ideal PTAT core carries delta-VBE / R. The resistor is divided out because ngspice applies the temperature coefficient of the res_high_po body, while the window is the loop's target with a flat resistor. The ratio of absolute temperatures is 1.7077.
 
 These points started from the as-built operating point after their ramp failed:
 
 | netlist | case | corner | supply (V) | why the ramp failed |
 |---|---|---|---|---|
-| schematic | all | tt | 1.62 | Error: incomplete or empty netlist after Timestep too small; time = 2.92406e-06, timestep = 1.25e-19: cause unrecorded. |
-| schematic | all | ss_hot | 1.62 | Error: incomplete or empty netlist after Timestep too small; time = 2.41265e-06, timestep = 1.25e-19: cause unrecorded. |
-| schematic | all | ss_hot | 1.98 | Error: incomplete or empty netlist after Timestep too small; time = 2.4142e-06, timestep = 1.25e-19: cause unrecorded. |
-| schematic | all | ss_cold | 1.62 | Error: incomplete or empty netlist after Timestep too small; time = 1.27333e-05, timestep = 1.25e-19: trouble with node "m.xref.msky130_fd_pr__nfet_01v8#source" |
-| schematic | all | ss_hot_low | 1.62 | Error: incomplete or empty netlist after Timestep too small; time = 2.65605e-06, timestep = 1.25e-19: cause unrecorded. |
-| schematic | all | ss_hot_low | 1.98 | Error: incomplete or empty netlist after Timestep too small; time = 2.36989e-06, timestep = 1.25e-19: trouble with node "iout" |
-| schematic | all | tt_125 | 1.62 | Error: incomplete or empty netlist after Timestep too small; time = 1.67506e-06, timestep = 1.25e-19: trouble with node "x1.nb2" |
-| schematic | all | tt_125 | 1.80 | Error: incomplete or empty netlist after Timestep too small; time = 1.98891e-06, timestep = 1.25e-19: cause unrecorded. |
-| schematic | all | tt_125 | 1.98 | Error: incomplete or empty netlist after Timestep too small; time = 1.97767e-06, timestep = 1.25e-19: cause unrecorded. |
-| extracted | all | tt | 1.62 | the output ends at -1.95e-11 A, it must be positive |
+| schematic | all | tt | 1.62 | Error: incomplete or empty netlist after Timestep too small; time = 2.61742e-06, timestep = 1.25e-19: cause unrecorded. |
+| schematic | all | ss_hot | 1.62 | Error: incomplete or empty netlist after Timestep too small; time = 2.51207e-06, timestep = 1.25e-19: trouble with x1.xq1:sky130_fd_pr__pnp_05v5_w0p68l0p68par5x_model-instance q.x1.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40 |
+| schematic | all | ss_hot | 1.98 | Error: incomplete or empty netlist after Timestep too small; time = 2.46197e-06, timestep = 1.25e-19: trouble with x1.xq1:sky130_fd_pr__pnp_05v5_w0p68l0p68par5x_model-instance q.x1.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40 |
+| schematic | all | ss_hot_low | 1.62 | Error: incomplete or empty netlist after Timestep too small; time = 2.05512e-06, timestep = 1.25e-19: cause unrecorded. |
+| schematic | all | ss_hot_low | 1.98 | Error: incomplete or empty netlist after Timestep too small; time = 2.48322e-06, timestep = 1.25e-19: cause unrecorded. |
+| schematic | all | tt_125 | 1.62 | Error: incomplete or empty netlist after Timestep too small; time = 2.27912e-06, timestep = 1.25e-19: trouble with x1.xq1:sky130_fd_pr__pnp_05v5_w0p68l0p68par5x_model-instance q.x1.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40 |
+| schematic | all | tt_125 | 1.80 | Error: incomplete or empty netlist after Timestep too small; time = 1.65389e-06, timestep = 1.25e-19: trouble with node "x1.nb2" |
+| schematic | all | tt_125 | 1.98 | Error: incomplete or empty netlist after Timestep too small; time = 1.65307e-06, timestep = 1.25e-19: cause unrecorded. |
+| extracted | all | tt | 1.62 | the output ends at -2.01e-11 A, it must be positive |
 | extracted | all | tt | 1.80 | the output ends at -1.62e-11 A, it must be positive |
-| extracted | all | tt | 1.98 | Error: incomplete or empty netlist after Timestep too small; time = 9.6105e-06, timestep = 1.25e-19: trouble with node "m.x1.x0.msky130_fd_pr__nfet_01v8#source" |
-| extracted | all | ss_hot | 1.62 | the output moved 20.5% in the last 10 us, more than 0.1% |
-| extracted | all | ss_hot | 1.98 | the output moved 18% in the last 10 us, more than 0.1% |
-| extracted | all | ss_cold | 1.62 | the output moved 6.44% in the last 10 us, more than 0.1% |
-| extracted | all | ss_cold | 1.98 | the output ends at -9.5e-12 A, it must be positive |
-| extracted | all | ff_cold | 1.62 | the output ends at -3.39e-11 A, it must be positive |
-| extracted | all | ff_cold | 1.98 | the output ends at -6.39e-12 A, it must be positive |
-| extracted | all | ss_hot_low | 1.62 | the output moved 20.5% in the last 10 us, more than 0.1% |
-| extracted | all | ss_hot_low | 1.98 | the output moved 18% in the last 10 us, more than 0.1% |
-| extracted | all | tt_m40 | 1.62 | the output ends at -2.01e-10 A, it must be positive |
-| extracted | all | tt_m40 | 1.80 | the output ends at -1.37e-11 A, it must be positive |
-| extracted | all | tt_m40 | 1.98 | the output ends at -4.55e-12 A, it must be positive |
-| extracted | all | tt_125 | 1.80 | the output moved 24.4% in the last 10 us, more than 0.1% |
+| extracted | all | tt | 1.98 | the output ends at -1.38e-11 A, it must be positive |
+| extracted | all | ss_hot | 1.62 | the output moved 20.4% in the last 10 us, more than 0.1% |
+| extracted | all | ss_cold | 1.62 | the output moved 5.48% in the last 10 us, more than 0.1% |
+| extracted | all | ss_cold | 1.98 | the output ends at -1.2e-11 A, it must be positive |
+| extracted | all | ff_cold | 1.62 | the output ends at -3.38e-11 A, it must be positive |
+| extracted | all | ff_cold | 1.98 | the output ends at -6.54e-12 A, it must be positive |
+| extracted | all | ss_hot_low | 1.62 | the output moved 20.4% in the last 10 us, more than 0.1% |
+| extracted | all | ss_hot_low | 1.98 | the output moved 17.9% in the last 10 us, more than 0.1% |
+| extracted | all | tt_m40 | 1.62 | the output ends at -1.98e-10 A, it must be positive |
+| extracted | all | tt_m40 | 1.80 | the output ends at -1.78e-11 A, it must be positive |
+| extracted | all | tt_m40 | 1.98 | the output ends at -4.51e-12 A, it must be positive |
+| extracted | all | tt_125 | 1.62 | the output moved 25.7% in the last 10 us, more than 0.1% |
 
 ## Output against supply
 
@@ -68,65 +66,65 @@ Each cell gives the output's change from 1.62 to 1.98 V in % of its value at 1.6
 
 | case | tt | ss_hot | ss_cold | ff_cold | ss_hot_low | worst corner | all corners |
 |---|---|---|---|---|---|---|---|
-| as_built | +0.054 pass | +0.092 pass | +0.038 pass | +0.033 pass | +0.138 pass | ss_hot_low | pass |
-| ideal_m4 | +0.054 pass | +0.092 pass | +0.038 pass | +0.033 pass | +0.138 pass | ss_hot_low | pass |
-| held_m5 | +0.022 pass | +0.017 pass | +0.036 pass | +0.030 pass | +0.019 pass | ss_cold | pass |
-| ideal_amp | +0.039 pass | +0.080 pass | +0.011 pass | +0.012 pass | +0.124 pass | ss_hot_low | pass |
+| as_built | +0.054 pass | +0.091 pass | +0.039 pass | +0.033 pass | +0.133 pass | ss_hot_low | pass |
+| ideal_m4 | +0.054 pass | +0.091 pass | +0.039 pass | +0.033 pass | +0.133 pass | ss_hot_low | pass |
+| held_m5 | +0.022 pass | +0.017 pass | +0.035 pass | +0.030 pass | +0.019 pass | ss_cold | pass |
+| ideal_amp | +0.039 pass | +0.079 pass | +0.013 pass | +0.012 pass | +0.119 pass | ss_hot_low | pass |
 | all | +0.007 pass | +0.005 pass | +0.009 pass | +0.009 pass | +0.005 pass | ff_cold | pass |
 
 Output at 1.62 V (uA):
 
 | case | tt | ss_hot | ss_cold | ff_cold | ss_hot_low |
 |---|---|---|---|---|---|
-| as_built | 10.089 | 11.660 | 6.863 | 9.262 | 15.739 |
-| ideal_m4 | 10.089 | 11.660 | 6.863 | 9.262 | 15.739 |
-| held_m5 | 10.163 | 11.830 | 6.868 | 9.271 | 15.994 |
-| ideal_amp | 10.094 | 11.667 | 6.869 | 9.268 | 15.753 |
-| all | 10.168 | 11.837 | 6.874 | 9.276 | 16.008 |
+| as_built | 10.083 | 11.560 | 7.278 | 9.106 | 15.323 |
+| ideal_m4 | 10.083 | 11.560 | 7.278 | 9.106 | 15.323 |
+| held_m5 | 10.157 | 11.728 | 7.285 | 9.113 | 15.569 |
+| ideal_amp | 10.088 | 11.566 | 7.284 | 9.112 | 15.335 |
+| all | 10.161 | 11.735 | 7.292 | 9.119 | 15.582 |
 
 ### extracted
 
 | case | tt | ss_hot | ss_cold | ff_cold | ss_hot_low | worst corner | all corners |
 |---|---|---|---|---|---|---|---|
-| as_built | +0.054 pass | +0.092 pass | +0.038 pass | +0.033 pass | +0.138 pass | ss_hot_low | pass |
-| ideal_m4 | +0.054 pass | +0.092 pass | +0.038 pass | +0.033 pass | +0.138 pass | ss_hot_low | pass |
-| held_m5 | +0.022 pass | +0.017 pass | +0.036 pass | +0.030 pass | +0.019 pass | ss_cold | pass |
-| ideal_amp | +0.039 pass | +0.080 pass | +0.011 pass | +0.012 pass | +0.124 pass | ss_hot_low | pass |
+| as_built | +0.054 pass | +0.091 pass | +0.039 pass | +0.033 pass | +0.133 pass | ss_hot_low | pass |
+| ideal_m4 | +0.054 pass | +0.091 pass | +0.039 pass | +0.033 pass | +0.133 pass | ss_hot_low | pass |
+| held_m5 | +0.022 pass | +0.017 pass | +0.035 pass | +0.030 pass | +0.019 pass | ss_cold | pass |
+| ideal_amp | +0.039 pass | +0.079 pass | +0.013 pass | +0.012 pass | +0.119 pass | ss_hot_low | pass |
 | all | +0.007 pass | +0.005 pass | +0.009 pass | +0.009 pass | +0.005 pass | ff_cold | pass |
 
 Output at 1.62 V (uA):
 
 | case | tt | ss_hot | ss_cold | ff_cold | ss_hot_low |
 |---|---|---|---|---|---|
-| as_built | 10.089 | 11.660 | 6.863 | 9.262 | 15.739 |
-| ideal_m4 | 10.089 | 11.660 | 6.863 | 9.262 | 15.739 |
-| held_m5 | 10.163 | 11.830 | 6.868 | 9.270 | 15.994 |
-| ideal_amp | 10.094 | 11.667 | 6.869 | 9.268 | 15.752 |
-| all | 10.168 | 11.837 | 6.874 | 9.276 | 16.008 |
+| as_built | 10.083 | 11.560 | 7.278 | 9.106 | 15.323 |
+| ideal_m4 | 10.083 | 11.560 | 7.278 | 9.106 | 15.323 |
+| held_m5 | 10.157 | 11.728 | 7.285 | 9.113 | 15.569 |
+| ideal_amp | 10.088 | 11.566 | 7.284 | 9.112 | 15.335 |
+| all | 10.161 | 11.734 | 7.292 | 9.119 | 15.582 |
 
 ## Output against temperature at tt
 
-The core and output currents at -40, 27 and 125 C, their ratios from -40 to 125 C, and the output over the core at each temperature. The output ratio is marked against the 1.66 to 1.76 window, and the worst supply has the ratio furthest from it.
+The core and output currents and the resistor at -40, 27 and 125 C, their ratios from -40 to 125 C, and the output over the core at each temperature. The judged ratio, the output ratio times the resistor ratio, is marked against the 1.66 to 1.76 window, and the worst supply has the judged ratio furthest from it. The output ratio is the raw one, with the resistor's own change left in.
 
 ### schematic
 
-| case | supply (V) | core at -40/27/125 C (uA) | output at -40/27/125 C (uA) | core ratio | output ratio | output/core at -40/27/125 C |
-|---|---|---|---|---|---|---|
-| as_built | 1.62 | 1.972/2.541/3.400 | 7.884/10.089/13.412 | 1.7239 | 1.7011 pass | 3.997/3.971/3.944 |
-| as_built | 1.80 | 1.973/2.541/3.401 | 7.886/10.092/13.421 | 1.7238 | 1.7019 pass | 3.997/3.972/3.947 |
-| as_built | 1.98 | 1.973/2.541/3.401 | 7.887/10.095/13.426 | 1.7236 | 1.7023 pass | 3.997/3.972/3.948 |
-| ideal_m4 | 1.62 | 1.972/2.541/3.400 | 7.884/10.089/13.412 | 1.7239 | 1.7011 pass | 3.997/3.971/3.944 |
-| ideal_m4 | 1.80 | 1.973/2.541/3.401 | 7.886/10.092/13.421 | 1.7238 | 1.7019 pass | 3.997/3.972/3.947 |
-| ideal_m4 | 1.98 | 1.973/2.541/3.401 | 7.887/10.095/13.426 | 1.7236 | 1.7023 pass | 3.997/3.972/3.948 |
-| held_m5 | 1.62 | 1.972/2.541/3.400 | 7.890/10.163/13.601 | 1.7239 | 1.7239 pass | 4.000/4.000/4.000 |
-| held_m5 | 1.80 | 1.973/2.541/3.401 | 7.891/10.164/13.602 | 1.7238 | 1.7238 pass | 4.000/4.000/4.000 |
-| held_m5 | 1.98 | 1.973/2.541/3.401 | 7.892/10.165/13.603 | 1.7236 | 1.7236 pass | 4.000/4.000/4.000 |
-| ideal_amp | 1.62 | 1.974/2.542/3.402 | 7.890/10.094/13.419 | 1.7236 | 1.7008 pass | 3.997/3.971/3.944 |
-| ideal_amp | 1.80 | 1.974/2.542/3.402 | 7.890/10.097/13.427 | 1.7235 | 1.7017 pass | 3.997/3.972/3.947 |
-| ideal_amp | 1.98 | 1.974/2.542/3.402 | 7.891/10.098/13.431 | 1.7235 | 1.7022 pass | 3.997/3.972/3.948 |
-| all | 1.62 | 1.974/2.542/3.402 | 7.895/10.168/13.608 | 1.7236 | 1.7236 pass | 4.000/4.000/4.000 |
-| all | 1.80 | 1.974/2.542/3.402 | 7.896/10.168/13.608 | 1.7235 | 1.7235 pass | 4.000/4.000/4.000 |
-| all | 1.98 | 1.974/2.542/3.402 | 7.896/10.168/13.609 | 1.7235 | 1.7235 pass | 4.000/4.000/4.000 |
+| case | supply (V) | core at -40/27/125 C (uA) | output at -40/27/125 C (uA) | resistor at -40/27/125 C (kohm) | core ratio | output ratio | resistor ratio | judged ratio | output/core at -40/27/125 C |
+|---|---|---|---|---|---|---|---|---|---|
+| as_built | 1.62 | 2.011/2.539/3.239 | 8.038/10.083/12.777 | 20.999/21.446/22.367 | 1.6102 | 1.5895 | 1.0652 | 1.6930 pass | 3.997/3.971/3.945 |
+| as_built | 1.80 | 2.012/2.539/3.239 | 8.040/10.086/12.785 | 20.999/21.446/22.367 | 1.6101 | 1.5901 | 1.0652 | 1.6938 pass | 3.997/3.972/3.947 |
+| as_built | 1.98 | 2.012/2.540/3.239 | 8.041/10.088/12.789 | 20.999/21.446/22.367 | 1.6100 | 1.5904 | 1.0652 | 1.6941 pass | 3.997/3.972/3.948 |
+| ideal_m4 | 1.62 | 2.011/2.539/3.239 | 8.038/10.083/12.777 | 20.999/21.446/22.367 | 1.6102 | 1.5895 | 1.0652 | 1.6930 pass | 3.997/3.971/3.945 |
+| ideal_m4 | 1.80 | 2.012/2.539/3.239 | 8.040/10.086/12.785 | 20.999/21.446/22.367 | 1.6101 | 1.5901 | 1.0652 | 1.6938 pass | 3.997/3.972/3.947 |
+| ideal_m4 | 1.98 | 2.012/2.540/3.239 | 8.041/10.088/12.789 | 20.999/21.446/22.367 | 1.6100 | 1.5904 | 1.0652 | 1.6941 pass | 3.997/3.972/3.948 |
+| held_m5 | 1.62 | 2.011/2.539/3.239 | 8.045/10.157/12.954 | 20.999/21.446/22.367 | 1.6102 | 1.6102 | 1.0652 | 1.7152 pass | 4.000/4.000/4.000 |
+| held_m5 | 1.80 | 2.012/2.539/3.239 | 8.046/10.158/12.956 | 20.999/21.446/22.367 | 1.6101 | 1.6101 | 1.0652 | 1.7150 pass | 4.000/4.000/4.000 |
+| held_m5 | 1.98 | 2.012/2.540/3.239 | 8.048/10.159/12.957 | 20.999/21.446/22.367 | 1.6100 | 1.6100 | 1.0652 | 1.7149 pass | 4.000/4.000/4.000 |
+| ideal_amp | 1.62 | 2.013/2.540/3.240 | 8.044/10.088/12.783 | 20.999/21.446/22.367 | 1.6099 | 1.5891 | 1.0652 | 1.6927 pass | 3.997/3.971/3.945 |
+| ideal_amp | 1.80 | 2.013/2.540/3.240 | 8.045/10.090/12.790 | 20.999/21.446/22.367 | 1.6099 | 1.5899 | 1.0652 | 1.6935 pass | 3.997/3.972/3.947 |
+| ideal_amp | 1.98 | 2.013/2.541/3.240 | 8.045/10.092/12.794 | 20.999/21.446/22.367 | 1.6098 | 1.5903 | 1.0652 | 1.6939 pass | 3.997/3.972/3.948 |
+| all | 1.62 | 2.013/2.540/3.240 | 8.051/10.161/12.961 | 20.999/21.446/22.367 | 1.6099 | 1.6099 | 1.0652 | 1.7148 pass | 4.000/4.000/4.000 |
+| all | 1.80 | 2.013/2.540/3.240 | 8.051/10.162/12.961 | 20.999/21.446/22.367 | 1.6099 | 1.6099 | 1.0652 | 1.7148 pass | 4.000/4.000/4.000 |
+| all | 1.98 | 2.013/2.541/3.240 | 8.051/10.162/12.962 | 20.999/21.446/22.367 | 1.6099 | 1.6099 | 1.0652 | 1.7148 pass | 4.000/4.000/4.000 |
 
 | case | worst supply (V) | all supplies |
 |---|---|---|
@@ -138,23 +136,23 @@ The core and output currents at -40, 27 and 125 C, their ratios from -40 to 125 
 
 ### extracted
 
-| case | supply (V) | core at -40/27/125 C (uA) | output at -40/27/125 C (uA) | core ratio | output ratio | output/core at -40/27/125 C |
-|---|---|---|---|---|---|---|
-| as_built | 1.62 | 1.972/2.541/3.400 | 7.884/10.089/13.412 | 1.7239 | 1.7012 pass | 3.997/3.971/3.944 |
-| as_built | 1.80 | 1.973/2.541/3.401 | 7.886/10.092/13.421 | 1.7238 | 1.7020 pass | 3.997/3.972/3.947 |
-| as_built | 1.98 | 1.973/2.541/3.401 | 7.887/10.095/13.426 | 1.7237 | 1.7023 pass | 3.997/3.972/3.948 |
-| ideal_m4 | 1.62 | 1.972/2.541/3.400 | 7.884/10.089/13.412 | 1.7239 | 1.7011 pass | 3.997/3.971/3.944 |
-| ideal_m4 | 1.80 | 1.973/2.541/3.401 | 7.886/10.092/13.421 | 1.7238 | 1.7019 pass | 3.997/3.972/3.947 |
-| ideal_m4 | 1.98 | 1.973/2.541/3.401 | 7.887/10.095/13.426 | 1.7237 | 1.7023 pass | 3.997/3.972/3.948 |
-| held_m5 | 1.62 | 1.972/2.541/3.400 | 7.890/10.163/13.601 | 1.7239 | 1.7239 pass | 4.000/4.000/4.000 |
-| held_m5 | 1.80 | 1.973/2.541/3.401 | 7.891/10.164/13.602 | 1.7238 | 1.7238 pass | 4.000/4.000/4.000 |
-| held_m5 | 1.98 | 1.973/2.541/3.401 | 7.892/10.165/13.603 | 1.7237 | 1.7237 pass | 4.000/4.000/4.000 |
-| ideal_amp | 1.62 | 1.974/2.542/3.402 | 7.890/10.094/13.419 | 1.7236 | 1.7008 pass | 3.997/3.971/3.944 |
-| ideal_amp | 1.80 | 1.974/2.542/3.402 | 7.890/10.097/13.427 | 1.7235 | 1.7017 pass | 3.997/3.972/3.947 |
-| ideal_amp | 1.98 | 1.974/2.542/3.402 | 7.891/10.098/13.431 | 1.7235 | 1.7022 pass | 3.997/3.972/3.948 |
-| all | 1.62 | 1.974/2.542/3.402 | 7.895/10.168/13.608 | 1.7236 | 1.7236 pass | 4.000/4.000/4.000 |
-| all | 1.80 | 1.974/2.542/3.402 | 7.896/10.168/13.608 | 1.7235 | 1.7235 pass | 4.000/4.000/4.000 |
-| all | 1.98 | 1.974/2.542/3.402 | 7.896/10.168/13.609 | 1.7235 | 1.7235 pass | 4.000/4.000/4.000 |
+| case | supply (V) | core at -40/27/125 C (uA) | output at -40/27/125 C (uA) | resistor at -40/27/125 C (kohm) | core ratio | output ratio | resistor ratio | judged ratio | output/core at -40/27/125 C |
+|---|---|---|---|---|---|---|---|---|---|
+| as_built | 1.62 | 2.011/2.539/3.239 | 8.038/10.083/12.777 | 20.999/21.446/22.367 | 1.6103 | 1.5895 | 1.0652 | 1.6931 pass | 3.997/3.971/3.945 |
+| as_built | 1.80 | 2.012/2.539/3.239 | 8.040/10.086/12.785 | 20.999/21.446/22.367 | 1.6102 | 1.5902 | 1.0652 | 1.6938 pass | 3.997/3.972/3.947 |
+| as_built | 1.98 | 2.012/2.540/3.239 | 8.041/10.088/12.789 | 20.999/21.446/22.367 | 1.6100 | 1.5905 | 1.0652 | 1.6941 pass | 3.997/3.972/3.948 |
+| ideal_m4 | 1.62 | 2.011/2.539/3.239 | 8.038/10.083/12.777 | 20.999/21.446/22.367 | 1.6103 | 1.5895 | 1.0652 | 1.6931 pass | 3.997/3.971/3.945 |
+| ideal_m4 | 1.80 | 2.012/2.539/3.239 | 8.040/10.086/12.785 | 20.999/21.446/22.367 | 1.6101 | 1.5902 | 1.0652 | 1.6938 pass | 3.997/3.972/3.947 |
+| ideal_m4 | 1.98 | 2.012/2.540/3.239 | 8.041/10.088/12.789 | 20.999/21.446/22.367 | 1.6100 | 1.5905 | 1.0652 | 1.6941 pass | 3.997/3.972/3.948 |
+| held_m5 | 1.62 | 2.011/2.539/3.239 | 8.045/10.157/12.955 | 20.999/21.446/22.367 | 1.6103 | 1.6103 | 1.0652 | 1.7152 pass | 4.000/4.000/4.000 |
+| held_m5 | 1.80 | 2.012/2.539/3.239 | 8.046/10.158/12.956 | 20.999/21.446/22.367 | 1.6102 | 1.6102 | 1.0652 | 1.7151 pass | 4.000/4.000/4.000 |
+| held_m5 | 1.98 | 2.012/2.540/3.239 | 8.048/10.159/12.957 | 20.999/21.446/22.367 | 1.6100 | 1.6100 | 1.0652 | 1.7150 pass | 4.000/4.000/4.000 |
+| ideal_amp | 1.62 | 2.013/2.540/3.240 | 8.044/10.088/12.783 | 20.999/21.446/22.367 | 1.6099 | 1.5891 | 1.0652 | 1.6927 pass | 3.997/3.971/3.945 |
+| ideal_amp | 1.80 | 2.013/2.540/3.240 | 8.045/10.090/12.790 | 20.999/21.446/22.367 | 1.6099 | 1.5899 | 1.0652 | 1.6935 pass | 3.997/3.972/3.947 |
+| ideal_amp | 1.98 | 2.013/2.541/3.240 | 8.045/10.092/12.794 | 20.999/21.446/22.367 | 1.6099 | 1.5903 | 1.0652 | 1.6939 pass | 3.997/3.972/3.948 |
+| all | 1.62 | 2.013/2.540/3.240 | 8.051/10.161/12.961 | 20.999/21.446/22.367 | 1.6099 | 1.6099 | 1.0652 | 1.7148 pass | 4.000/4.000/4.000 |
+| all | 1.80 | 2.013/2.540/3.240 | 8.051/10.162/12.961 | 20.999/21.446/22.367 | 1.6099 | 1.6099 | 1.0652 | 1.7148 pass | 4.000/4.000/4.000 |
+| all | 1.98 | 2.013/2.541/3.240 | 8.051/10.162/12.962 | 20.999/21.446/22.367 | 1.6098 | 1.6098 | 1.0652 | 1.7147 pass | 4.000/4.000/4.000 |
 
 | case | worst supply (V) | all supplies |
 |---|---|---|

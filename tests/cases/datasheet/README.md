@@ -1,6 +1,6 @@
 # Datasheet test inputs
 
-`good/` is a small project tree that the datasheet generator reads as its root. It was written by `cut.py` beside this file, run from the project root after `signoff run signoff/doublet.toml` and `make long` on the same tree (both at commit 24dc57b-dirty, as their `run.txt` files say) and after the drift and Verilog-A runs below. Rerun the script to rewrite it.
+`good/` is a small project tree that the datasheet generator reads as its root. It was written by `cut.py` beside this file, run from the project root after `signoff run signoff/doublet.toml` and `make long` on the same tree (both at commit 5513bd6, as their `run.txt` files say) and after the drift and Verilog-A runs below (`make drift` at 5513bd6 and `make va-check` at d9dcf5b). Rerun the script to rewrite it.
 
 The script cuts the real runs down as follows.
 
@@ -16,6 +16,6 @@ The script cuts the real runs down as follows.
 | `build/study/long/spec/sig/CORNER_long_1.0/` | the long run | records 1, 16 and 23 (10, 50 and 112 mV; record 2 is the -50 dBV point since the long form took it) renumbered 1 to 3, every 8th sample, so 64 points of 3 periods, with `sig.txt` changed to match |
 | `build/study/long/spec/noise/CORNER_long_1.0/density_*.txt` | the long run | every 4th frequency, which keeps 1 MHz |
 
-The whole signoff run had no drift bench yet, so the script takes the drift bench's `drift.csv`, its `gm_drift` line of `values.csv` and its line of `table.md` from `signoff sim signoff/doublet.toml drift` in `build/study/drift_sim`, and puts them into the cut signoff run. Once the whole run holds the drift bench, the script takes them from there. The drift study with the resistor's coefficient (`build/study/drift_tc`, `make drift`) and the Verilog-A comparison (`build/study/va`, `make va-check`) are copied whole, each with its `run.txt`, and so is the Verilog-A testbench's `post.log` at tt. That `post.log` was added later by hand from the `make va-check` run at commit 0add5e1-dirty, with the same figures as the run at 24dc57b-dirty to the printed digit, and the script now copies it too.
+The script takes the drift bench's `drift.csv`, its `gm_drift` line of `values.csv` and its line of `table.md` from the whole signoff run, and from `signoff sim signoff/doublet.toml drift` in `build/study/drift_sim` only when the run lacks that bench. The drift study with the resistor's coefficient (`build/study/drift_tc`, `make drift`) gives `run.txt`, `drift.csv` and the tables of the three supplies, `drift_1.62.csv`, `drift_1.8.csv` and `drift_1.98.csv`. The Verilog-A comparison (`build/study/va`, `make va-check`) gives `run.txt`, `compare.csv` and the Verilog-A testbench's `post.log` at tt. Each is copied whole.
 
 The tests add the layout themselves: each writes a small GDS at `build/layout/doublet.gds` and puts its hash in the copy of `report.json`, because the project commits no GDS.
