@@ -418,7 +418,9 @@ carries its own PTAT source, and every testbench runs it.
        0.751 %/V at ``ss_hot_low`` against 0.726 %/V by hand from the
        operating point, and a loop gain of 38.7 dB with 70.6 degrees of phase
        margin. ``make ptat-loop`` finds one held equilibrium at every corner
-       and in every top (``doc/ptat_loop.md``).
+       and in every top, with four res_xhigh_po segments (commit a816763) and
+       with the composite resistor (on the cells of 5513bd6,
+       ``doc/ptat_loop.md``).
    * - M3. The composite fraction was misstated, and the signoff figure
        cannot choose it
      - minor

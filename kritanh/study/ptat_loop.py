@@ -155,7 +155,7 @@ def amplifier_table(volts, loop, difference, amplifier, source="sweep"):
 def hand_figures(volts, loop, resistor, amplifier, crossing, temperature, source="sweep"):
     """The crossing's loop current against UT ln 8 / R, and the amplifier's current on either side of it.
 
-    resistor is the voltage across the four segments, V(r) - V(e8), so R is taken from the run at the
+    resistor is the voltage across the resistor chain, V(r) - V(e8), so R is taken from the run at the
     crossing itself. Below the crossing the amplifier must pull the gate down (a negative current into
     it), and above it must push the gate up.
     """
@@ -496,7 +496,7 @@ def hand_lines(alone):
                 "the start-up device."]
     hand = study["hand"]
     return [f"Two hand figures check the sweep at {HAND_CORNER}. The amplifier holds V(r) equal to V(e1), so the "
-            f"four segments carry UT ln {PNP_RATIO} and the loop current is that over their resistance R, which "
+            f"resistor chain carries UT ln {PNP_RATIO} and the loop current is that over its resistance R, which "
             "is taken from the run at the crossing. The amplifier must pull `pg` down below the crossing and "
             f"push it up above, and it is read at 1/{HAND_FACTOR:g} and {HAND_FACTOR:g} times the crossing's "
             "current.", "",
@@ -543,7 +543,7 @@ def report(alone, tops, command):
               f"comes back within {SETTLE_TOLERANCE * 100:g}% after {KICK_TIME * 1e6:g} us. The last columns repeat "
               "the dc sweep of the testbench before this study (1 Tohm node shunt, sparse solver) and give its "
               "largest tail departure from the zero-input tail, the input where it lies, and the largest voltage "
-              "across one resistor segment anywhere in that sweep.", "",
+              "across one res_xhigh_po segment anywhere in that sweep.", "",
               "| run | top | equilibria | kicks settle | previous sweep: tail departure | at input | largest segment voltage in it |",
               "|---|---|---|---|---|---|---|"]
     for study in tops:

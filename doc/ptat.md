@@ -91,7 +91,7 @@ The PTAT current is delta-VBE over the resistor, so the tails follow the resisto
 
 ngspice applies the res_high_po body's coefficient and drops the res_xhigh_po body's, so a simulation sees only the first. `make drift` (`doc/drift.md`) puts the second back. It reruns the drift testbench of the extracted doublet at 1.62, 1.80 and 1.98 V with the res_xhigh_po segment replaced by a plain resistor of its kit value at 25 C that carries the card's tc1 and tc2, and the chain's R(T) is checked against both cards there (M4 of the design review).
 
-The fraction was chosen by that run and not by the estimate of the plan of record. Each attempt below was a copy of the working tree with the two lengths changed, built with `make build`, run with `signoff sim signoff/doublet.toml drift --corner tt --at vdd=1.62,1.8,1.98`, and read with the drift study of commit 3093d0e at each supply. The total stayed within 0.05% of 21.44 kohm, so the tail at 27 C did not move. The fraction is the res_xhigh_po segment's share of the chain at tt and 27 C, from the cards' equations.
+The fraction was chosen by that run and not by the estimate of the plan of record. Each attempt below was a copy of the working tree with the two lengths changed, built with `make build`, run with `signoff sim signoff/doublet.toml drift --corner tt --at vdd=1.62,1.8,1.98`, and read with the drift study of commit 3093d0e at each supply. The total stayed within 0.05% of 21.44 kohm, so the tail at 27 C did not move. The as-built row is `make drift` at commit 5513bd6. The fraction is the res_xhigh_po segment's share of the chain at tt and 27 C, from the cards' equations.
 
 | attempt | res_xhigh_po_0p69 | res_high_po_0p35 | fraction | `make drift` at 1.62 / 1.80 / 1.98 V (%) | signoff drift testbench (%) |
 |---|---|---|---|---|---|
@@ -102,7 +102,7 @@ The fraction was chosen by that run and not by the estimate of the plan of recor
 
 With the composite, Gm bows over temperature: at 1.80 V it is 174.0, 177.8 and 175.4 uS at -40, 27 and 125 C in `make drift`. A larger fraction lowers the cold end and raises the hot one, and the two ends balance near a fraction of 0.07. That is below the 0.10 to 0.17 of the plan (the design review, M3), because the amplifier-held loop left a flat-resistor drift of 4.6% that bows rather than rises. Attempt 1 had the best figure, but Magic's generator draws a res_xhigh_po or res_high_po body 0.16 um shorter than its L, so the 0.5 um segment had a body of 0.34 um and broke P+poly.1a (0.35 um). The library now refuses a resistor under 0.52 um, and the built fraction of 0.076 is the smallest that it draws. The signoff testbench, which sees the res_xhigh_po segment flat, read 2.3 to 2.9% for every attempt, so it could not have chosen among them.
 
-In attempt 2 the dc sweep at -40 C and 1.62 V settled with V(r) at -484 V and a tail sum of 194 uA, against 15.9 uA after the supply ramp, and the drift testbench's post-processing refused the run. The kit's res_xhigh_po body scales its value by 1.1228 - 0.1228 sqrt(1 + (1.304 Efac V)^2) (see "The states the earlier dc sweep found" below), and Efac grows as the segment gets shorter, about 1.28 at 0.52 um against 0.41 at 1.7 um, so the body turns negative above about 5 V across the segment instead of 17 V. No such state was seen in the sign-off run of the built resistor, nor in attempts 1 and 3, but a short segment makes the artefact easier to reach.
+In attempt 2 the dc sweep at -40 C and 1.62 V settled with V(r) at -484 V and a tail sum of 194 uA, against 15.9 uA after the supply ramp, and the drift testbench's post-processing refused the run. The kit's res_xhigh_po body scales its value by 1.1228 - 0.1228 sqrt(1 + (1.304 Efac V)^2) (see "The states the earlier dc sweep found" below), and Efac grows as the segment gets shorter, about 1.28 at 0.52 um against 0.41 at 1.7 um, so the body turns negative above about 5.4 V across the segment instead of 17 V. No such state was seen in the sign-off run of the built resistor, in the 90 sweeps of `make ptat-loop` (see "Equilibria") or in attempts 1 and 3, but a short segment makes the artefact easier to reach.
 
 The testbenches' make-up current (`benches/tc_makeup.sch`) now stands in for the res_xhigh_po part alone. It is 10 uA at tt and 27 C, scaled with absolute temperature over the composite as ngspice sees it at the corner, times the change that the res_xhigh_po card's coefficients make to the composite. `tests/test_tc_makeup.py` holds its part values to the layout's parts within 0.5%. At tt and 27 C the make-up is 0.04% of the tail, and at 125 C about 1.5%.
 
@@ -160,10 +160,10 @@ The startup testbench's samples give 3.14% (doublet) and 2.75% (reference pair) 
 
 `make ptat-loop` (`kritanh/study/ptat_loop.py`, report in `doc/ptat_loop.md`) finds every equilibrium of the loop. The mirror gate `pg` is forced by a voltage source and swept from the supply to ground in 1 mV steps. With `pg` forced, every other node follows in one way only: M3, M4 and M8 set their currents, the pnps and the resistor set `e1` and `r`, the bias diodes set the amplifier's tail, and the amplifier, with its output held, sets `od`. So every equilibrium of the whole loop is a zero of the current that the amplifier and MST drive into the forcing source, and it holds when that current falls as the gate rises. An amplifier-held loop can have a state of its own where the amplifier's bias or its input common mode collapses at low currents, which is why the sweep covers the whole range.
 
-The figures below are from `make ptat-loop` at commit a816763 (`doc/ptat_loop.md`), which took 66 minutes on 8 cores.
+The figures below are from the two commands of `make ptat-loop` on the cells of commit b71364a, which are those of 5513bd6, with the study run with `-j 5` (`doc/ptat_loop.md`, 46 minutes on 8 cores shared with other runs). The figures with four res_xhigh_po segments are from `make ptat-loop` at commit a816763, which took 66 minutes on 8 cores.
 
-- On the schematic of `ptat` alone the sweep finds one crossing at every corner, stable, at a loop current of 1.72 uA (`ss_cold`) to 4.00 uA (`ss_hot_low`), and the same crossing without the start-up device. No other crossing lies between the supply and ground. Below the crossing the amplifier pulls `pg` down at every loop current down to 1 nA, where V(r) - V(e1) is -45 to -72 mV, so the loop leaves any current above that by itself. Near the supply the amplifier's current is only the leakage of its devices, so the start-up device is what makes the start certain. Two hand figures check the sweep at tt. The crossing lies at 2.541 uA, against UT ln 8 over the 21.43 kohm of the segments, 2.509 uA (+1.25%). The amplifier's current is negative at half that current and positive at twice it.
-- Inside the extracted `doublet` and `refpair`, in the run folders of the dc testbench at the five corners and in its 40 mismatch samples at tt, each top has one crossing, stable, with a tail sum of 19.2 to 21.9 uA in the samples. Released from 20 mV above and below it with the supply held, every top came back within 1% of its tail in 20 us.
+- On the schematic of `ptat` alone the sweep finds one crossing at every corner, stable, at a loop current of 1.82 uA (`ss_cold`) to 3.89 uA (`ss_hot_low`) (before 1.72 to 4.00 uA), and the same crossing without the start-up device. No other crossing lies between the supply and ground. Below the crossing the amplifier pulls `pg` down at every loop current down to 1 nA, where V(r) - V(e1) is -45 to -72 mV, so the loop leaves any current above that by itself. Near the supply the amplifier's current is only the leakage of its devices, so the start-up device is what makes the start certain. Two hand figures check the sweep at tt. The crossing lies at 2.539 uA, against UT ln 8 over the 21.45 kohm of the chain, 2.508 uA (+1.25%). The amplifier's current is negative at half that current and positive at twice it.
+- Inside the extracted `doublet` and `refpair`, in the run folders of the dc testbench at the five corners and in its 40 mismatch samples at tt, each top has one crossing, stable, with a tail sum of 18.5 to 21.6 uA in the samples. Released from 20 mV above and below it with the supply held, every top came back within 1% of its tail in 20 us.
 
 No third state was found, in the schematic or in any of the 90 tops.
 
@@ -171,7 +171,7 @@ Until this source, the study released each kick with the dc testbench's supply r
 
 ### The states the earlier dc sweep found
 
-Until commit 280a8da the dc testbench swept with a 1 Tohm shunt on every node and the sparse solver, and in mismatch samples 9, 19, 23, 38 and 40 of the self-biased source that sweep left one top at 0.1 uA or at about 195 uA. None of these states was a state of the circuit. In each of those five sweeps one res_xhigh_po segment carried 3.5 to 3.7 GV at some point. The kit's model of the resistor body scales its value by 1.1228 - 0.1228 sqrt(1 + (1.304 Efac V)^2), where V is the voltage across the body and Efac is about 0.20 for a 3.8 um segment, so a segment turns into a negative resistance above about 34 V, and a simulator that reaches that branch in a Newton iterate can settle there. `make ptat-loop` still repeats that sweep on every top (`doc/ptat_loop.md`). On the amplifier-held source it lands on such a state in one top of the 90, the reference pair of sample 26, with 3.9 GV on one segment, where the self-biased source gave five. The dc testbench has not used that sweep since commit 280a8da.
+Until commit 280a8da the dc testbench swept with a 1 Tohm shunt on every node and the sparse solver, and in mismatch samples 9, 19, 23, 38 and 40 of the self-biased source that sweep left one top at 0.1 uA or at about 195 uA. None of these states was a state of the circuit. In each of those five sweeps one res_xhigh_po segment carried 3.5 to 3.7 GV at some point. The kit's model of the resistor body scales its value by 1.1228 - 0.1228 sqrt(1 + (1.304 Efac V)^2), where V is the voltage across the body and Efac is about 0.20 for a 3.8 um segment, so a segment turns into a negative resistance above about 34 V, and a simulator that reaches that branch in a Newton iterate can settle there. `make ptat-loop` still repeats that sweep on every top (`doc/ptat_loop.md`). On the amplifier-held source with four res_xhigh_po segments it landed on such a state in one top of the 90, the reference pair of sample 26, with 3.9 GV on one segment, where the self-biased source gave five. With the composite resistor it lands on none: the largest voltage across the res_xhigh_po segment in any of the 90 sweeps is 5.4 mV, and the largest tail departure 0.30%. The 0.52 um segment turns negative above about 5.4 V ("Resistor"), so such a state is closer than it was, but none of these sweeps reached it. The dc testbench has not used that sweep since commit 280a8da.
 
 The amplifier-held loop made such iterates more likely. A sign-off run on a draft of this source voided 4 of 40 dc samples, one sig sample and the drift testbench on error lines from the resistor's body (for example "2.867e+217, 2 out of range for ^"), and one sig sample started its transient from a state with 1e14 V on a segment. Every testbench that runs the tops now starts each operating point with gmin stepping (`option noopiter`). The same three runs then converged without an error line, and so did every run of the sign-off of this page.
 
