@@ -180,10 +180,20 @@ def test_drift_at_three_supplies(root):
 @pytest.mark.parametrize("gm_hot, verdict", [(180.0, "| 10.04 | no |"), (179.9, "| 9.98 | yes |")])
 def test_drift_supply_just_past_the_limit(root, gm_hot, verdict):
     # a table whose spread lies just past or just inside 10% of Gm at 27 C
-    table = "temp_c,gm_us,tail_ua\n-40,162.0,8.0\n27,179.3,10.0\n125,{hot},13.0\n"
-    lines = datasheet.drift_supply_table({"1.62": datasheet.read_drift(write_table(root, table.format(hot=gm_hot)), "a")})
-    print(f"datasheet: Gm from 162.0 to {gm_hot} uS prints {verdict}")
+    text = "temp_c,gm_us,tail_ua\n-40,162.0,8.0\n27,179.3,10.0\n125,{hot},13.0\n"
+    tables = {"1.62": datasheet.read_drift(write_table(root, text.format(hot=gm_hot)), "a")}
+    limit = datasheet.drift_limit(datasheet.read_config(root / datasheet.CONFIG, root).rows)
+    lines = datasheet.drift_supply_table(tables, limit)
+    print(f"datasheet: Gm from 162.0 to {gm_hot} uS prints {verdict} against the row's {limit:g}%")
+    assert limit == 10.0 and "within 10% |" in lines[0]
     assert verdict in lines[-1]
+
+
+def test_drift_limit_needs_its_row(root):
+    rows = [row for row in datasheet.read_config(root / datasheet.CONFIG, root).rows if row.name != "gm_drift"]
+    print("datasheet: a configuration without the drift row refused")
+    with pytest.raises(DatasheetError, match="no row gm_drift with a max"):
+        datasheet.drift_limit(rows)
 
 
 def write_table(root, text):

@@ -45,7 +45,6 @@ DRIFT_ROW = "gm_drift"
 DRIFT_SPAN = (-40.0, 125.0)
 DRIFT_REFERENCE_C = 27.0
 DRIFT_SUPPLIES = ("1.62", "1.8", "1.98")
-DRIFT_LIMIT_PCT = 10.0
 DENSITY_SPAN = (1e3, 100e6)
 SPOT_FREQUENCY = 1e6
 FREQUENCY_TOLERANCE = 1e-6
@@ -950,14 +949,22 @@ def nominal_gm(sweep):
     return points[0].gm
 
 
-def drift_supply_table(supplies):
-    lines = ["| supply | Gm at -40 C (uS) | Gm at 27 C (uS) | Gm at 125 C (uS) | drift (%) | within 10% |",
+def drift_limit(rows):
+    """The most the drift row allows, from the specification."""
+    found = [row for row in rows if row.name == DRIFT_ROW]
+    if len(found) != 1 or found[0].maximum is None:
+        raise DatasheetError(f"the configuration has no row {DRIFT_ROW} with a max")
+    return found[0].maximum
+
+
+def drift_supply_table(supplies, limit):
+    lines = [f"| supply | Gm at -40 C (uS) | Gm at 27 C (uS) | Gm at 125 C (uS) | drift (%) | within {limit:g}% |",
              "|---|---|---|---|---|---|"]
     for supply, table in supplies.items():
         spread = drift_spread(table)
         gm = {float(row[0]): row[1] for row in table}
         lines.append(f"| {float(supply):.2f} V | {gm[DRIFT_SPAN[0]]:.2f} | {gm[DRIFT_REFERENCE_C]:.2f} | "
-                     f"{gm[DRIFT_SPAN[1]]:.2f} | {spread:.2f} | {'yes' if spread <= DRIFT_LIMIT_PCT else 'no'} |")
+                     f"{gm[DRIFT_SPAN[1]]:.2f} | {spread:.2f} | {'yes' if spread <= limit else 'no'} |")
     return lines
 
 
@@ -1102,7 +1109,7 @@ def write_markdown(inputs, plots):
         "is replaced by a plain resistor that carries the model card's tc1 and tc2. This is the drift "
         "you can expect. The same run at each supply gives:",
         "",
-        *drift_supply_table(inputs.drift_supplies),
+        *drift_supply_table(inputs.drift_supplies, drift_limit(inputs.config.rows)),
         "",
         f"The sign-off run's drift testbench gives {bench:.2f}% at 1.80 V by the same measure (the row "
         f"`{DRIFT_ROW}`). It differs because ngspice drops the temperature coefficient of res_xhigh_po "
