@@ -5,12 +5,13 @@ K {}
 V {}
 S {}
 E {}
-T {Start-up of both tops after a 10 us supply ramp} -420 -560 0 0 0.4 0.4 {}
-T {itune carries no current (Itd, Itr), so each tail runs on its own PTAT source alone. Inputs and outputs are held at 1.2 V.} -420 -520 0 0 0.25 0.25 {}
-C {devices/vsource.sym} -400 -400 0 0 {name=Vdd value="pwl(0 0 10u \{vdd\})" savecurrent=false}
+T {Start-up of both tops after a 10 us supply ramp, and again after a dip of the supply to 0 V} -420 -560 0 0 0.4 0.4 {}
+T {itune carries no current (Itd, Itr), so each tail runs on its own PTAT source alone. Inputs and outputs are held at 1.2 V.
+At 300 us vdd falls to 0 V in 1 us, stays there 5 us and ramps back in 10 us, so the return is timed from 316 us.} -420 -520 0 0 0.25 0.25 {}
+C {devices/vsource.sym} -400 -400 0 0 {name=Vdd value="pwl(0 0 10u \{vdd\} 300u \{vdd\} 301u 0 306u 0 316u \{vdd\})" savecurrent=false}
 C {devices/lab_pin.sym} -400 -430 0 1 {name=p1 lab=vdd}
 C {devices/lab_pin.sym} -400 -370 0 1 {name=p2 lab=0}
-C {devices/vsource.sym} -500 -400 0 0 {name=Vddr value="pwl(0 0 10u \{vdd\})" savecurrent=false}
+C {devices/vsource.sym} -500 -400 0 0 {name=Vddr value="pwl(0 0 10u \{vdd\} 300u \{vdd\} 301u 0 306u 0 316u \{vdd\})" savecurrent=false}
 C {devices/lab_pin.sym} -500 -430 0 1 {name=p94 lab=vdd_r}
 C {devices/lab_pin.sym} -500 -370 0 1 {name=p95 lab=0}
 C {devices/vsource.sym} -300 -400 0 0 {name=Vcm value=1.2 savecurrent=false}
@@ -64,11 +65,11 @@ option noopiter
 * Gear's method, because the trapezoidal rule rings at the 0.2 us step on a stiff node of the
 * PTAT amplifier, which read as a 1.2% ripple at ss_cold that a 5 ns step does not show
 option method=gear
-* Ramp on the sparse solver, then settle to 300 us. Under KLU a Newton iterate of
+* Ramp on the sparse solver, settle to 300 us, dip and settle again to 616 us. Under KLU a Newton iterate of
 * the operating point at ss, -40 C and low passives overflowed inside the kit's
 * res_xhigh_po body, and that error line voided the run (doc/crossings.md).
 option sparse
-tran 0.1u 300u 0 0.2u
+tran 0.1u 616u 0 0.2u
 let idbl = -(i(Vdp) + i(Vdn)) / 2
 let iref = -(i(Vrp) + i(Vrn)) / 2
 let nominal = v(nominal)

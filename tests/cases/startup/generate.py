@@ -13,26 +13,38 @@ NOMINAL = 10e-6
 LEVEL_DBL = 9.8e-6
 LEVEL_REF = 10.3e-6
 LEAKAGE = 1e-9
+DIP_START = 300.0
+DIP_BOTTOM = 301.0
+BEFORE_DIP = (200.0, 300.0)
+FINAL = (516.0, 616.0)
 HEADER = " time            idbl            iref            nominal        "
 
 
-# lay out a grid that is fine during the ramp and coarse at the end
-def grid(end=300, coarse=4.0):
-    fine = 0.25 * np.arange(0, 80)
-    middle = np.arange(20.0, 40.0)
-    late = np.arange(40.0, end + coarse / 2, coarse)
-    return np.concatenate((fine, middle, late)) * US
+# lay out a grid that is fine during the ramp and the return, and coarse elsewhere
+def grid(end=616.0):
+    pieces = (
+        0.25 * np.arange(0, 80), np.arange(20.0, 40.0), np.arange(40.0, 300.0, 4.0),
+        300.0 + 0.25 * np.arange(0, 160), np.arange(340.0, 360.0), np.arange(360.0, 618.0, 4.0),
+    )
+    time = np.concatenate(pieces)
+    return time[time <= end + 1e-9] * US
 
 
-# rise linearly between two times in us, which are placed on samples
-def ramp(time, start, end, level):
-    return level * np.clip((time / US - start) / (end - start), 0.0, 1.0)
+# rise, hold, fall to floor times level at the dip and rise again, with times in us
+def tail(time, rise, back, level, floor=0.0, final=None):
+    final = level if final is None else final
+    knots = [
+        (rise[0], 0.0), (rise[1], level), (DIP_START, level), (DIP_BOTTOM, floor * level),
+        (back[0], floor * level), (back[1], final),
+    ]
+    times, values = zip(*knots)
+    return np.interp(time / US, times, values, left=0.0, right=final)
 
 
-# alternate above and below a settled record in the final window
-def ripple(time, values, peak_to_peak, window_start=200.0):
+# alternate above and below the record on every sample of a window
+def ripple(time, values, peak_to_peak, window=BEFORE_DIP):
     values = values.copy()
-    inside = np.flatnonzero(time >= window_start * US - 1e-12)
+    inside = np.flatnonzero((time >= window[0] * US - 1e-12) & (time <= window[1] * US + 1e-12))
     signs = np.where(np.arange(inside.size) % 2 == 0, 1.0, -1.0)
     values[inside] *= 1 + signs * peak_to_peak / 2
     return values
@@ -46,17 +58,25 @@ def record_text(time, idbl, iref, nominal=NOMINAL):
     return "\n".join(lines) + "\n"
 
 
+def good_dbl(time, **changes):
+    return tail(time, **({"rise": (10, 25), "back": (316, 326), "level": LEVEL_DBL} | changes))
+
+
+def good_ref(time, **changes):
+    return tail(time, **({"rise": (4, 16), "back": (318, 328), "level": LEVEL_REF} | changes))
+
+
 def good(time=None):
     time = grid() if time is None else time
-    return time, ramp(time, 10, 25, LEVEL_DBL), ramp(time, 4, 16, LEVEL_REF)
+    return time, good_dbl(time), good_ref(time)
 
 
 def oscillating(time):
-    # cross 90 % at exactly 8 us, then swing 30 % peak to peak at 10 kHz
+    # cross 90 % at exactly 8 us, then swing 30 % peak to peak at 10 kHz until the dip
     top = 8 / 0.9
-    values = ramp(time, 0, top, LEVEL_DBL)
-    after = time / US > top
-    values[after] = LEVEL_DBL * (1 + 0.15 * np.sin(2 * math.pi * 0.01 * (time[after] / US - top)))
+    values = good_dbl(time, rise=(0, top))
+    swinging = (time / US > top) & (time / US <= DIP_START)
+    values[swinging] = LEVEL_DBL * (1 + 0.15 * np.sin(2 * math.pi * 0.01 * (time[swinging] / US - top)))
     return values
 
 
@@ -67,37 +87,60 @@ def replace_line(text, number, old, new):
     return "".join(lines)
 
 
+def thin(time, window, step, count):
+    # keep every sample outside the window and count samples a step apart that end on its end
+    start, end = window
+    before = time < start * US - 1e-12
+    after = time > end * US + 1e-12
+    coarse = (end - step * np.arange(count - 1, -1, -1)) * US
+    return np.concatenate((time[before], coarse, time[after]))
+
+
 def cases():
     time = grid()
     _, idbl, iref = good(time)
-    ref_rises = ramp(time, 4, 16, LEVEL_REF)
     text = record_text(*good())
+    leakage = tail(time, (0, 10), (316, 326), LEAKAGE, floor=1.0)
     swapped = list(time)
     swapped[120], swapped[121] = swapped[121], swapped[120]
-    sparse = np.concatenate((time[time < 200 * US], np.arange(212.0, 301.0, 11.0) * US))
     return {
         # records that the post judges
         "good": text,
-        "early": record_text(time, ramp(time, 2, 9, LEVEL_DBL), ramp(time, 1, 8, LEVEL_REF)),
-        "never_rises": record_text(time, ramp(time, 0, 10, LEAKAGE), ramp(time, 0, 10, LEAKAGE)),
-        "late_rise": record_text(time, ramp(time, 60, 72, LEVEL_DBL), ref_rises),
-        "rise_in_window": record_text(time, ramp(time, 240, 250, LEVEL_DBL), ref_rises),
-        "oscillating": record_text(time, oscillating(time), ref_rises),
-        "ripple_over": record_text(time, ripple(time, idbl, 0.0101), ref_rises),
-        "ripple_under": record_text(time, ripple(time, idbl, 0.0099), ref_rises),
-        "mean_under": record_text(time, idbl, ramp(time, 4, 16, 0.499 * NOMINAL)),
-        "mean_over": record_text(time, idbl, ramp(time, 4, 16, 0.501 * NOMINAL)),
-        "dbl_later": record_text(time, ramp(time, 10, 35, LEVEL_DBL), ramp(time, 10, 25, LEVEL_REF)),
-        "ref_later": record_text(time, ramp(time, 10, 25, LEVEL_DBL), ramp(time, 10, 35, LEVEL_REF)),
+        "early": record_text(
+            time, good_dbl(time, rise=(2, 9), back=(306, 314)), good_ref(time, rise=(1, 8), back=(305, 313))
+        ),
+        "never_rises": record_text(time, leakage, leakage),
+        "late_rise": record_text(time, good_dbl(time, rise=(60, 72)), iref),
+        "slow_return": record_text(time, good_dbl(time, back=(480, 492)), good_ref(time, back=(476, 488))),
+        "rise_in_window": record_text(time, good_dbl(time, rise=(240, 252)), iref),
+        "return_in_window": record_text(time, good_dbl(time, back=(540, 552)), iref),
+        "oscillating": record_text(time, oscillating(time), iref),
+        "ripple_over": record_text(time, ripple(time, idbl, 0.0101), iref),
+        "ripple_under": record_text(time, ripple(time, idbl, 0.0099), iref),
+        "final_ripple_over": record_text(time, idbl, ripple(time, iref, 0.0101, FINAL)),
+        "final_ripple_under": record_text(time, idbl, ripple(time, iref, 0.0099, FINAL)),
+        "mean_under": record_text(time, idbl, good_ref(time, level=0.499 * NOMINAL, final=0.502 * NOMINAL)),
+        "mean_over": record_text(time, idbl, good_ref(time, level=0.501 * NOMINAL, final=0.502 * NOMINAL)),
+        "no_dip": record_text(time, good_dbl(time, floor=1.0), good_ref(time, floor=1.0)),
+        "floor_over": record_text(time, good_dbl(time, floor=0.101), iref),
+        "floor_under": record_text(time, good_dbl(time, floor=0.099), iref),
+        "return_over": record_text(time, idbl, good_ref(time, final=(1 - 0.0101) * LEVEL_REF)),
+        "return_under": record_text(time, idbl, good_ref(time, final=(1 - 0.0099) * LEVEL_REF)),
+        "dbl_later": record_text(time, good_dbl(time, rise=(10, 35)), good_ref(time, rise=(10, 25))),
+        "ref_later": record_text(time, good_dbl(time, rise=(10, 25)), good_ref(time, rise=(10, 35))),
+        "dip_dbl_later": record_text(time, good_dbl(time, back=(320, 340)), good_ref(time, back=(316, 326))),
+        "dip_ref_later": record_text(time, good_dbl(time, back=(316, 326)), good_ref(time, back=(320, 340))),
 
-        # records that cannot be read
+        # records that cannot be read or are too short
         "wrong_header": text.replace("idbl            iref", "iref            idbl", 1),
         "garbled_line": replace_line(text, 51, "\n", ""),
         "non_numeric": replace_line(text, 51, "e-06 ", "e-0G "),
         "nan": replace_line(text, 51, text.splitlines()[50].split()[2], "nan"),
         "not_increasing": record_text(np.array(swapped), idbl, iref),
-        "too_short": record_text(*good(grid(end=100))),
-        "sparse_window": record_text(*good(sparse)),
+        "too_short": record_text(*good(grid(end=296))),
+        "too_short_dip": record_text(*good(grid(end=412))),
+        "sparse_before_dip": record_text(*good(thin(time, BEFORE_DIP, 11.0, 9))),
+        "sparse_window": record_text(*good(thin(time, FINAL, 11.0, 9))),
     }
 
 
