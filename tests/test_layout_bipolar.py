@@ -157,10 +157,14 @@ def test_top_holds_its_tails_and_its_own_ptat():
 
 
 def test_start_up_devices_are_wired():
-    print("ptat: MPU pulls st up until nb2 rises, MSD pulls it down, MST kicks pg")
+    print("ptat: MPU pulls st up, two MSD units copy the bias diode's current to pull it down, MST kicks pg")
     core, pfets = cells.ptat_groups()
     fingers = {finger.name: finger for group in (core, pfets) for row in group.rows for finger in row.fingers}
-    assert (fingers["MPU"].gate, fingers["MPU"].left, fingers["MPU"].right) == ("nb2", "vdd", "st")
-    assert (fingers["MSD"].gate, fingers["MSD"].left, fingers["MSD"].right) == ("nb2", "vss", "st")
+    assert (fingers["MPU"].gate, fingers["MPU"].left, fingers["MPU"].right) == ("nb", "vdd", "st")
+    for name in ("MSD1", "MSD2"):
+        assert (fingers[name].gate, fingers[name].left, fingers[name].right) == ("nb", "vss", "st")
+        assert fingers[name].device == cells.START_SENSE
+    assert (fingers["MN10"].gate, fingers["MN10"].left, fingers["MN10"].right) == ("nb", "vss", "nb")
+    assert not any(name.startswith("MSD") for name in fingers if name not in ("MSD1", "MSD2"))
     assert (fingers["MST"].gate, fingers["MST"].left, fingers["MST"].right) == ("st", "vss", "pg")
     assert isinstance(fingers["MPU"], Finger)

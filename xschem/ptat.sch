@@ -6,7 +6,7 @@ S {}
 E {}
 T {PTAT source: delta-VBE of a 1:8 pnp array across one res_xhigh_po and six res_high_po segments, 10 uA out at tt and 27 C} -300 -900 0 0 0.4 0.4 {}
 T {An amplifier holds e1 and r equal, so M3 and M4 see the same drain voltage at every supply and temperature.} -300 -850 0 0 0.25 0.25 {}
-T {The amplifier is biased from the loop (M8 into M10 and M11). MPU, MSD and MST start it from the zero-current state.} -300 -820 0 0 0.25 0.25 {}
+T {The amplifier is biased from the loop (M8 into M10 and M11). MSD copies the current of M10 against the weak MPU, so st rises and MST pulls pg down whenever the loop carries little current.} -300 -820 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -760 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -730 0 0 {name=p2 lab=vss}
 C {opin.sym} -300 -700 0 0 {name=p3 lab=iout}
@@ -101,17 +101,17 @@ C {sky130_fd_pr/pnp_05v5.sym} 200 200 0 0 {name=Q8[8:1] model=pnp_05v5_W3p40L3p4
 C {lab_pin.sym} 220 230 0 1 {name=l60 lab=vss}
 C {lab_pin.sym} 180 200 0 0 {name=l61 lab=vss}
 C {lab_pin.sym} 220 170 0 1 {name=l62 lab=e8}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -600 0 0 {name=MPU L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -600 0 0 {name=MPU L=4 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -570 0 1 {name=l63 lab=st}
-C {lab_pin.sym} 1180 -600 0 0 {name=l64 lab=nb2}
+C {lab_pin.sym} 1180 -600 0 0 {name=l64 lab=nb}
 C {lab_pin.sym} 1220 -630 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 1220 -600 0 1 {name=l66 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -400 0 0 {name=MSD L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -400 0 0 {name=MSD[2:1] L=2 W=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -430 0 1 {name=l67 lab=st}
-C {lab_pin.sym} 1180 -400 0 0 {name=l68 lab=nb2}
+C {lab_pin.sym} 1180 -400 0 0 {name=l68 lab=nb}
 C {lab_pin.sym} 1220 -370 0 1 {name=l69 lab=vss}
 C {lab_pin.sym} 1220 -400 0 1 {name=l70 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -400 0 0 {name=MST L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -400 0 0 {name=MST L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -430 0 1 {name=l71 lab=pg}
 C {lab_pin.sym} 1380 -400 0 0 {name=l72 lab=st}
 C {lab_pin.sym} 1420 -370 0 1 {name=l73 lab=vss}

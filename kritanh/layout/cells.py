@@ -81,8 +81,14 @@ def gm_pair(reference="iref"):
 # sits at the tail reference while the loop's drains sit at the pnp emitters.
 PTAT_P = Mos("pfet_01v8_lvt", 12, 4)
 PTAT_N = Mos("nfet_01v8_lvt", 6, 4)
-START_P = Mos("pfet_01v8", 0.42, 2)
-START_N = Mos("nfet_01v8", 1, 1)
+# Start-up: MSD copies the current of the bias diode M10 against the weak MPU, so the kick
+# MST turns on whenever the loop carries little current, whatever charge a supply dip left
+# on the bias nodes. MPU is no longer than the loop's pfets, which set the pitch of its row.
+# MST is narrow and long, because a harder kick let a simulation step of the ramp put the short
+# res_xhigh_po segment on the negative branch of the kit's body model.
+START_P = Mos("pfet_01v8", 0.42, 4)
+START_SENSE = Mos("nfet_01v8_lvt", 6, 2)
+START_N = Mos("nfet_01v8", 0.42, 4)
 # Composite PTAT resistor: one res_xhigh_po segment amid six res_high_po, whose positive
 # coefficient cancels the rest of the drift (fraction chosen by make drift, doc/drift.md)
 PTAT_XHIGH = Resistor("res_xhigh_po_0p69", 0.52)
@@ -128,7 +134,8 @@ def ptat_groups(out="iout", tails=()):
 
     # other half of the pair, start-up sense and kick
     top = amplifier_pair(2, PTAT_PAIR_ORDER)
-    top += [Finger(START_N, "MSD", gate="nb2", left="vss", right="st"),
+    top += [Finger(START_SENSE, "MSD1", gate="nb", left="vss", right="st"),
+            Finger(START_SENSE, "MSD2", gate="nb", left="vss", right="st"),
             Finger(START_N, "MST", gate="st", left="vss", right="pg")]
 
     # pnp 1:8 array and the resistor array with its dummy ring, row by row
@@ -142,7 +149,7 @@ def ptat_groups(out="iout", tails=()):
 
     # pfet row in its well, the start-up pull-up at its end
     counts = {}
-    mirror = [Finger(START_P, "MPU", gate="nb2", left="vdd", right="st")]
+    mirror = [Finger(START_P, "MPU", gate="nb", left="vdd", right="st")]
     for slot in PTAT_P_ORDER:
         counts[slot] = counts.get(slot, 0) + 1
         gate, drain = PTAT_P_NETS[slot]
