@@ -1043,6 +1043,11 @@ def write_markdown(inputs, plots):
         "one `signoff` gave.",
         "",
         *spec_tables(summaries, corners),
+        "The `startup` row covers two starts in one transient of the startup testbench: from 0 V "
+        "after the 10 us supply ramp, and the return after the supply falls to 0 V in 1 us, stays "
+        "there 5 us and ramps back in 10 us. Each is timed until both tails hold 90% of their "
+        "current before the dip, and the row gives the later of the two.",
+        "",
         f"Run: {signoff}.",
         "",
         "## Long testbenches",
