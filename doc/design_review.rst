@@ -6,13 +6,13 @@ doublet plan") of the plan of record ("kritanh architecture") and two cases
 raised by a second review of the same plan, with the state of each in this
 repository. The ids L1, L2, R1 to R8 and B1 to B4 are the design review's own.
 The second review worked from the plan alone and simulated nothing, and its
-cases are numbered S1 and S2 here. D1 was found at the review of release 0.1
+cases are numbered S1 and S2 here. D4 came from this repository's startup testbench. D1 was found at the review of release 0.1
 (the design review, "Found at the review of release 0.1"), and D3 and M1 to M4 at the
 review of the plan's section "Bias held over temperature and supply" (the design
 review, "Bias held over temperature and supply"). The figures in the failing cases come from
 the plan of record ("Bias" and "Design-time estimates") and from the runs named
 in the design review, except those of S2, which describe an example and not a
-result. None of them was made by a run in this repository.
+result. None of them but D4's was made by a run in this repository.
 
 A finding is covered when the test or run named for it exists in this
 repository. It is partly covered when only part of that exists, and open when
@@ -464,6 +464,12 @@ carries its own PTAT source, and every testbench runs it.
        or of the wrong sign misses by 46 to 193% of it. The res_xhigh_po
        heads are 0.9% of the chain, so an error in their own coefficient is
        below what check (b) can resolve.
+   * - D4. The start-up misses a return after a supply dip
+     - serious
+     - At ``ss_cold`` the tails took 171.9 us after a dip to 0 V.
+     - MSD copies M10's current against MPU.
+     - The startup testbench's dip.
+     - Covered, 0.56 us at worst (bb95a60).
 
 Checking the table
 ------------------

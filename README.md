@@ -23,7 +23,7 @@ If you develop here, copy the locked specification files once with `make lock`, 
 
 ## What is signed off
 
-The doublet and its reference pair are signed off. `signoff run signoff/doublet.toml` at commit 5513bd6 ends `SIGNOFF PASS doublet: 8 passed; not applicable: goals`: drc, lvs and pex pass for `doublet`, `refpair` and `ptat`, the doublet's LEF passes and equals the rebuilt one, every binding row holds at the four corners of the specification and at `ss_hot_low`, and all five planted faults are caught. The worst figure of each row in that run is:
+The doublet and its reference pair are signed off. `signoff run signoff/doublet.toml` at commit bb95a60 (the run of `make` there) ends `SIGNOFF PASS doublet: 8 passed; not applicable: goals`: drc, lvs and pex pass for `doublet`, `refpair` and `ptat`, the doublet's LEF passes and equals the rebuilt one, every binding row holds at the four corners of the specification and at `ss_hot_low`, and all five planted faults are caught. The worst figure of each row in that run is:
 
 | row | limit | worst | at |
 |---|---|---|---|
@@ -32,15 +32,17 @@ The doublet and its reference pair are signed off. `signoff run signoff/doublet.
 | `hd3` | at most -60 dBc | -76.3 dBc | `ff_cold` |
 | `noise_excess` | at most 3 dB | 2.61 dB | `ss_cold` |
 | `gm_tracking` | at most 5% | 3.90% | `ff_cold` |
-| `width`, `height` | at most 150 um | 139.78, 148.86 um | the GDS |
-| `offset_systematic` | at most 1 mV | 1.6e-8 mV | `ff_cold` |
-| `startup` | at most 50 us | 2.00 us | `ss_hot_low` |
+| `width`, `height` | at most 150 um | 140.02, 148.86 um | the GDS |
+| `offset_systematic` | at most 1 mV | 1.2e-8 mV | `ss_cold` |
+| `startup` | at most 50 us | 0.56 us | `ss_cold` |
 
-The stretch rows gate nothing. `hd2_mismatch` (-76.8 dBc in the worst of 40 samples), `offset_mismatch` (0.97 mV at 3 sigma) and `gm_drift` (2.83%) are met in the same run. The drift testbench sees the res_xhigh_po part of the PTAT resistor without its temperature coefficient, which ngspice drops, and `make drift` gives 2.14, 2.15 and 2.16% at 1.62, 1.80 and 1.98 V once the coefficient is put back (`doc/drift.md`, at commit 5513bd6). The resistor is a composite of res_xhigh_po and res_high_po, whose positive coefficient cancels the drift (`doc/ptat.md`, "Resistor").
+The `startup` row covers the start from 0 V after a 10 us supply ramp and the return after the supply falls to 0 V, stays there 5 us and ramps back in 10 us. Both tails hold 90% of their current before the first ramp ends at every corner, and they take 0.56 us after the return ramp at `ss_cold` and none at the other corners (`doc/ptat.md`, "Start-up").
+
+The stretch rows gate nothing. `hd2_mismatch` (-74.6 dBc in the worst of 40 samples), `offset_mismatch` (1.19 mV at 3 sigma) and `gm_drift` (2.83%) are met in the same run. The drift testbench sees the res_xhigh_po part of the PTAT resistor without its temperature coefficient, which ngspice drops, and `make drift` gives 2.14, 2.15 and 2.16% at 1.62, 1.80 and 1.98 V once the coefficient is put back (`doc/drift.md`, at commit bb95a60). The resistor is a composite of res_xhigh_po and res_high_po, whose positive coefficient cancels the drift (`doc/ptat.md`, "Resistor").
 
 The primitives are not signed off. `signoff run signoff/primitives.toml` at commit 5513bd6 ends `SIGNOFF OPEN`: every test cell, the composite resistor's `res_composite` among them, passes drc, lvs and pex, and `mirror_n_ratio` (0.138% at worst), `mirror_p_ratio` (0.175%) and `pnp_dvbe` (0.229%) hold at tt, `ss_cold` and `ff_cold`, but `cap_ratio` has no cell yet, because the capacitor array is not built.
 
-Outside the specification's corners, every row that the shortest testbenches measure holds at the six corner crossings (`doc/crossings.md`, `make crossings` at commit d9dcf5b). The gm-C biquad of release 0.2, its integrator and its capacitor array are not started. `signoff/pending` lists every open item, and the project's own tests list two known misses there (`misses:`), each with its reason.
+Outside the specification's corners, every row that the shortest testbenches measure holds at the six corner crossings (`doc/crossings.md`, `make crossings` at commit 030db69, whose cells are those of bb95a60). The gm-C biquad of release 0.2, its integrator and its capacitor array are not started. `signoff/pending` lists every open item, and the project's own tests list two known misses there (`misses:`), each with its reason.
 
 ## Drawing a primitive
 
@@ -110,15 +112,15 @@ The sections after it compare the long forms of the testbenches with the short o
 
 The doublet takes a differential voltage on `inp` and `inn` and sinks a differential current from `outp` and `outn`. Both outputs also sink the two tail currents, so the load must supply them and hold the output common mode. Leave `itune` open for the nominal tail, which the PTAT source sets to 10 uA per tail at tt and 27 C.
 
-The figures below are those of the extracted cell at each corner's supply, with the inputs at a 1.2 V common mode and the outputs at 1.2 V. As in the dc, sig, noise and bias testbenches, `itune` carries the make-up current for the resistor's missing temperature coefficient (`benches/tc_makeup.sch`). Every figure comes from `signoff sim signoff/doublet.toml ranges` (`make ranges`) at commit d9dcf5b, whose cells are those of 5513bd6.
+The figures below are those of the extracted cell at each corner's supply, with the inputs at a 1.2 V common mode and the outputs at 1.2 V. As in the dc, sig, noise and bias testbenches, `itune` carries the make-up current for the resistor's missing temperature coefficient (`benches/tc_makeup.sch`). Every figure comes from `signoff sim signoff/doublet.toml ranges` (`make ranges`) at commit 030db69, whose cells are those of bb95a60.
 
 | corner | Gm (uS) | tails (uA) | into `vdd` (uA) | supply current (uA) | input common mode, Gm within 1% (V) | input common mode, tails within 1% (V) | output compliance (V) |
 |---|---|---|---|---|---|---|---|
-| tt | 177.8 | 20.08 | 18.45 | 38.5 | 1.080 to 1.337 | 0.922 to 1.80 | 0.675 to 1.80 |
-| ss_hot | 159.2 | 23.45 | 21.17 | 44.6 | 1.084 to 1.335 | 0.963 to 1.62 | 0.741 to 1.62 |
-| ss_cold | 158.0 | 14.26 | 13.25 | 27.5 | 1.075 to 1.343 | 0.922 to 1.62 | 0.634 to 1.62 |
-| ff_cold | 196.4 | 17.88 | 16.63 | 34.5 | 1.068 to 1.355 | 0.914 to 1.694 | 0.663 to 1.98 |
-| ss_hot_low | 208.3 | 30.93 | 28.04 | 59.0 | 1.095 to 1.330 | 1.024 to 1.62 | 0.735 to 1.62 |
+| tt | 177.8 | 20.08 | 19.01 | 39.1 | 1.080 to 1.337 | 0.922 to 1.80 | 0.675 to 1.80 |
+| ss_hot | 159.2 | 23.45 | 21.50 | 45.0 | 1.084 to 1.335 | 0.963 to 1.62 | 0.741 to 1.62 |
+| ss_cold | 158.0 | 14.26 | 13.29 | 27.5 | 1.075 to 1.343 | 0.922 to 1.62 | 0.634 to 1.62 |
+| ff_cold | 196.4 | 17.88 | 17.73 | 35.6 | 1.068 to 1.355 | 0.914 to 1.694 | 0.663 to 1.98 |
+| ss_hot_low | 208.3 | 30.93 | 28.33 | 59.3 | 1.095 to 1.330 | 1.024 to 1.62 | 0.735 to 1.62 |
 
 Gm is the slope of the differential output current at zero input. The tails are the sum of the currents into `outp` and `outn`, and the supply current adds the PTAT source's own current into `vdd` to them. The ranges are defined as follows, and none reaches past the supply.
 
@@ -130,9 +132,9 @@ Gm is the slope of the differential output current at zero input. The tails are 
 
 Gm moves with the input common mode by about 0.8% per 100 mV at tt. Most of that is the body effect, because the pairs' sources follow the common mode and the slope factor of their devices falls as the sources rise. The rest is the tails' current, which rises with their drain voltage. A 1% band therefore spans only about 0.13 V either side of 1.2 V, while the tails hold their current from about 0.92 V up. At `ff_cold` the tails' current rises by 1% at 1.69 V, below the supply. The lower end of the output compliance is where the pair devices leave saturation, about 56 mV above the pairs' source node (0.620 V at tt), and every upper end is the supply.
 
-The make-up current stands in for the res_xhigh_po part of the PTAT resistor alone, so it is small: 0.04% of the tail at tt and 27 C, and at the other corners the tails with it differ from the startup testbench's tails without it by 1.016 times at `ss_hot`, 0.987 at `ss_cold`, 0.988 at `ff_cold` and 1.014 at `ss_hot_low`. The testbench supplies it outside `vdd`, and the silicon's own source would carry it, so its current into `vdd` would be higher than the table's by those ratios. At `ss_hot_low` the silicon would therefore draw about 28.04 x 1.014 + 30.93 = 59.4 uA, where the source with four res_xhigh_po segments would have drawn about 28.75 x 1.25 + 39.12 = 75.1 uA. The README up to commit 3093d0e gave 54.3 uA for that source, because it divided by the ratio where it should have multiplied. The plan of record budgets about 50 uA for the doublet without naming a corner ("Budgets"), and the doublet draws 38.5 uA at tt. The amplifier-held source draws 6 uA more than the self-biased one did at tt, because its core carries 2.5 uA per branch and its amplifier with its bias diodes a further 3.4 uA.
+The make-up current stands in for the res_xhigh_po part of the PTAT resistor alone, so it is small: 0.04% of the tail at tt and 27 C, and at the other corners the tails with it differ from the startup testbench's tails without it by 1.016 times at `ss_hot`, 0.987 at `ss_cold`, 0.988 at `ff_cold` and 1.014 at `ss_hot_low`. The testbench supplies it outside `vdd`, and the silicon's own source would carry it, so its current into `vdd` would be higher than the table's by those ratios. At `ss_hot_low` the silicon would therefore draw about 28.33 x 1.014 + 30.93 = 59.7 uA, where the source with four res_xhigh_po segments would have drawn about 28.75 x 1.25 + 39.12 = 75.1 uA. The README up to commit 3093d0e gave 54.3 uA for that source, because it divided by the ratio where it should have multiplied. The plan of record budgets about 50 uA for the doublet without naming a corner ("Budgets"), and the doublet draws 39.1 uA at tt. The amplifier-held source draws 6.6 uA more than the self-biased one did at tt, because its core carries 2.5 uA per branch, its amplifier with its bias diodes a further 3.4 uA, and the start-up's pull-up MPU, which stays on, 0.55 uA.
 
-The figures were checked at one point each. Gm at tt agrees with 4A/(1+A)^2 x I/(n UT), which the model check of `doc/characterisation.md` gives as 17.706 uS per uA of tail, 177.8 uS for the 10.04 uA tail. The supply current at tt agrees with the startup testbench, which runs the source without the make-up current (18.45 uA into `vdd` and 10.04 uA per tail, 38.5 uA). `tests/test_ranges_hand.py` predicts the Gm band at tt from one kit unit finger and one 6/8 um tail at the same currents, 1.082 to 1.335 V. The output compliance has no check by hand.
+The figures were checked at one point each. Gm at tt agrees with 4A/(1+A)^2 x I/(n UT), which the model check of `doc/characterisation.md` gives as 17.706 uS per uA of tail, 177.8 uS for the 10.04 uA tail. The supply current at tt agrees with the startup testbench, which runs the source without the make-up current (19.01 uA into `vdd` and 10.04 uA per tail, 39.1 uA). `tests/test_ranges_hand.py` predicts the Gm band at tt from one kit unit finger and one 6/8 um tail at the same currents, 1.082 to 1.335 V. The output compliance has no check by hand.
 
 ## Cells
 
@@ -152,7 +154,7 @@ The figures were checked at one point each. Gm at tt agrees with 4A/(1+A)^2 x I/
 
 The PTAT source in each top sets the tail reference, 10 uA per tail at tt and 27 C. Current into `itune` adds to it. `doc/ptat.md` describes the source and its figures.
 
-The doublet with its PTAT source is 139.785 x 148.86 um (20808 um2) in the rows `width` and `height` of `signoff run signoff/doublet.toml` at commit 5513bd6, which measure the bounding box of the GDS. Its LEF abstract (`views/doublet.lef`) is 139.66 x 148.735 um, because it leaves out the n+ implant that reaches 0.125 um past the cell's left and lower edges.
+The doublet with its PTAT source is 140.02 x 148.86 um (20843 um2) in the rows `width` and `height` of `signoff run signoff/doublet.toml` at commit bb95a60, which measure the bounding box of the GDS. Its LEF abstract (`views/doublet.lef`) is 140.02 x 148.735 um, because it leaves out the implant that reaches 0.125 um past the cell's lower edge.
 
 You can draw any cell alone with `python -m kritanh.layout CELL --out build/layout`. For each cell the folder receives the `.mag` with the `.mag` of every device cell that the kit's generators drew for it, so that the cell opens in Magic by itself, the GDS, a SPICE netlist of the cell for LVS (`CELL.spice`, every device but the shorted dummies) and, for `doublet`, the LEF. They land there only when Magic has drawn the whole cell, and a failed build writes nothing, not even the device cache `devices.json`. The size the command prints is the bounding box of the GDS, which is what `signoff` measures. An unknown cell name lists the known cells and primitives.
 
@@ -176,7 +178,7 @@ Each top is three groups stacked from the bottom. The first holds the pnp array,
 | `benches/sig.sch` | HD3 at 10 mV and the 1-dB compression amplitudes from a coherent transient signature at 100 kHz, and HD2 under mismatch |
 | `benches/noise.sch` | input noise of both cells at 1 MHz, with every device's share in the log |
 | `benches/bias.sch` | Gm per tail current of the doublet over 0.5 to 2 times the nominal tail, each point set by bisecting `itune` |
-| `benches/startup.sch` | start-up of both tops after a 10 us supply ramp, timed to the last moment a tail is under 90% of its final mean |
+| `benches/startup.sch` | start-up of both tops after a 10 us supply ramp, and their return after the supply dips to 0 V for 5 us, each timed to the last moment a tail is under 90% of its current before the dip |
 | `benches/drift.sch` | Gm and tails of the doublet at -40, 0, 27, 85 and 125 C (`option temp` in the control block), each held to the state a 10 us supply ramp starts into at that temperature, with no current into `itune` |
 
 `benches/ranges.sch` measures the doublet's input common-mode range, output compliance and current into `vdd` (its post is `kritanh/analysis/ranges.py`). No row of the specification reads it, so `signoff run` leaves it out, and you run it with `signoff sim signoff/doublet.toml ranges` once `make build/benches/ranges.spice` has netlisted it.

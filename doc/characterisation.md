@@ -1,6 +1,6 @@
 # Doublet characterisation
 
-The doublet and the reference pair are characterised on their extracted netlists by five testbenches, which `signoff run signoff/doublet.toml` runs at the four corners of the specification and at the project's own corner `ss_hot_low` (ss, 1.62 V, 125 C, low passives). Each top carries its own PTAT source (see "PTAT source"). Every figure on this page comes from that run at commit 5513bd6, unless its row or sentence names another run. You can repeat it with `make test`, or run one testbench while you work with `signoff sim signoff/doublet.toml BENCH --corner tt`.
+The doublet and the reference pair are characterised on their extracted netlists by five testbenches, which `signoff run signoff/doublet.toml` runs at the four corners of the specification and at the project's own corner `ss_hot_low` (ss, 1.62 V, 125 C, low passives). Each top carries its own PTAT source (see "PTAT source"). Every figure on this page comes from that run at commit bb95a60, unless its row or sentence names another run. You can repeat it with `make test`, or run one testbench while you work with `signoff sim signoff/doublet.toml BENCH --corner tt`.
 
 ## Testbenches
 
@@ -12,7 +12,7 @@ Each testbench drives both cells from one differential source at a 1.2 V common 
 | `sig` | `.ac` at 100 kHz for Gm(0), then one transient per amplitude at 100 kHz, 2 settling periods and a record of 3 periods in 512 points, coherent FFT without a window | `hd3_dbc`, `p1db_ratio`, `p1db_dbv`, and `hd2_dbc` in mismatch runs |
 | `noise` | `.noise` at 1 MHz of each cell, referred to the differential input, with the share of every device | `noise_excess_db`, `noise_nv` |
 | `bias` | `itune` bisected until the doublet's tail is within 0.5% of 0.5, 0.71, 1, 1.41 and 2 times its nominal value, then Gm from a sweep of plus and minus 1 mV | `gm_tracking_pct` |
-| `startup` | vdd ramped from 0 in 10 us, transient to 300 us, both tops on their own PTAT sources | `startup_us` |
+| `startup` | vdd ramped from 0 in 10 us, then at 300 us a fall to 0 V in 1 us, 5 us at 0 V and a 10 us ramp back, transient to 616 us, both tops on their own PTAT sources | `startup_us`, the later of the start from 0 V and the return |
 
 The three unit fingers of the dc testbench are kit devices outside both layouts, which `signoff` notes in its report.
 
@@ -28,9 +28,9 @@ The dc deck therefore holds its sweep to the state the circuit starts into. Afte
 
 ## Tail current
 
-The PTAT source of each top sets its tails, 10 uA each at tt and 27 C. Its resistor is one res_xhigh_po segment in series with six res_high_po segments ("PTAT source", section "Resistor"). ngspice applies the temperature coefficient of the res_high_po body and drops that of the res_xhigh_po body, so the dc, sig, noise and bias testbenches add to `itune` the current that the res_xhigh_po card's tc1 and tc2 would add (`benches/tc_makeup.sch`). That make-up current is 0.04% of the tail at tt and 27 C. The nominal tails below are those the bias testbench measured with it. `make headroom` at commit b71364a, whose cells equal those of 5513bd6, checks the make-up against plain resistors that carry the card's coefficients ("Tail headroom with the resistor's temperature coefficient"). The plain resistors give a nominal tail of 11.72 uA at `ss_hot`, 15.46 uA at `ss_hot_low` and 7.12 uA at `ss_cold`, and the bias testbench with the make-up gives 11.72, 15.47 and 7.13 uA.
+The PTAT source of each top sets its tails, 10 uA each at tt and 27 C. Its resistor is one res_xhigh_po segment in series with six res_high_po segments ("PTAT source", section "Resistor"). ngspice applies the temperature coefficient of the res_high_po body and drops that of the res_xhigh_po body, so the dc, sig, noise and bias testbenches add to `itune` the current that the res_xhigh_po card's tc1 and tc2 would add (`benches/tc_makeup.sch`). That make-up current is 0.04% of the tail at tt and 27 C. The nominal tails below are those the bias testbench measured with it. `make headroom` at commit b71364a, whose cells differ from those of bb95a60 only in the start-up devices, checks the make-up against plain resistors that carry the card's coefficients ("Tail headroom with the resistor's temperature coefficient"). The plain resistors give a nominal tail of 11.72 uA at `ss_hot`, 15.46 uA at `ss_hot_low` and 7.12 uA at `ss_cold`, and the bias testbench with the make-up gives 11.72, 15.47 and 7.13 uA.
 
-The table gives `nominal_tail` and the target at ratio 2 from each corner's `bias.txt` in `signoff run signoff/doublet.toml` at commit 5513bd6.
+The table gives `nominal_tail` and the target at ratio 2 from each corner's `bias.txt` in `signoff run signoff/doublet.toml` at commit bb95a60.
 
 | corner | nominal tail | twice nominal |
 |---|---|---|
@@ -44,7 +44,7 @@ The nominal tail therefore spans 7.1 to 15.5 uA over the corners, and the bias t
 
 ## Results
 
-The rows are those of `spec/values.csv` in `signoff run signoff/doublet.toml` at commit 5513bd6. The other figures come from the post logs of the same run, and the unit slope factors from the dc testbench's ngspice log.
+The rows are those of `spec/values.csv` in `signoff run signoff/doublet.toml` at commit bb95a60. The other figures come from the post logs of the same run, and the unit slope factors from the dc testbench's ngspice log.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | ss_hot_low |
 |---|---|---|---|---|---|---|
@@ -53,8 +53,8 @@ The rows are those of `spec/values.csv` in `signoff run signoff/doublet.toml` at
 | `hd3_dbc` (doublet, 10 mV) | at most -60 dBc | -83.2 | -90.0 | -76.6 | -76.3 | -89.8 |
 | `noise_excess_db` | at most 3 dB | 2.49 | 2.45 | 2.61 | 2.55 | 2.35 |
 | `gm_tracking_pct` | at most 5% | 2.81 | 2.17 | 3.68 | 3.90 | 2.12 |
-| `vos_mv` | at most 1 mV | 1.2e-9 | 2.1e-13 | 8.4e-9 | 1.6e-8 | 1.1e-9 |
-| `startup_us` | at most 50 us | 0 | 1.90 | 0.29 | 0 | 2.00 |
+| `vos_mv` | at most 1 mV | 2.1e-13 | 2.1e-9 | 1.2e-8 | 5.7e-10 | 2.1e-13 |
+| `startup_us` | at most 50 us | 0 | 0 | 0.56 | 0 | 0 |
 | doublet noise at 1 MHz | | 17.6 nV/rtHz | 21.7 | 16.4 | 14.6 | 18.9 |
 | doublet 1-dB amplitude | | -19.4 dBV | -17.1 | -21.3 | -21.3 | -17.0 |
 | reference HD3 at 10 mV | | -57.1 dBc | -61.6 | -53.3 | -53.5 | -61.8 |
@@ -62,9 +62,9 @@ The rows are those of `spec/values.csv` in `signoff run signoff/doublet.toml` at
 | unit slope factor at 0.5, 1, 2 times | | 1.418, 1.452, 1.494 | 1.407, 1.438, 1.474 | 1.437, 1.478, 1.530 | 1.452, 1.497, 1.555 | 1.418, 1.451, 1.489 |
 | bias span reached | | 3.991 | 3.995 | 3.987 | 3.997 | 4.021 |
 
-Under mismatch (40 samples at tt) `hd2_dbc` was -76.8 dBc in the worst sample, and `offset_mismatch` was -0.96 to 0.97 mV at 3 sigma. The drift testbench, which the run starts at tt only, gave `gm_drift` of 2.83% from -40 to 125 C with the res_xhigh_po segment's coefficient left out ("Gm drift over temperature" puts it back). All three are stretch rows and are met.
+Under mismatch (40 samples at tt) `hd2_dbc` was -74.6 dBc in the worst sample, and `offset_mismatch` was -1.06 to 1.19 mV at 3 sigma. The drift testbench, which the run starts at tt only, gave `gm_drift` of 2.83% from -40 to 125 C with the res_xhigh_po segment's coefficient left out ("Gm drift over temperature" puts it back). All three are stretch rows and are met.
 
-The doublet, with its PTAT source, measures 139.785 x 148.86 um and 20808 um2 in the rows `width` and `height` and the figure `doublet.area_um2`, which `signoff` takes from the bounding box of the GDS. Its LEF abstract (`views/doublet.lef`) is 139.66 x 148.735 um, because the abstract starts at the outer edge of the p-type taps along the left and bottom edges of the cell, and their p+ implant (psdm) reaches 0.125 um beyond that edge on both sides.
+The doublet, with its PTAT source, measures 140.02 x 148.86 um and 20843 um2 in the rows `width` and `height` and the figure `doublet.area_um2`, which `signoff` takes from the bounding box of the GDS. Its LEF abstract (`views/doublet.lef`) is 140.02 x 148.735 um. It is as wide as the GDS, because the nwell of the pfet row sets the cell's left edge, and 0.125 um lower, because the abstract starts at the outer edge of the p-type taps along the bottom edge, and their p+ implant (psdm) reaches 0.125 um beyond it.
 
 `signoff/doublet.toml` extracts capacitance only (`parasitics = "c"`), because Magic's resistance extraction leaves the collector of some pnps of the PTAT array on a node of its own. The extracted netlists therefore carry no wire resistance, and `vos_mv` is zero to within 1e-7 mV, where the extraction with resistance gave 0.019 to 0.036 mV at commit b481a43, before the PTAT source was added. The row can still see an offset that the devices themselves make, such as a mirrored pair.
 
@@ -89,11 +89,11 @@ The sweep's tail reference is 15.00 uA at `ss_hot` and 19.53 uA at `ss_hot_low`,
 
 ## Unit finger
 
-The unit is W/L = 40/0.5 um. Gm per tail current falls as the tail rises because the kit's slope factor of a unit finger rises with its current (1.418, 1.452 and 1.494 at 0.5, 1 and 2 times its share at tt, and 1.452 to 1.555 at `ff_cold`). The schematic sweep gave 3.73% at `ff_cold` for 40/0.5 um, 4.28% for 40/1 um and 3.60% for 80/1 um. The 80/1 um unit would double the core's area, and the 40/0.5 um unit shrinks it, so 40/0.5 um was taken. Its row 4 is within 0.02 dB of the 40/1 um unit's in the same sweep. Its HD3 at 10 mV is within 1.0 dB of the 40/1 um unit's (worst at `ss_cold`, -77.40 against -76.43 dBc) and its `p1db_ratio` within 0.013, from `signoff sim signoff/doublet.toml sig --schematic --samples 0` at commit c30ea0c and the same run on a copy of the schematic netlists with every 40/0.5 um unit set to L = 1 um. Its smaller area widens `offset_mismatch` to 0.97 mV at 3 sigma in `signoff run signoff/doublet.toml` at commit 5513bd6, against the limit of 6 mV.
+The unit is W/L = 40/0.5 um. Gm per tail current falls as the tail rises because the kit's slope factor of a unit finger rises with its current (1.418, 1.452 and 1.494 at 0.5, 1 and 2 times its share at tt, and 1.452 to 1.555 at `ff_cold`). The schematic sweep gave 3.73% at `ff_cold` for 40/0.5 um, 4.28% for 40/1 um and 3.60% for 80/1 um. The 80/1 um unit would double the core's area, and the 40/0.5 um unit shrinks it, so 40/0.5 um was taken. Its row 4 is within 0.02 dB of the 40/1 um unit's in the same sweep. Its HD3 at 10 mV is within 1.0 dB of the 40/1 um unit's (worst at `ss_cold`, -77.40 against -76.43 dBc) and its `p1db_ratio` within 0.013, from `signoff sim signoff/doublet.toml sig --schematic --samples 0` at commit c30ea0c and the same run on a copy of the schematic netlists with every 40/0.5 um unit set to L = 1 um. Its smaller area widens `offset_mismatch` to 1.19 mV at 3 sigma in `signoff run signoff/doublet.toml` at commit bb95a60, against the limit of 6 mV.
 
 ## Noise breakdown
 
-The shares below are of the doublet's output noise power at 1 MHz in the noise testbench of `signoff run signoff/doublet.toml` at commit 5513bd6. Its post log groups the devices that share drain, gate and source nets in the extracted layout, and each row is the sum of the two groups it names, added here from the printed shares.
+The shares below are of the doublet's output noise power at 1 MHz in the noise testbench of `signoff run signoff/doublet.toml` at commit bb95a60. Its post log groups the devices that share drain, gate and source nets in the extracted layout, and each row is the sum of the two groups it names, added here from the printed shares.
 
 | devices | tt | ss_cold |
 |---|---|---|
@@ -106,7 +106,7 @@ The PTAT source's noise reaches both tails of a cell together, and cancels at th
 
 ## Model comparison
 
-`python -m kritanh.analysis.model_check` takes n from the unit finger at tt and compares the sum-of-tanh model with the extracted cells. `make test` runs it after `signoff`, and it fails when a figure is outside its tolerance. The table is its output on `signoff run signoff/doublet.toml` at commit 5513bd6, from the log of `make` at that commit, which gives n = 1.4517.
+`python -m kritanh.analysis.model_check` takes n from the unit finger at tt and compares the sum-of-tanh model with the extracted cells. `make test` runs it after `signoff`, and it fails when a figure is outside its tolerance. The table is its output on `signoff run signoff/doublet.toml` at commit bb95a60, from the log of `make` at that commit, which gives n = 1.4517.
 
 | figure | simulated | model | difference | tolerance |
 |---|---|---|---|---|

@@ -4,7 +4,7 @@
 
 The specification holds its rows at four corners, and the doublet's configuration adds `ss_hot_low`. The shortest testbench of each block is also run once at the crossings of process, supply, temperature and passives that the ranges allow, on the extracted cells. `make crossings` runs them with `signoff sim`, one crossing at a time, from `signoff/crossings.toml` and `signoff/crossings_primitives.toml`, which add the crossings as corners to the two sign-off configurations. Every verdict below is signoff's own.
 
-The figures come from `make crossings` at commit d9dcf5b.
+The figures come from `make crossings` at commit 030db69.
 
 | crossing | process | vdd (V) | temperature (C) | passives |
 |---|---|---|---|---|
@@ -20,8 +20,8 @@ The figures come from `make crossings` at commit d9dcf5b.
 | row | limit | `ff_hot` | `ss_cold_low` | `ss_hot_low` | `ff_cold_high` | `tt_low` | `tt_high` |
 |---|---|---|---|---|---|---|---|
 | `gm_ratio` | 0.55 to 0.75 | 0.6652 | 0.6653 | 0.6654 | 0.6653 | 0.6652 | 0.6652 |
-| `offset_systematic` | at most 1 mV | 6.493e-10 | 4.306e-09 | 1.066e-09 | 1.92e-08 | 5.388e-09 | 7.054e-09 |
-| `startup` | at most 50 us | 2.492 | 0.3686 | 1.998 | 0 | 0 | 0 |
+| `offset_systematic` | at most 1 mV | 5.193e-09 | 2.082e-13 | 2.082e-13 | 1.92e-08 | 1.078e-09 | 2.082e-13 |
+| `startup` | at most 50 us | 0.4848 | 0.4068 | 0 | 0 | 0 | 0 |
 
 ## Primitives (mirror_n, mirror_p and pnp testbenches)
 

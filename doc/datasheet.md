@@ -54,7 +54,7 @@ The doublet works from 1.62 to 1.98 V and from -40 to 125 C. The specification h
 
 Every testbench drives both cells from one differential source at an input common mode of 1.2 V and holds every output at 1.2 V. ngspice drops the temperature coefficient of res_xhigh_po, so the dc, sig, noise and bias testbenches add to `itune` the current that the model card's coefficients would add.
 
-Run: `signoff run signoff/doublet.toml` at commit `5513bd6`, verdict PASS.
+Run: `signoff run signoff/doublet.toml` at commit `bb95a60`, verdict PASS.
 
 ## Specification
 
@@ -64,23 +64,25 @@ Each cell gives the value and, in parentheses, its margin: the distance to the n
 |---|---|---|---|---|---|---|---|---|---|
 | `gm_ratio` | Gm at zero input over the reference pair's Gm | 0.55 to 0.75 | 0.6652 (+0.08479) | 0.6652 (+0.08477) | 0.6653 (+0.08472) | 0.6653 (+0.08474) | 0.6654 (+0.08464) | +0.08464 at ss_hot_low | met |
 | `p1db_ratio` | input amplitude at 1-dB Gm compression over the reference pair's | at least 1.6 | 1.981 (+0.3808) | 1.99 (+0.3896) | 1.982 (+0.3821) | 1.977 (+0.3765) | 1.985 (+0.3854) | +0.3765 at ff_cold | met |
-| `hd3` | HD3 at 10 mV peak differential input, coherent FFT | at most -60 dBc | -83.17 (+23.17) | -90.01 (+30.01) | -76.59 (+16.59) | -76.34 (+16.34) | -89.84 (+29.84) | +16.34 at ff_cold | met |
-| `noise_excess` | input noise density at 1 MHz over the reference pair's | at most 3 dB | 2.487 (+0.5126) | 2.45 (+0.5502) | 2.614 (+0.3857) | 2.555 (+0.4452) | 2.35 (+0.6503) | +0.3857 at ss_cold | met |
+| `hd3` | HD3 at 10 mV peak differential input, coherent FFT | at most -60 dBc | -83.18 (+23.18) | -90.01 (+30.01) | -76.59 (+16.59) | -76.34 (+16.34) | -89.84 (+29.84) | +16.34 at ff_cold | met |
+| `noise_excess` | input noise density at 1 MHz over the reference pair's | at most 3 dB | 2.487 (+0.5126) | 2.45 (+0.5502) | 2.614 (+0.3857) | 2.555 (+0.4452) | 2.35 (+0.6502) | +0.3857 at ss_cold | met |
 | `gm_tracking` | largest departure of Gm per tail current from its value at the nominal tail, over 0.5 to 2 times that tail | at most 5 % | 2.806 (+2.194) | 2.166 (+2.834) | 3.675 (+1.325) | 3.904 (+1.096) | 2.121 (+2.879) | +1.096 at ff_cold | met |
-| `offset_systematic` | magnitude of the input offset without mismatch | at most 1 mV | 1.249e-09 (+1) | 2.082e-13 (+1) | 8.432e-09 (+1) | 1.583e-08 (+1) | 1.066e-09 (+1) | +1 at ff_cold | met |
-| `startup` | from the end of a 10 us supply ramp until both tails hold 90% of their final current | at most 50 us | 0 (+50) | 1.902 (+48.1) | 0.2934 (+49.71) | 0 (+50) | 1.998 (+48) | +48 at ss_hot_low | met |
+| `offset_systematic` | magnitude of the input offset without mismatch | at most 1 mV | 2.082e-13 (+1) | 2.092e-09 (+1) | 1.195e-08 (+1) | 5.656e-10 (+1) | 2.082e-13 (+1) | +1 at ss_cold | met |
+| `startup` | from the end of a 10 us supply ramp until both tails hold 90% of their final current | at most 50 us | 0 (+50) | 0 (+50) | 0.558 (+49.44) | 0 (+50) | 0 (+50) | +49.44 at ss_cold | met |
 | `gm_drift` (stretch) | Gm spread from -40 to 125 C over Gm at 27 C | at most 10 % | 2.826 (+7.174) | held at tt only | held at tt only | held at tt only | held at tt only | +7.174 at tt | met (stretch) |
 
 The row `gm_drift` is held at fewer corners, because the bench itself sweeps temperature from -40 to 125 C.
 
 | row | about | limit | measured at | value | least margin | status |
 |---|---|---|---|---|---|---|
-| `width` | width | at most 150 um | the bounding box of doublet | 139.8 | +10.22 | met |
+| `width` | width | at most 150 um | the bounding box of doublet | 140 | +9.98 | met |
 | `height` | height | at most 150 um | the bounding box of doublet | 148.9 | +1.14 | met |
-| `hd2_mismatch` (stretch) | HD2 at 10 mV peak differential input, every mismatch sample | at most -60 dBc | 40 mismatch samples at tt | -76.76, the worst of 40 (tt sample 10) | +16.76 | met (stretch) |
-| `offset_mismatch` (stretch) | input offset under mismatch | -6 to 6 mV | tt, 3sigma of 40 samples | -0.9621 to 0.9657 | +5.034 | met (stretch) |
+| `hd2_mismatch` (stretch) | HD2 at 10 mV peak differential input, every mismatch sample | at most -60 dBc | 40 mismatch samples at tt | -74.61, the worst of 40 (tt sample 34) | +14.61 | met (stretch) |
+| `offset_mismatch` (stretch) | input offset under mismatch | -6 to 6 mV | tt, 3sigma of 40 samples | -1.061 to 1.195 | +4.805 | met (stretch) |
 
-Run: `signoff run signoff/doublet.toml` at commit `5513bd6`.
+The `startup` row covers two starts in one transient of the startup testbench: from 0 V after the 10 us supply ramp, and the return after the supply falls to 0 V in 1 us, stays there 5 us and ramps back in 10 us. Each is timed until both tails hold 90% of their current before the dip, and the row gives the later of the two.
+
+Run: `signoff run signoff/doublet.toml` at commit `bb95a60`.
 
 ## Long testbenches
 
@@ -92,14 +94,14 @@ The long forms of the dc, sig and noise testbenches run the same decks with fine
 | `gm_ratio` | long | 0.6651 | 0.6652 | 0.6651 | 0.6651 | 0.6653 |
 | `p1db_ratio` | short (sign-off) | 1.981 | 1.99 | 1.982 | 1.977 | 1.985 |
 | `p1db_ratio` | long | 1.988 | 1.998 | 1.972 | 1.968 | 1.996 |
-| `hd3` (dBc) | short (sign-off) | -83.17 | -90.01 | -76.59 | -76.34 | -89.84 |
-| `hd3` (dBc) | long | -83.17 | -90.01 | -76.59 | -76.34 | -89.84 |
+| `hd3` (dBc) | short (sign-off) | -83.18 | -90.01 | -76.59 | -76.34 | -89.84 |
+| `hd3` (dBc) | long | -83.18 | -90.01 | -76.59 | -76.34 | -89.84 |
 | `noise_excess` (dB) | short (sign-off) | 2.487 | 2.45 | 2.614 | 2.555 | 2.35 |
 | `noise_excess` (dB) | long | 2.487 | 2.45 | 2.614 | 2.555 | 2.35 |
-| `offset_systematic` (mV) | short (sign-off) | 1.249e-09 | 2.082e-13 | 8.432e-09 | 1.583e-08 | 1.066e-09 |
-| `offset_systematic` (mV) | long | 1.249e-09 | 2.186e-13 | 8.432e-09 | 1.583e-08 | 1.066e-09 |
+| `offset_systematic` (mV) | short (sign-off) | 2.082e-13 | 2.092e-09 | 1.195e-08 | 5.656e-10 | 2.082e-13 |
+| `offset_systematic` (mV) | long | 2.186e-13 | 2.092e-09 | 1.195e-08 | 5.656e-10 | 2.186e-13 |
 
-Runs: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4 --out build/study/long` at commit `5513bd6` (long), and `signoff run signoff/doublet.toml` at commit `5513bd6` (short).
+Runs: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4 --out build/study/long` at commit `bb95a60` (long), and `signoff run signoff/doublet.toml` at commit `bb95a60` (short).
 
 ### Gm against input
 
@@ -107,7 +109,7 @@ Runs: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 
 
 Gm is the derivative of the differential output current of each cell in a dc sweep of plus and minus 300 mV in 0.5 mV steps. The right panel divides each curve by its value at zero input.
 
-Run: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4 --out build/study/long` at commit `5513bd6`.
+Run: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4 --out build/study/long` at commit `bb95a60`.
 
 ### Harmonic signature
 
@@ -115,7 +117,7 @@ Run: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4
 
 Each point is a coherent transient at 100 kHz (32 amplitudes, -50 to -10 dBV peak differential). Compression is the fundamental output against Gm(0) times the amplitude, and the 1-dB point is where it crosses -1 dB. A harmonic under the floor of the method is drawn at the floor.
 
-Run: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4 --out build/study/long` at commit `5513bd6`.
+Run: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4 --out build/study/long` at commit `bb95a60`.
 
 ### Noise
 
@@ -123,7 +125,7 @@ Run: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4
 
 The density is referred to the differential input of each cell. Its ratio at 1 MHz matches the spot analysis of the same run within 0.01 dB. Above about 10 MHz the input reaches the held outputs through capacitance (gate to drain, and the wiring's) as well as through Gm, so the gain from input to output rises (the doublet's from 177.9 uS at 1 MHz to 347.9 uS at 100 MHz at tt, onoise over inoise in the same run), and the density referred to the input falls there.
 
-Run: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4 --out build/study/long` at commit `5513bd6`.
+Run: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4 --out build/study/long` at commit `bb95a60`.
 
 ## Gm over the bias range
 
@@ -131,7 +133,7 @@ Run: `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4
 
 The bias testbench sets each tail by bisecting `itune` to 0.5, 0.71, 1, 1.41 and 2 times its nominal value, and measures Gm from a sweep of plus and minus 1 mV. The right panel gives the departure of Gm per tail current from the nominal point, which the row `gm_tracking` holds within 5%.
 
-Run: `signoff run signoff/doublet.toml` at commit `5513bd6`.
+Run: `signoff run signoff/doublet.toml` at commit `bb95a60`.
 
 ## Drift over temperature
 
@@ -147,7 +149,7 @@ The drift of Gm from -40 to 125 C at tt and 1.80 V is 2.15% of Gm at 27 C, the s
 
 The sign-off run's drift testbench gives 2.83% at 1.80 V by the same measure (the row `gm_drift`). It differs because ngspice drops the temperature coefficient of res_xhigh_po (design review, finding R7), so in that run the res_xhigh_po segment keeps its value at every temperature while the res_high_po segments follow their own coefficient.
 
-Runs: `make drift` at commit `5513bd6` (with the coefficient), and `signoff run signoff/doublet.toml` at commit `5513bd6` (sign-off drift testbench).
+Runs: `make drift` at commit `bb95a60` (with the coefficient), and `signoff run signoff/doublet.toml` at commit `bb95a60` (sign-off drift testbench).
 
 ## Verilog-A model
 
@@ -158,17 +160,17 @@ The Verilog-A view is compared with the extracted doublet as follows.
 | gm0 | 177.828 | 177.796 | -0.018% | uS | 5% | pass |
 | p1db | 108.568 | 108.766 | +0.182% | mV | 5% | pass |
 | hd3_50mv | -46.1362 | -47.4493 | -1.313 dB | dBc | 3 dB | pass |
-| cin | 1304.54 | 1304.51 | -0.002% | fF | 5% | pass |
-| cincm | 700.744 | 700.744 | +0.000% | fF | 5% | pass |
+| cin | 1304.6 | 1304.57 | -0.002% | fF | 5% | pass |
+| cincm | 700.804 | 700.803 | -0.000% | fF | 5% | pass |
 
 At 10 mV the extracted doublet's HD3 is -83.2 dBc and the model's -125.1 dBc, so the model is no guide to the cell's distortion at small inputs. With a constant slope factor the doublet's cubic term nearly cancels there, and the model gives a notch. The cell's slope factor rises with its current, which leaves a residual; the sum-of-tanh model with that rise comes within 2.7 dB of the cell (the characterisation report, section Model comparison). The comparison therefore judges HD3 at 50 mV, where the tanh terms dominate.
 
-Run: `make va-check` at commit `d9dcf5b`, simulation `signoff sim signoff/doublet.toml va --corner tt -j 2 --out build/study/va`.
+Run: `make va-check` at commit `030db69`, simulation `signoff sim signoff/doublet.toml va --corner tt -j 2 --out build/study/va`.
 
 ## Size and layout
 
-The doublet with its PTAT source measures 139.785 x 148.86 um (20808 um2), the bounding box of the GDS that `signoff` measures in the rows `width` and `height`.
+The doublet with its PTAT source measures 140.02 x 148.86 um (20843 um2), the bounding box of the GDS that `signoff` measures in the rows `width` and `height`.
 
 ![Layout of the doublet](datasheet/layout.png)
 
-Run: `signoff run signoff/doublet.toml` at commit `5513bd6`, which judged this layout.
+Run: `signoff run signoff/doublet.toml` at commit `bb95a60`, which judged this layout.

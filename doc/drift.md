@@ -45,7 +45,7 @@ The probe run reads one res_xhigh_po segment alone at 0.1 V (and at 0.01 V for t
 | 85 | 1.6224 | 0.8615 | 0.5696 |
 | 125 | 1.6039 | 0.7800 | 0.5331 |
 
-The own run replaces the res_xhigh_po segment that carries current (X120 in the extracted netlist) by a plain resistor (RtcX120) of the kit segment's value at 25 C (1635.8 ohm for l = 0.52 um) that carries the card's tc1, tc2 and tnom. The shorted dummy segments stay as they are, and so do the 6 res_high_po segments that carry current (X116, X10, X121, X114, X92, X72), whose coefficient ngspice applies. The kit segment moves by -1.95% from 25 to 125 C in the table above, which is its heads' own coefficient. The plain resistor gives the heads the body's coefficient in place of that, and it has no capacitance to the substrate, which no dc point sees. Everything else is the signoff run's own: its deck, its extracted netlist of `doublet`, and its `.spiceinit` (`set ngbehavior=hsa`, `set numdgt=10`). Each supply is run from its own signoff folder in the same way.
+The own run replaces the res_xhigh_po segment that carries current (X121 in the extracted netlist) by a plain resistor (RtcX121) of the kit segment's value at 25 C (1635.8 ohm for l = 0.52 um) that carries the card's tc1, tc2 and tnom. The shorted dummy segments stay as they are, and so do the 6 res_high_po segments that carry current (X117, X11, X122, X115, X93, X73), whose coefficient ngspice applies. The kit segment moves by -1.95% from 25 to 125 C in the table above, which is its heads' own coefficient. The plain resistor gives the heads the body's coefficient in place of that, and it has no capacitance to the substrate, which no dc point sees. Everything else is the signoff run's own: its deck, its extracted netlist of `doublet`, and its `.spiceinit` (`set ngbehavior=hsa`, `set numdgt=10`). Each supply is run from its own signoff folder in the same way.
 
 ## How temperature is set
 
@@ -106,7 +106,7 @@ The two agree within 0.08% at 1.8 V. The last two columns split the difference i
 
 | figures | command | commit |
 |---|---|---|
-| signoff columns | `signoff sim signoff/doublet.toml drift --corner tt --at vdd=1.62,1.8,1.98 -j 3 --out build/study/drift_tc/signoff`, run by `make drift` | 5513bd6 |
-| columns with tc, probes and hand checks | `make drift` | 5513bd6 |
+| signoff columns | `signoff sim signoff/doublet.toml drift --corner tt --at vdd=1.62,1.8,1.98 -j 3 --out build/study/drift_tc/signoff`, run by `make drift` | bb95a60 |
+| columns with tc, probes and hand checks | `make drift` | bb95a60 |
 
 You can repeat both runs with `make drift`. The own run keeps the files of each supply in `build/study/drift_tc/tt_vdd_V`, with `drift.csv` (the figures at 1.8 V), `drift_V.csv` of each supply and `run.txt` at its top.

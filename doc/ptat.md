@@ -23,15 +23,15 @@ Two pnp_05v5 groups in a 1:8 ratio develop delta-VBE = UT ln 8 (53.8 mV at 300 K
 | M8 | pfet_01v8_lvt, 12/4 um | 2 | nb2 | pg | vdd |
 | M10 | nfet_01v8_lvt, 6/4 um | 1 | nb | nb | vss |
 | M11 | nfet_01v8_lvt, 6/4 um | 1 | nb2 | nb2 | nb |
-| MPU | pfet_01v8, 0.42/2 um | 1 | st | nb2 | vdd |
-| MSD | nfet_01v8, 1/1 um | 1 | st | nb2 | vss |
-| MST | nfet_01v8, 1/1 um | 1 | pg | st | vss |
+| MPU | pfet_01v8, 0.42/4 um | 1 | st | nb | vdd |
+| MSD | nfet_01v8_lvt, 6/2 um | 2 | st | nb | vss |
+| MST | nfet_01v8, 0.42/4 um | 1 | pg | st | vss |
 
 The seven segments come to 21.44 kohm at tt and 27 C, so the core carries 2.54 uA per branch at 27 C and M5 gives 10.09 uA into the 6/8 um diode on `itune`, which each tail mirrors one to one (the reference pair's 20 uA tail is two such units). Current that you drive into `itune` adds to it.
 
 The amplifier is a five-transistor stage. M1 and M2 are the input pair, M6 and M7 its pfet mirror load, and M9 its tail. M8 copies two thirds of the core current into the stacked diodes M10 and M11, and M9 mirrors M10, so the amplifier carries a third of the core current on each side. M6 and M7 then run at the current density of M3 and M4, so the amplifier's output sits at its mirror's own voltage when `pg` is where the loop needs it, and the amplifier adds no offset of its own design. The sense is set by the pair: when `r` rises above `e1`, M1 takes more of the tail, M7 pulls `pg` up and the core current falls.
 
-Every pfet is 4 um long. The loop's drains sit at the pnp emitters while M5's drain is the tail reference, 0.1 to 0.5 V apart and moving with temperature. A schematic trial with 2 um pfets, not kept in this repository, left the output's ratio from -40 to 125 C under the 1.66 target for that reason. At 4 um the copy gives back 1.3% of the core's rise (see "Supply and temperature").
+Every pfet of the loop is 4 um long. The loop's drains sit at the pnp emitters while M5's drain is the tail reference, 0.1 to 0.5 V apart and moving with temperature. A schematic trial with 2 um pfets, not kept in this repository, left the output's ratio from -40 to 125 C under the 1.66 target for that reason. At 4 um the copy gives back 1.3% of the core's rise (see "Supply and temperature").
 
 ## Why an amplifier holds the loop
 
@@ -125,23 +125,27 @@ The doublet's tail MMA itself sits about 0.02 V into its linear region at twice 
 
 ## Start-up
 
-The zero-current state also solves the loop, with the amplifier's bias off as well. While `nb2` is low, MPU pulls `st` up and MST pulls `pg` down, which turns on M3, M4 and the bias copy M8. Once current flows, `nb2` rises to two diode drops, about 1.0 to 1.2 V, MSD pulls `st` down, and MPU, whose gate is on `nb2`, turns off, so the start-up path draws almost nothing in operation.
+The zero-current state also solves the loop, with the amplifier's bias off as well, so the source has a start-up that senses the loop's current. Two MSD units share the gate `nb` of the bias diode M10, so together they sink a copy of the current that M10 carries at that instant, about 2.8 times it (2.73 to 2.87 at tt, `ss_cold`, `ff_cold` and `ss_hot_low` in a deck of kit devices with 1.7 uA in the diode and 0.3 V on `st`). MPU, whose gate is also on `nb`, pulls `st` up against them. While the loop carries little current MPU wins, `st` rises and MST pulls `pg` down, which turns on M3, M4 and the bias copy M8. Once M10 carries its share of the loop current, MSD holds `st` within 12 mV of ground and MST is off. MPU is strongest at `ff_cold`, where it draws 1.10 uA in operation and the two MSD units could sink about four times that. A charge that a supply dip leaves on `nb` or `nb2` cannot hold the kick off, because it drains through M10 at the very current that MSD copies. MST is narrow and long (0.42/4 um) to keep the kick soft. With a 1/1 um MST one 0.2 us step of a simulated ramp put the short res_xhigh_po segment on the negative branch of the kit's body model ("Equilibria").
 
-The startup testbench (`benches/startup.sch`) ramps vdd from 0 in 10 us with `itune` carrying no current, and runs to 300 us with Gear's integration. Under the trapezoidal rule a stiff node of the amplifier rang at the testbench's 0.2 us step, which read as a 1.2% ripple at `ss_cold` that a 5 ns step does not show. Its post-processing (`kritanh/analysis/startup.py`) takes the final mean of each tail over the last 100 us, fails on a ripple over 1% there or on a final tail under half the corner's nominal, and times start-up from the end of the ramp to the last moment either tail is under 90% of its final mean.
+The startup testbench (`benches/startup.sch`) ramps vdd from 0 in 10 us with `itune` carrying no current. At 300 us vdd falls to 0 V in 1 us, stays there 5 us and ramps back in 10 us, and the run goes on to 616 us with Gear's integration. Under the trapezoidal rule a stiff node of the amplifier rang at the testbench's 0.2 us step, which read as a 1.2% ripple at `ss_cold` that a 5 ns step does not show. Its post-processing (`kritanh/analysis/startup.py`) takes each tail's mean over the 100 us before the dip and over the last 100 us. It fails on a ripple over 1% in either window, on a tail under half the corner's nominal, on a dip that does not take a tail under 10% of its mean, and on a return to a mean more than 1% from the one before the dip. It times the start from 0 V from the end of the first ramp, and the return from the end of the second, each to the last moment either tail is under 90% of its mean before the dip. The row `startup` therefore covers the return after a supply dip as well as the start from 0 V, and `startup_us` is the later of the two.
 
-| corner | tail, doublet (uA) | tail, reference pair (uA) | ripple over the last 100 us (%) | `startup_us` | current into `vdd` of one top (uA) |
-|---|---|---|---|---|---|
-| tt | 10.04 | 10.04 | 1.7e-7 | 0 | 18.45 |
-| ss_hot | 11.53 | 11.53 | 2.4e-7 | 1.90 | 21.17 |
-| ss_cold | 7.22 | 7.22 | 2.7e-7 | 0.29 | 13.25 |
-| ff_cold | 9.05 | 9.05 | 1.2e-7 | 0 | 16.63 |
-| ss_hot_low | 15.25 | 15.25 | 2.0e-7 | 2.00 | 28.04 |
+The figures below are from `signoff run signoff/doublet.toml` at commit bb95a60 (the run of `make` there, `SIGNOFF PASS doublet`).
 
-At tt and `ff_cold` both tails hold 90% of their final current before the ramp ends. At the other corners the amplifier's loop takes up to 2.00 us more, against the row's 50 us. With the composite resistor the hot tails are lower and the cold tails higher than with four res_xhigh_po segments (15.66 and 6.81 uA at `ss_hot_low` and `ss_cold` in the run of commit 97cc1d0), because ngspice applies the res_high_po part's coefficient.
+| corner | tail, doublet (uA) | tail, reference pair (uA) | from 0 V (us) | after the dip (us) | `startup_us` | current into `vdd` of one top (uA) |
+|---|---|---|---|---|---|---|
+| tt | 10.04 | 10.04 | 0 | 0 | 0 | 19.01 |
+| ss_hot | 11.53 | 11.53 | 0 | 0 | 0 | 21.50 |
+| ss_cold | 7.22 | 7.22 | 0 | 0.56 | 0.56 | 13.29 |
+| ff_cold | 9.05 | 9.05 | 0 | 0 | 0 | 17.73 |
+| ss_hot_low | 15.25 | 15.25 | 0 | 0 | 0 | 28.33 |
 
-The current into `vdd` is the PTAT source's own, because the tails draw their current through `outp` and `outn`. The doublet therefore draws the figure in the table plus its two tails, 18.45 + 2 x 10.04 = 38.5 uA at tt, against the budget of about 50 uA (the plan of record, "Budgets"). The source draws 6 uA more than the self-biased one did (12.43 uA at tt), because its core carries 2.5 uA per branch instead of 1.2 uA, and the amplifier with its bias diodes takes a further 3.4 uA.
+Both tails hold 90% of their current before the first ramp ends at every corner, and before the return ramp ends at every corner but `ss_cold`, where they take 0.56 us more, against the row's 50 us. The ripple in either window is under 4e-7 %, and the tails come back within 2e-8 % of their current before the dip. With the composite resistor the hot tails are lower and the cold tails higher than with four res_xhigh_po segments (15.66 and 6.81 uA at `ss_hot_low` and `ss_cold` in the run of commit 97cc1d0), because ngspice applies the res_high_po part's coefficient.
 
-Under mismatch the start-up holds as well. `make startup-mismatch` (commit d9dcf5b, on the cells of 5513bd6) runs the startup testbench on 40 mismatch samples at tt with the settings that `signoff` gives ngspice. `startup_us` is at most 0.04 us in every sample, and the final tails range from 9.29 to 10.80 uA in the doublet (sigma 0.318 uA) and from 9.43 to 10.62 uA in the reference pair (sigma 0.276 uA).
+At the crossing of ss, 1.62 V, -40 C and low passives the same testbench gives 0 us from 0 V and 0.41 us after the dip, and every crossing of `doc/crossings.md` holds the row (`make crossings` at commit 030db69, whose cells are those of bb95a60). Five mismatch samples at `ss_cold` (`signoff sim signoff/doublet.toml startup --corner ss_cold --samples 5` at commit bb95a60) return after 0.54 to 0.64 us.
+
+The current into `vdd` is the PTAT source's own, because the tails draw their current through `outp` and `outn`. The doublet therefore draws the figure in the table plus its two tails, 19.01 + 2 x 10.04 = 39.1 uA at tt, against the budget of about 50 uA (the plan of record, "Budgets"). MPU stays on in operation and takes 0.55 uA of it at tt (1.10 uA at `ff_cold`). The source draws 6.6 uA more than the self-biased one did (12.43 uA at tt), because its core carries 2.5 uA per branch instead of 1.2 uA, the amplifier with its bias diodes takes a further 3.4 uA, and MPU the rest.
+
+Under mismatch the start-up holds as well. `make startup-mismatch` (commit bb95a60) runs the startup testbench on 40 mismatch samples at tt with the settings that `signoff` gives ngspice. `startup_us` is 0 in every sample, from 0 V and after the dip, and the tails before the dip range from 9.57 to 10.79 uA in the doublet (sigma 0.269 uA) and from 9.53 to 10.94 uA in the reference pair (sigma 0.342 uA).
 
 ## Mismatch
 
@@ -154,7 +158,7 @@ The amplifier's offset adds to the 53.8 mV, so it counts in the tail's spread. T
 | Gm at zero input, doublet | 5.19% | 2.55% | 3.00% | 165.6 to 191.0 uS |
 | Gm at zero input, reference pair | 4.45% | 3.03% | 2.80% | 251.5 to 284.1 uS |
 
-The startup testbench's samples give 3.14% (doublet) and 2.75% (reference pair) in `make startup-mismatch` at commit d9dcf5b, against 2.96% and 2.81% with four res_xhigh_po segments (commit 445632b) and 5.36% and 4.54% for the self-biased source (commit f8a4f21). The study reads the same sigma from those samples as `signoff` prints for them, 0.318 and 0.276 uA. Each top has its own mismatch draw, so the doublet and the reference pair move apart between runs by about as much as they differ, and the composite resistor leaves the spread at about 3%. The short res_high_po segments have the larger mismatch per segment, but six of them average it. No row of the specification holds the absolute tail under mismatch, and Gm per tail current stays within 0.5%.
+The startup testbench's samples give 2.68% (doublet) and 3.37% (reference pair) in `make startup-mismatch` at commit bb95a60, against 3.14% and 2.75% at commit d9dcf5b, before the start-up was changed, 2.96% and 2.81% with four res_xhigh_po segments (commit 445632b) and 5.36% and 4.54% for the self-biased source (commit f8a4f21). The study reads the same sigma from those samples as `signoff` prints for them, 0.269 and 0.342 uA. Each top has its own mismatch draw, and a cell with other devices draws other values for the same seed, so the doublet and the reference pair move apart between runs by about as much as they differ, and the composite resistor leaves the spread at about 3%. The short res_high_po segments have the larger mismatch per segment, but six of them average it. No row of the specification holds the absolute tail under mismatch, and Gm per tail current stays within 0.5%.
 
 ## Equilibria
 
@@ -173,6 +177,8 @@ Until this source, the study released each kick with the dc testbench's supply r
 
 Until commit 280a8da the dc testbench swept with a 1 Tohm shunt on every node and the sparse solver, and in mismatch samples 9, 19, 23, 38 and 40 of the self-biased source that sweep left one top at 0.1 uA or at about 195 uA. None of these states was a state of the circuit. In each of those five sweeps one res_xhigh_po segment carried 3.5 to 3.7 GV at some point. The kit's model of the resistor body scales its value by 1.1228 - 0.1228 sqrt(1 + (1.304 Efac V)^2), where V is the voltage across the body and Efac is about 0.20 for a 3.8 um segment, so a segment turns into a negative resistance above about 34 V, and a simulator that reaches that branch in a Newton iterate can settle there. `make ptat-loop` still repeats that sweep on every top (`doc/ptat_loop.md`). On the amplifier-held source with four res_xhigh_po segments it landed on such a state in one top of the 90, the reference pair of sample 26, with 3.9 GV on one segment, where the self-biased source gave five. With the composite resistor it lands on none: the largest voltage across the res_xhigh_po segment in any of the 90 sweeps is 5.4 mV, and the largest tail departure 0.30%. The 0.52 um segment turns negative above about 5.4 V ("Resistor"), so such a state is closer than it was, but none of these sweeps reached it. The dc testbench has not used that sweep since commit 280a8da.
 
+The start-up's kick reached that branch as well. With an MST of 1/1 um, which pulls `pg` down hard as soon as `st` rises during the supply ramp, the start-up transient of the dc testbench's mismatch sample 30 at tt put about 100 V across the res_xhigh_po segment 6.4 us into the ramp and left the doublet at 1.06 uA of tail sum, and one 0.2 us step of the startup testbench's return at `ff_cold` left it at 87 uA per tail. The startup testbench's post refuses such a return, because its tails must come back within 1% of their current before the dip. With the MST of 0.42/4 um the same 45 dc runs, rerun on their cells with only MST changed, and the startup testbench at every corner settled in the designed state.
+
 The amplifier-held loop made such iterates more likely. A sign-off run on a draft of this source voided 4 of 40 dc samples, one sig sample and the drift testbench on error lines from the resistor's body (for example "2.867e+217, 2 out of range for ^"), and one sig sample started its transient from a state with 1e14 V on a segment. Every testbench that runs the tops now starts each operating point with gmin stepping (`option noopiter`). The same three runs then converged without an error line, and so did every run of the sign-off of this page.
 
 ## Layout
@@ -181,11 +187,11 @@ Each top stacks three groups. The bottom group holds the pnp array (3 x 3, the s
 
 | cell | bounding box (um) | area (um2) |
 |---|---|---|
-| `doublet` | 139.785 x 148.86 | 20808 |
-| `refpair` | 138.585 x 147.26 | 20408 |
-| `ptat` | 132.585 x 92.66 | 12285 |
+| `doublet` | 140.02 x 148.86 | 20843 |
+| `refpair` | 138.82 x 147.26 | 20443 |
+| `ptat` | 132.82 x 92.66 | 12307 |
 
-The areas are the figures `doublet.area_um2`, `refpair.area_um2` and `ptat.area_um2` of the run of this page, and the doublet's box is its rows `width` and `height`. The boxes of `refpair` and `ptat` are those that `python -m kritanh.layout` prints for the same build. With four res_xhigh_po segments the doublet was 139.785 x 145.66 um (20361 um2), and with the self-biased source 120.42 x 138.945 um (16732 um2). The composite is 3.2 um taller, because its seven segments put two more joints on each routing channel of the resistor's rows. Each box includes an n+ implant (nsdm) along the bottom edge, which reaches 0.125 um below the lower edge of the cell's other layers.
+The areas are the figures `doublet.area_um2`, `refpair.area_um2` and `ptat.area_um2` of `signoff run signoff/doublet.toml` at commit bb95a60, and the doublet's box is its rows `width` and `height`. The boxes of `refpair` and `ptat` are those that `python -m kritanh.layout` prints for the same build. MPU's length of 4 um (2 um before) widens the pfet row, which made each cell 0.235 um wider (the doublet was 139.785 x 148.86 um at commit 5513bd6). With four res_xhigh_po segments the doublet was 139.785 x 145.66 um (20361 um2), and with the self-biased source 120.42 x 138.945 um (16732 um2). The composite is 3.2 um taller, because its seven segments put two more joints on each routing channel of the resistor's rows. Each box includes an n+ implant (nsdm) along the bottom edge, which reaches 0.125 um below the lower edge of the cell's other layers.
 
 ## Primitives
 

@@ -4,7 +4,7 @@
 
 This page recomputes the doublet figures of "The Multi-tanh Principle: A Tutorial Overview" (Sections II to IV) in code, once for the bipolar cell with VT at 300 K and once for the project's MOS doublet, where n UT takes the place of VT. No figure here is a pass mark. The recomputation is the sum-of-tanh model of `kritanh/analysis/model.py`, with every device's shot noise for the noise figures, and `kritanh/study/paper.py` holds it.
 
-The measured figures come from `signoff run signoff/doublet.toml` at commit 5513bd6, whose logs the study reads. At each corner n is the slope factor of a unit finger at its share of the nominal tail (`unit_slope` of the dc testbench), at the corner's temperature. HD3 at the tutorial's -50 dBV test level comes from the long form of the sig testbench, `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4 --out build/study/long` at commit 5513bd6, because the short form that CI runs starts at 10 mV. Where no testbench measures a figure, the table says so.
+The measured figures come from `signoff run signoff/doublet.toml` at commit bb95a60, whose logs the study reads. At each corner n is the slope factor of a unit finger at its share of the nominal tail (`unit_slope` of the dc testbench), at the corner's temperature. HD3 at the tutorial's -50 dBV test level comes from the long form of the sig testbench, `signoff sim signoff/doublet.toml dc sig noise --at long=1 --samples 0 -j 4 --out build/study/long` at commit bb95a60, because the short form that CI runs starts at 10 mV. Where no testbench measures a figure, the table says so.
 
 A figure differs when its amplitude differs by more than 10 %, which is 0.83 dB for the figures given in dB.
 
@@ -68,7 +68,7 @@ n = 1.4517 at 27 C, rising by 0.0548 per e-fold of current.
 | doublet HD3 at -50 dBV | dBc | -110.00 | -117.48 | -122.72 | -103.93 | long form; -107.0 dBc with n varying as measured |
 | reference pair HD3 at -50 dBV | dBc | -70.00 | -70.13 | -76.61 | -77.08 | long form |
 | doublet HD3 intercept from -50 dBV | dBV | 5.00 | 8.74 | 11.36 | 1.97 | from the long form's HD3 |
-| doublet HD3 at 10 mV (hd3_dbc) | dBc | — | -93.49 | -125.50 | -83.17 | -85.9 dBc with n varying as measured |
+| doublet HD3 at 10 mV (hd3_dbc) | dBc | — | -93.49 | -125.50 | -83.18 | -85.9 dBc with n varying as measured |
 | reference pair HD3 at 10 mV | dBc | — | -50.21 | -56.65 | -57.10 |  |
 
 ### ss_hot
@@ -118,7 +118,7 @@ n = 1.4968 at -40 C, rising by 0.0747 per e-fold of current.
 | reference pair 1-dB amplitude | dBV | -28.60 | -28.67 | -27.36 | -27.19 |  |
 | doublet HD3 at -50 dBV | dBc | -110.00 | -117.48 | -119.47 | -97.05 | long form; -100.6 dBc with n varying as measured |
 | reference pair HD3 at -50 dBV | dBc | -70.00 | -70.13 | -72.76 | -73.50 | long form |
-| doublet HD3 intercept from -50 dBV | dBV | 5.00 | 8.74 | 9.74 | -1.48 | from the long form's HD3 |
+| doublet HD3 intercept from -50 dBV | dBV | 5.00 | 8.74 | 9.74 | -1.47 | from the long form's HD3 |
 | doublet HD3 at 10 mV (hd3_dbc) | dBc | — | -93.49 | -101.60 | -76.34 | -79.4 dBc with n varying as measured |
 | reference pair HD3 at 10 mV | dBc | — | -50.21 | -52.81 | -53.54 |  |
 
@@ -151,7 +151,7 @@ n = 1.4510 at 125 C, rising by 0.0508 per e-fold of current.
 - MOS, reference pair HD3 at -50 dBV: recomputed -81.51 to -72.53 dBc at tt, ss_hot, ss_cold, ff_cold, ss_hot_low, against the paper's -70.00 (-11.51 dB to -2.53 dB). HD3 of a pair rises with the square of the amplitude over n UT, so a larger n UT lowers it.
 - MOS, doublet HD3 intercept from -50 dBV: recomputed 9.65 to 13.59 dBV at tt, ss_hot, ss_cold, ff_cold, ss_hot_low, against the paper's 5.00 (+4.65 dB to +8.59 dB). The intercept scales with n UT and follows the HD3 at -50 dBV.
 - MOS, doublet HD3 at -50 dBV: measured -110.62 to -97.05 dBc at tt, ss_hot, ss_cold, ff_cold, ss_hot_low, against the recomputed -127.18 to -119.29 (+16.42 dB to +22.42 dB). The kit's slope factor rises with current, which the constant-n recomputation leaves out, as at 10 mV.
-- MOS, doublet HD3 intercept from -50 dBV: measured -1.48 to 5.31 dBV at tt, ss_hot, ss_cold, ff_cold, ss_hot_low, against the recomputed 9.65 to 13.59 (-11.21 dB to -8.21 dB). It follows the doublet's HD3 at -50 dBV, which the slope factor's change with current sets.
+- MOS, doublet HD3 intercept from -50 dBV: measured -1.47 to 5.31 dBV at tt, ss_hot, ss_cold, ff_cold, ss_hot_low, against the recomputed 9.65 to 13.59 (-11.21 dB to -8.21 dB). It follows the doublet's HD3 at -50 dBV, which the slope factor's change with current sets.
 - MOS, doublet HD3 at 10 mV (hd3_dbc): measured -90.01 to -76.34 dBc at tt, ss_hot, ss_cold, ff_cold, ss_hot_low, against the recomputed -125.50 to -100.82 (+24.23 dB to +42.33 dB). The kit's slope factor rises with current, which the constant-n recomputation leaves out. With n varying as measured at 0.5 and 2 times the unit current the model comes within a few dB of the cell.
 - MOS, noise penalty (noise_excess_db): measured 2.61 dB at ss_cold, against the recomputed 1.77 (+0.84 dB). The measured excess counts each tail's own noise, which reaches the output through (A - 1)/(A + 1), while the recomputed penalty counts only the pairs' shot noise.
 
