@@ -171,6 +171,8 @@ The figures below are from the two commands of `make ptat-loop` on the cells of 
 
 No third state was found, in the schematic or in any of the 90 tops.
 
+The start-up of commit bb95a60 was searched the same way at the five corners, on the schematic of `ptat` alone and in both extracted tops of the dc testbench's five corner runs, without the mismatch samples (`signoff sim signoff/doublet.toml dc --samples 0` and `python -m kritanh.study.ptat_loop` with `-j 3` on the cells of bb95a60, 16 minutes on 8 cores shared with other runs). Each of the 5 schematics and 10 tops has one crossing, stable, at the same loop currents as above (1.82 to 3.89 uA) and tail sums of 14.3 to 30.9 uA, and the tt hand figures hold. `doc/ptat_loop.md` is still the report of the whole study at commit b71364a.
+
 Until this source, the study released each kick with the dc testbench's supply ramp still in its deck, so each kick was in fact a restart from 0 V, and its trapezoidal integration rang at the 0.1 us step. A first run of the study on this source with that deck found the reference pair of samples 19 and 28 more than 1% off its tail after 20 us (22% in sample 19). The same deck with Gear's method settled by 10.6 us, and with the supply held it settles within 2 us.
 
 ### The states the earlier dc sweep found
