@@ -95,11 +95,16 @@ def edge_value(time, values, moment):
     return float(np.interp(moment, time, values))
 
 
-def window_stats(time, values, start, end):
-    # close the window on values interpolated at both edges
+def clip(time, values, start, end):
+    """The record from start to end, closed on values interpolated at both edges."""
     inside = (time > start) & (time < end)
     times = np.concatenate(([start], time[inside], [end]))
     samples = np.concatenate(([edge_value(time, values, start)], values[inside], [edge_value(time, values, end)]))
+    return times, samples
+
+
+def window_stats(time, values, start, end):
+    times, samples = clip(time, values, start, end)
 
     # take the trapezoid mean
     area = np.sum(np.diff(times) * (samples[1:] + samples[:-1]) / 2)
@@ -191,13 +196,11 @@ def analyse(record, ramp_end=RAMP_END, window=WINDOW, dip_start=DIP_START, retur
     before, ripples_before = judge_window(record, before_start, dip_start, "before the dip", problems)
 
     # check that the dip turned each tail off
-    during = (time > dip_start) & (time < return_end)
     span = f"{dip_start * 1e6:.6g} and {return_end * 1e6:.6g} us"
     for name, values in record.tails.items():
         if before[name] <= 0:
             continue
-        edges = [edge_value(time, values, dip_start), edge_value(time, values, return_end)]
-        lowest = float(np.min(np.concatenate((edges, values[during]))))
+        lowest = float(np.min(clip(time, values, dip_start, return_end)[1]))
         if lowest >= FLOOR_LIMIT * before[name]:
             problems.append(
                 f"{name} is not turned off by the dip, its lowest value between {span} is {lowest * 1e6:.6g} uA, "
@@ -222,24 +225,16 @@ def analyse(record, ramp_end=RAMP_END, window=WINDOW, dip_start=DIP_START, retur
     if problems:
         raise StartupPostError(f"{source}: " + "; ".join(problems))
 
-    # find the last crossing of 90 % of each mean before the dip, up to the dip start
-    upto = time < dip_start
-    ramp_time = np.concatenate((time[upto], [dip_start]))
-    ramp_crossings = {}
-    for name, values in record.tails.items():
-        ramp_values = np.concatenate((values[upto], [edge_value(time, values, dip_start)]))
-        level = SETTLED * before[name]
-        ramp_crossings[name] = last_crossing(ramp_time, ramp_values, level, name, source, "at the dip start")
-    ramp_delays = {name: max(0.0, crossing - ramp_end) for name, crossing in ramp_crossings.items()}
+    # find the last crossing of 90 % of each mean before the dip, before the dip start and after it
+    def crossings(start, end, where):
+        return {
+            name: last_crossing(*clip(time, values, start, end), SETTLED * before[name], name, source, where)
+            for name, values in record.tails.items()
+        }
 
-    # find the last crossing after the dip start
-    after = time > dip_start
-    dip_time = np.concatenate(([dip_start], time[after]))
-    dip_crossings = {}
-    for name, values in record.tails.items():
-        dip_values = np.concatenate(([edge_value(time, values, dip_start)], values[after]))
-        level = SETTLED * before[name]
-        dip_crossings[name] = last_crossing(dip_time, dip_values, level, name, source, "at the record end")
+    ramp_crossings = crossings(time[0], dip_start, "at the dip start")
+    ramp_delays = {name: max(0.0, crossing - ramp_end) for name, crossing in ramp_crossings.items()}
+    dip_crossings = crossings(dip_start, time[-1], "at the record end")
     dip_delays = {name: max(0.0, crossing - return_end) for name, crossing in dip_crossings.items()}
 
     ramp = max(ramp_delays.values())
